@@ -1,0 +1,36 @@
+# weld-zero: the entry point.
+#   make cal       the main job: power-up calibration of the whole circuit at typical (tt, 3.3 V, 27 C)
+#   make test      the project's tests (measurement scripts, SAR logic benches)
+#   make signoff   the whole sign-off run on every configuration in signoff/
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR ?= /tmp
+
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd
+
+all: sar
+
+# the SAR's stdcell netlist, generated from rtl/wz_sar.sv (never committed)
+sar: build/sar/wz_sar.sp
+build/sar/wz_sar.sp: rtl/wz_sar.sv scripts/synth_sar.sh scripts/sar_spice.py
+	bash scripts/synth_sar.sh build/sar
+
+cal: sar
+	signoff sim signoff/weld_zero.toml cal --corner tt
+
+test: sar
+	$(PYTHON) -m pytest -q tests
+	bash scripts/sar_bench.sh
+
+signoff: sar
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+gmid:
+	$(PYTHON) gmid/make_tables.py
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+weld-zero cal bench: power-up calibration of the whole circuit on transistors
+* wz_top whole, every analog block as sg13_hv transistors and the SAR as kit stdcell SPICE at
+* {vddl}. Supplies ramp from 0; RST_N is released at exactly t_rst after VDD, VDDL and VCM are
+* within range (D11); the search runs; after DONE the op-amp works as a follower (INM tied to
+* OUT, INP at 1.4 V) and its residual offset is read.
+* Prints (figures cal.NAME):
+*   vos_before_mv     the op-amp's own input difference V(AINM) - V(AINP) in CAL at the reset
+*                     code, 50 ns before the first decision's strobe (D5: no Rf/Ri ratio enters,
+*                     and the half-step pair cancels the reset code's +u)
+*   vos_after_abs_mv  |V(OUT) - V(INP)| in the follower, averaged 6..10 us after DONE
+*   vos_after_mv      the same, signed
+*   done_us           DONE rising, from the RST_N release
+*   power_mw          VDD and VDDL power averaged 6..10 us after DONE (calibration idle)
+*   code_final        the trim code n (0..63) after DONE
+*   vcm_first_strobe_v  VCM at the first decision's strobe (D4)
+*   settle_bound_uv_1..6  input-referred drift of OUT over the last 2 us before each decision
+*                     strobe: an upper bound on the settling residue at that strobe for any
+*                     single-pole settling with tau below 2.9 us (D7)
+.include cells/wz_top.sp
+.include cells/wz_opamp.sp
+.include build/sar/wz_sar.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ---- timing of the bench ----
+* supplies and the VCM source ramp 0.5..2.5 us; VCM's pin (1 kOhm, 1 nF) is within 0.7 % of
+* 1.4 V 5 us later, so everything is within range at t_ok = 7.5 us
+.param t_ok=7.5u
+* t_rst: the minimum RST_N hold after t_ok that the design states (README, pin table)
+.param t_rst=10u
+.param t_rel={t_ok + t_rst}
+* vdd_late: 0 in CI. The D11 run outside CI (make cal-late-vdd) sets it to delay VDD's ramp,
+* so that RST_N is released before the amplifier has power; the follower is then read 30 us
+* after VDD is up.
+.param vdd_late=0
+.param t_vdd_ok={2.5u + vdd_late}
+* the run ends 95 us after the release: DONE comes within 80 us (eight periods of the SAR), then
+* 10 us read the follower
+.param t_stop={max(t_rel + 95u, t_vdd_ok + 45u)}
+* the control section reads these as vectors
+.csparam t_rel={t_rel}
+.csparam t_stop={t_stop}
+.csparam t_vdd_ok={t_vdd_ok}
+.csparam vddl_nom={vddl}
+
+* ---- supplies, straight from the sources, each ramped from 0 in 2 us, VDDL 0.1 us ahead of VDD
+*      (a series resistance on either supply, or VDDL behind VDD, made ngspice stop with
+*      'timestep too small' while the SAR's stdcells came up, doc/design_notes.rst); the bench
+*      checks that the logic starts known ----
+Vvdd  vdd  0 pwl(0 0 {0.5u + vdd_late} 0 {2.5u + vdd_late} {vdd})
+Vvddl vddl 0 pwl(0 0 0.4u 0 2.4u {vddl})
+Vvcm  vcm_s  0 pwl(0 0 0.5u 0 2.5u 1.4)
+Rvcm  vcm_s  vcm 1k
+* the 1 nF is the product's decoupling beside the IP, outside it
+Cvcm_ext vcm 0 1n
+
+* ---- clock and reset at the corner's {vddl}, through 1 kOhm, 1 ns edges (D10) ----
+Vclk  clk_s 0 pulse(0 {vddl} 3.5u 1n 1n 4.999u 10u)
+Rclk  clk_s clk 1k
+Vrst  rst_s 0 pwl(0 0 {t_rel} 0 {t_rel + 1n} {vddl})
+Rrst  rst_s rst_n 1k
+
+* ---- the op-amp's pins: a follower once DONE; INP from 1.4 V through 1 kOhm ----
+Vinp  inp_s 0 pwl(0 0 0.5u 0 2.5u 1.4)
+Rinp  inp_s inp 1k
+Rfb   out inm 1
+* load of every bench: 10 kOhm || 20 pF
+Rload out 0 10k
+Cload out 0 20p
+
+Xtop vdd 0 vddl vcm inp inm out clk rst_n done wz_top
+
+.control
+set num_threads=1
+save v(out) v(inp) v(vcm) v(done) v(clk) v(rst_n) v(vdd) v(vddl) i(vvdd) i(vvddl)
+save v(xtop.ainp) v(xtop.ainm) v(xtop.cmp) v(xtop.cal) v(xtop.s)
+save v(xtop.k0) v(xtop.k1) v(xtop.k2) v(xtop.k3) v(xtop.k4)
+tran 5n $&t_stop 0 20n
+* the waveforms that scripts/plot_cal.py reads (in the run's own folder, never committed)
+wrdata cal_wave.txt v(out) v(vcm) v(inp) v(done) v(clk) v(rst_n) v(xtop.cmp) v(xtop.cal) v(xtop.s) v(xtop.k4) v(xtop.k3) v(xtop.k2) v(xtop.k1) v(xtop.k0)
+let vh = vddl_nom/2
+let trel = t_rel
+
+* the logic started known (uic): at t_ok, CAL high, DONE low, code 100000 (S = 1, K = 00000)
+meas tran cal_ok find v(xtop.cal) at=7.5u
+meas tran done_ok find v(done) at=7.5u
+meas tran s_ok find v(xtop.s) at=7.5u
+meas tran k_ok find v(xtop.k0) at=7.5u
+if (cal_ok lt vh) or (done_ok gt vh) or (s_ok lt vh) or (k_ok gt vh)
+  echo "cal bench: the logic did not start in its reset state"
+  quit 1
+end
+
+* DONE: must rise once, after the release
+meas tran tdone when v(done)=vh rise=1
+if (tdone lt trel)
+  echo "cal bench: DONE rose before the release"
+  quit 1
+end
+let done_us = (tdone - trel)*1e6
+echo "done_us = $&done_us"
+
+* the first decision: K3 or K4 leaves the reset code's 0 one delay after its strobe
+let k34 = v(xtop.k3) + v(xtop.k4)
+meas tran tfirst when k34=vh rise=1
+if (tfirst lt trel)
+  echo "cal bench: the code moved before the release"
+  quit 1
+end
+* CLK rising edges at 3.5 us + k 10 us: the strobe is the last edge before tfirst
+let kfirst = floor((tfirst - 3.5u)/10u)
+let tstrobe = 3.5u + kfirst*10u
+let tb = tstrobe - 50n
+meas tran vainp find v(xtop.ainp) at=$&tb
+meas tran vainm find v(xtop.ainm) at=$&tb
+let vos_before_mv = (vainm - vainp)*1000
+echo "vos_before_mv = $&vos_before_mv"
+meas tran vcm_first_strobe_v find v(vcm) at=$&tb
+
+* settling before each of the six decision strobes (D7)
+let k = 0
+while k < 6
+  let t2 = tstrobe + k*10u - 50n
+  let t1 = t2 - 2u
+  meas tran o2 find v(out) at=$&t2
+  meas tran o1 find v(out) at=$&t1
+  let sb = abs(o2 - o1)/51*1e6
+  let kk = k + 1
+  echo "settle_bound_uv_$&kk = $&sb"
+  let k = k + 1
+end
+
+* after DONE: follower, calibration idle
+let ta = tdone + 6u
+if (ta lt t_vdd_ok + 30u)
+  let ta = t_vdd_ok + 30u
+end
+let tz = ta + 4u
+if (tz gt t_stop)
+  echo "cal bench: DONE too late to read the follower"
+  quit 1
+end
+let vdiff = v(out) - v(inp)
+meas tran vos_after avg vdiff from=$&ta to=$&tz
+let vos_after_mv = vos_after*1000
+let vos_after_abs_mv = abs(vos_after)*1000
+echo "vos_after_mv = $&vos_after_mv"
+echo "vos_after_abs_mv = $&vos_after_abs_mv"
+let pw = -(v(vdd)*i(vvdd) + v(vddl)*i(vvddl))
+meas tran pavg avg pw from=$&ta to=$&tz
+let power_mw = pavg*1000
+echo "power_mw = $&power_mw"
+
+* the final code: S = b5, K_i = b_i XNOR b5
+let tc = tdone + 1u
+meas tran vs find v(xtop.s) at=$&tc
+meas tran vk0 find v(xtop.k0) at=$&tc
+meas tran vk1 find v(xtop.k1) at=$&tc
+meas tran vk2 find v(xtop.k2) at=$&tc
+meas tran vk3 find v(xtop.k3) at=$&tc
+meas tran vk4 find v(xtop.k4) at=$&tc
+* (gt, not '>', which the control language reads as a redirect)
+let b5 = vs gt vh
+let code = 32*b5
+let code = code + 16*((vk4 gt vh) eq b5) + 8*((vk3 gt vh) eq b5) + 4*((vk2 gt vh) eq b5)
+let code = code + 2*((vk1 gt vh) eq b5) + ((vk0 gt vh) eq b5)
+echo "code_final = $&code"
+.endc
+.end

@@ -1,0 +1,303 @@
+* wz_fars_dac: 6-bit folded-alternated resistor-string DAC (FARS) for the trim pair, plus the
+* half-step taps.
+* Ports: VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM
+* All control inputs are at VDD level (from wz_upshift); OUTP/OUTM go to the trim pair's gates
+* (TRP/TRM), HP/HM to the half-step pair's gates: MOS gates only, no DC current.
+*
+* Decode (doc/interfaces.rst): code b[5:0], S = b5, K_i = b_i XNOR b5 (made in the logic).
+*   U = T(33 + 2 floor(k/2))             odd taps 33..63, 16:1 tree on K4..K1
+*   L = T(32 - 2 (floor(k/2) + k0))      even taps 32..0, 17 positions, K0 first
+*   S = 1: U -> OUTP, L -> OUTM; S = 0: U -> OUTM, L -> OUTP (the fold, 4 TGs)
+*   code n gives V(OUTP) - V(OUTM) = (2n - 63) u, u = (REFT - REFB)/63.
+*   CAL = 1: HP = T32, HM = T33 (V(HP) - V(HM) = -u); CAL = 0: HP = HM = T33.
+*
+* Divider off VDD (rppd, w 2 um throughout so every piece has the same sheet and end resistance
+* per width): RB (VSS to REFB = T0), the string (T0..T63), RT (REFT = T63 to VDD).
+* Targets at 3.3 V: REFB 1.2425 V, REFT 1.5575 V (315 mV, centred on 1.400 V, u = 5.0 mV); all
+* ratios, so the span scales with VDD. Current: 3.3 V / 182 kOhm = 18 uA at tt, about 22 uA at
+* 3.6 V with the low sheet corner (limit 50 uA).
+*
+* String: only the taps that a tree reads exist (T0, T2 .. T32, T33, T35 .. T63); the merged
+* 2u steps are one rppd each (RS2: w 2 um, l 4 um, about 552 Ohm at tt), and the single u step
+* T32-T33 is two RS2 in parallel, so u is exactly half of 2u (ends included) and tracks it over
+* temperature. Mismatch of a step never reverses the output: each code step moves one tap by
+* one positive resistor.
+*
+* Switches: hv transmission gates, NMOS w 1 um l 0.45 um (bulk VSS) with PMOS w 1 um l 0.4 um
+* (bulk VDD), both minimum L. At a 1.4 V signal the pair measures about 2.7 kOhm (tt) to
+* 2.9 kOhm (ss_cold, ff_hot); NMOS at VGS 1.6 V sits at gm/ID 1.7 (gmid/sg13_hv_nmos.csv, L 0.45)
+* and PMOS at |VGS| 1.6 V at gm/ID 1.8 (gmid/sg13_hv_pmos.csv, L 0.4): strong inversion, so Ron is
+* flat over the 315 mV span. A path is at most 6 TGs (even tree 5, fold 1): under 18 kOhm, so
+* into 0.6 pF the output settles to 0.1 u within 110 ns after a full-scale code step at every
+* corner (bench/dac.sp); its thermal noise, 17 nV/rtHz per output, is divided by the trim ratio
+* 0.0444 to about 1 nV/rtHz input-referred. W 1 um keeps the injected charge and the junction
+* load of the 62 tree TGs and 4 fold TGs small (a K line sees at most 32 TGs' gates).
+
+.subckt wz_fars_dac VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
++ OUTP OUTM HP HM
+
+* ---- divider: RB = 4 x 17.1 kOhm, RT = 4 x 24.0 kOhm (w 2 um, same as the string) ----
+XRB1 VSS RB1 VSS rppd w=2u l=132u b=0
+XRB2 RB1 RB2 VSS rppd w=2u l=132u b=0
+XRB3 RB2 RB3 VSS rppd w=2u l=132u b=0
+XRB4 RB3 T0  VSS rppd w=2u l=132u b=0
+XRT1 T63 RT1 VSS rppd w=2u l=185.3u b=0
+XRT2 RT1 RT2 VSS rppd w=2u l=185.3u b=0
+XRT3 RT2 RT3 VSS rppd w=2u l=185.3u b=0
+XRT4 RT3 VDD VSS rppd w=2u l=185.3u b=0
+
+* ---- string: 2u steps T0..T32 (even taps), the u step T32-T33, 2u steps T33..T63 ----
+XS0 T0 T2 VSS rppd w=2u l=4u b=0
+XS2 T2 T4 VSS rppd w=2u l=4u b=0
+XS4 T4 T6 VSS rppd w=2u l=4u b=0
+XS6 T6 T8 VSS rppd w=2u l=4u b=0
+XS8 T8 T10 VSS rppd w=2u l=4u b=0
+XS10 T10 T12 VSS rppd w=2u l=4u b=0
+XS12 T12 T14 VSS rppd w=2u l=4u b=0
+XS14 T14 T16 VSS rppd w=2u l=4u b=0
+XS16 T16 T18 VSS rppd w=2u l=4u b=0
+XS18 T18 T20 VSS rppd w=2u l=4u b=0
+XS20 T20 T22 VSS rppd w=2u l=4u b=0
+XS22 T22 T24 VSS rppd w=2u l=4u b=0
+XS24 T24 T26 VSS rppd w=2u l=4u b=0
+XS26 T26 T28 VSS rppd w=2u l=4u b=0
+XS28 T28 T30 VSS rppd w=2u l=4u b=0
+XS30 T30 T32 VSS rppd w=2u l=4u b=0
+* the u step: two 2u resistors in parallel
+XS32a T32 T33 VSS rppd w=2u l=4u b=0
+XS32b T32 T33 VSS rppd w=2u l=4u b=0
+XS33 T33 T35 VSS rppd w=2u l=4u b=0
+XS35 T35 T37 VSS rppd w=2u l=4u b=0
+XS37 T37 T39 VSS rppd w=2u l=4u b=0
+XS39 T39 T41 VSS rppd w=2u l=4u b=0
+XS41 T41 T43 VSS rppd w=2u l=4u b=0
+XS43 T43 T45 VSS rppd w=2u l=4u b=0
+XS45 T45 T47 VSS rppd w=2u l=4u b=0
+XS47 T47 T49 VSS rppd w=2u l=4u b=0
+XS49 T49 T51 VSS rppd w=2u l=4u b=0
+XS51 T51 T53 VSS rppd w=2u l=4u b=0
+XS53 T53 T55 VSS rppd w=2u l=4u b=0
+XS55 T55 T57 VSS rppd w=2u l=4u b=0
+XS57 T57 T59 VSS rppd w=2u l=4u b=0
+XS59 T59 T61 VSS rppd w=2u l=4u b=0
+XS61 T61 T63 VSS rppd w=2u l=4u b=0
+
+* ---- odd tree, 16:1 on K4..K1: U = T(33 + 2j), j = k[4:1] ----
+* level K1: O1_m = K1 ? T(35+4m) : T(33+4m)
+XNo1_0a T33 K1_B O1_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_0a T33 K1 O1_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_0b T35 K1 O1_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_0b T35 K1_B O1_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_1a T37 K1_B O1_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_1a T37 K1 O1_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_1b T39 K1 O1_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_1b T39 K1_B O1_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_2a T41 K1_B O1_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_2a T41 K1 O1_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_2b T43 K1 O1_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_2b T43 K1_B O1_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_3a T45 K1_B O1_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_3a T45 K1 O1_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_3b T47 K1 O1_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_3b T47 K1_B O1_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_4a T49 K1_B O1_4 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_4a T49 K1 O1_4 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_4b T51 K1 O1_4 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_4b T51 K1_B O1_4 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_5a T53 K1_B O1_5 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_5a T53 K1 O1_5 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_5b T55 K1 O1_5 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_5b T55 K1_B O1_5 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_6a T57 K1_B O1_6 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_6a T57 K1 O1_6 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_6b T59 K1 O1_6 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_6b T59 K1_B O1_6 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_7a T61 K1_B O1_7 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_7a T61 K1 O1_7 VDD sg13_hv_pmos w=1u l=0.4u
+XNo1_7b T63 K1 O1_7 VSS sg13_hv_nmos w=1u l=0.45u
+XPo1_7b T63 K1_B O1_7 VDD sg13_hv_pmos w=1u l=0.4u
+* level K2: O2_p = K2 ? O1_(2p+1) : O1_(2p)
+XNo2_0a O1_0 K2_B O2_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_0a O1_0 K2 O2_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_0b O1_1 K2 O2_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_0b O1_1 K2_B O2_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_1a O1_2 K2_B O2_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_1a O1_2 K2 O2_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_1b O1_3 K2 O2_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_1b O1_3 K2_B O2_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_2a O1_4 K2_B O2_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_2a O1_4 K2 O2_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_2b O1_5 K2 O2_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_2b O1_5 K2_B O2_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_3a O1_6 K2_B O2_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_3a O1_6 K2 O2_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNo2_3b O1_7 K2 O2_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPo2_3b O1_7 K2_B O2_3 VDD sg13_hv_pmos w=1u l=0.4u
+* level K3: O3_p = K3 ? O2_(2p+1) : O2_(2p)
+XNo3_0a O2_0 K3_B O3_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPo3_0a O2_0 K3 O3_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNo3_0b O2_1 K3 O3_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPo3_0b O2_1 K3_B O3_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNo3_1a O2_2 K3_B O3_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPo3_1a O2_2 K3 O3_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNo3_1b O2_3 K3 O3_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPo3_1b O2_3 K3_B O3_1 VDD sg13_hv_pmos w=1u l=0.4u
+* level K4: U = K4 ? O3_1 : O3_0
+XNu_0a O3_0 K4_B U VSS sg13_hv_nmos w=1u l=0.45u
+XPu_0a O3_0 K4 U VDD sg13_hv_pmos w=1u l=0.4u
+XNu_0b O3_1 K4 U VSS sg13_hv_nmos w=1u l=0.45u
+XPu_0b O3_1 K4_B U VDD sg13_hv_pmos w=1u l=0.4u
+* ---- even tree, 17 positions: L = T(32 - 2(j + k0)); K0 first, then 16:1 on K4..K1 ----
+* level K0: E0_j = K0 ? T(30-2j) : T(32-2j)
+XNe0_0a T32 K0_B E0_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_0a T32 K0 E0_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_0b T30 K0 E0_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_0b T30 K0_B E0_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_1a T30 K0_B E0_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_1a T30 K0 E0_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_1b T28 K0 E0_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_1b T28 K0_B E0_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_2a T28 K0_B E0_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_2a T28 K0 E0_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_2b T26 K0 E0_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_2b T26 K0_B E0_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_3a T26 K0_B E0_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_3a T26 K0 E0_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_3b T24 K0 E0_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_3b T24 K0_B E0_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_4a T24 K0_B E0_4 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_4a T24 K0 E0_4 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_4b T22 K0 E0_4 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_4b T22 K0_B E0_4 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_5a T22 K0_B E0_5 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_5a T22 K0 E0_5 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_5b T20 K0 E0_5 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_5b T20 K0_B E0_5 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_6a T20 K0_B E0_6 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_6a T20 K0 E0_6 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_6b T18 K0 E0_6 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_6b T18 K0_B E0_6 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_7a T18 K0_B E0_7 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_7a T18 K0 E0_7 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_7b T16 K0 E0_7 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_7b T16 K0_B E0_7 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_8a T16 K0_B E0_8 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_8a T16 K0 E0_8 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_8b T14 K0 E0_8 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_8b T14 K0_B E0_8 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_9a T14 K0_B E0_9 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_9a T14 K0 E0_9 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_9b T12 K0 E0_9 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_9b T12 K0_B E0_9 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_10a T12 K0_B E0_10 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_10a T12 K0 E0_10 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_10b T10 K0 E0_10 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_10b T10 K0_B E0_10 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_11a T10 K0_B E0_11 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_11a T10 K0 E0_11 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_11b T8 K0 E0_11 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_11b T8 K0_B E0_11 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_12a T8 K0_B E0_12 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_12a T8 K0 E0_12 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_12b T6 K0 E0_12 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_12b T6 K0_B E0_12 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_13a T6 K0_B E0_13 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_13a T6 K0 E0_13 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_13b T4 K0 E0_13 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_13b T4 K0_B E0_13 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_14a T4 K0_B E0_14 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_14a T4 K0 E0_14 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_14b T2 K0 E0_14 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_14b T2 K0_B E0_14 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_15a T2 K0_B E0_15 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_15a T2 K0 E0_15 VDD sg13_hv_pmos w=1u l=0.4u
+XNe0_15b T0 K0 E0_15 VSS sg13_hv_nmos w=1u l=0.45u
+XPe0_15b T0 K0_B E0_15 VDD sg13_hv_pmos w=1u l=0.4u
+* level K1: E1_p = K1 ? E0_(2p+1) : E0_(2p)
+XNe1_0a E0_0 K1_B E1_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_0a E0_0 K1 E1_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_0b E0_1 K1 E1_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_0b E0_1 K1_B E1_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_1a E0_2 K1_B E1_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_1a E0_2 K1 E1_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_1b E0_3 K1 E1_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_1b E0_3 K1_B E1_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_2a E0_4 K1_B E1_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_2a E0_4 K1 E1_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_2b E0_5 K1 E1_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_2b E0_5 K1_B E1_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_3a E0_6 K1_B E1_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_3a E0_6 K1 E1_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_3b E0_7 K1 E1_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_3b E0_7 K1_B E1_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_4a E0_8 K1_B E1_4 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_4a E0_8 K1 E1_4 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_4b E0_9 K1 E1_4 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_4b E0_9 K1_B E1_4 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_5a E0_10 K1_B E1_5 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_5a E0_10 K1 E1_5 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_5b E0_11 K1 E1_5 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_5b E0_11 K1_B E1_5 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_6a E0_12 K1_B E1_6 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_6a E0_12 K1 E1_6 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_6b E0_13 K1 E1_6 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_6b E0_13 K1_B E1_6 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_7a E0_14 K1_B E1_7 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_7a E0_14 K1 E1_7 VDD sg13_hv_pmos w=1u l=0.4u
+XNe1_7b E0_15 K1 E1_7 VSS sg13_hv_nmos w=1u l=0.45u
+XPe1_7b E0_15 K1_B E1_7 VDD sg13_hv_pmos w=1u l=0.4u
+* level K2: E2_p = K2 ? E1_(2p+1) : E1_(2p)
+XNe2_0a E1_0 K2_B E2_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_0a E1_0 K2 E2_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_0b E1_1 K2 E2_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_0b E1_1 K2_B E2_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_1a E1_2 K2_B E2_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_1a E1_2 K2 E2_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_1b E1_3 K2 E2_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_1b E1_3 K2_B E2_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_2a E1_4 K2_B E2_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_2a E1_4 K2 E2_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_2b E1_5 K2 E2_2 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_2b E1_5 K2_B E2_2 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_3a E1_6 K2_B E2_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_3a E1_6 K2 E2_3 VDD sg13_hv_pmos w=1u l=0.4u
+XNe2_3b E1_7 K2 E2_3 VSS sg13_hv_nmos w=1u l=0.45u
+XPe2_3b E1_7 K2_B E2_3 VDD sg13_hv_pmos w=1u l=0.4u
+* level K3: E3_p = K3 ? E2_(2p+1) : E2_(2p)
+XNe3_0a E2_0 K3_B E3_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe3_0a E2_0 K3 E3_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe3_0b E2_1 K3 E3_0 VSS sg13_hv_nmos w=1u l=0.45u
+XPe3_0b E2_1 K3_B E3_0 VDD sg13_hv_pmos w=1u l=0.4u
+XNe3_1a E2_2 K3_B E3_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe3_1a E2_2 K3 E3_1 VDD sg13_hv_pmos w=1u l=0.4u
+XNe3_1b E2_3 K3 E3_1 VSS sg13_hv_nmos w=1u l=0.45u
+XPe3_1b E2_3 K3_B E3_1 VDD sg13_hv_pmos w=1u l=0.4u
+* level K4: L = K4 ? E3_1 : E3_0
+XNl_0a E3_0 K4_B L VSS sg13_hv_nmos w=1u l=0.45u
+XPl_0a E3_0 K4 L VDD sg13_hv_pmos w=1u l=0.4u
+XNl_0b E3_1 K4 L VSS sg13_hv_nmos w=1u l=0.45u
+XPl_0b E3_1 K4_B L VDD sg13_hv_pmos w=1u l=0.4u
+
+* ---- fold on S: S = 1 puts U on OUTP and L on OUTM; S = 0 swaps them ----
+XNfup U S OUTP VSS sg13_hv_nmos w=1u l=0.45u
+XPfup U S_B OUTP VDD sg13_hv_pmos w=1u l=0.4u
+XNflm L S OUTM VSS sg13_hv_nmos w=1u l=0.45u
+XPflm L S_B OUTM VDD sg13_hv_pmos w=1u l=0.4u
+XNfum U S_B OUTM VSS sg13_hv_nmos w=1u l=0.45u
+XPfum U S OUTM VDD sg13_hv_pmos w=1u l=0.4u
+XNflp L S_B OUTP VSS sg13_hv_nmos w=1u l=0.45u
+XPflp L S OUTP VDD sg13_hv_pmos w=1u l=0.4u
+
+* ---- half-step taps: HP = T32 in CAL, T33 after; HM = T33 through an always-on TG, so both
+*      outputs see the same switch resistance and junctions ----
+XNhp32 T32 CAL HP VSS sg13_hv_nmos w=1u l=0.45u
+XPhp32 T32 CAL_B HP VDD sg13_hv_pmos w=1u l=0.4u
+XNhp33 T33 CAL_B HP VSS sg13_hv_nmos w=1u l=0.45u
+XPhp33 T33 CAL HP VDD sg13_hv_pmos w=1u l=0.4u
+XNhm33 T33 VDD HM VSS sg13_hv_nmos w=1u l=0.45u
+XPhm33 T33 VSS HM VDD sg13_hv_pmos w=1u l=0.4u
+
+* ---- estimated wire loads: tree outputs to the fold, about 50 um of Metal2 each ----
+XcU U VSS cparasitic c=5f
+XcL L VSS cparasitic c=5f
+.ends wz_fars_dac

@@ -1,0 +1,261 @@
+weld-zero design notes
+======================
+
+Each design failure met while building weld-zero: symptom, cause, fix. Figures are schematic
+simulations (ngspice 45, PSP103 through OSDI, the IHP SG13G2 kit) run through ``signoff sim``
+unless named otherwise.
+
+Whole circuit and cal bench
+---------------------------
+
+Supply series resistance stopped the power-up transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the cal bench, run at ss_cold and ff_hot, stopped within the supply ramp with
+"timestep too small ... trouble with node vdd" (or vddl); the tt run went through.
+Cause: with VDD and VDDL fed through 0.2 and 0.5 Ohm, the supply nodes were free nodes that ngspice
+could not converge while the SAR's stdcells came up near VDDL = 0.4 V. Cut down to the SAR netlist
+alone with a ramped VDDL, the same stop came with a 1 mOhm series resistor and went away with
+the source tied straight to the pin; removing the delay chain, the flip-flops, the tie cell, the
+clock gate or the logic gates one group at a time did not remove it.
+Fix: the supplies come straight from their sources (the signal, clock and reset sources keep
+their 1 kOhm), and the maximum step is 20 ns. Still open: at ss_cold the power-up stops at
+1.33 us (VDD 1.25 V, VDDL 0.45 V), where the SAR's delay cells and synchroniser flops resolve,
+whatever the solver (KLU, SPARSE), the order (maxord 2), vntol/abstol, rshunt or gmin; a VDDL
+ramp of 20 ns, VDDL before VDD, VDD before VDDL, a 20 us ramp, an operating point at full supply
+with .nodeset, and uic all stopped too at one corner or another. With a 5 ns maximum step, 8
+of 9 short power-ups (three corners, nominal and two samples) went through, but a whole run
+would then take about 30 minutes. The ss_cold rows of the cal bench stay pending.
+
+A '>' in a control-language let is a redirect
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the first tt run printed "ambiguous output redirect" twice and code_final = 38.4.
+Cause: ngspice's control language reads '>' and '<' in ``let`` as redirections.
+Fix: the cal bench compares with ``gt``, ``lt`` and ``eq``.
+
+Comparator offset 5.4 mV 3-sigma against the 5 mV aim (D6)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: bench/cmp.sp, 8 fixed-seed samples at tt, gave sigma 1.8 mV (3-sigma 5.4 mV).
+Cause: the input pair (48 um^2 a device, 1.43 mV sigma) and the latch pairs divided by the
+pair's gain add in quadrature.
+Fix: input pair doubled to 96 um^2 a device (W 48 um, L 2 um): 8 samples at tt give sigma
+1.32 mV, 3-sigma 3.96 mV; the decision with 1 mV takes 4.1-4.2 ns, and the kick on VCM is
+0.30 mV (it was 0.15 mV), settled long before the next code.
+
+Bias, op-amp and calibration switches
+-------------------------------------
+
+gm/ID tables gave constant columns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: a DC sweep of VGS wrote the same ID, gm and gds on every row.
+Cause: the OSDI device's saved operating-point values are not updated point by point in a DC
+sweep. (A first deck also failed because a parameter was named ``ln``, a built-in function.)
+Fix: ``gmid/gmid_sweep.sp`` runs one ``op`` per point and prints ``ROW`` lines, which
+``gmid/make_tables.py`` parses (tests in ``tests/test_make_tables.py``).
+
+Beta multiplier had a second, high-current state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the first ac bench converged to OUT = 3.25 V with VBN = 3.1 V and 4.7 mA in each sink.
+Cause: with the PMOS diode on the resistor branch, the unresistored PMOS was a mirror output whose
+current was unlimited; with MNA's twin in triode the NMOS mirror broke and a second DC solution
+existed.
+Fix: the diodes are the unresistored PMOS (MPA) and the NMOS of the resistor branch (MNB); RB now
+bounds the only mirror-output PMOS current, and the state is gone at all three corners.
+
+AC loop break by 1 GH / 1 F lost the operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: ac at ss_cold printed -147 dB gain; the log showed gmin and source stepping failing and
+a "transient op" (the inductor cannot carry the loop in a pseudo-transient).
+Fix: the loop is closed at DC and broken by a series AC voltage source between OUT and the INM
+pin; the INM side (switch into about 3.4 pF) is > 10 kOhm at 10 MHz against < 0.3 kOhm at OUT.
+
+Folded-cascode headroom at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: ff_hot gain 70 dB and -1.6 mV systematic offset; the X-side NMOS cascode had VDS 75 mV.
+Cause: the constant-gm currents double at 125 C; the VBNC diode's overdrive rose with them and
+lifted the folding nodes, while X (the output device's VGS) stayed near 0.77 V.
+Fix: output NMOS narrower (VGS 0.91 V), cascodes wider (lower VDSAT), VBNC and VBPC diode ratios
+retuned: every device keeps >= 0.06 V over VDSAT at the three corners; gain 106-110 dB.
+
+Noise 32.5 nV/rtHz at 10 kHz, from hv NMOS flicker
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: noise at tt 32.5 nV/rtHz (row: 25). Each folding sink gave about 20 nV/rtHz
+input-referred, almost all flicker (a lone W 90 / L 2 um hv NMOS at 0.24 mA has its flicker
+corner near 200 kHz). A bench bug first printed sqrt() of ``inoise_spectrum``, which is already
+a density.
+Cause: input-referred flicker of a current source scales as sqrt(I)/L, and L was 2 um.
+Fix: sinks L = 6 um, PMOS current sources L = 4 um, input quad L = 2 um (same W/L): 15.4 nV/rtHz
+at tt, 13.3 ss_cold, 18.4 ff_hot. rppd noise checked: a 9.8 kOhm unit gives 12.8 nV/rtHz in
+.noise, as 4kTR predicts.
+
+Phase margin fell to 54 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: after the longer devices, PM 53.5 deg at tt.
+Cause: more capacitance on the folding nodes and AINM (3.2 pF of input pair a side).
+Fix: nulling resistor 0.4 -> 1.0 kOhm (left-half-plane zero near 13 MHz): PM 72-80 deg,
+UGB 9.8-13.2 MHz.
+
+Trim ratio 10 % high
+~~~~~~~~~~~~~~~~~~~~
+Symptom: gm_trim/gm_in = 0.0487 at tt (target 0.0444).
+Fix: RD 16 -> 18 units and trim-pair W 100 -> 200 um (keeps gm_t * RD/2 >= 10): 0.0447 tt,
+0.0446 ss_cold, 0.0451 ff_hot, flat within 0.2 % over the DAC span.
+
+THD operating point failed at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: "Transient op failed, timestep too small" at ss_cold with reltol 1e-6.
+Cause: in normal mode the Rf/Ri network is an island cut at both ends (as specified), with only
+off-switch leakage to the rest; at -40 C the matrix is singular.
+Fix: the thd deck sets ``rshunt=1e12`` (1.4 pA at 1.4 V). The ac and noise decks converge
+without it. The cal bench starts in CAL, where the network is connected.
+
+Start-up fault: the core also starts without its start-up device (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: with ``tests/faults/bias_startup_open.patch`` applied, the startup bench gives
+tt: i_ratio 1.0, settle_us 19.6 (fails bias_startup); ss_cold: i_ratio 7.7e-5 (fails the
+window); ff_hot: i_ratio 1.0, settle_us 0 (not caught).
+Cause: near zero current the beta multiplier is in weak inversion, where its loop gain is the
+mirror ratio K = 4 > 1; subthreshold conduction during the VDD ramp (large at 125 C) starts it.
+Not fixed: a weak shunt on VBN (W/L 0.3/40 hv NMOS, gate on VDD) made the zero state hold at tt
+and ss_cold, but not at ff_hot, and would add a bias error; the design was not changed for the
+fault. The lead decides.
+
+Simulator floor of the thd bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Check: the same DFT on a linear RC reads -241 dB; the op-amp at tt reads -118.02 dB with
+reltol 1e-6 and 0.5 us steps, -118.02 dB with reltol 1e-7 and 0.25 us, -118.00 dB with
+reltol 1e-3: the figure is the circuit's, not the integrator's.
+
+FARS-DAC, up-shifters, dac and trim benches
+-------------------------------------------
+
+Transmission gates wired gate-for-source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the first dac bench never finished its first operating point (gmin and source stepping
+failed, then "timestep too small" in the transient operating point, over 10 minutes); a DAC-only
+operating point gave V(OUTP) = V(OUTM) = 1.41 V, U = L = 0.59 V and inner tree nodes at 3.3 V
+and 0 V.
+Cause: the tree's MOS lines were written drain, source, gate, bulk; the kit's sg13_hv_nmos and
+sg13_hv_pmos take drain, gate, source, bulk, so every select line drove a channel and every tap
+drove a gate.
+Fix: every TG written drain, gate, source, bulk. The dac bench now checks the decode against
+(2n - 63) u at every code (``dac.inl_max_u``, a wrong tap reads 2 or more) and that every
+up-shifter output sits at a rail (``dac.logic_ok``).
+
+Bench vectors lost between analyses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the dac bench's half-step and settling figures failed with "vector u is not available"
+although ``u`` had been computed a few lines before.
+Cause: in the ngspice control language a vector made by ``let`` after an analysis belongs to that
+analysis' plot and is hidden once the next analysis makes a new plot; ``{vdd}`` is not visible in
+``.control`` at all.
+Fix: every scalar and result vector is made at the top of ``.control`` (the constants plot, which
+every plot sees) and filled by index; corner parameters reach the control section through
+``.csparam``; measure thresholds pass as ``set`` variables.
+
+Trim bench: 64 operating points took 8.5 minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the first trim bench (``alter`` of the code sources and ``op`` per code) gave the right
+figures but took 8.5 minutes at tt; each operating point went through failed dynamic and true
+gmin stepping before source stepping converged. ``.nodeset`` on the bias and op-amp nodes did not
+change that.
+Cause: ngspice starts each ``op`` from zero, and the op-amp with its self-biased core does not
+converge by plain Newton from there.
+Fix: one transient (one operating point at its start), the code from a 6-bit counter of pulse
+sources at VDDL through 1 kOhm, kit stdcells making S and K_i = b_i XNOR b5 as the SAR does,
+1 us a code. Same figures within 1 uV, 2.3 minutes a corner; ``trim.settle_uv`` shows that the
+value read at the end of each code had settled (0.1 uV or less at mid-window).
+
+Comparator and SAR logic
+------------------------
+
+Comparator: OUTL stuck at its last value (offset beyond 10 mV)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  In bench/cmp.sp at tt, OUTL never changed over the whole -10..+10 mV ramp; OP always fell.
+Cause
+  The NAND SR latch sat directly on OM and OP. With the latch holding LQ = 0, the NMOS on OM had
+  its channel formed (drain and source near 0 V) and the one on OP did not, so OM carried more
+  gate capacitance than OP. The StrongARM's outputs then raced with unequal loads: a memory
+  effect (hysteresis) of more than 10 mV in favour of the last decision.
+Fix
+  One hv inverter on each of OM and OP (SM, SP) and a NOR SR latch behind them: the load on OM
+  and OP no longer depends on the latch state. Hysteresis now 0.09 mV at tt (0.1 mV ramp steps).
+
+Comparator: kick-back onto OUT made a systematic offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  At each strobe V(INP) - V(INM) dipped by about 7 mV at tt with OUT modelled as 1 kOhm and 20 pF
+  and VCM as 1 kOhm and 1 nF.
+Cause
+  When CLKH rises the tail node falls by about 0.8 V and pulls both input gates down through Cgs
+  (about 0.1 pC for 48 um^2 devices). The same charge moves OUT (20 pF) about 50 times more than
+  VCM (1 nF), so the comparator saw a differential kick during its own decision.
+Fix
+  Each input gate sits on its own 2 pF MIM behind about 20 kOhm of rppd (tau 40 ns): within the
+  decision both gates take the same charge on the same capacitance, whatever drives the pins.
+  Nominal offset now -0.05 mV (tt), -0.08 mV (ss_cold).
+
+Comparator: offset spread above the 5 mV 3-sigma target with a strong tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  With a tail switch of 8 um / 0.45 um, six mismatch samples at tt spread with a standard
+  deviation of about 2.3 mV (3-sigma about 7 mV), against 1.43 mV from the input pair alone.
+Cause
+  With the tail fully on, the input pair runs at VGS about 1.4 V (gm/ID about 2.6 /V at L 2 um,
+  gmid/sg13_hv_nmos.csv), so its gain before the latch engages is small and the latch pairs'
+  mismatch is divided by little.
+Fix (first cut)
+  Tail 2 um / 1 um so the pair runs at lower overdrive, latch pairs 6 um / 1.5 um. Decision time
+  with 1 mV rose from 1.7 ns to 4.0 ns (tt and ss_cold), still far inside the SAR's delay chain.
+  Eight samples at tt then gave sigma 1.8 mV (3-sigma about 5.4 mV, still just above the
+  target); a weaker tail (1 um / 2 um) gave 9.4 ns and about the same spread. Open: a larger
+  input pair (about 96 um^2 a device) is the next step.
+
+Simulation: "timestep too small" in mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  Three of eight mismatch samples of bench/cmp.sp stopped at a strobe edge ("trouble with node
+  inm"), and ff_hot stopped in the up-shifter, with ``tran 10n 201u``.
+Cause
+  A coarse maximum step beside 1 ns clock edges; the first step after each breakpoint was too
+  large for the PSP devices to converge.
+Fix
+  ``tran 1n 201u 0 5n`` (smaller print step and 5 ns maximum step).
+
+SAR bench: Icarus and the kit's cell models
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  With the kit's Verilog models the SAR sampled CMP at the very CLK edge that starts the
+  comparator (the kit's delay cell has zero delay in Verilog), and reading the models gives many
+  "sorry: ifnone" notes.
+Cause
+  The kit's Verilog models carry no delay; Icarus does not support ``ifnone`` with edge paths.
+Fix
+  The bench compiles with ``-gno-specify`` and replaces only sg13g2_dlygate4sd3_1 with a timing
+  model of 0.35 ns (tests/sar/kit_timing.v, liberty typical at light load); the comparator model
+  answers within half the chain.
+
+SAR bench: RTL never left x at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  All outputs x in the first version of the benches.
+Cause
+  RST_N was declared low from time zero, so the flops' ``negedge RST_N`` never fired in the RTL
+  simulation.
+Fix
+  The benches leave RST_N undriven (x) for 1 ns and then pull it low, as a pin does at power-up.
+
+Whole search on transistors: no operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  The scratch deck (kit stdcell SPICE of the synthesised SAR, wz_upshift, wz_comparator and a
+  bench stand-in for the loop) found no operating point at ss_cold (gmin and source stepping
+  failed); with VDD and VDDL ramped from zero under ``uic`` it stopped at 0.46 us with
+  "timestep too small" on node CLK, also with ``rshunt``.
+Cause
+  Not found in the time of the first cut: the kit stdcell flops and latches at -40 C on the
+  ss models, at low supply during the ramp.
+Fix (first cut)
+  Full DC supplies from time zero with ``uic`` (every node starts at 0 V, the SR latch from its
+  .ic). The whole search then runs at ss_cold and tt. The cal bench's power-up from zero at
+  ss_cold may meet the same stop.

@@ -1,0 +1,73 @@
+weld-zero: blocks, ports and fixed numbers
+==========================================
+
+This page fixes what the blocks agree on: subcircuit names, port orders, signal levels, the one
+sign chain and the numbers that tie the DAC, the trim pair and the logic together. Each block's
+own file gives its sizes and the reasons for them.
+
+Supplies and levels
+-------------------
+- VDD 3.0 to 3.6 V, VSS 0 V: every analog block, sg13_hv MOS only.
+- VDDL 1.08 to 1.32 V: the SAR (sg13g2_stdcell), the up-shifters' inputs and the comparator's
+  down-shifted output. In benches every VDDL-domain source takes the corner's ``{vddl}`` (D10).
+- VCM 1.4 V: common-mode reference pin, fed in benches from 1.4 V through 1 kOhm with 1 nF (D4).
+
+Subcircuits (one leaf a file in ``cells/``; parents ``.include`` nothing, benches include them)
+-------------------------------------------------------------------------------------------
+=================  ============================================================================
+wz_bias            ``VDD VSS VBP VBPC VBNC VBN``
+wz_opamp_core      leaf, drawn later; ports chosen in its file (input quad, tail, trim pair,
+                   half-step pair)
+wz_opamp           ``VDD VSS INP INM OUT TRP TRM HP HM VBP VBPC VBNC VBN`` (parent, not a listed
+                   cell; instantiates wz_opamp_core)
+wz_cal_sw          ``VDD VSS CAL CAL_B INP INM VCM OUT AINP AINM``
+wz_fars_dac        ``VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM``
+wz_upshift         ``VDD VSS VDDL IN OUT OUT_B`` (OUT follows IN, at VDD level)
+wz_comparator      ``VDD VSS VDDL INP INM CLKH OUTL``
+wz_sar             ``CLK RST_N CMP S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS`` (generated from
+                   ``rtl/wz_sar.sv`` by yosys onto sg13g2_stdcell; parent of kit cells)
+wz_top             ``VDD VSS VDDL VCM INP INM OUT CLK RST_N DONE`` (parent, ``cells/wz_top.sp``)
+=================  ============================================================================
+
+The sign chain (D2), fixed once
+-------------------------------
+code up -> Vd = V(TRP) - V(TRM) up -> input-referred trim up -> in CAL, OUT - VCM up.
+
+- The trim pair's TRP device and the half-step pair's HP device join the folding node of the
+  main pair's AINP device, so a rise of V(TRP) - V(TRM) acts as a rise of V(AINP) - V(AINM).
+- The op-amp's offset is Vos = V(AINM) - V(AINP) with its loop closed; in CAL
+  OUT - VCM = 51 (Vos + trim); in a follower V(OUT) - V(INP) = Vos + trim.
+- The comparator's INP is OUT and its INM is VCM; OUTL = 1 exactly when INP > INM, and the SAR's
+  CMP is OUTL with no inversion between.
+- The SAR sets each trial bit, clears it when CMP = 1 and keeps it when CMP = 0.
+
+FARS-DAC decode and numbers
+---------------------------
+- Taps T0..T63 of an rppd string, T0 = REFB, T63 = REFT, u = (REFT - REFB)/63. REFT and REFB come
+  from an rppd divider off VDD, so the span scales with VDD: 315 mV (u = 5.0 mV) centred on
+  1.40 V at 3.3 V. Divider and string together draw at most 50 uA at 3.6 V.
+- Code b[5:0], S = b5, K_i = b_i XNOR b5 (done in the logic). U = T(33 + 2 floor(k/2)),
+  L = T(32 - 2 (floor(k/2) + k0)), Vd = (2k + 1) u; S = 1 puts U on OUTP and L on OUTM, S = 0 swaps
+  them. Code n gives Vd = (2n - 63) u: -63u at code 0, +u at code 32, +63u at code 63.
+- Half-step outputs: during CAL, HP = T32 and HM = T33 (V(HP) - V(HM) = -u); after CAL,
+  HP = HM = T33. The half-step pair is a copy of the trim pair, so in CAL the loop sees
+  (2n - 64) u and after CAL (2n - 63) u: the search decides halfway between the levels it then
+  applies (D1), and at the reset code 100000 the two cancel, so the offset read there is the
+  untrimmed one (D5).
+- Trim transconductance: gm_trim / gm_in = 0.0444 nominal, set by a degenerated pair
+  (gm * Rs >= 10) against the constant-gm bias (D8): input-referred trim = 0.0444 Vd, so one
+  LSB (2u) is 0.44 mV and the range is +/-14 mV at 3.3 V typical.
+
+Calibration timing
+------------------
+- CLK 100 kHz, 50 % duty, at VDDL. RST_N low: CAL = 1, code 100000, DONE = 0, and CMPCLK keeps
+  strobing (D3). RST_N goes through a two-flop synchroniser; the loop then sits at the reset code
+  for at least one whole period.
+- The comparator evaluates while CLKH (the up-shifted CMPCLK) is high and holds its decision in
+  an SR latch through reset. The SAR takes the decision and sets the next trial code a short,
+  fixed delay after each CLK rising edge (kit delay cells, longer than the comparator's decision
+  at ss_cold with 1 mV at its input), so each code settles for nearly a whole period (D7).
+- Six decisions, then CAL = 0, CMPCLK held low, DONE = 1, within 9 periods of RST_N rising.
+- t_rst: RST_N stays low until VDD, VDDL and VCM are within range, and for t_rst after that
+  (D11); the value comes from the start-up bench at its slowest corner and is stated in the
+  README.

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Write the synthesised SAR (yosys JSON) as a SPICE subcircuit of kit stdcell instances.
+
+Usage: sar_spice.py NETLIST.json KIT_STDCELL.spice OUT.sp
+
+The subcircuit is `.subckt wz_sar CLK RST_N CMP S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS`
+(doc/interfaces.rst). Each cell instance lists its nets in the port order of the kit cell's own
+`.subckt` line; the cell's VDD and VSS pins go to VDDL and VSS. Anything unexpected (a cell the
+kit does not have, an unconnected pin, a constant net, a missing port) is an error, never a guess.
+"""
+import json
+import re
+import sys
+
+TOP = "wz_sar"
+PORTS = ["CLK", "RST_N", "CMP", "S", "K0", "K1", "K2", "K3", "K4", "CAL", "CMPCLK", "DONE"]
+SUPPLY = {"VDD": "VDDL", "VSS": "VSS"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_ports(spice_text):
+    """Port order of each .subckt in a SPICE library: {cell: [pins]}."""
+    ports = {}
+    lines = spice_text.splitlines()
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if line.lower().startswith(".subckt"):
+            toks = line.split()
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):   # continuation lines
+                toks += lines[j][1:].split()
+                j += 1
+            ports[toks[1]] = [t for t in toks[2:] if "=" not in t]
+            i = j
+        else:
+            i += 1
+    if not ports:
+        raise NetlistError("no .subckt found in the kit library")
+    return ports
+
+
+def _port_bit_names(name, nbits):
+    """K (5 bits) -> K0..K4; a split port 'K[3]' -> K3; a scalar keeps its name."""
+    m = re.fullmatch(r"(\w+)\[(\d+)\]", name)
+    if m:
+        return [m.group(1) + m.group(2)]
+    if nbits == 1:
+        return [name]
+    return [f"{name}{i}" for i in range(nbits)]
+
+
+def _clean(name):
+    s = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+    return s or "n"
+
+
+def to_spice(netlist, kit):
+    mods = netlist.get("modules", {})
+    if TOP not in mods:
+        raise NetlistError(f"module {TOP} not in the netlist")
+    mod = mods[TOP]
+    names = {}                      # bit id -> net name
+    for pname, p in mod.get("ports", {}).items():
+        for bit, nm in zip(p["bits"], _port_bit_names(pname, len(p["bits"]))):
+            if isinstance(bit, str):
+                raise NetlistError(f"port {pname} is tied to constant {bit}")
+            names[bit] = nm
+    missing = [p for p in PORTS if p not in names.values()]
+    if missing:
+        raise NetlistError(f"ports missing from the netlist: {missing}")
+    extra = [n for n in names.values() if n not in PORTS]
+    if extra:
+        raise NetlistError(f"unexpected ports in the netlist: {extra}")
+    used = set(names.values()) | set(SUPPLY.values())
+    for nname, n in sorted(mod.get("netnames", {}).items(), key=lambda kv: kv[0]):
+        if n.get("hide_name", 0):
+            continue
+        bits = n["bits"]
+        for k, bit in enumerate(bits):
+            if isinstance(bit, str) or bit in names:
+                continue
+            base = _clean(nname) + (f"_{k}" if len(bits) > 1 else "")
+            nm, i = base, 1
+            while nm in used:
+                nm, i = f"{base}_{i}", i + 1
+            names[bit] = nm
+            used.add(nm)
+
+    def net(bit):
+        if isinstance(bit, str):
+            raise NetlistError(f"constant {bit} on a cell pin (tie cells expected)")
+        if bit not in names:
+            names[bit] = f"n{bit}"
+        return names[bit]
+
+    out = []
+    for k, (cname, cell) in enumerate(sorted(mod.get("cells", {}).items())):
+        ctype = cell["type"]
+        if ctype not in kit:
+            raise NetlistError(f"cell {cname}: type {ctype} is not a kit cell")
+        conns = cell.get("connections", {})
+        pins = []
+        for pin in kit[ctype]:
+            if pin in SUPPLY:
+                pins.append(SUPPLY[pin])
+                continue
+            if pin not in conns or len(conns[pin]) != 1:
+                raise NetlistError(f"cell {cname} ({ctype}): pin {pin} not connected")
+            pins.append(net(conns[pin][0]))
+        unknown = set(conns) - set(kit[ctype])
+        if unknown:
+            raise NetlistError(f"cell {cname} ({ctype}): pins {sorted(unknown)} not in the kit cell")
+        out.append(f"X{k} {' '.join(pins)} {ctype}")
+    if not out:
+        raise NetlistError("the netlist has no cells")
+    return out
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as f:
+            netlist = json.load(f)
+        with open(argv[2]) as f:
+            kit = kit_ports(f.read())
+        body = to_spice(netlist, kit)
+    except (OSError, ValueError, KeyError, TypeError, NetlistError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    creator = netlist.get("creator", "yosys")
+    head = [
+        f"* wz_sar: generated by scripts/synth_sar.sh ({creator}; scripts/sar_spice.py) from",
+        "* rtl/wz_sar.sv on sg13g2_stdcell. Do not edit; rebuild with scripts/synth_sar.sh OUTDIR.",
+        f"* {len(body)} kit cell instances; supply VDDL (cell VDD pins) and VSS.",
+        f".subckt {TOP} {' '.join(PORTS)} VDDL VSS",
+    ]
+    with open(argv[3], "w") as f:
+        f.write("\n".join(head + body + [f".ends {TOP}", ""]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
