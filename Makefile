@@ -19,6 +19,10 @@ build/sar/wz_sar.sp: rtl/wz_sar.sv scripts/synth_sar.sh scripts/sar_spice.py
 cal: sar
 	signoff sim signoff/weld_zero.toml cal --corner tt
 
+# D11, outside CI: VDD arrives 150 us late, after RST_N's release (doc/design_notes.rst)
+cal-late-vdd: sar
+	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u
+
 test: sar
 	$(PYTHON) -m pytest -q tests
 	bash scripts/sar_bench.sh

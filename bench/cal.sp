@@ -91,7 +91,7 @@ if (cal_ok lt vh) or (done_ok gt vh) or (s_ok lt vh) or (k_ok gt vh)
 end
 
 * DONE: must rise once, after the release
-meas tran tdone when v(done)=vh rise=1
+meas tran tdone when v(done)=vh rise=1 td=$&trel
 if (tdone lt trel)
   echo "cal bench: DONE rose before the release"
   quit 1
@@ -99,9 +99,10 @@ end
 let done_us = (tdone - trel)*1e6
 echo "done_us = $&done_us"
 
-* the first decision: K3 or K4 leaves the reset code's 0 one delay after its strobe
+* the first decision: K3 or K4 leaves the reset code's 0 one delay after its strobe (searched
+* from the release on: the lines may twitch while VDDL ramps, before the reset holds them)
 let k34 = v(xtop.k3) + v(xtop.k4)
-meas tran tfirst when k34=vh rise=1
+meas tran tfirst when k34=vh rise=1 td=$&trel
 if (tfirst lt trel)
   echo "cal bench: the code moved before the release"
   quit 1

@@ -26,6 +26,39 @@ with .nodeset, and uic all stopped too at one corner or another. With a 5 ns max
 of 9 short power-ups (three corners, nominal and two samples) went through, but a whole run
 would then take about 30 minutes. The ss_cold rows of the cal bench stay pending.
 
+The cal bench's waveforms at tt, as read (D9)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Not a failure; the record that the issue asks for. Run: ``signoff sim`` of bench/cal.sp at tt,
+nominal, schematic; plot doc/img/cal_tt.png by scripts/calwave.py from the run's cal_wave.txt.
+Read: the supplies ramp by 2.5 us; OUT - VCM dips to about -300 mV during the ramp and settles
+to -5 mV (51 x the -0.105 mV untrimmed offset) by about 6 us. RST_N rises at 17.5 us. The code
+stays at the reset code 32 through the synchroniser and one whole period; the first decision's
+strobe at 43.5 us reads CMP = 0 (OUT below VCM), so the MSB stays and the trial goes to 48;
+OUT - VCM jumps to about +360 mV (16 LSB x 0.447 mV x 51), CMP turns 1 at the next strobe and
+stays 1 through the trials 40, 36, 34 and 33, each clearing its bit; OUT - VCM halves at each
+step. DONE rises at 93.5 us (76.0 us after the release), CAL falls, and the follower reads
++0.120 mV (-0.105 mV untrimmed + one half-LSB step of 0.224 mV at code 32). The search looks as a
+SAR search should: one bit decided a period, each trial settled long before its strobe
+(settle_bound_uv_1..6 0.16 to 0.33 uV). The run took 16.6 minutes of one core (21,188 time
+points at a 20 ns maximum step) while other runs shared the machine.
+
+RST_N released before VDD arrives (D11), run once outside CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Run: ``make cal-late-vdd`` (``signoff sim`` of bench/cal.sp at tt, nominal, with
+VDD's ramp delayed by 150 us; VDDL, VCM, CLK and the RST_N release at 17.5 us as usual), on the
+schematic, before the comparator's input pair was doubled and the up-shifters got their
+power-up state (neither bears on this case).
+Outcome: with VDD absent the comparator's latch sits at 0 V, so its down-shift inverter on VDDL
+reads CMP = 1 at every strobe; the SAR cleared every bit and raised DONE at 76.0 us after the
+release, as in a normal run, with code 0 (S = 0, K = 11111). When VDD arrived at 152.5 us the
+amplifier came up with the trim at -63u: the follower read -14.2 mV (vos_after_mv) where the
+normal run reads +0.12 mV. This is D11's case: the IP cannot know, so the README's pin table
+states that RST_N stays low until VDD, VDDL and VCM are within range and for t_rst = 10 us after
+that (the bias is within 5 % before the supply ramp ends at every corner in the startup bench,
+and the CAL loop's time constant is under 1 us, so 10 us leaves more than ten of them); the cal
+bench releases RST_N at exactly that point at every corner. A power-good hold-off inside the IP
+is later work (the architecture's "beyond the specification").
+
 A '>' in a control-language let is a redirect
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Symptom: the first tt run printed "ambiguous output redirect" twice and code_final = 38.4.

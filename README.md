@@ -33,7 +33,7 @@ RESULTS_TABLE
 | VCM | 1.4 V | common-mode reference; no DC current in normal mode; in CAL at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges |
 | INP, INM, OUT | | the op-amp; OUT drives 10 kOhm \|\| 20 pF |
 | CLK | VDDL | 100 kHz calibration clock, 50 % duty |
-| RST_N | VDDL | low = calibrate from the start. **RST_N must stay low until VDD, VDDL and VCM are all within range, and for t_rst = TRST after that.** Released earlier, the code is wrong until RST_N falls again (see doc/design_notes.rst, D11) |
+| RST_N | VDDL | low = calibrate from the start. **RST_N must stay low until VDD, VDDL and VCM are all within range, and for t_rst = 10 us after that.** Released earlier, the code is wrong until RST_N falls again (see doc/design_notes.rst, D11) |
 | DONE | VDDL | high once the code is final; the trim then holds until RST_N falls |
 
 ## Use
@@ -67,3 +67,16 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `signoff/` | the configuration, the unchanged copy of the locked limits, and `pending` |
 | `tests/` | pytest tests, the Icarus benches (`tests/sar/`), planted faults (`tests/faults/`) |
 | `doc/` | interfaces, design notes, the design review table |
+
+## Design notes and review
+
+- `doc/interfaces.rst`: the ports, levels, the one sign chain and the numbers that tie the DAC,
+  the trim pair and the logic together.
+- `doc/design_notes.rst`: each design failure met (symptom, cause, fix), the reading of the cal
+  bench's waveforms at tt, and the power-up case of D11.
+- `doc/design_review.rst`: each finding of the design review (D1-D13), what was done and the
+  test or run that shows it.
+
+## CI time
+
+CI_TIME
