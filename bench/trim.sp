@@ -5,7 +5,7 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 * one wz_upshift a line (S, K0..K4, CAL) into wz_fars_dac, whose OUTP/OUTM drive TRP/TRM and
 * HP/HM the half-step pair. CAL = 0, so HP = HM = T33 and the half-step pair adds nothing.
 * The bench's code table makes S = b5 and K_i = b_i XNOR b5 for code n = b[5:0].
-* One transient, T = 1 us a code after a 3 us start: t(n) = V(OUT) - V(INP) averaged over the
+* One transient, T = 1 us a code after a 10 us start: t(n) = V(OUT) - V(INP) averaged over the
 * last 0.2 us of code n's window.
 * Figures (trim.NAME), sign chain D2 (code up -> trim up):
 *   range_mv     min(t(63) - mid, mid - t(0)), mid = (t(31) + t(32))/2; a reversed trim is
@@ -29,14 +29,17 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 .csparam vddc = {vdd}
 .csparam vddlc = {vddl}
 
-Vdd  VDD  0 dc {vdd}
-Vddl VDDL 0 dc {vddl}
+* supplies ramp from 0 (VDDL 0.1 us ahead of VDD, as in the cal bench): an operating point with
+* both up failed to converge once the up-shifters had their power-up MIMs, and a ramp from 0 needs
+* none; the codes start at t0 = 10 us, once the bias and the op-amp have settled
+Vdd  VDD  0 pwl(0 0 0.5u 0 2.5u {vdd})
+Vddl VDDL 0 pwl(0 0 0.4u 0 2.4u {vddl})
 
 * ---- the code: a 6-bit counter from pulse sources at VDDL through 1 kOhm (1 ns edges), code n
 *      held from t0 + n T to t0 + (n + 1) T; kit stdcells on VDDL make the lines as the SAR
 *      would: S = b5 through sg13g2_buf_1, K_i = b_i XNOR b5 (sg13g2_xnor2_1) then sg13g2_buf_1,
 *      CAL = 0 through sg13g2_buf_1 (D10) ----
-.param t0=3u tc=1u
+.param t0=10u tc=1u
 .csparam t0c = {t0}
 .csparam tcc = {tc}
 VB0 B0_D 0 pulse(0 {vddl} {t0 + 1*tc} 1n 1n {1*tc - 1n} {2*tc})
@@ -120,7 +123,7 @@ let dn = 0
 let range = 0
 let tstop = t0c + 64*tcc
 set tss = $&tstop
-tran 100n $tss
+tran 10n $tss 0 20n
 let vt = v(out) - v(inp)
 let vdt = v(trp) - v(trm)
 * per code: t(n) averaged over the last 0.2 us of its window, th(n) at mid-window (settling

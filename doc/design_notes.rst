@@ -17,29 +17,44 @@ could not converge while the SAR's stdcells came up near VDDL = 0.4 V. Cut down 
 alone with a ramped VDDL, the same stop came with a 1 mOhm series resistor and went away with
 the source tied straight to the pin; removing the delay chain, the flip-flops, the tie cell, the
 clock gate or the logic gates one group at a time did not remove it.
-Fix: the supplies come straight from their sources (the signal, clock and reset sources keep
-their 1 kOhm), and the maximum step is 20 ns. Still open: at ss_cold the power-up stops at
-1.33 us (VDD 1.25 V, VDDL 0.45 V), where the SAR's delay cells and synchroniser flops resolve,
-whatever the solver (KLU, SPARSE), the order (maxord 2), vntol/abstol, rshunt or gmin; a VDDL
-ramp of 20 ns, VDDL before VDD, VDD before VDDL, a 20 us ramp, an operating point at full supply
-with .nodeset, and uic all stopped too at one corner or another. With a 5 ns maximum step, 8
-of 9 short power-ups (three corners, nominal and two samples) went through, but a whole run
-would then take about 30 minutes. The ss_cold rows of the cal bench stay pending.
+Fix, in part: the supplies come straight from their sources (the signal, clock and reset
+sources keep their 1 kOhm), VDDL ramps 0.1 us ahead of VDD, the maximum step is 20 ns, and each
+up-shifter now has a power-up state (a 14 fF MIM from its latch node A to VDD and from AB to
+VSS, so the latch never starts balanced while VDDL is below the pull-downs' threshold). With
+these, the nominal runs go through at all three corners and the tt and ff_hot samples too, but
+5 of 8 ss_cold samples still stop at 1.23-1.33 us (VDD near 1.2 V, VDDL near 0.45 V), where the
+SAR's delay cells and synchroniser flops resolve. Tried without a cure there: the KLU and
+SPARSE solvers, maxord 2, looser vntol and abstol, rshunt 1e12 and 1e9 (1e10 went through once),
+gmin 1e-10, a 20 ns or 20 us VDDL ramp, VDDL 0.1 us behind VDD, VDD before VDDL, an operating
+point at full supply with .nodeset, uic, and a 1 mV pulse train forcing 5 ns breakpoints in the
+ramp (slower, no better). A 5 ns maximum step let 8 of 9 short power-ups through but would make
+each run about 30 minutes. Open: offset_after_trim at ss_cold stays pending.
+
+Trim bench's operating point failed after the up-shifters got their power-up MIMs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: in the CI run the trim bench gave no value at tt and ss_cold: gmin and source stepping
+failed, then "Transient op failed, timestep too small"; .nodeset on the latches and the bias did
+not help. The same deck with the up-shifters of the first cut converged by source stepping.
+Cause: not found; the 14 fF MIMs (with their series resistance node) changed the stepping path.
+Fix: the trim bench ramps VDDL and VDD from 0 as the cal bench does, with a 20 ns maximum step,
+and starts the codes at 10 us; signoff sim then gives range 14.12 / 12.78 / 15.53 mV and
+monotonic 1 at tt / ss_cold / ff_hot, the same figures as before the change.
 
 The cal bench's waveforms at tt, as read (D9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Not a failure; the record that the issue asks for. Run: ``signoff sim`` of bench/cal.sp at tt,
-nominal, schematic; plot doc/img/cal_tt.png by scripts/calwave.py from the run's cal_wave.txt.
+Not a failure; the record that the issue asks for. Run: the cal bench at tt, nominal,
+schematic, in the ``signoff run`` of .ci/run on a clean clone; plot doc/img/cal_tt.png by
+scripts/calwave.py from that run's cal_wave.txt. The same reading held in the first tt runs.
 Read: the supplies ramp by 2.5 us; OUT - VCM dips to about -300 mV during the ramp and settles
-to -5 mV (51 x the -0.105 mV untrimmed offset) by about 6 us. RST_N rises at 17.5 us. The code
+to -5 mV (51 x the -0.104 mV untrimmed offset) by about 6 us. RST_N rises at 17.5 us. The code
 stays at the reset code 32 through the synchroniser and one whole period; the first decision's
 strobe at 43.5 us reads CMP = 0 (OUT below VCM), so the MSB stays and the trial goes to 48;
 OUT - VCM jumps to about +360 mV (16 LSB x 0.447 mV x 51), CMP turns 1 at the next strobe and
 stays 1 through the trials 40, 36, 34 and 33, each clearing its bit; OUT - VCM halves at each
 step. DONE rises at 93.5 us (76.0 us after the release), CAL falls, and the follower reads
-+0.120 mV (-0.105 mV untrimmed + one half-LSB step of 0.224 mV at code 32). The search looks as a
++0.120 mV (-0.104 mV untrimmed + one half-LSB step of 0.224 mV at code 32). The search looks as a
 SAR search should: one bit decided a period, each trial settled long before its strobe
-(settle_bound_uv_1..6 0.16 to 0.33 uV). The run took 16.6 minutes of one core (21,188 time
+(settle_bound_uv_1..6 0.45 to 0.63 uV, against a 50 uV budget). A tt run took 16.6 minutes of one core (21,188 time
 points at a 20 ns maximum step) while other runs shared the machine.
 
 RST_N released before VDD arrives (D11), run once outside CI

@@ -49,14 +49,14 @@ figures of the whole ``signoff run``.
    * - D6
      - comparator offset understated (A_VT per device)
      - StrongARM input pair sized for 3-sigma at most 5 mV with the latch pairs counted
-     - cmp bench, 8 fixed-seed samples at tt: 3-sigma 3.96 mV (project row comparator_offset,
+     - cmp bench, 8 fixed-seed samples at tt: 3-sigma 3.96 mV in signoff sim, 3.30 mV in the CI run (project row comparator_offset,
        at most 5 mV); 0.08 mV input-referred after dividing by 51
    * - D7
      - 5 us of settling per code was not enough
      - the SAR acts a short kit-delay-cell delay after each strobe, so each code settles for
        nearly a whole 10 us period
-     - cal bench prints settle_bound_uv_1..6 before each decision strobe: 0.16 to 0.33 uV
-       at tt; the SAR's delay chain (32 kit delay cells, 11.6 / 14.8 / 10.6 ns) is over twice
+     - cal bench prints settle_bound_uv_1..6 before each decision strobe: 0.45 to 0.63 uV
+       at tt, 0.08 to 0.82 uV at ss_cold (budget 50 uV); the SAR's delay chain (32 kit delay cells, 11.6 / 14.8 / 10.6 ns) is over twice
        the comparator's decision with 1 mV plus the up-shifter (4.8 / 5.3 / 5.3 ns)
    * - D8
      - trim range used up by VDD alone
