@@ -90,10 +90,10 @@ if (cal_ok lt vh) or (done_ok gt vh) or (s_ok lt vh) or (k_ok gt vh)
   quit 1
 end
 
-* DONE: must rise once, after the release
+* DONE: must rise after the release (a measure that finds nothing leaves tdone before it)
 meas tran tdone when v(done)=vh rise=1 td=$&trel
 if (tdone lt trel)
-  echo "cal bench: DONE rose before the release"
+  echo "cal bench: DONE did not rise after the release"
   quit 1
 end
 let done_us = (tdone - trel)*1e6
@@ -104,7 +104,7 @@ echo "done_us = $&done_us"
 let k34 = v(xtop.k3) + v(xtop.k4)
 meas tran tfirst when k34=vh rise=1 td=$&trel
 if (tfirst lt trel)
-  echo "cal bench: the code moved before the release"
+  echo "cal bench: the code did not leave the reset code after the release"
   quit 1
 end
 * CLK rising edges at 3.5 us + k 10 us: the strobe is the last edge before tfirst

@@ -16,12 +16,15 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def load_rows(config):
-    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    """The [[spec]] rows of a configuration and of the files it includes, in order.
+
+    Paths are the project root's, as signoff reads them: run from the root.
+    """
     data = tomllib.loads(Path(config).read_text())
     rows = []
     include = data.get("include")
     if include:
-        rows += load_rows(Path(config).parent.parent / include)
+        rows += load_rows(include)
     return rows + data.get("spec", [])
 
 
