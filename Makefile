@@ -3,13 +3,26 @@
 #   make test      the project's tests (measurement scripts, SAR logic benches)
 #   make signoff   the whole sign-off run on every configuration in signoff/
 SHELL := /bin/bash
-PYTHON ?= python3
+# The project's Python: a venv in build/ made from the EDA Python ($PYTHON_EXE, which has the
+# klayout module) with the packages of requirements.txt; every target that runs Python sets it up
+# first, so a fresh clone with an empty HOME needs nothing by hand (D17).
+BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv
 
 all: sar
+
+venv: $(VENV)/.ok
+$(VENV)/.ok: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the SAR's stdcell netlist, generated from rtl/wz_sar.sv (never committed)
 sar: build/sar/wz_sar.sp
@@ -17,20 +30,20 @@ build/sar/wz_sar.sp: rtl/wz_sar.sv scripts/synth_sar.sh scripts/sar_spice.py
 	bash scripts/synth_sar.sh build/sar
 
 cal: sar
-	signoff sim signoff/weld_zero.toml cal --corner tt
+	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0
 
 # D11, outside CI: VDD arrives 150 us late, after RST_N's release (doc/design_notes.rst)
 cal-late-vdd: sar
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u
 
-test: sar
+test: sar venv
 	$(PYTHON) -m pytest -q tests
 	bash scripts/sar_bench.sh
 
-signoff: sar
+signoff: sar venv
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
-gmid:
+gmid: venv
 	$(PYTHON) gmid/make_tables.py
 
 pending:

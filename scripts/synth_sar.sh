@@ -39,6 +39,6 @@ tee -o $OUTDIR/stat.txt stat -liberty $LIB
 write_verilog -noattr $OUTDIR/wz_sar_synth.v
 write_json $OUTDIR/wz_sar_synth.json
 "
-python3 scripts/sar_spice.py "$OUTDIR/wz_sar_synth.json" "$KIT/spice/sg13g2_stdcell.spice" \
+"${PYTHON:-python3}" scripts/sar_spice.py "$OUTDIR/wz_sar_synth.json" "$KIT/spice/sg13g2_stdcell.spice" \
     "$OUTDIR/wz_sar.sp"
 echo "wrote $OUTDIR/wz_sar.sp and $OUTDIR/wz_sar_synth.v"
