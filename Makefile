@@ -13,7 +13,7 @@ export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset
 
 all: sar
 
@@ -35,6 +35,11 @@ cal: sar
 # D11, outside CI: VDD arrives 150 us late, after RST_N's release (doc/design_notes.rst)
 cal-late-vdd: sar
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u
+
+# D18, outside CI: whole calibrations at about +8 and -8 mV untrimmed (test cases in tests/cases/,
+# applied to copies; doc/design_notes.rst records the runs)
+cal-offset: sar
+	bash scripts/cal_offset.sh
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests

@@ -29,8 +29,8 @@
 * and PMOS at |VGS| 1.6 V at gm/ID 1.8 (gmid/sg13_hv_pmos.csv, L 0.4): strong inversion, so Ron is
 * flat over the 315 mV span. A path is at most 6 TGs (even tree 5, fold 1): under 18 kOhm, so
 * into 0.6 pF the output settles to 0.1 u within 110 ns after a full-scale code step at every
-* corner (bench/dac.sp); its thermal noise, 17 nV/rtHz per output, is divided by the trim ratio
-* 0.0444 to about 1 nV/rtHz input-referred. W 1 um keeps the injected charge and the junction
+* corner (bench/dac.sp); its thermal noise, 17 nV/rtHz per output, reaches the input multiplied
+* by the trim ratio 0.0444: sqrt(2) x 17 x 0.0444, about 1.1 nV/rtHz input-referred for the two. W 1 um keeps the injected charge and the junction
 * load of the 62 tree TGs and 4 fold TGs small (a K line sees at most 32 TGs' gates).
 
 .subckt wz_fars_dac VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
