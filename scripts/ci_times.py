@@ -1,0 +1,79 @@
+"""Splits a signoff run's time by bench, from the run folders that it leaves.
+
+    python3 scripts/ci_times.py build/signoff/weld_zero [build/signoff/wz_opamp_core ...]
+
+signoff writes each simulation's deck (run.sp) just before it starts ngspice and the log
+(run.log) as ngspice runs, so a run lasts from run.sp's modification time to run.log's. Runs are
+grouped by their folder under the run's root: spec/BENCH/... for the sign-off's own benches and
+the first folder below anything else (a fault's copy, say). For each group it prints the number of
+runs, the core-minutes (the sum of the runs' lengths) and the wall-minutes (first start to last
+end), then the totals. A root with no run, or a run folder with a deck and no log, is an error:
+the split would leave something out.
+"""
+import os
+import sys
+from pathlib import Path
+
+
+def group_of(rel: Path) -> str:
+    """spec/cal/tt.s3/run.log -> 'spec/cal'; faults/x/.../run.log -> 'faults/x'."""
+    parts = rel.parts
+    if len(parts) < 3:
+        raise ValueError(f"run folder too shallow to group: {rel}")
+    return f"{parts[0]}/{parts[1]}"
+
+
+def collect(root: Path):
+    """[(group, start, end)] for every run.sp under root."""
+    runs = []
+    for deck in sorted(root.rglob("run.sp")):
+        log = deck.with_name("run.log")
+        if not log.is_file():
+            raise ValueError(f"{deck} has no run.log beside it")
+        start, end = deck.stat().st_mtime, log.stat().st_mtime
+        if end < start:
+            raise ValueError(f"{log} is older than its deck")
+        runs.append((group_of(deck.relative_to(root)), start, end))
+    if not runs:
+        raise ValueError(f"no run.sp under {root}")
+    return runs
+
+
+def split(runs):
+    """{group: (count, core_s, wall_s)} and the totals (count, core_s, wall_s)."""
+    groups = {}
+    for g, s, e in runs:
+        groups.setdefault(g, []).append((s, e))
+    table = {}
+    for g, spans in groups.items():
+        core = sum(e - s for s, e in spans)
+        wall = max(e for _, e in spans) - min(s for s, _ in spans)
+        table[g] = (len(spans), core, wall)
+    total = (len(runs), sum(e - s for _, s, e in runs),
+             max(e for _, _, e in runs) - min(s for _, s, _ in runs))
+    return table, total
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        return 2
+    for arg in argv[1:]:
+        root = Path(arg)
+        table, total = split(collect(root))
+        print(f"{root}:")
+        print(f"  {'group':<28} {'runs':>5} {'core-min':>9} {'wall-min':>9}")
+        for g in sorted(table, key=lambda k: -table[k][1]):
+            n, core, wall = table[g]
+            print(f"  {g:<28} {n:>5} {core / 60:>9.1f} {wall / 60:>9.1f}")
+        n, core, wall = total
+        print(f"  {'all':<28} {n:>5} {core / 60:>9.1f} {wall / 60:>9.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except ValueError as err:
+        print(f"ci_times: {err}", file=sys.stderr)
+        sys.exit(1)
