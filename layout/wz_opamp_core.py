@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Draws wz_opamp_core (cells/wz_opamp_core.sp) on IHP SG13G2 and writes build/gds/wz_opamp_core.gds.
+
+Every device comes from the kit's PCells (library SG13_dev), made through KLayout one at a time
+and read into gdstk; this script places them and draws the gate straps, taps, wells and wiring.
+
+Floorplan, top to bottom, mirrored about the quad's vertical axis (x = 0):
+  row T  the five tails in one VDD well: TT1 HT1 TAIL HT2 TT2 (gates VBP, sources VDD)
+  row Q  the input quad in its own well (bulk TAIL): dummy A1 B1 B2 A2 dummy (ABBA)
+  row P  the trim and half-step devices, each in its own well (bulk = source): T1 H1 | H2 T2
+  row R  the two degeneration strings, 18 rppd units each between two shorted end dummies,
+         in substrate ties (VSS)
+Wiring: Metal1 in the devices; each device terminal is a Metal2 bar across its device; Metal3
+runs vertically from a bar to its net's Metal4 track. Every port is labelled on its Metal4 track.
+
+Usage: python layout/wz_opamp_core.py [OUT.gds]   (needs gdstk and klayout: build/venv/bin/python)
+Options for a layout fault are none: a fault is a patch to this file.
+"""
+import os
+import sys
+
+import gdstk
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KPY = f"{PDK}/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KPY, f"{KPY}/pycell4klayout-api/source/python"]
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+TOP = "wz_opamp_core"
+# GDS layers (layer, datatype)
+ACTIV, GATPOLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+NWELL, TGO, PSD = (31, 0), (44, 0), (14, 0)
+M4PIN, M4TXT = (50, 2), (50, 25)
+
+VIA = 0.19          # Via1..Via3 side
+ENC = 0.05          # metal enclosure of a via (all sides)
+STUB_W = 0.40       # Metal3 stub width
+TRACK_W = 0.60      # Metal4 track width
+M3_GAP = 0.30       # Metal3 spacing kept between stubs (rule 0.21)
+
+# ---------------------------------------------------------------------------------------------
+# PCells through KLayout, one at a time, each flattened into one gdstk cell without its texts
+_pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key in _pcells:
+        return _pcells[key]
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    tag = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
+    top = ly.create_cell(tag)
+    var = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if var is None:
+        raise SystemExit(f"the kit has no PCell {name}")
+    top.insert(kdb.CellInstArray(var.cell_index(), kdb.Trans()))
+    top.flatten(True)
+    for li in ly.layer_indexes():
+        shapes = top.shapes(li)
+        for s in list(shapes.each()):
+            if s.is_text():
+                shapes.erase(s)
+    path = os.path.join(BUILD_TMP, tag + ".gds")
+    ly.write(path)
+    lib = gdstk.read_gds(path)
+    cell = [c for c in lib.cells if c.name == tag][0]
+    _pcells[key] = cell
+    return cell
+
+
+def snap(v):
+    """To the kit's 5 nm grid."""
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, cx, cy, side):
+    cx, cy = snap(cx), snap(cy)
+    rect(cell, layer, cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
+
+
+def shapes_on(c, layer):
+    """Bounding boxes of c's polygons on layer, in c's coordinates."""
+    out = []
+    for p in c.polygons:
+        if (p.layer, p.datatype) == layer:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            out.append((x0, y0, x1, y1))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+class Core:
+    def __init__(self):
+        self.lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.top = self.lib.new_cell(TOP)
+        self.terms = []      # (net, x0, x1, y) Metal2 bars that stubs may land on
+        self.tracks = {}     # net -> y of its Metal4 track
+        self.stubs = []      # (net, x, ylo, yhi) Metal3
+        self.wells = []      # (x0, y0, x1, y1) NWell + ThickGateOx regions
+
+    def place(self, c, x, y):
+        self.top.add(gdstk.Reference(c, (x, y)))
+        if c not in self.lib.cells:
+            self.lib.add(c)
+
+    # -- a PMOS from the PCell: gate strap above its fingers, S and D bars in Metal2 -----------
+    def mos(self, x, y, w, l, ng, s, d, g, bars):
+        """Place pmosHV (w, l total width and length in um) with its active area's lower left at
+        (x, y). s, d, g: nets (even strips are sources). bars: (yS, yD) heights of the Metal2
+        bars above y. Returns the device's (x0, x1, y0, y1) active area."""
+        c = pcell("pmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng))
+        self.place(c, x, y)
+        act = shapes_on(c, ACTIV)
+        ax1 = max(b[2] for b in act)
+        h = max(b[3] for b in act)
+        strips = sorted((b for b in shapes_on(c, M1) if b[3] - b[1] > h / 2), key=lambda b: b[0])
+        fingers = sorted((b for b in shapes_on(c, GATPOLY) if b[3] - b[1] > h / 2), key=lambda b: b[0])
+        assert len(strips) == ng + 1 and len(fingers) == ng, (len(strips), len(fingers))
+        top = y + h
+        # gate strap: poly bar over the finger ends, one contact a finger, Metal1 and Metal2 bars
+        gx0, gx1 = x + fingers[0][0], x + fingers[-1][2]
+        rect(self.top, GATPOLY, gx0, top + 0.10, gx1, top + 0.66)
+        for f in fingers:
+            square(self.top, CONT, x + (f[0] + f[2]) / 2, top + 0.45, 0.16)
+        rect(self.top, M1, gx0, top + 0.30, gx1, top + 1.00)
+        rect(self.top, M2, gx0, top + 0.50, gx1, top + 1.00)
+        for f in fingers[:: max(1, ng // 4)] + [fingers[-1]]:
+            square(self.top, VIA1, x + (f[0] + f[2]) / 2, top + 0.75, VIA)
+        self.terms.append((g, gx0, gx1, top + 0.75))
+        # source and drain bars across the device, one via a strip
+        sx0, sx1 = x + strips[0][0] - 0.1, x + strips[-1][2] + 0.1
+        for k, (net, yb) in enumerate(((s, bars[0]), (d, bars[1]))):
+            rect(self.top, M2, sx0, y + yb - 0.25, sx1, y + yb + 0.25)
+            for i, st in enumerate(strips):
+                if i % 2 == k:
+                    cx = x + (st[0] + st[2]) / 2
+                    rect(self.top, M1, cx - 0.145, y + yb - 0.25, cx + 0.145, y + yb + 0.25)
+                    square(self.top, VIA1, cx, y + yb, VIA)
+            self.terms.append((net, sx0, sx1, y + yb))
+        return (x, x + ax1, y, top), strips, fingers
+
+    def dummy_tie(self, x, y, area, strips, fingers, net):
+        """A dummy: its gate strap joined to its outer strips in Metal1 (all on one net)."""
+        top = area[3]
+        rect(self.top, M1, x + strips[0][0], top + 0.30, x + strips[-1][2], top + 1.00)
+        for st in (strips[0], strips[-1]):
+            rect(self.top, M1, x + st[0], top - 0.5, x + st[2], top + 1.0)
+
+    # -- taps --------------------------------------------------------------------------------
+    def ntap(self, x0, x1, y, net):
+        """An n-tap strip 1 um high (NBL.a) from x0 to x1, bottom at y, on net through Metal2."""
+        c = pcell("ntap1", w=f"{round(x1 - x0, 2)}u", l="1u")
+        self.place(c, x0, y)
+        rect(self.top, M2, x0 + 0.08, y + 0.25, x1 - 0.08, y + 0.75)
+        n = max(2, int((x1 - x0) / 4))
+        for i in range(n):
+            square(self.top, VIA1, x0 + 0.5 + i * (x1 - x0 - 1.0) / (n - 1), y + 0.5, VIA)
+        self.terms.append((net, x0 + 0.08, x1 - 0.08, y + 0.5))
+
+    def ptap(self, x0, x1, y, net):
+        c = pcell("ptap1", w=f"{round(x1 - x0, 2)}u", l="1u")
+        self.place(c, x0, y)
+        rect(self.top, M2, x0 + 0.2, y + 0.25, x1 - 0.2, y + 0.75)
+        n = max(2, int((x1 - x0) / 4))
+        for i in range(n):
+            square(self.top, VIA1, x0 + 0.5 + i * (x1 - x0 - 1.0) / (n - 1), y + 0.5, VIA)
+        self.terms.append((net, x0 + 0.2, x1 - 0.2, y + 0.5))
+
+    def well(self, x0, y0, x1, y1):
+        rect(self.top, NWELL, x0, y0, x1, y1)
+        rect(self.top, TGO, x0, y0, x1, y1)
+        self.wells.append((x0, y0, x1, y1))
+
+    # -- a degeneration string: n units in series between end dummies -------------------------
+    def string(self, xc, y, n, a, b, vss, ptap_lo, ptap_hi, ext):
+        """n rppd units (w = 1 um, l = 8 um) at a 2 um pitch centred on xc, bodies from y to y + 8,
+        in series from a (unit 1, top) to b (unit n, top), with a shorted dummy at each end tied to
+        the substrate ties below (ptap_lo) and above (ptap_hi). The Metal2 bar on each end runs
+        ext um outwards, over the dummy, so that two strings' stubs need not meet."""
+        c = pcell("rppd", w="1u", l="8u", b="0")
+        pitch = 2.0
+        x0 = xc - (n + 2) * pitch / 2 + 0.5
+        pads = {}
+        for i in range(n + 2):
+            xi = x0 + i * pitch
+            self.place(c, xi, y)
+            pads[i] = (xi, xi + 1.0)
+        # Metal1 pads of the PCell: (0.02..0.98, -0.43..-0.13) and (.., 8.13..8.43)
+        lo, hi = (y - 0.43, y - 0.13), (y + 8.13, y + 8.43)
+        for i in range(1, n):
+            yy = lo if i % 2 == 1 else hi
+            rect(self.top, M1, pads[i][0] + 0.02, yy[0], pads[i + 1][1] - 0.02, yy[1])
+        for i in (0, n + 1):   # dummies: both ends to the substrate ties
+            rect(self.top, M1, pads[i][0] + 0.3, ptap_lo, pads[i][1] - 0.3, lo[1])
+            rect(self.top, M1, pads[i][0] + 0.3, hi[0], pads[i][1] - 0.3, ptap_hi)
+        for i, net, out in ((1, a, -ext), (n, b, ext)):
+            cx = (pads[i][0] + pads[i][1]) / 2
+            bx0, bx1 = sorted((cx, cx + out))
+            bx0, bx1 = min(bx0, pads[i][0] + 0.02), max(bx1, pads[i][1] - 0.02)
+            rect(self.top, M2, bx0, hi[0] - 0.1, bx1, hi[1] + 0.1)
+            square(self.top, VIA1, cx - 0.21, (hi[0] + hi[1]) / 2, VIA)
+            square(self.top, VIA1, cx + 0.21, (hi[0] + hi[1]) / 2, VIA)
+            self.terms.append((net, bx0, bx1, (hi[0] + hi[1]) / 2))
+        return x0 - 0.5, x0 + (n + 2) * pitch - 0.5
+
+    # -- wiring: a Metal3 stub from each bar to its net's Metal4 track --------------------------
+    def free(self, x, ylo, yhi, net):
+        for n, sx, lo, hi in self.stubs:
+            if abs(sx - x) < STUB_W + M3_GAP and lo < yhi + M3_GAP and ylo < hi + M3_GAP:
+                return False
+        return True
+
+    def route(self, xmin, xmax):
+        spans = {}
+        # the widest first: a long bar can move its stub where a short one cannot
+        for net, x0, x1, yb in sorted(self.terms, key=lambda t: t[2] - t[1]):
+            if net not in self.tracks:
+                raise SystemExit(f"no track for net {net}")
+            yt = self.tracks[net]
+            ylo, yhi = min(yb, yt) - 0.2, max(yb, yt) + 0.2
+            lo, hi = x0 + 0.3, x1 - 0.3
+            mid = (lo + hi) / 2
+            cands = sorted({round(lo + k * 0.05, 3) for k in range(int((hi - lo) / 0.05) + 1)}, key=lambda v: abs(v - mid))
+            x = next((c for c in cands if self.free(c, ylo, yhi, net)), None)
+            if x is None:
+                raise SystemExit(f"no room for a Metal3 stub of {net} at bar y={yb:.2f} x={x0:.2f}..{x1:.2f}")
+            self.stubs.append((net, x, ylo, yhi))
+            rect(self.top, M3, x - STUB_W / 2, ylo, x + STUB_W / 2, yhi)
+            square(self.top, VIA2, x, yb, VIA)
+            square(self.top, VIA3, x, yt, VIA)
+            a, b = spans.get(net, (x, x))
+            spans[net] = (min(a, x), max(b, x))
+        for net, yt in self.tracks.items():
+            a, b = spans.get(net, (0, 0))
+            if net in PORTS:
+                a, b = min(a, xmin), max(b, xmax)
+            rect(self.top, M4, a - 0.5, yt - TRACK_W / 2, b + 0.5, yt + TRACK_W / 2)
+            if net in PORTS:
+                rect(self.top, M4PIN, xmin, yt - TRACK_W / 2, xmin + 2.0, yt + TRACK_W / 2)
+                self.top.add(gdstk.Label(net, (xmin + 1.0, yt), layer=M4TXT[0], texttype=M4TXT[1]))
+
+
+WM = 0.8
+PORTS = ["VDD", "VSS", "VBP", "AINP", "AINM", "TRP", "TRM", "HP", "HM", "FP", "FM"]
+
+
+def build():
+    k = Core()
+    gap = 1.0          # active to active between devices in one well
+    wgap = 3.0         # between wells of different nets (NW.b1 1.8)
+    # WM: a well's margin around its taps (NW.e1 0.62); one rectangle a well, so that the
+    # generated buried layer (NWell less 1 um) has no notch against the taps' nBuLay (NBL.b)
+
+    # ---- row R: degeneration strings (bottom), ties above and below each -------------------
+    yR = 0.0
+    k.ptap(-24.0, 24.0, yR, "VSS")
+    xa, xb = k.string(0.0, yR + 2.5, 18, "TS1", "TS2", "VSS", yR + 0.5, yR + 12.5, ext=1.5)
+    k.ptap(-24.0, 24.0, yR + 12.0, "VSS")
+    xa, xb = k.string(0.0, yR + 14.5, 18, "HS1", "HS2", "VSS", yR + 12.5, yR + 24.5, ext=4.0)
+    k.ptap(-24.0, 24.0, yR + 24.0, "VSS")
+
+    # ---- row P: trim and half-step devices, each in its own well ---------------------------
+    yP = 36.0          # active bottom
+    wP, pitchP = 7.32, 7.32 + 2 * 0.3 + 2 * WM + wgap + 1.0
+    order = [("T1", "TRP", "TS1", "FP"), ("H1", "HP", "HS1", "FP"), ("H2", "HM", "HS2", "FM"), ("T2", "TRM", "TS2", "FM")]
+    xs = [-2 * pitchP + 0.5 * (pitchP - wP), -pitchP + 0.5 * (pitchP - wP), 0.5 * (pitchP - wP), pitchP + 0.5 * (pitchP - wP)]
+    for (name, g, s, d), x in zip(order, xs):
+        area, strips, fingers = k.mos(x, yP, 200, 0.5, 8, s, d, g, bars=(8.0, 16.0))
+        x0, x1 = area[0] - 0.3, area[1] + 0.3
+        k.ntap(x0, x1, yP - 2.0, s)
+        k.ntap(x0, x1, area[3] + 1.6, s)
+        k.well(x0 - WM, yP - 2.0 - WM, x1 + WM, area[3] + 2.6 + WM)
+    topP = yP + 25.0 + 2.6 + WM
+
+    # ---- row Q: the input quad, ABBA with a dummy at each end, one well (TAIL) ---------------
+    yQ = topP + 14.0
+    wq = 38.38         # active width of a w = 280 um, l = 2 um, ng = 16 device
+    wd = 5.06          # a dummy: two fingers of the same size
+    widths = [wd, wq, wq, wq, wq, wd]
+    total = sum(widths) + gap * (len(widths) - 1)
+    x = -total / 2
+    quad = [("DL", "TAIL", "TAIL"), ("A1", "AINP", "FP"), ("B1", "AINM", "FM"), ("B2", "AINM", "FM"), ("A2", "AINP", "FP"), ("DR", "TAIL", "TAIL")]
+    for (name, g, d), wdt in zip(quad, widths):
+        if name.startswith("D"):
+            area, strips, fingers = k.mos(x, yQ, 35, 2, 2, "TAIL", "TAIL", "TAIL", bars=(6.0, 11.0))
+            k.dummy_tie(x, yQ, area, strips, fingers, "TAIL")
+        else:
+            area, strips, fingers = k.mos(x, yQ, 280, 2, 16, "TAIL", d, g, bars=(6.0, 11.0))
+        x += wdt + gap
+    k.ntap(-total / 2, total / 2, yQ - 2.0, "TAIL")
+    k.ntap(-total / 2, total / 2, yQ + 17.5 + 1.6, "TAIL")
+    k.well(-total / 2 - WM, yQ - 2.0 - WM, total / 2 + WM, yQ + 17.5 + 2.6 + WM)
+    topQ = yQ + 17.5 + 2.6 + WM
+
+    # ---- row T: the five tails in one VDD well -----------------------------------------------
+    yT = topQ + 12.0
+    wt, ws = 70.38, 9.06
+    tails = [("TT1", 50, 2, "TS1", ws), ("HT1", 50, 2, "HS1", ws), ("TAIL", 320, 16, "TAIL", wt), ("HT2", 50, 2, "HS2", ws), ("TT2", 50, 2, "TS2", ws)]
+    total_t = sum(t[4] for t in tails) + 2 * gap * (len(tails) - 1)
+    x = -total_t / 2
+    for name, w, ng, d, wdt in tails:
+        k.mos(x, yT, w, 4, ng, "VDD", d, "VBP", bars=(6.0, 12.0))
+        x += wdt + 2 * gap
+    k.ntap(-total_t / 2, total_t / 2, yT - 2.0, "VDD")
+    k.ntap(-total_t / 2, total_t / 2, yT + 25.0 + 1.6, "VDD")
+    k.well(-total_t / 2 - WM, yT - 2.0 - WM, total_t / 2 + WM, yT + 25.0 + 2.6 + WM)
+    topT = yT + 25.0 + 2.6 + WM
+
+    # ---- Metal4 tracks ---------------------------------------------------------------------
+    def band(y0, nets):
+        for i, n in enumerate(nets):
+            k.tracks[n] = y0 + i * 1.2
+    band(yR + 26.5, ["VSS", "TS1", "TS2", "HS1", "HS2"])
+    band(topP + 2.0, ["FP", "FM", "TRP", "TRM", "HP", "HM"])
+    band(topQ + 2.0, ["TAIL", "AINP", "AINM"])
+    band(topT + 1.0, ["VDD", "VBP"])
+    xmin = -total / 2 - 1.0
+    xmax = total / 2 + 1.0
+    k.route(xmin, xmax)
+    return k
+
+
+def main():
+    global BUILD_TMP
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wz_opamp_core.gds"
+    BUILD_TMP = os.path.join(os.path.dirname(out) or ".", "pcells")
+    os.makedirs(BUILD_TMP, exist_ok=True)
+    k = build()
+    k.lib.write_gds(out)
+    (x0, y0), (x1, y1) = k.top.bounding_box()
+    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+BUILD_TMP = "build/gds/pcells"
+if __name__ == "__main__":
+    main()
