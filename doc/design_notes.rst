@@ -307,3 +307,58 @@ Fix (first cut)
   Full DC supplies from time zero with ``uic`` (every node starts at 0 V, the SR latch from its
   .ic). The whole search then runs at ss_cold and tt. The cal bench's power-up from zero at
   ss_cold may meet the same stop.
+
+Drawn op-amp core
+-----------------
+
+layout/wz_opamp_core.py (gdstk; every device from the kit's PCells through KLayout, one at a time)
+draws wz_opamp_core into build/gds/wz_opamp_core.gds (``make layout``, about 1 s; never
+committed). Picture: doc/img/wz_opamp_core.png (layout/plot_layout.py). Floorplan, top to bottom,
+mirrored about the quad's axis: the five tails in one VDD well (TT1 HT1 TAIL HT2 TT2); the input
+quad in one well on TAIL, A1 B1 B2 A2 (ABBA) between two shorted two-finger dummies; the trim and
+half-step devices T1 H1 | H2 T2, each in its own well on its source; the two degeneration strings,
+18 rppd units each between two shorted end dummies, between substrate-tie rows (VSS). Every well
+has an n-tap row above and below its devices (LU.a: no P+ active over 20 um from a tie). Each
+device terminal is a Metal2 bar across the device, Metal3 runs from it to its net's Metal4 track,
+and each port is labelled on its track. 171.6 x 142.2 um (24,412 um^2).
+
+The schematic is unchanged: LVS drops the shorted dummies and merges the fingers and the series
+units, so cells/wz_opamp_core.sp matches as written.
+
+Results (``signoff run signoff/wz_opamp_core.toml``, 2026-12-22, 17 s, SIGNOFF PASS): DRC zero
+errors (the kit's main and extra KLayout rules), LVS 49 devices and 11 ports match, extracted
+wiring capacitance 1105 fF (C only; TAIL 388 fF, AINP 212 fF, AINM 201 fF, FP 105 fF, FM 114 fF).
+Phase margin on the extraction (ac bench, extracted): 77.92 deg at tt, 80.57 deg at ss_cold,
+72.35 deg at ff_hot (schematic at tt, ``signoff sim ... --schematic``: 77.44 deg). The planted
+layout fault quad_gate_swapped (B2's gate strap on AINP) is caught by lvs.
+
+First DRC of the drawn core: six rules broken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  ``signoff run signoff/wz_opamp_core.toml --only drc``: NW.e1 (36), NBL.b (4), M1.b (4), V1.b (4),
+  V3.a (7) and via1_drw_Offgrid (528); LVS already matched.
+Cause
+  Wells drawn 0.5 um around the n-taps (NW.e1 asks 0.62 in thick oxide), and narrower than the
+  PCells' own wells, so the deck's generated buried layer (NWell less 1 um) had a notch against
+  the taps' nBuLay (NBL.b); via centres off the 5 nm grid; two vias on one resistor pad 0.21 um
+  apart; two Metal3 stubs of one net close enough for their Via3s to merge; a dummy's gate strap
+  0.11 um from its outer strip.
+Fix
+  One well rectangle 0.8 um around its taps and devices; every coordinate snapped to 5 nm; pad
+  vias 0.23 um apart; stubs of the same net kept apart like any others; the dummy's strap drawn
+  across its outer strips. Zero errors since.
+
+Extracted core: the ac bench's operating point at tt needs ngspice's transient fallback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  With the extraction, the ac analysis's own operating point at tt fails gmin and source stepping
+  and is found by the transient fallback ("singular matrix" at a string node during stepping);
+  signoff notes it. The deck's first ``op`` (source stepping) gives the same V(OUT), 1.3999 V, and
+  ss_cold and ff_hot converge directly. The schematic converges directly at tt.
+Cause
+  Not found. Not the shorted dummies, the coupling capacitors or the extracted junction areas:
+  a copy of the tt deck without each of them still fails the same way. The extraction writes each
+  quad and pair device as 8 or 16 single-finger devices, the schematic one device with ng.
+Status
+  Open (a note, not a failure): the figures at tt come from the transient fallback's operating
+  point, which agrees with the first op.
