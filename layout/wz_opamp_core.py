@@ -14,7 +14,7 @@ Wiring: Metal1 in the devices; each device terminal is a Metal2 bar across its d
 runs vertically from a bar to its net's Metal4 track. Every port is labelled on its Metal4 track.
 
 Usage: python layout/wz_opamp_core.py [OUT.gds]   (needs gdstk and klayout: build/venv/bin/python)
-Options for a layout fault are none: a fault is a patch to this file.
+A planted layout fault is a patch to this file (tests/faults/quad_gate_swapped.patch).
 """
 import os
 import sys
@@ -219,7 +219,7 @@ class Core:
 
     def route(self, xmin, xmax):
         spans = {}
-        # the widest first: a long bar can move its stub where a short one cannot
+        # the shortest bars first: a long bar can move its stub where a short one cannot
         for net, x0, x1, yb in sorted(self.terms, key=lambda t: t[2] - t[1]):
             if net not in self.tracks:
                 raise SystemExit(f"no track for net {net}")
