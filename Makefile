@@ -2,6 +2,7 @@
 #   make cal       the main job: power-up calibration of the whole circuit at typical (tt, 3.3 V, 27 C)
 #   make test      the project's tests (measurement scripts, SAR logic benches)
 #   make signoff   the whole sign-off run on every configuration in signoff/
+#   make layout    the drawn op-amp core, build/gds/wz_opamp_core.gds (before sign-off)
 SHELL := /bin/bash
 # The project's Python: a venv in build/ made from the EDA Python ($PYTHON_EXE, which has the
 # klayout module) with the packages of requirements.txt; every target that runs Python sets it up
@@ -13,7 +14,7 @@ export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout
 
 all: sar
 
@@ -29,11 +30,17 @@ sar: build/sar/wz_sar.sp
 build/sar/wz_sar.sp: rtl/wz_sar.sv scripts/synth_sar.sh scripts/sar_spice.py
 	bash scripts/synth_sar.sh build/sar
 
-cal: sar
+# the drawn op-amp core from the kit's PCells (never committed); always redrawn, in about a second,
+# so that a planted layout fault's patched script draws its own GDS
+layout: venv
+	mkdir -p build/gds
+	$(PYTHON) layout/wz_opamp_core.py build/gds/wz_opamp_core.gds
+
+cal: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0
 
 # D11, outside CI: VDD arrives 150 us late, after RST_N's release (doc/design_notes.rst)
-cal-late-vdd: sar
+cal-late-vdd: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u
 
 # D18, outside CI: whole calibrations at about +8 and -8 mV untrimmed (test cases in tests/cases/,
@@ -45,7 +52,7 @@ test: sar venv
 	$(PYTHON) -m pytest -q tests
 	bash scripts/sar_bench.sh
 
-signoff: sar venv
+signoff: sar venv layout
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 gmid: venv
