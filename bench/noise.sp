@@ -1,32 +1,104 @@
 * weld-zero noise bench: input-referred noise density of the amplifier at 10 kHz (.noise)
 * wz_opamp as a follower with wz_cal_sw in normal mode in the input path (both series switches
 * are in the signal path: INP pin -> AINP, OUT -> INM pin -> AINM), wire loads on AINP/AINM,
-* OUT loaded 10 kOhm || 20 pF, bias from wz_bias, trim and half-step gates at a mid DAC level.
+* OUT loaded 10 kOhm || 20 pF, bias from wz_bias. Trim and half-step gates from wz_fars_dac at
+* code 32 with CAL = 0, and CAL of the switches from its up-shifter, all driven from sources at
+* {vddl} through kit stdcells (D14), so the DAC tree's thermal noise on the trim gates counts.
 * The bench's own source resistors (1 kOhm) are noiseless (noisy=0) so the figure is the IP's.
 * Prints en_10k_nv = the input-referred density at 10 kHz in nV/rtHz (no KLU).
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
+.include cells/wz_fars_dac.sp
+.include cells/wz_upshift.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 VDD vdd 0 {vdd}
 XB vdd 0 vbp vbpc vbnc vbn wz_bias
-RCAL cal 0 1k noisy=0
-RCALB calb vdd 1k noisy=0
 VCMS vcms 0 1.4
 RVCM vcms vcm 1k noisy=0
 CVCM vcm 0 1n
 VINS vins 0 dc 1.4 ac 1
 RINS vins inp 1k noisy=0
-RT1 vdd tmid 56.6k noisy=0
-RT2 tmid 0 41.7k noisy=0
-CT tmid 0 1n
-XSW vdd 0 cal calb inp out vcm out ainp ainm wz_cal_sw
+* ---- trim and half-step gates from the shipped interface, as in wz_top: wz_fars_dac at code 32
+*      (b5 = 1, b4..b0 = 0) with CAL = 0. Sources at VDDL through 1 kOhm into kit stdcells on
+*      VDDL make the lines as the SAR would (D10, D14): S = b5 through sg13g2_buf_1, K_i = b_i
+*      XNOR b5 (sg13g2_xnor2_1, here 0) then sg13g2_buf_1, CAL = 0 through sg13g2_buf_1; one
+*      wz_upshift a line into wz_fars_dac (OUTP = TRP, OUTM = TRM, HP, HM; with CAL = 0,
+*      HP = HM = T33) ----
+VDDL VDDL 0 dc {vddl}
+VB5  B5_D 0 dc {vddl}
+VBLO BLO_D 0 dc 0
+RB5  B5_D B5 1k noisy=0
+RB0  BLO_D B0 1k noisy=0
+RB1  BLO_D B1 1k noisy=0
+RB2  BLO_D B2 1k noisy=0
+RB3  BLO_D B3 1k noisy=0
+RB4  BLO_D B4 1k noisy=0
+RBC  BLO_D CAL_A 1k noisy=0
+XxK0 K0_A B0 B5 VDDL 0 sg13g2_xnor2_1
+XxK1 K1_A B1 B5 VDDL 0 sg13g2_xnor2_1
+XxK2 K2_A B2 B5 VDDL 0 sg13g2_xnor2_1
+XxK3 K3_A B3 B5 VDDL 0 sg13g2_xnor2_1
+XxK4 K4_A B4 B5 VDDL 0 sg13g2_xnor2_1
+XbS   S   B5    VDDL 0 sg13g2_buf_1
+XbK0  K0  K0_A  VDDL 0 sg13g2_buf_1
+XbK1  K1  K1_A  VDDL 0 sg13g2_buf_1
+XbK2  K2  K2_A  VDDL 0 sg13g2_buf_1
+XbK3  K3  K3_A  VDDL 0 sg13g2_buf_1
+XbK4  K4  K4_A  VDDL 0 sg13g2_buf_1
+XbCAL CAL CAL_A VDDL 0 sg13g2_buf_1
+XusS   vdd 0 VDDL S   SH   SH_B   wz_upshift
+XusK0  vdd 0 VDDL K0  K0H  K0H_B  wz_upshift
+XusK1  vdd 0 VDDL K1  K1H  K1H_B  wz_upshift
+XusK2  vdd 0 VDDL K2  K2H  K2H_B  wz_upshift
+XusK3  vdd 0 VDDL K3  K3H  K3H_B  wz_upshift
+XusK4  vdd 0 VDDL K4  K4H  K4H_B  wz_upshift
+XusCAL vdd 0 VDDL CAL CALH CALH_B wz_upshift
+Xdac vdd 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
++ TRP TRM HP HM wz_fars_dac
+* estimated wire loads, as in wz_top
+XcTRP TRP 0 cparasitic c=20f
+XcTRM TRM 0 cparasitic c=20f
+XcHP  HP  0 cparasitic c=20f
+XcHM  HM  0 cparasitic c=20f
+XcSH   SH    0 cparasitic c=30f
+XcSHB  SH_B  0 cparasitic c=30f
+XcK0   K0H   0 cparasitic c=30f
+XcK0B  K0H_B 0 cparasitic c=30f
+XcK1   K1H   0 cparasitic c=30f
+XcK1B  K1H_B 0 cparasitic c=30f
+XcK2   K2H   0 cparasitic c=30f
+XcK2B  K2H_B 0 cparasitic c=30f
+XcK3   K3H   0 cparasitic c=30f
+XcK3B  K3H_B 0 cparasitic c=30f
+XcK4   K4H   0 cparasitic c=30f
+XcK4B  K4H_B 0 cparasitic c=30f
+XcCAL  CALH  0 cparasitic c=30f
+XcCALB CALH_B 0 cparasitic c=30f
+XSW vdd 0 CALH CALH_B inp out vcm out ainp ainm wz_cal_sw
 XCWP ainp 0 cparasitic c=100f
 XCWM ainm 0 cparasitic c=100f
-XOA vdd 0 ainp ainm out tmid tmid tmid tmid vbp vbpc vbnc vbn wz_opamp
+XOA vdd 0 ainp ainm out TRP TRM HP HM vbp vbpc vbnc vbn wz_opamp
 RL out 0 10k noisy=0
 CL out 0 20p
+
+* rshunt (10 GOhm to ground on every node) gives the calibration network, an island cut at both
+* ends in normal mode, a DC path: without it the operating point with the DAC and its up-shifters
+* failed at tt, and with 1 TOhm (as in the thd bench) at ss_cold; 10 GOhm is over 1000 times the
+* highest node resistance here (about 5 MOhm at X, from the gain) and draws under 0.4 nA a node
+.options rshunt=1e10
+* operating point: the up-shifters' latches and the bias core are bistable, so the solver is told
+* their states at code 32 (S = 1, K = 0, CAL = 0) and the started bias (as the startup bench does)
+.nodeset v(xuss.a)=0 v(xuss.ab)={vdd} v(sh)={vdd} v(sh_b)=0 v(s)={vddl}
+.nodeset v(xusk0.a)={vdd} v(xusk0.ab)=0 v(k0h)=0 v(k0h_b)={vdd} v(k0)=0
+.nodeset v(xusk1.a)={vdd} v(xusk1.ab)=0 v(k1h)=0 v(k1h_b)={vdd} v(k1)=0
+.nodeset v(xusk2.a)={vdd} v(xusk2.ab)=0 v(k2h)=0 v(k2h_b)={vdd} v(k2)=0
+.nodeset v(xusk3.a)={vdd} v(xusk3.ab)=0 v(k3h)=0 v(k3h_b)={vdd} v(k3)=0
+.nodeset v(xusk4.a)={vdd} v(xusk4.ab)=0 v(k4h)=0 v(k4h_b)={vdd} v(k4)=0
+.nodeset v(xuscal.a)={vdd} v(xuscal.ab)=0 v(calh)=0 v(calh_b)={vdd} v(cal)=0
+.nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 
 .control
 set num_threads=1
