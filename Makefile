@@ -13,7 +13,7 @@ export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv crossings
 
 all: sar
 
@@ -35,6 +35,17 @@ cal: sar
 # D11, outside CI: VDD arrives 150 us late, after RST_N's release (doc/design_notes.rst)
 cal-late-vdd: sar
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u
+
+# the short benches at the specification's crossings, and the step response at the three corners,
+# once and outside CI (bench/crossings.toml; doc/design_notes.rst, "Crossings and step response"):
+# the table of figures and misses is build/signoff/crossings.rst
+CROSS_CORNERS := ss_3v6_cold,ff_3v0_hot,ss_cold_rbcs,ff_hot_rwcs
+CROSS_BENCHES := startup trim ac cmp dac upshift step
+CROSS_JOBS ?= 2
+crossings: venv
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
+	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
+	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests
