@@ -9,7 +9,7 @@
 * OUT loaded 10 kOhm || 20 pF. The locked row runs it at vdd = 3.0.
 * THD from a coherent DFT (in the .control block) of 4 periods after 2 settled periods, 2000 points a period,
 * harmonics 2..9. The simulator's floor (tight tolerances, 0.5 us maximum step) is checked in
-* doc/design_notes_amp.rst.
+* doc/design_notes.rst ("Simulator floor of the thd bench").
 * Prints thd_db, and gain_cl: the closed-loop gain measured, the fundamental of OUT over that of
 * the source's open-circuit voltage (real part of the complex ratio, so its sign is the gain's).
 .include cells/wz_opamp.sp

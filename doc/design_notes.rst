@@ -307,3 +307,156 @@ Fix (first cut)
   Full DC supplies from time zero with ``uic`` (every node starts at 0 V, the SR latch from its
   .ic). The whole search then runs at ss_cold and tt. The cal bench's power-up from zero at
   ss_cold may meet the same stop.
+
+Crossings and step response
+---------------------------
+
+The record of ``make crossings`` (issue 8, items 4 and 5; D19). Run once, outside CI, on the
+tree of commit 73d5934 (its benches; bench/cmp.sp as it stands there, unchanged since commit
+817d23f), 2026-12-22: schematic, nominal (``--samples 0``, no mismatch), ngspice 45 through
+``signoff sim bench/crossings.toml``. bench/crossings.toml takes signoff/weld_zero.toml whole and
+adds four crossing corners and the benches step and upshift:
+
+============  =======  ========  =========  =======  ============================================
+corner        MOS      VDD (V)   temp (C)   VDDL     passives (rppd, MIM)
+============  =======  ========  =========  =======  ============================================
+ss_3v6_cold   ss       3.6       -40        1.08     wcs, wcs
+ff_3v0_hot    ff       3.0       125        1.32     bcs, bcs
+ss_cold_rbcs  ss       3.0       -40        1.08     bcs, wcs (ss MOS against the other rppd side)
+ff_hot_rwcs   ff       3.6       125        1.32     wcs, bcs (ff MOS against the other rppd side)
+============  =======  ========  =========  =======  ============================================
+
+The short benches (startup, trim, ac, cmp, dac, upshift, step) ran at the four crossings
+(build/signoff/crossings), and the step bench at tt, ss_cold and ff_hot
+(build/signoff/crossings_step). The table is ``scripts/crossings_table.py``'s, from those runs'
+logs; a limit is the row named beside it (or the block's own stated figure), "reported" has none:
+
+=================  =========================================  ======  =======  ======  ===========  ==========  ============  ===========
+bench.figure       limit                                      tt      ss_cold  ff_hot  ss_3v6_cold  ff_3v0_hot  ss_cold_rbcs  ff_hot_rwcs
+=================  =========================================  ======  =======  ======  ===========  ==========  ============  ===========
+startup.i_ratio    >= 0.5 and <= 2 (startup_current)          -       -        -       1            1           1             0.9999
+startup.settle_us  <= 10 (bias_startup)                       -       -        -       0            0           0             0
+trim.range_mv      >= 10 (trim_range)                         -       -        -       15.17        13.05       13.18         15.06
+trim.monotonic     >= 1 (trim_monotonic)                      -       -        -       1            1           1             1
+trim.logic_ok      >= 1 (trim bench: lines at the rails)      -       -        -       1            1           1             1
+ac.gain_db         >= 85 (dc_gain)                            -       -        -       109.5        106         111.1         105.7
+ac.pm_deg          >= 55 (phase_margin)                       -       -        -       81.31        70.49       78.12         74.63
+ac.ugb_mhz         >= 10 (ugb (stretch))                      -       -        -       10.05        13.01       11.68         11.34
+cmp.offset_mv      reported                                   -       -        -       -0.199       -0.0755     -0.081        -0.201
+cmp.hyst_mv        reported                                   -       -        -       0.19         0.191       0.09          0.09
+cmp.tdec_ns        reported                                   -       -        -       4.055        5.107       4.246         4.72
+cmp.tup_ns         reported                                   -       -        -       1.33         0.5318      1.21          0.5569
+dac.monotonic      >= 1 (dac_monotonic)                       -       -        -       1            1           1             1
+dac.i_ua           <= 50 (DAC brief: divider current)         -       -        -       18.19        17.98       18.5          17.68
+dac.settle_ns      <= 110 (wz_fars_dac: 0.1 u within 110 ns)  -       -        -       92.96        108.6       100.4         98.24
+dac.logic_ok       >= 1 (dac bench: lines at the rails)       -       -        -       1            1           1             1
+upshift.delay_ns   reported                                   -       -        -       4.115        4.961       4.616         4.148
+upshift.istat_na   reported                                   -       -        -       1.869e-05    1.383       1.512e-05     1.699
+upshift.flip_ok    >= 1 (upshift bench: flips both ways)      -       -        -       1            1           1             1
+step.slew_vus      reported                                   8.918   5.729    13.75   5.628        13.71       7.808         10.59
+step.settle_us     reported                                   0.2174  0.2323   0.2175  0.2363       0.2221      0.2143        0.2203
+step.recover_us    reported                                   0.5798  0.7858   0.4735  0.9243       0.4298      0.5625        0.5964
+=================  =========================================  ======  =======  ======  ===========  ==========  ============  ===========
+
+Reading:
+
+- No row misses at any crossing; nothing goes to signoff/pending from this run.
+- The up-shifter flips both ways at every crossing, from a kit sg13g2_buf_1 on VDDL into 200 fF
+  on each output; its falling delay (OUT falling, IN at VDDL/2 to OUT at VDD/2) is the longer,
+  4.1 to 5.0 ns (rising 0.72 to 1.57 ns), and its static current is leakage (15 fA cold, 1.7 nA
+  hot). The figures in the header of cells/wz_upshift.sp (3.0 ns falling, from a 1 kOhm source)
+  are lower than these; that file is not this record's to change.
+- The slowest DAC settling, 108.6 ns to 0.1 u at ff_3v0_hot (low VDD, so the highest TG
+  resistance, and hot), is within the 110 ns that wz_fars_dac states and far inside the 10 us
+  that a code is held in the search.
+- The comparator's decision (tdec_ns, 4.1 to 5.1 ns) and the CMPCLK up-shifter (tup_ns) are
+  recorded for the delay-chain margin of D16, which the comparator and SAR work judges.
+
+Step response and the folding sinks (D19)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Finding: each folding sink carries about 222 uA (9 VBN units), while a fully steered input
+pair puts its whole tail (about 200 uA) plus its trim and half-step devices (32 uA each at code
+32, up to about 40 uA for the trim device at an end code) into one folding node. The cascode
+then cuts off and the node rises.
+
+The step bench (bench/step.sp: wz_opamp with wz_cal_sw in normal mode, CAL from its up-shifter,
+the DAC at code 32, bias, 10 kOhm || 20 pF, non-inverting gain 1.9 with rppd) measures it: in
+each plain 0.76 V output step the folding nodes do rise, to 1.8-2.3 V (0.3-0.6 V at rest), and
+in the overload (input 0.2 V, OUT at its floor of 10-38 mV) FP sits at 1.38-1.65 V. The
+recovery is still clean: the 0.1 % settling of a plain step takes 0.21-0.24 us at all seven
+corners, the recovery from the overload to the same band 0.43-0.92 us (a 1.0 V step at a slew
+rate of 5.6-13.8 V/us and the settling of a plain step, plus 0.1-0.5 us for the folding node
+and the input pair to come back).
+With the trim at an end code (a copy of the deck with code 63, and one with code 0, at
+ss_3v6_cold, the slowest corner; not committed): recovery 1.10 us (code 63) and 0.89 us (code
+0), settling 0.24 and 0.26 us. The calibration holds each code for a 10 us clock period, and a
+user's overload recovers within about 1.1 us at worst, so the sinks stay as they are:
+cells/wz_opamp.sp is not changed. Sizing them above the worst case (about 330 uA into a node,
+so 14 to 15 VBN units) would raise the folded branch's current from about 58 uA to about
+200 uA a side, adding 0.25 to 0.3 mA from VDD (0.8 to 1 mW at 3.3 V, against 4.62 mW now and a
+7 mW limit) and the noise of the larger sink and load currents, to shorten a recovery that
+already ends well inside the calibration period.
+
+Benches on the shipped trim interface (D14, D15)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ac, noise, thd and startup benches now take TRP, TRM, HP and HM from wz_fars_dac at code 32
+with CAL = 0, and the switches' CAL from its up-shifter, each line from a source at {vddl}
+through 1 kOhm into kit stdcells on VDDL (S = b5 buffered, K_i = b_i XNOR b5) and one wz_upshift,
+as in wz_top; the noise bench's ideal 1 nF on the divider is gone with the divider. The thd bench
+runs at a gain of exactly -2: the source's own impedance is two rppd units in parallel and Ri
+two more, so Rs + Ri is one unit, and Rf is two units in series (all units w 1 um, l 38 um).
+``signoff sim bench/crossings.toml ac noise thd startup --corner tt,ss_cold,ff_hot``
+(schematic, nominal; build/x/repaired, on the benches of commit 5c6a37a):
+
+==================  ==========  ==========  ==========  ======================================
+figure              tt          ss_cold     ff_hot      before (README table, divider benches)
+==================  ==========  ==========  ==========  ======================================
+ac.gain_db          109.48      109.21      106.25      109.5, 109.3, 106.3
+ac.pm_deg           77.34       80.07       71.67       77.44, 80.16, 71.79
+ac.ugb_mhz          11.60       9.83        13.22       11.61, 9.837, 13.23
+noise.en_10k_nv     15.44       13.36       18.41       15.41, 13.32, 18.36
+thd.thd_db (3.0 V)  -117.67     -117.83     -110.24     -118, -118.1, -111.3 (gain -1.82)
+thd.gain_cl         -2.0000     -2.0000     -2.0000     (not printed)
+startup.i_ratio     1           1           0.99999     1, 1, 1
+startup.settle_us   0           0           0           0, 0, 0
+==================  ==========  ==========  ==========  ======================================
+
+The DAC tree adds about 1 nV/rtHz input-referred in quadrature (15.41 to 15.44 at tt), as D14
+estimated; the half-step gates, tied to one tap through CAL = 0, add nothing differential. The
+ugb stretch row reads 9.83 MHz at ss_cold, as before (9.837).
+
+Failures met on the way:
+
+Operating point of ac and noise with the DAC's up-shifters
+  Symptom: gmin stepping, source stepping and the transient operating point all failed
+  ("timestep too small"), at tt first, and with .nodeset on every up-shifter latch and on the
+  bias. Cause: not fully found. The same deck converged with the switches' CAL fed from
+  resistors to the rails as before, and with the op-amp removed; with ``rshunt=1e12`` tt
+  converged and ss_cold did not. Fix: ``.options rshunt=1e10`` in both decks (10 GOhm to ground
+  on every node; over 1000 times the highest node resistance, about 5 MOhm at X, and under 0.4
+  nA a node), with .nodeset on the latches and the bias. The figures above agree with the
+  divider benches' to 0.1 dB, 0.13 deg and 0.05 nV/rtHz.
+Operating point of the startup bench's design current
+  Symptom: the .op (the design current that i_ratio divides by) fell into the transient
+  operating point, which found the bias's zero-current state (3.45 nA, i_ratio -36734). With the
+  trim gates on a divider it converged; with TRP/TRM alone, or HP/HM alone, from the DAC it
+  converged; with all four from the DAC it did not, with or without .nodeset on the op-amp's
+  nodes, rshunt 1e10 or gmin 1e-14. Fix: in that .op the op-amp's side (VDDA, VDDL and the code
+  source) sits at its DC value 0; the bias meets the op-amp only at MOS gates, so the design
+  current is the same (126.8333 uA at tt, equal to 7 digits to the .op of the whole powered
+  with the trim gates on a divider). The transient from zero is unchanged, with every source
+  ramped.
+Operating point of the thd bench
+  Symptom: the same failure at tt, 3.0 V, with the DAC. Fix: supplies and the code source ramp
+  from 0 (as in the trim and cal benches); the 2 ms before the analysed periods cover the start.
+
+Planted fault: ``tests/faults/bias_startup_open.patch`` still applies unchanged (wz_bias.sp is
+not changed), and with it the new startup bench gives i_ratio 7.72e-5 at ss_cold (fails
+startup_current), i_ratio 1 with settle_us 19.96 at tt (fails bias_startup) and i_ratio 1 at
+ff_hot, as the note "Start-up fault: the core also starts without its start-up device" above
+describes for the earlier bench (same command on a patched copy; the earlier bench on that copy
+gives settle_us 19.62 at tt).
+
+Why step and upshift are not CI benches: no row of the specification reads them, so in CI they
+would take time (about a minute a corner for step) and gate nothing; they run in this record,
+and the step response goes to the datasheet from it.

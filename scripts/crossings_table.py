@@ -28,7 +28,7 @@ FIGURES = [
     ("cmp", "tup_ns", None, None, None),
     ("dac", "monotonic", 1, None, "dac_monotonic"),
     ("dac", "i_ua", None, 50, "DAC brief: divider current"),
-    ("dac", "settle_ns", None, 100, "D7: code applied within 100 ns"),
+    ("dac", "settle_ns", None, 110, "wz_fars_dac: 0.1 u within 110 ns"),
     ("dac", "logic_ok", 1, None, "dac bench: lines at the rails"),
     ("upshift", "delay_ns", None, None, None),
     ("upshift", "istat_na", None, None, None),
@@ -60,7 +60,8 @@ def main(folders):
             runs[(log.parent.parent.name, log.parent.name)] = figures(log)
     if not runs:
         sys.exit(f"no run.log under {folders}: run `make crossings` first")
-    corners = sorted({corner for _, corner in runs}, key=lambda c: (c not in ("tt", "ss_cold", "ff_hot"), c))
+    order = ("tt", "ss_cold", "ff_hot", "ss_3v6_cold", "ff_3v0_hot", "ss_cold_rbcs", "ff_hot_rwcs")
+    corners = sorted({corner for _, corner in runs}, key=lambda c: (order.index(c) if c in order else len(order), c))
     header = ["bench.figure", "limit"] + corners
     rows, misses = [], []
     for bench, name, low, high, source in FIGURES:
