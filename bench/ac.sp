@@ -2,8 +2,9 @@
 * wz_opamp with wz_cal_sw in normal mode inside the loop: OUT -> INM pin -> series switch -> AINM.
 * The loop is closed at DC and broken for AC by a series voltage injection between OUT and the
 * INM pin (VINJ, 0 V DC, 1 V AC), so the switch, the wire loads and the input pair's capacitance
-* stay in the loop. T = -V(OUT)/V(INMPIN) is exact while the INM pin side (series switch into
-* about 1.5 pF: > 10 kOhm at 10 MHz) is far above OUT's impedance (under 0.3 kOhm there).
+* stay in the loop. T = -V(OUT)/V(INMPIN) holds while the INM pin side (series switch into about
+* 1.9 pF effective: 8.4 kOhm at 10 MHz, tt, measured on this deck with the extracted core) is far
+* above OUT's impedance (under 0.3 kOhm there).
 * OUT: 10 kOhm || 20 pF. Trim and half-step gates from wz_fars_dac at code 32 with CAL = 0, and CAL
 * of the switches from its up-shifter, all driven from sources at {vddl} through kit stdcells (D14).
 * Prints gain_db (at 1 Hz), ugb_mhz, pm_deg.

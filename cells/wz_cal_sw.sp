@@ -10,7 +10,9 @@
 .subckt wz_cal_sw VDD VSS CAL CAL_B INP INM VCM OUT AINP AINM
 * -- series input switches (signal path, normal mode): Ron about 0.4 kOhm at 1.4 V, VDD 3.0 V
 *    (hv NMOS L = 0.45 um W = 12 um in triode at VGS 1.6 V, plus PMOS W = 24 um): 2.6 nV/rtHz
-*    each; about 0.1 pF on AINP/AINM, so the pole with the input pair's ~1 pF is > 200 MHz
+*    each; about 0.1 pF of its own on AINP/AINM. With the input pair (about 3.2 pF of gate a side
+*    to TAIL, which follows) and the wiring, AINM lags the INM pin by 1.4 deg at 10 MHz (tt, ac
+*    bench deck, extracted core): an equivalent pole near 420 MHz, over 30 times the UGB (D13)
 XSNP INP CAL_B AINP VSS sg13_hv_nmos w=12u l=0.45u ng=2
 XSPP INP CAL AINP VDD sg13_hv_pmos w=24u l=0.4u ng=2
 XSNM INM CAL_B AINM VSS sg13_hv_nmos w=12u l=0.45u ng=2

@@ -114,7 +114,8 @@ AC loop break by 1 GH / 1 F lost the operating point at ss_cold
 Symptom: ac at ss_cold printed -147 dB gain; the log showed gmin and source stepping failing and
 a "transient op" (the inductor cannot carry the loop in a pseudo-transient).
 Fix: the loop is closed at DC and broken by a series AC voltage source between OUT and the INM
-pin; the INM side (switch into about 3.4 pF) is > 10 kOhm at 10 MHz against < 0.3 kOhm at OUT.
+pin; the INM side (switch into about 1.9 pF effective: 8.4 kOhm at 10 MHz, measured at tt on the
+ac deck with the extracted core) is far above OUT's < 0.3 kOhm there.
 
 Folded-cascode headroom at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

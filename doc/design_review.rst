@@ -91,5 +91,6 @@ figures of the whole ``signoff run``.
      - phase margin left out the input switch inside the shipped loop
      - ac bench closes the loop from OUT through the INM pin and wz_cal_sw in normal mode, with
        wire loads on AINP and AINM
-     - ac bench: pm_deg 77.4 / 80.2 / 71.8, ugb 11.6 / 9.84 / 13.2 MHz; switch pole about
-       184 MHz, over ten times the UGB at every corner
+     - ac bench: pm_deg 77.4 / 80.2 / 71.8, ugb 11.6 / 9.84 / 13.2 MHz (schematic, first
+       landing); the switch: V(AINM) lags the INM pin by 1.4 deg at 10 MHz at tt (the ac deck
+       with the extracted core, an equivalent pole near 420 MHz), over 30 times the UGB
