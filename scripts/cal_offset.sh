@@ -32,11 +32,12 @@ for c in "${cases[@]}"; do
   name=$(basename "$c" .patch)
   log=$out/$name/run.log
   echo "---- $name ($log)"
-  # signoff sim prints the run's figures on one line: "cal tt: name=value, name=value, ..."
-  line=$(grep -E '^cal tt: ' "$log" | tail -1 || true)
-  [ -n "$line" ] || { echo "cal_offset: $name: no figures line in $log" >&2; rc=1; continue; }
-  echo "$line"
-  vb=$(grep -Eo 'vos_before_mv=[-+0-9.eE]+' <<<"$line" | sed 's/.*=//' || true)
+  # the deck's own figures, from its ngspice log in the copy's run folder
+  figs=$out/$name/build/signoff/weld_zero.sim.cal/spec/cal/tt/run.log
+  [ -f "$figs" ] || { echo "cal_offset: $name: no run log $figs" >&2; rc=1; continue; }
+  grep -E '^(vos_before_mv|vos_after_mv|vos_after_abs_mv|code_final|done_us|timepoints) = ' "$figs" \
+    || { echo "cal_offset: $name: no figures in $figs" >&2; rc=1; continue; }
+  vb=$(sed -n 's/^vos_before_mv = *//p' "$figs" | head -1)
   if [ -z "$vb" ] || ! awk -v v="$vb" 'BEGIN{exit !(v >= 4 || v <= -4)}'; then
     echo "cal_offset: $name: offset before trim '$vb' mV is not at least 4 mV in magnitude" >&2
     rc=1
