@@ -1,6 +1,7 @@
 weld-zero cal bench: power-up calibration of the whole circuit on transistors
 * wz_top whole, every analog block as sg13_hv transistors and the SAR as kit stdcell SPICE at
-* {vddl}. Supplies ramp from 0; RST_N is released at exactly t_rst after VDD, VDDL and VCM are
+* {vddl}. Supplies come up from 0 (VDDL in 1 ns, then VDD and VCM over 2 us) with RST_N low;
+* RST_N is released at exactly t_rst after VDD, VDDL and VCM are
 * within range (D11); the search runs; after DONE the op-amp works as a follower (INM tied to
 * OUT, INP at 1.4 V) and its residual offset is read.
 * Prints (figures cal.NAME):
@@ -22,7 +23,7 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ---- timing of the bench ----
-* supplies and the VCM source ramp 0.5..2.5 us; VCM's pin (1 kOhm, 1 nF) is within 0.7 % of
+* VDDL is up at 1 ns; VDD and the VCM source ramp 0.5..2.5 us; VCM's pin (1 kOhm, 1 nF) is within 0.7 % of
 * 1.4 V 5 us later, so everything is within range at t_ok = 7.5 us
 .param t_ok=7.5u
 * t_rst: the minimum RST_N hold after t_ok that the design states (README, pin table)
@@ -33,21 +34,27 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 * after VDD is up.
 .param vdd_late=0
 .param t_vdd_ok={2.5u + vdd_late}
-* the run ends 95 us after the release: DONE comes within 80 us (eight periods of the SAR), then
-* 10 us read the follower
-.param t_stop={max(t_rel + 95u, t_vdd_ok + 45u)}
+* the run ends 88 us after the release: DONE comes 76 us after it (the synchroniser's two strobes
+* and six decisions, the first CLK edge 6 us after the release), the follower is read 6..10 us
+* after DONE, and 2 us are spare. With VDD late the SAR waits for the comparator's first decision
+* (no RDY without VDD, D16), so the search starts from VDD's arrival instead.
+.param t_stop={max(t_rel, t_vdd_ok + 10u) + 88u}
 * the control section reads these as vectors
 .csparam t_rel={t_rel}
 .csparam t_stop={t_stop}
 .csparam t_vdd_ok={t_vdd_ok}
 .csparam vddl_nom={vddl}
+* maximum time step (once VDDL is up, 100 ns held the power-up at ss_cold, doc/design_notes.rst)
+.param tmax=100n
+.csparam tmax={tmax}
 
-* ---- supplies, straight from the sources, each ramped from 0 in 2 us, VDDL 0.1 us ahead of VDD
-*      (a series resistance on either supply, or VDDL behind VDD, made ngspice stop with
-*      'timestep too small' while the SAR's stdcells came up, doc/design_notes.rst); the bench
-*      checks that the logic starts known ----
+* ---- supplies, straight from the sources, from 0: VDDL rises in 1 ns from time 0, then VDD
+*      ramps over 0.5..2.5 us, RST_N low all along. Slower VDDL edges (5 ns to 2 us) made ngspice
+*      stop with 'timestep too small' at ss_cold while the SAR's stdcells crossed their
+*      sub-threshold region, and a 1 ns edge at 0.1 us at ff_hot (doc/design_notes.rst); the
+*      bench checks that the logic starts known ----
 Vvdd  vdd  0 pwl(0 0 {0.5u + vdd_late} 0 {2.5u + vdd_late} {vdd})
-Vvddl vddl 0 pwl(0 0 0.4u 0 2.4u {vddl})
+Vvddl vddl 0 pwl(0 0 1n {vddl})
 Vvcm  vcm_s  0 pwl(0 0 0.5u 0 2.5u 1.4)
 Rvcm  vcm_s  vcm 1k
 * the 1 nF is the product's decoupling beside the IP, outside it
@@ -73,10 +80,14 @@ Xtop vdd 0 vddl vcm inp inm out clk rst_n done wz_top
 set num_threads=1
 save v(out) v(inp) v(vcm) v(done) v(clk) v(rst_n) v(vdd) v(vddl) i(vvdd) i(vvddl)
 save v(xtop.ainp) v(xtop.ainm) v(xtop.cmp) v(xtop.cal) v(xtop.s)
-save v(xtop.k0) v(xtop.k1) v(xtop.k2) v(xtop.k3) v(xtop.k4)
-tran 5n $&t_stop 0 20n
-* the waveforms that scripts/plot_cal.py reads (in the run's own folder, never committed)
-wrdata cal_wave.txt v(out) v(vcm) v(inp) v(done) v(clk) v(rst_n) v(xtop.cmp) v(xtop.cal) v(xtop.s) v(xtop.k4) v(xtop.k3) v(xtop.k2) v(xtop.k1) v(xtop.k0)
+save v(xtop.k0) v(xtop.k1) v(xtop.k2) v(xtop.k3) v(xtop.k4) v(xtop.rdy) v(xtop.xsar.clkd)
+tran 5n $&t_stop 0 $&tmax
+let npts = length(time)
+echo "timepoints = $&npts"
+* the waveforms that scripts/calwave.py reads (in the run's own folder, never committed): one
+* time column, then the vectors in its COLUMNS order
+set wr_singlescale
+wrdata cal_wave.txt v(out) v(vcm) v(done) v(rst_n) v(xtop.cmp) v(xtop.cal) v(xtop.s) v(xtop.k4) v(xtop.k3) v(xtop.k2) v(xtop.k1) v(xtop.k0)
 let vh = vddl_nom/2
 let trel = t_rel
 
@@ -100,7 +111,7 @@ let done_us = (tdone - trel)*1e6
 echo "done_us = $&done_us"
 
 * the first decision: K3 or K4 leaves the reset code's 0 one delay after its strobe (searched
-* from the release on: the lines may twitch while VDDL ramps, before the reset holds them)
+* from the release on)
 let k34 = v(xtop.k3) + v(xtop.k4)
 meas tran tfirst when k34=vh rise=1 td=$&trel
 if (tfirst lt trel)
@@ -128,6 +139,58 @@ while k < 6
   let kk = k + 1
   echo "settle_bound_uv_$&kk = $&sb"
   let k = k + 1
+end
+
+* each decision's timing (D7, D16): the code lines and DONE must have moved within 100 ns of the
+* strobe's CLK edge; CLKD must rise after CMP has settled. Per decision, the last time in the
+* strobe's first microsecond at which a line differs from its value at the end of it.
+let apply_ns_max = 0
+let cmp_to_clkd_ns = 1e6
+let k = 0
+while k < 6
+  let ts = tstrobe + k*10u
+  let te = ts + 1u
+  let w = (time ge ts) * (time le te)
+  let dk = 0
+  meas tran fs find v(xtop.s) at=$&te
+  let dk = dk + ((v(xtop.s) gt vh) ne (fs gt vh))
+  meas tran f4 find v(xtop.k4) at=$&te
+  let dk = dk + ((v(xtop.k4) gt vh) ne (f4 gt vh))
+  meas tran f3 find v(xtop.k3) at=$&te
+  let dk = dk + ((v(xtop.k3) gt vh) ne (f3 gt vh))
+  meas tran f2 find v(xtop.k2) at=$&te
+  let dk = dk + ((v(xtop.k2) gt vh) ne (f2 gt vh))
+  meas tran f1 find v(xtop.k1) at=$&te
+  let dk = dk + ((v(xtop.k1) gt vh) ne (f1 gt vh))
+  meas tran f0 find v(xtop.k0) at=$&te
+  let dk = dk + ((v(xtop.k0) gt vh) ne (f0 gt vh))
+  meas tran fd find v(done) at=$&te
+  let dk = dk + ((v(done) gt vh) ne (fd gt vh))
+  let tl = vecmax(w*(dk gt 0)*time)
+  if (tl gt ts)
+    let ap = (tl - ts)*1e9
+    if (ap gt apply_ns_max)
+      let apply_ns_max = ap
+    end
+  end
+  * CMP's last crossing in this strobe, and CLKD's rise
+  meas tran fc find v(xtop.cmp) at=$&te
+  let tcl = vecmax(w*((v(xtop.cmp) gt vh) ne (fc gt vh))*time)
+  let tck = vecmax(w*(v(xtop.xsar.clkd) lt vh)*(time lt ts + 500n)*time)
+  if (tcl gt ts) and (tck gt ts)
+    let mg = (tck - tcl)*1e9
+    echo "info: decision $&k: CMP settled, CLKD rose $&mg ns later"
+    if (mg lt cmp_to_clkd_ns)
+      let cmp_to_clkd_ns = mg
+    end
+  end
+  let k = k + 1
+end
+echo "apply_ns_max = $&apply_ns_max"
+if (cmp_to_clkd_ns lt 1e6)
+  echo "cmp_to_clkd_ns = $&cmp_to_clkd_ns"
+else
+  echo "info: no decision flipped CMP, so no cmp_to_clkd_ns"
 end
 
 * after DONE: follower, calibration idle

@@ -7,6 +7,11 @@ wz_comparator bench: input offset (slow ramp up and down, repeated strobes) and 
 *                  VDDL/2, with +1 mV / -1 mV about the measured offset on alternate strobes
 *   cmp.tup_ns     CMPCLK (VDDL/2) to CLKH (VDD/2) through one wz_upshift
 *   cmp.kick_mv    peak-to-peak of V(INM) (VCM pin, 1 kOhm / 1 nF) over one strobe at 2 MHz
+*   cmp.rdy_lag_ns RDYL rising (VDDL/2) after OUTL has crossed VDDL/2 with the new decision, the
+*                  smaller of a rising and a falling OUTL (D16: the SAR clocks on RDYL through
+*                  its delay cells, so this must be above zero: positive means CMP is already
+*                  there when RDY starts the clock; the SAR's cells then cover CMP's gates)
+*   cmp.tdec_rdy_ns  worse of the two: CLKH rising to RDYL rising (the decision as the SAR sees it)
 * Strobes run at 2 MHz here (250 ns reset, 250 ns evaluation) to keep the ramp short; in the
 * product they run at 100 kHz. INP stands for the op-amp OUT: 1 kOhm source with the 20 pF load
 * (the 10 kOhm load is left out: the op-amp's closed-loop output holds the level, not the
@@ -41,9 +46,11 @@ RCK  CKS CMPCLK 1k
 XUS  VDD VSS VDDL CMPCLK CLKH CLKH_B wz_upshift
 XCWCK CLKH VSS cparasitic c=10f
 
-XDUT VDD VSS VDDL INP INM CLKH OUTL wz_comparator
-* the SAR's CMP input (one stdcell gate) and about 100 um of wire
+XDUT VDD VSS VDDL INP INM CLKH OUTL RDYL wz_comparator
+* the SAR's CMP input (one stdcell gate) and about 100 um of wire; the same for RDYL (one delay
+* cell's input)
 XCWO OUTL VSS cparasitic c=10f
+XCWR RDYL VSS cparasitic c=10f
 
 * known start: SR latch at OUTL = 0
 .ic v(xdut.lq)=0 v(xdut.lqb)={vdd}
@@ -103,6 +110,14 @@ else
   meas tran td_r trig v(clkh) val=$halfv rise=5 targ v(outl) val=$halflv rise=3
   meas tran td_f trig v(clkh) val=$halfv rise=6 targ v(outl) val=$halflv fall=3
   meas tran tup trig v(cmpclk) val=$halflv rise=5 targ v(clkh) val=$halfv rise=5
+  let lag_r = -1
+  let lag_f = -1
+  let trd_r = -1
+  let trd_f = -1
+  meas tran lag_r trig v(outl) val=$halflv rise=3 targ v(rdyl) val=$halflv rise=5
+  meas tran lag_f trig v(outl) val=$halflv fall=3 targ v(rdyl) val=$halflv rise=6
+  meas tran trd_r trig v(clkh) val=$halfv rise=5 targ v(rdyl) val=$halflv rise=5
+  meas tran trd_f trig v(clkh) val=$halfv rise=6 targ v(rdyl) val=$halflv rise=6
   meas tran kmax max v(inm) from=2.25u to=2.75u
   meas tran kmin min v(inm) from=2.25u to=2.75u
   if (td_r < 0) or (td_f < 0) or (td_r > 200e-9) or (td_f > 200e-9)
@@ -113,6 +128,17 @@ else
     let tdr = 1e9*td_r
     let tdf = 1e9*td_f
     echo "info: tdec rise $&tdr ns, fall $&tdf ns"
+  end
+  if (trd_r < 0) or (trd_f < 0) or (trd_r > 200e-9) or (trd_f > 200e-9)
+    echo "error: no RDYL within 200 ns of the strobe at 1 mV"
+  else
+    let rdy_lag_ns = 1e9*min(lag_r, lag_f)
+    echo "rdy_lag_ns = $&rdy_lag_ns"
+    let tdec_rdy_ns = 1e9*max(trd_r, trd_f)
+    echo "tdec_rdy_ns = $&tdec_rdy_ns"
+    let lr = 1e9*lag_r
+    let lf = 1e9*lag_f
+    echo "info: RDYL after OUTL: $&lr ns (OUTL rising), $&lf ns (OUTL falling)"
   end
   if (tup > 0)
     let tup_ns = 1e9*tup

@@ -1,9 +1,12 @@
 * wz_comparator: StrongARM latch comparator on sg13_hv, SR latch, down-shift to VDDL.
-* Ports: VDD VSS VDDL INP INM CLKH OUTL
+* Ports: VDD VSS VDDL INP INM CLKH OUTL RDYL
 *   INP = the op-amp's OUT (+), INM = VCM (-), both about 1.4 V in calibration (OUT may sit
 *   anywhere in 0.4..2.4 V far from the threshold); CLKH = up-shifted CMPCLK at VDD level, high =
 *   evaluate, low = reset (precharge). OUTL = 1 exactly when V(INP) > V(INM), at VDDL level, and
-*   held through the reset phase by the SR latch until the next decision.
+*   held through the reset phase by the SR latch until the next decision. RDYL (at VDDL) rises
+*   once this strobe's decision has reached the SR latch (so OUTL already holds it) and falls when
+*   CLKH falls: the SAR clocks its flops on RDYL through a few kit delay cells (D16), so no delay
+*   has to outlast the decision at any corner or crossing.
 *
 * Polarity: INP > INM discharges NP (under XM1) first, so OM falls and OP stays high; SM = !OM
 * rises and sets the NOR SR latch to LQ = 1, LQB = 0; the down-shift inverter (input LQB) gives
@@ -19,7 +22,7 @@
 * evaluation; L 2 keeps the pair's drain-induced and short-channel mismatch small.
 * The pins see 20 kOhm into 2 pF (see the input isolation below); what kick-back reaches OUT and
 * VCM decays with tau 1 us or less, long before the next code.
-.subckt wz_comparator VDD VSS VDDL INP INM CLKH OUTL
+.subckt wz_comparator VDD VSS VDDL INP INM CLKH OUTL RDYL
 
 * ---- input isolation (kick-back) ----
 * At each strobe the tail falls about 0.8 V and pulls both gates down through Cgs (about 0.15 pF
@@ -91,4 +94,25 @@ XCQB LQB VDD cap_cmim w=3u l=3u
 * wire in a few ns. With LQB at VDD its VGS is +2 V or more: firmly off.
 XDN OUTL LQB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XDP OUTL LQB VDDL VDDL sg13_hv_pmos w=4u l=0.4u
+
+* ---- decided signal (D16): RDY = (SM AND LQ) OR (SP AND LQB), as RDYB = NOT RDY (hv AOI22) ----
+* RDY is high only when a side has decided in this strobe (SM or SP high, CLKH high) and the SR
+* latch already holds that side (LQ = 1 for SM, LQB = 1 for SP). On a flip the latch's second
+* NOR output (LQ after SM, LQB after SP) is the last to move, and OUTL follows LQB's change through
+* one inverter, as RDYL follows RDYB's: RDYL therefore rises a NOR-and-AOI delay after OUTL has
+* taken the decision whichever way it goes, whatever the decision time. With the same decision
+* as the last strobe the latch does not move and OUTL is already right. CLKH low: SM = SP = 0,
+* RDY = 0. SM and SP see one more gate each, the same on both sides (no hysteresis from state),
+* as do LQ and LQB. Stacked NMOS 2 um, PMOS 4 um at minimum L: a few hundred ps at VDD.
+XYN1 RDYB SM  RYA VSS sg13_hv_nmos w=2u l=0.45u
+XYN2 RYA  LQ  VSS VSS sg13_hv_nmos w=2u l=0.45u
+XYN3 RDYB SP  RYB VSS sg13_hv_nmos w=2u l=0.45u
+XYN4 RYB  LQB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XYP1 RDYB SM  RYC VDD sg13_hv_pmos w=4u l=0.4u
+XYP2 RDYB LQ  RYC VDD sg13_hv_pmos w=4u l=0.4u
+XYP3 RYC  SP  VDD VDD sg13_hv_pmos w=4u l=0.4u
+XYP4 RYC  LQB VDD VDD sg13_hv_pmos w=4u l=0.4u
+* down-shift to VDDL as for OUTL (same sizes, same load: the SAR's clock input and about 100 um)
+XRDN RDYL RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XRDP RDYL RDYB VDDL VDDL sg13_hv_pmos w=4u l=0.4u
 .ends wz_comparator

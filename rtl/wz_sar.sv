@@ -1,38 +1,49 @@
 // wz_sar: 6-bit successive-approximation search that trims the weld-zero op-amp at power-up.
 //
-// Ports (doc/interfaces.rst): CLK RST_N CMP -> S K[4:0] CAL CMPCLK DONE, all at VDDL.
+// Ports (doc/interfaces.rst): CLK RST_N CMP RDY -> S K[4:0] CAL CMPCLK DONE, all at VDDL.
 //   code b[5:0]; S = b5; K_i = b_i XNOR b5 (the FARS-DAC fold, done here).
 //   RST_N low: CAL = 1, code 100000, DONE = 0, CMPCLK keeps strobing (D3).
-//   RST_N is released through a two-flop synchroniser; the search then takes its first decision
-//   on the second delayed edge after the release, so the reset code has stood for at least one
-//   whole period (in fact two) before the first strobe that counts.
 //   Sign rule (D2): the trial bit is set, cleared when CMP = 1 (OUT > VCM), kept when CMP = 0.
-//   Six decisions, then CAL = 0, CMPCLK held low, DONE = 1: at most 8 periods plus the delay
-//   chain after RST_N rises (limit 9 periods). The code then holds until RST_N falls.
+//   Six decisions, then CAL = 0, CMPCLK held low, DONE = 1. The code then holds until RST_N falls.
 //
-// Timing (D7): the comparator evaluates while CMPCLK (= CLK, gated) is high and holds its
-// decision in an SR latch. All flops run on CLKD, CLK through a chain of kit delay cells that is
-// longer than CLK -> CMPCLK -> up-shifter -> comparator decision -> OUTL at ss_cold with 1 mV at
-// the comparator (see cells/wz_comparator.sp and doc/design_notes_logic.rst). So each code is
-// applied a short fixed delay after the CLK rising edge whose strobe decided it, and settles for
-// one period minus that delay before the next strobe.
+// Timing (D7, D16): the comparator evaluates while CMPCLK (= CLK, gated) is high, holds its
+// decision on CMP in an SR latch, and raises RDY once that latch holds this strobe's decision
+// (cells/wz_comparator.sp); RDY falls when the strobe ends. Every flop here runs on CLKD, RDY
+// through NDLY kit delay cells. So the flops take CMP a fixed few ns after the comparator has
+// decided, however long the decision took, and each code is applied within a few ns of its
+// strobe's decision and settles for one period less that before the next strobe. No delay has
+// to outlast the decision: the margin is CLKD against CMP's own path into the flops (both in
+// this logic at VDDL), printed by the cal bench as cal.clk_margin_ns at every decision, and RDY
+// after OUTL in the comparator is printed by the cmp bench (cmp.rdy_lag_ns). The 32-cell chain
+// on CLK that this replaces was only 2.0 times the decision at ff_hot (doc/design_review.rst,
+// D16) and 256 MOS of every whole-circuit run.
+// A strobe that does not decide gives no RDY: the search then waits a period, it never takes a
+// stale decision. Without VDD the comparator gives no RDY edge at all, so the search cannot run
+// ahead of the amplifier's supply (D11).
+//
+// Release (D3): RST_N is asserted asynchronously and released through a two-flop synchroniser on
+// CLKD. Counting the strobes whose RDY comes after RST_N rises: the first sets sync1, the second
+// sets run (the search's reset ends just after it), and the third is the first decision taken.
+// So the reset code has stood for two periods, less at most one decision time, before the strobe
+// of the first decision (the logic bench checks at least one whole period, tests/sar/tb_wz_sar.sv).
 //
 // CMPCLK is glitch-free: it comes from the kit clock gate sg13g2_lgcp_1, whose enable latch is
-// open only while CLK is low; DONE (and the reset) change only while CLK is high or
-// asynchronously, so a strobe in progress is never cut and never started part-way.
+// open only while CLK is low; DONE (and the reset) change only while CLK is high (a few ns after
+// its rising edge, on CLKD) or asynchronously, so a strobe in progress is never cut and never
+// started part-way.
 //
 // 15 flops: 2 synchroniser, 6 code, 6 one-hot trial pointer, 1 done.
 
 module wz_sar #(
-  // Delay cells in the CLK -> CLKD chain. Per cell (kit SPICE, scratch run): 0.36 ns tt,
-  // 0.46 ns ss_cold, 0.33 ns ff_hot, so 32 cells are 11.6 / 14.8 / 10.6 ns against CLK ->
-  // clock gate -> wz_upshift -> wz_comparator decision with 1 mV of 4.8 / 5.3 / 5.3 ns
-  // (bench/cmp.sp): at least twice the decision at every corner.
-  parameter int NDLY = 32
+  // Delay cells from RDY to CLKD: they cover CMP's path from its pin to the flops' D (an
+  // inverter and a mux, two or three gates) and the flops' setup; about 0.35 ns a cell at tt
+  // (liberty, light load). The margin left is cal.clk_margin_ns.
+  parameter int NDLY = 4
 ) (
   input  logic       CLK,
   input  logic       RST_N,
   input  logic       CMP,
+  input  logic       RDY,
   output logic       S,
   output logic [4:0] K,
   output logic       CAL,
@@ -40,9 +51,9 @@ module wz_sar #(
   output logic       DONE
 );
 
-  // ---- CLKD: CLK through NDLY kit delay cells, kept through synthesis ----
+  // ---- CLKD: RDY through NDLY kit delay cells, kept through synthesis ----
   (* keep *) wire [NDLY:0] dly;
-  assign dly[0] = CLK;
+  assign dly[0] = RDY;
   for (genvar i = 0; i < NDLY; i++) begin : g_dly
     (* keep *) sg13g2_dlygate4sd3_1 u_dly (.X(dly[i+1]), .A(dly[i]));
   end

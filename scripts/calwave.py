@@ -2,8 +2,8 @@
 
     python3 scripts/calwave.py RUN_FOLDER/cal_wave.txt doc/img/cal_tt.png [--vddl 1.2]
 
-The file holds, for each saved vector, a time column and a value column, in the order that
-bench/cal.sp writes them. The trim code is decoded from the SAR's lines as the FARS-DAC sees
+The file holds one time column and then one column a vector, in the order that bench/cal.sp
+writes them (wrdata with wr_singlescale). The trim code is decoded from the SAR's lines as the FARS-DAC sees
 them: S = b5, K_i = b_i XNOR b5, so b_i = 1 exactly when K_i equals S.
 """
 import argparse
@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ["out", "vcm", "inp", "done", "clk", "rst_n", "cmp", "cal", "s", "k4", "k3", "k2", "k1", "k0"]
+COLUMNS = ["out", "vcm", "done", "rst_n", "cmp", "cal", "s", "k4", "k3", "k2", "k1", "k0"]
 
 
 def read_wrdata(path, names=COLUMNS):
@@ -26,15 +26,15 @@ def read_wrdata(path, names=COLUMNS):
                 values = [float(word) for word in words]
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-            if len(values) != 2 * len(names):
-                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+            if len(values) != 1 + len(names):
+                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {1 + len(names)}")
             rows.append(values)
     if not rows:
         raise ValueError(f"{path}: no data")
     data = np.array(rows)
     result = {"time": data[:, 0]}
     for index, name in enumerate(names):
-        result[name] = data[:, 2 * index + 1]
+        result[name] = data[:, index + 1]
     return result
 
 

@@ -3,7 +3,7 @@
 
 Usage: sar_spice.py NETLIST.json KIT_STDCELL.spice OUT.sp
 
-The subcircuit is `.subckt wz_sar CLK RST_N CMP S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS`
+The subcircuit is `.subckt wz_sar CLK RST_N CMP RDY S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS`
 (doc/interfaces.rst). Each cell instance lists its nets in the port order of the kit cell's own
 `.subckt` line; the cell's VDD and VSS pins go to VDDL and VSS. Anything unexpected (a cell the
 kit does not have, an unconnected pin, a constant net, a missing port) is an error, never a guess.
@@ -13,7 +13,7 @@ import re
 import sys
 
 TOP = "wz_sar"
-PORTS = ["CLK", "RST_N", "CMP", "S", "K0", "K1", "K2", "K3", "K4", "CAL", "CMPCLK", "DONE"]
+PORTS = ["CLK", "RST_N", "CMP", "RDY", "S", "K0", "K1", "K2", "K3", "K4", "CAL", "CMPCLK", "DONE"]
 SUPPLY = {"VDD": "VDDL", "VSS": "VSS"}
 
 

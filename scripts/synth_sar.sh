@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Synthesises rtl/wz_sar.sv onto the kit's sg13g2_stdcell library with yosys and writes
 #   OUTDIR/wz_sar_synth.v   gate-level Verilog
-#   OUTDIR/wz_sar.sp        .subckt wz_sar CLK RST_N CMP S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS,
+#   OUTDIR/wz_sar.sp        .subckt wz_sar CLK RST_N CMP RDY S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS,
 #                           kit cell instances in their SPICE port order (scripts/sar_spice.py)
 # Usage: scripts/synth_sar.sh OUTDIR   (from anywhere; paths are taken from the project root)
 # Generated files, never committed; CI builds them from source.

@@ -49,7 +49,7 @@ def write(tmp_path, text):
 
 def test_read_wrdata_columns(tmp_path):
     names = ["a", "b"]
-    path = write(tmp_path, " 0.0 1.5 0.0 -2.0\n 1e-6 1.25 1e-6 3.0\n")
+    path = write(tmp_path, " 0.0 1.5 -2.0\n 1e-6 1.25 3.0\n")
     wave = calwave.read_wrdata(path, names)
     assert list(wave["time"]) == [0.0, 1e-6]
     assert list(wave["a"]) == [1.5, 1.25]
@@ -58,8 +58,10 @@ def test_read_wrdata_columns(tmp_path):
 
 def test_read_wrdata_garbled(tmp_path):
     with pytest.raises(ValueError):
-        calwave.read_wrdata(write(tmp_path, "0.0 1.5 0.0 nan?x\n"), ["a", "b"])
+        calwave.read_wrdata(write(tmp_path, "0.0 1.5 nan?x\n"), ["a", "b"])
     with pytest.raises(ValueError):
-        calwave.read_wrdata(write(tmp_path, "0.0 1.5 0.0\n"), ["a", "b"])
+        calwave.read_wrdata(write(tmp_path, "0.0 1.5\n"), ["a", "b"])
+    with pytest.raises(ValueError):
+        calwave.read_wrdata(write(tmp_path, "0.0 1.5 0.0 2.0\n"), ["a", "b"])
     with pytest.raises(ValueError):
         calwave.read_wrdata(write(tmp_path, "\n"), ["a", "b"])

@@ -57,7 +57,7 @@ def test_broken_source_fails(tmp_path):
 def test_stuck_design_cannot_pass(tmp_path):
     # a SAR that never finishes: every run must count as a failure, not a silent pass
     stuck = tmp_path / "stuck.sv"
-    stuck.write_text("""module wz_sar(input logic CLK, RST_N, CMP, output logic S, output logic [4:0] K,
+    stuck.write_text("""module wz_sar(input logic CLK, RST_N, CMP, RDY, output logic S, output logic [4:0] K,
     output logic CAL, CMPCLK, DONE);
   assign S = 1'b1; assign K = 5'b0; assign CAL = 1'b1; assign DONE = 1'b0; assign CMPCLK = CLK;
 endmodule

@@ -4,7 +4,11 @@
 // comparator gives CMP = 1 exactly when that is above zero; the final code is the largest n in
 // 0..63 with Vos + (2n - 64) u <= 0, and 0 when there is none.
 // The comparator model here strobes on CMPCLK rising and answers TDEC_NS later from the code it
-// sees on S and K (decoded back: b5 = S, b_i = K_i XNOR S), so the K encoding is checked too.
+// sees on S and K (decoded back: b5 = S, b_i = K_i XNOR S), so the K encoding is checked too; it
+// raises RDY TRDY_NS after CMP (the latch has the decision) and drops it when CMPCLK falls, as
+// cells/wz_comparator.sp does. Part 5 repeats searches with slow decisions (up to 80 ns) and
+// with strobes that give no decision at all (no RDY): the search must wait, never take a
+// stale decision.
 // Checks: the final code, CAL and DONE, DONE within 9 periods of RST_N rising, no strobe after
 // DONE, each decision taken from a strobe whose code had stood >= 9.9 us and applied < 100 ns
 // after it (D7), at least one whole period at the reset code before the first decision (D3),
@@ -15,13 +19,16 @@
 module tb_wz_sar;
   localparam real TCLK    = 10000.0;   // 100 kHz
   localparam int  U       = 16;        // one DAC unit u in model units
-  parameter  real TDEC_NS = 6.0;       // comparator decision after CMPCLK rises (< chain delay)
+  parameter  real TRDY_NS = 0.5;       // RDY after CMP (the comparator's AOI and down-shift)
+  real tdec_ns = 6.0;                   // comparator decision after CMPCLK rises
+  int  skip_every = 0;                  // > 0: every skip_every-th strobe gives no decision
+  real timeout_periods = 9.0;           // DONE within 9 periods of the release (12 with skips)
 
-  logic CLK = 0, RST_N = 1'bx, CMP = 0;   // RST_N undriven until 1 ns, as at power-up
+  logic CLK = 0, RST_N = 1'bx, CMP = 0, RDY = 0;   // RST_N undriven until 1 ns, as at power-up
   wire  S, CAL, CMPCLK, DONE;
   wire [4:0] K;
 
-  wz_sar dut (.CLK(CLK), .RST_N(RST_N), .CMP(CMP), .S(S), .K(K), .CAL(CAL), .CMPCLK(CMPCLK),
+  wz_sar dut (.CLK(CLK), .RST_N(RST_N), .CMP(CMP), .RDY(RDY), .S(S), .K(K), .CAL(CAL), .CMPCLK(CMPCLK),
               .DONE(DONE));
 
   always #(TCLK/2) CLK = ~CLK;
@@ -34,6 +41,7 @@ module tb_wz_sar;
   real stable_at_strobe = 0.0;  // how long the code had stood at that strobe
   int  decisions = 0;           // code changes and DONE since the release
   int  strobes_in_reset = 0;
+  int  strobe_count = 0;
 
   function automatic int code_of(input logic s, input logic [4:0] k);
     logic [5:0] b;
@@ -61,8 +69,13 @@ module tb_wz_sar;
     t_strobe = $realtime;
     stable_at_strobe = $realtime - t_change;
     if (!RST_N) strobes_in_reset++;
-    CMP <= #(TDEC_NS) (vos + (2*n - 64)*U > 0);
+    strobe_count++;
+    if (skip_every == 0 || strobe_count % skip_every != 0) begin
+      CMP <= #(tdec_ns) (vos + (2*n - 64)*U > 0);
+      RDY <= #(tdec_ns + TRDY_NS) 1'b1;
+    end
   end
+  always @(negedge CMPCLK) RDY <= #1.0 1'b0;
 
   // ---- decision timing checks ----
   always @(S or K) begin
@@ -71,6 +84,8 @@ module tb_wz_sar;
       if (stable_at_strobe < 9900.0) fail($sformatf("decision from a code that stood only %0.1f ns", stable_at_strobe));
       if ($realtime - t_strobe > 100.0) fail($sformatf("code applied %0.1f ns after its strobe", $realtime - t_strobe));
       if (decisions == 1 && t_strobe - t_release < TCLK) fail("first decision less than a period after release");
+      if (decisions == 1 && skip_every == 0 && (t_strobe - t_release < 2.0*TCLK - 100.0 || t_strobe - t_release > 3.0*TCLK))
+        fail($sformatf("first decision's strobe %0.1f ns after release, not the third strobe", t_strobe - t_release));
     end
     t_change = $realtime;
   end
@@ -107,15 +122,15 @@ module tb_wz_sar;
         @(posedge DONE);
       end
       begin : timeout
-        #(9.0*TCLK);
-        if (!DONE) fail("DONE not high 9 periods after release");
+        #(timeout_periods*TCLK);
+        if (!DONE) fail($sformatf("DONE not high %0.0f periods after release", timeout_periods));
         disable watch;
       end
     join_any
     disable fork;
     if (!DONE) return;
     t_done = $realtime;
-    if (t_done - t_release > 9.0*TCLK) fail($sformatf("DONE after %0.1f us", (t_done - t_release)/1000.0));
+    if (t_done - t_release > timeout_periods*TCLK) fail($sformatf("DONE after %0.1f us", (t_done - t_release)/1000.0));
     if (decisions != 6) fail($sformatf("%0d decisions instead of 6", decisions));
     // hold for three periods: code, CAL, DONE steady, no strobe
     fork
@@ -209,6 +224,21 @@ module tb_wz_sar;
       release_and_check();
       n_runs++;
     end
+    // 5. slow decisions (metastable comparator) and strobes without a decision (no RDY)
+    for (int r = 0; r < 40; r++) begin
+      vos = $dist_uniform(seed, -66*U, 66*U);
+      tdec_ns = (r % 2) ? 80.0 : $dist_uniform(seed, 1, 60);
+      skip_every = (r < 20) ? 0 : 3 + r % 3;
+      timeout_periods = (skip_every > 0) ? 12.0 : 9.0;
+      to_phase($dist_uniform(seed, 0, 9999));
+      assert_reset();
+      #(TCLK * 1.3);
+      release_and_check();
+      n_runs++;
+    end
+    tdec_ns = 6.0;
+    skip_every = 0;
+    timeout_periods = 9.0;
     $display("runs = %0d", n_runs);
     $display("failures = %0d", failures);
     $finish;
