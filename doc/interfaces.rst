@@ -23,8 +23,8 @@ wz_opamp           ``VDD VSS INP INM OUT TRP TRM HP HM VBP VBPC VBNC VBN`` (pare
 wz_cal_sw          ``VDD VSS CAL CAL_B INP INM VCM OUT AINP AINM``
 wz_fars_dac        ``VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM``
 wz_upshift         ``VDD VSS VDDL IN OUT OUT_B`` (OUT follows IN, at VDD level)
-wz_comparator      ``VDD VSS VDDL INP INM CLKH OUTL``
-wz_sar             ``CLK RST_N CMP S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS`` (generated from
+wz_comparator      ``VDD VSS VDDL INP INM CLKH OUTL RDYL`` (RDYL: decided, at VDDL)
+wz_sar             ``CLK RST_N CMP RDY S K0 K1 K2 K3 K4 CAL CMPCLK DONE VDDL VSS`` (generated from
                    ``rtl/wz_sar.sv`` by yosys onto sg13g2_stdcell; parent of kit cells)
 wz_top             ``VDD VSS VDDL VCM INP INM OUT CLK RST_N DONE`` (parent, ``cells/wz_top.sp``)
 =================  ============================================================================
@@ -61,13 +61,24 @@ FARS-DAC decode and numbers
 Calibration timing
 ------------------
 - CLK 100 kHz, 50 % duty, at VDDL. RST_N low: CAL = 1, code 100000, DONE = 0, and CMPCLK keeps
-  strobing (D3). RST_N goes through a two-flop synchroniser; the loop then sits at the reset code
-  for at least one whole period.
+  strobing (D3).
 - The comparator evaluates while CLKH (the up-shifted CMPCLK) is high and holds its decision in
-  an SR latch through reset. The SAR takes the decision and sets the next trial code a short,
-  fixed delay after each CLK rising edge (kit delay cells, longer than the comparator's decision
-  at ss_cold with 1 mV at its input), so each code settles for nearly a whole period (D7).
-- Six decisions, then CAL = 0, CMPCLK held low, DONE = 1, within 9 periods of RST_N rising.
+  an SR latch through reset. Once the latch holds this strobe's decision it raises RDYL (the
+  SAR's RDY); RDYL falls when CLKH falls. RDYL follows OUTL by construction (its AOI reads the
+  latch's last-moving output), ``cmp.rdy_lag_ns`` prints by how much.
+- Every flop of the SAR runs on CLKD, RDY through 4 kit delay cells (D16): the SAR takes CMP and
+  applies the next trial code a few ns after the comparator has decided, however long the
+  decision took, so each code settles for nearly a whole period (D7; the logic bench checks
+  within 100 ns of the strobe and 9.9 us standing, the cal bench prints ``apply_ns_max``). The
+  cells cover CMP's own gates to the flops' D: ``cal.cmp_to_clkd_ns`` prints CLKD's rise after
+  CMP's last crossing at each decision that flipped CMP. A strobe without a decision gives no
+  RDY: the search waits a period and never takes a stale decision. Without VDD there is no RDY,
+  so the search does not run ahead of the amplifier's supply.
+- RST_N goes through a two-flop synchroniser on CLKD: of the strobes whose RDY comes after RST_N
+  rises, the first and second step the synchroniser and the third is the first decision taken;
+  the reset code stands for two periods (less at most one decision time) before that strobe.
+- Six decisions, then CAL = 0, CMPCLK held low, DONE = 1, within 9 periods of RST_N rising when
+  every strobe decides (the cal bench: 76 us after the release, the first CLK edge 6 us after it).
 - t_rst: RST_N stays low until VDD, VDDL and VCM are within range, and for t_rst after that
   (D11); the value comes from the start-up bench at its slowest corner and is stated in the
   README.

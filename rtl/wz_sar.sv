@@ -12,11 +12,16 @@
 // through NDLY kit delay cells. So the flops take CMP a fixed few ns after the comparator has
 // decided, however long the decision took, and each code is applied within a few ns of its
 // strobe's decision and settles for one period less that before the next strobe. No delay has
-// to outlast the decision: the margin is CLKD against CMP's own path into the flops (both in
-// this logic at VDDL), printed by the cal bench as cal.clk_margin_ns at every decision, and RDY
-// after OUTL in the comparator is printed by the cmp bench (cmp.rdy_lag_ns). The 32-cell chain
-// on CLK that this replaces was only 2.0 times the decision at ff_hot (doc/design_review.rst,
-// D16) and 256 MOS of every whole-circuit run.
+// to outlast the decision (its time drops out); the margins left are both positive by order:
+//   RDY after OUTL in the comparator (its AOI reads the latch's last-moving output):
+//     cmp.rdy_lag_ns 0.33 / 0.40 / 0.30 ns at tt / ss_cold / ff_hot (bench/cmp.sp, schematic);
+//   CLKD after CMP's last crossing at the SAR's pin: cal.cmp_to_clkd_ns 1.72 / 2.12 / 1.60 ns
+//     (bench/cal.sp nominal runs, schematic), against CMP's own path to the flops' D of two
+//     gates (o21ai or or2/nand2, then a21o, nand3b or o21ai in the synthesised netlist).
+// Both sides of each margin sit on the same supply (the comparator's latch and AOI on VDD, the
+// SAR's gates and delay cells on VDDL), so a VDD/VDDL crossing moves them together. The 32-cell
+// chain on CLK that this replaces was only 2.0 times the decision at ff_hot (D16) and 256 MOS of
+// every whole-circuit run.
 // A strobe that does not decide gives no RDY: the search then waits a period, it never takes a
 // stale decision. Without VDD the comparator gives no RDY edge at all, so the search cannot run
 // ahead of the amplifier's supply (D11).
@@ -25,7 +30,9 @@
 // CLKD. Counting the strobes whose RDY comes after RST_N rises: the first sets sync1, the second
 // sets run (the search's reset ends just after it), and the third is the first decision taken.
 // So the reset code has stood for two periods, less at most one decision time, before the strobe
-// of the first decision (the logic bench checks at least one whole period, tests/sar/tb_wz_sar.sv).
+// of the first decision (tests/sar/tb_wz_sar.sv checks that it is the third strobe and that the
+// reset code stood at least one whole period; in the cal bench, RST_N rises at 17.5 us and the
+// strobes at 23.5, 33.5 and 43.5 us: the first decision is taken from the one at 43.5 us).
 //
 // CMPCLK is glitch-free: it comes from the kit clock gate sg13g2_lgcp_1, whose enable latch is
 // open only while CLK is low; DONE (and the reset) change only while CLK is high (a few ns after
@@ -35,9 +42,9 @@
 // 15 flops: 2 synchroniser, 6 code, 6 one-hot trial pointer, 1 done.
 
 module wz_sar #(
-  // Delay cells from RDY to CLKD: they cover CMP's path from its pin to the flops' D (an
-  // inverter and a mux, two or three gates) and the flops' setup; about 0.35 ns a cell at tt
-  // (liberty, light load). The margin left is cal.clk_margin_ns.
+  // Delay cells from RDY to CLKD: they cover CMP's path from its pin to the flops' D (two gates
+  // in the synthesised netlist) and the flops' setup; about 0.35 ns a cell at tt (liberty, light
+  // load). The margin is printed as cal.cmp_to_clkd_ns (see the header).
   parameter int NDLY = 4
 ) (
   input  logic       CLK,
