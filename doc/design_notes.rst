@@ -28,7 +28,70 @@ SPARSE solvers, maxord 2, looser vntol and abstol, rshunt 1e12 and 1e9 (1e10 wen
 gmin 1e-10, a 20 ns or 20 us VDDL ramp, VDDL 0.1 us behind VDD, VDD before VDDL, an operating
 point at full supply with .nodeset, uic, and a 1 mV pulse train forcing 5 ns breakpoints in the
 ramp (slower, no better). A 5 ns maximum step let 8 of 9 short power-ups through but would make
-each run about 30 minutes. Open: offset_after_trim at ss_cold stays pending.
+each run about 30 minutes. Then open; closed by the next note.
+
+ss_cold samples stopped in the power-up ramp (issue 8): VDDL now rises in 1 ns from time 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: samples 1, 2, 5, 7 and 8 at ss_cold stopped with 'timestep too small' at 1.23-1.33 us.
+Cause, from a diagnosis run of the deck as it was: at the stop the fastest nodes were the first
+delay cell's (input CLK) and the two synchroniser flops'; shorting all 32 delay cells moved the
+stop only to 1.39 us; with VDDL already up before VDD ramped, all eight samples passed the first
+6 us. The trouble is the logic's sub-threshold stretch while VDDL ramps slowly at -40 C, not a
+circuit fault: RST_N is low all along and the flops are held in reset.
+Attempts (each a scratch copy of the deck that signoff wrote, ngspice run directly, stopped
+after the ramp; the SAR of the next note unless said):
+
+1. VDDL 0 -> {vddl} in 10 ns at 0.1 us, maximum step 100 ns, old SAR: ss_cold samples 1 and 2
+   stopped at 0.104 us ('trouble with node vcm').
+2. VDDL in 1 ns at 0.1 us, maximum step 100 ns, old SAR: ss_cold samples 1 and 2 went through
+   8 us (70 and 95 s); the whole ss_cold and tt nominal runs then went through with the new SAR,
+   but the ff_hot nominal stopped at 0.1003 us ('trouble with node vcm').
+3. VDDL in 5 ns at 0.1 us: all of the ss_cold nominal and samples 0-5 tried stopped at
+   0.1015 us ('trouble with node clk').
+4. VDDL in 1 ns from time 0 (the supply's first breakpoint is the simulation's start):
+   all 27 ramp-only runs (tt, ss_cold, ff_hot; nominal and samples 1-8; 3 us each) went
+   through; with 100 ns maximum step.
+
+Fix: the cal bench's VDDL rises from 0 in 1 ns at time 0, then VDD and VCM ramp 0.5..2.5 us,
+RST_N low throughout and released at t_ok + t_rst as before (D11); the known-start checks at
+7.5 us stay. The supplies still come from zero; only VDDL's edge is fast. The maximum step is
+100 ns (was 20 ns). The whole 27-run check is in "Cost of a whole-circuit run" below.
+
+D16: the SAR clocks on the comparator's decided signal, not on a 32-cell delay of CLK
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom (D16, by reading): CLKD was CLK through 32 kit delay cells on VDDL, 2.0 times the
+comparator's decision at ff_hot and by estimate 1.6-1.7 times at the VDD 3.0 V / VDDL 1.32 V
+crossing (the chain on VDDL, the comparator on VDD); it was 256 of about 1,250 MOS of every
+whole-circuit run and switched in the ramp where ss_cold stopped.
+Cause: a delay that must outlast a decision on another supply cannot track it.
+Fix: wz_comparator gets an output RDYL, an hv AOI22 RDYB = NOT((SM AND LQ) OR (SP AND LQB))
+down-shifted to VDDL like OUTL (10 MOS): RDY rises once the SR latch holds this strobe's
+decision and falls when CLKH falls. The SAR's flops (synchroniser included) run on RDY through
+4 delay cells (32 MOS). The decision time drops out; what is left are two orderings on one
+supply each: RDYL after OUTL (cmp.rdy_lag_ns 0.33 / 0.40 / 0.30 ns at tt / ss_cold / ff_hot,
+bench/cmp.sp, schematic) and CLKD after CMP at the SAR (cal.cmp_to_clkd_ns 1.72 / 2.12 / 1.60 ns,
+nominal cal runs, schematic, against CMP's two gates to the flops' D). The code now moves 6.9 /
+8.4 / 6.9 ns after its strobe's CLK edge (cal.apply_ns_max; D7 asks for 100 ns). Offset and
+hysteresis of the comparator are unchanged at tt (cmp bench: -0.139 mV and 0.19 mV with and
+without the AOI); the decision to OUTL is 4.37 ns against 4.15 ns. The logic bench's comparator
+model raises RDY after CMP; it now also runs 40 searches with slow decisions (up to 80 ns) and
+with strobes that give no decision (the search must wait), and checks that the first decision
+is the third strobe after the release. The whole circuit is 1,138 MOS in place of 1,352 (counted
+from the cell files and the kit's stdcell SPICE: the SAR 758 MOS in 58 kit cells, was 982 in 86,
+of which 480 are its 15 flops; the comparator 35, was 25).
+Side effect (D11): without VDD the comparator gives no RDY, so a release before VDD arrives makes
+the search wait instead of running to code 0; see the D11 note below for the run.
+
+Cost of a whole-circuit run (D9, D16, D20)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: one tt calibration took about 21,000 time points and 12-16 minutes of a core.
+Cause: the 20 ns maximum step over 112 us (5,600 points at least), and each CLK edge (two a
+period) walking through the 32-cell chain and the logic on fine steps.
+Fix: the SAR of the note above; the maximum step 100 ns once VDDL's edge is fast; the run ends
+88 us after the release (DONE at 76 us, the follower read 6..10 us after DONE), not 95; the
+waveform file has one time column and the 12 vectors that scripts/calwave.py plots (1.6 MB, was
+about 10 MB). Each CLK edge still costs about 220 time points (about 320 where the code moves):
+most of the remaining points.
 
 Trim bench's operating point failed after the up-shifters got their power-up MIMs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
