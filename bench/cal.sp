@@ -65,6 +65,10 @@ Vclk  clk_s 0 pulse(0 {vddl} 3.5u 1n 1n 4.999u 10u)
 Rclk  clk_s clk 1k
 Vrst  rst_s 0 pwl(0 0 {t_rel} 0 {t_rel + 1n} {vddl})
 Rrst  rst_s rst_n 1k
+* the RST_N pin's pad and board wire, about 1 pF (1 ns with the source's 1 kOhm): with the pin's
+* few fF alone, the ss_cold nominal run stopped with 'timestep too small' on rst_n at the release
+* (doc/design_notes.rst)
+Crst  rst_n 0 1p
 
 * ---- the op-amp's pins: a follower once DONE; INP from 1.4 V through 1 kOhm ----
 Vinp  inp_s 0 pwl(0 0 0.5u 0 2.5u 1.4)
