@@ -46,16 +46,20 @@ after the ramp; the SAR of the next note unless said):
 2. VDDL in 1 ns at 0.1 us, maximum step 100 ns, old SAR: ss_cold samples 1 and 2 went through
    8 us (70 and 95 s); the whole ss_cold and tt nominal runs then went through with the new SAR,
    but the ff_hot nominal stopped at 0.1003 us ('trouble with node vcm').
-3. VDDL in 5 ns at 0.1 us: all of the ss_cold nominal and samples 0-5 tried stopped at
-   0.1015 us ('trouble with node clk').
-4. VDDL in 1 ns from time 0 (the supply's first breakpoint is the simulation's start):
-   all 27 ramp-only runs (tt, ss_cold, ff_hot; nominal and samples 1-8; 3 us each) went
-   through; with 100 ns maximum step.
+3. VDDL in 5 ns at 0.1 us: the ss_cold nominal and samples 1, 2, 3 and 5 (all that had
+   finished when the set was stopped) stopped at 0.1015 us ('trouble with node clk').
+4. VDDL in 1 ns from time 0 (the supply's first breakpoint is the simulation's start), 100 ns
+   maximum step: all 27 ramp-only runs (tt, ss_cold, ff_hot; nominal and samples 1-8; 3 us
+   each) went through.
+5. With 4, the whole ss_cold nominal run stopped at the RST_N release, 17.5003 us ('trouble with
+   node rst_n'), though the run before (VDDL at 0.1 us) had gone through there. The pin had only
+   its few fF behind the source's 1 kOhm. With 1 pF of pad and board wire on the pin (1 ns with
+   the 1 kOhm) the same deck went through to 19 us (scratch copy, 1.8 minutes).
 
 Fix: the cal bench's VDDL rises from 0 in 1 ns at time 0, then VDD and VCM ramp 0.5..2.5 us,
-RST_N low throughout and released at t_ok + t_rst as before (D11); the known-start checks at
-7.5 us stay. The supplies still come from zero; only VDDL's edge is fast. The maximum step is
-100 ns (was 20 ns). The whole 27-run check is in "Cost of a whole-circuit run" below.
+RST_N low throughout and released at t_ok + t_rst as before (D11), and the RST_N pin carries
+1 pF; the known-start checks at 7.5 us stay. The supplies still come from zero; only VDDL's
+edge is fast. The maximum step is 100 ns (was 20 ns). The whole 27-run check is in "Cost of a whole-circuit run" below.
 
 D16: the SAR clocks on the comparator's decided signal, not on a 32-cell delay of CLK
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
