@@ -96,6 +96,25 @@ Fix: the SAR of the note above; the maximum step 100 ns once VDDL's edge is fast
 waveform file has one time column and the 12 vectors that scripts/calwave.py plots (1.6 MB, was
 about 10 MB). Each CLK edge still costs about 220 time points (about 320 where the code moves):
 most of the remaining points.
+Runs (``signoff sim signoff/weld_zero.toml cal --corner C --samples 8 -j 2``, schematic, commit
+0e26a8a's benches and cells; four of these ngspice runs at a time beside the other work on the
+8-core machine, load average 4 to 8, so a run alone is likely somewhat faster):
+
+=========  ==========================  ===========================  =====================
+corner     nominal: minutes, points    8 samples: minutes           8 samples: points
+=========  ==========================  ===========================  =====================
+tt         3.9, 6,673                  3.7 - 4.0                    6,692 - 6,757
+ss_cold    6.5, 6,808                  5.7 - 6.3                    6,827 - 6,906
+ff_hot     3.9, 6,515                  3.3 - 4.0                    6,477 - 6,571
+=========  ==========================  ===========================  =====================
+
+All 27 went through; every cal row was met: offset_after_trim worst 0.194 / 0.199 / 0.174 mV
+(tt / ss_cold / ff_hot), function_tt 0.120 mV, function_corners 76.01 us at each corner, power
+4.62 mW at tt; settle_bound_uv at most 1.26 uV (ss_cold sample 6), apply_ns_max at most 8.98 ns.
+Levers weighed and left: the SAR's 15 flops (480 of its 758 MOS; a 3-bit pointer would save
+about 3 flops), and the 26 us from the release to the first decision (the two-flop synchroniser
+and D3's whole period at the reset code stand; the CLK phase in the bench could save at most
+5 us, about one CLK edge pair).
 
 Trim bench's operating point failed after the up-shifters got their power-up MIMs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -140,6 +159,17 @@ that (the bias is within 5 % before the supply ramp ends at every corner in the 
 and the CAL loop's time constant is under 1 us, so 10 us leaves more than ten of them); the cal
 bench releases RST_N at exactly that point at every corner. A power-good hold-off inside the IP
 is later work (the architecture's "beyond the specification").
+Run again after D16 (the SAR clocked by the comparator's RDY): ``signoff sim
+signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u`` (what ``make
+cal-late-vdd`` runs), schematic, same timing. Without VDD the comparator gives no RDY, so the
+search did not start at the release: the first decision came from the strobe at 173.5 us, the
+third CLK edge after VDD reached its level at 152.5 us (vos_before_mv -0.105, as in the normal
+run). DONE rose 206.0 us after the release (71 us after VDD was within range), code 32, and the
+follower read +0.120 mV (vos_after_mv), the normal run's figure. So the case of VDD arriving
+after the release no longer leaves a wrong trim; the pin table's condition still stands for VCM,
+for the bias and the loop settling before the first decision, and for any supply that comes up
+but is not yet within range. This run misses function_corners (DONE 206 us after the release
+against 100 us) by construction: the row is measured from the release.
 
 A '>' in a control-language let is a redirect
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
