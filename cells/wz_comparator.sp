@@ -41,7 +41,8 @@ XCIM GM VSS cap_cmim w=36u l=36u
 * tail: W 2 u / L 1 u, on at CLKH = VDD: weak on purpose, so the pair runs at lower overdrive
 * than with a hard switch (gm/ID about 2.6 /V at VGS 1.4 V, L 2, gmid/sg13_hv_nmos.csv, with a
 * hard tail) and the latch pairs' mismatch is divided by more gain; decision with 1 mV about 4 ns
-* (bench/cmp.sp), far inside the SAR's delay chain. 8 u / 0.45 u gave 1.7 ns but more spread.
+* (bench/cmp.sp); the SAR waits for RDYL, so the decision time sets no margin (D16), only how
+* soon each code moves. 8 u / 0.45 u gave 1.7 ns but more spread.
 XMT TAIL CLKH VSS VSS sg13_hv_nmos w=2u l=1u
 * input pair: 96 um^2 a device for offset (see the header)
 XM1 NP GP TAIL VSS sg13_hv_nmos w=48u l=2u
