@@ -83,6 +83,11 @@ with strobes that give no decision (the search must wait), and checks that the f
 is the third strobe after the release. The whole circuit is 1,138 MOS in place of 1,352 (counted
 from the cell files and the kit's stdcell SPICE: the SAR 758 MOS in 58 kit cells, was 982 in 86,
 of which 480 are its 15 flops; the comparator 35, was 25).
+At the two crossings (``--at vdd=3.0 --at vddl=1.32`` at ff_hot, the case D16 named, and
+``--at vdd=3.6 --at vddl=1.08`` at ss_cold; nominal, schematic): cmp.rdy_lag_ns 0.38 / 0.33 ns
+(decision to OUTL 5.39 / 4.28 ns); whole calibration code 32, vos_after_mv +0.116 / +0.115,
+DONE 76.01 us, cmp_to_clkd_ns 1.69 / 2.08, apply_ns_max 7.3 / 8.4 ns, settle_bound_uv at most
+0.61 / 0.84.
 Side effect (D11): without VDD the comparator gives no RDY, so a release before VDD arrives makes
 the search wait instead of running to code 0; see the D11 note below for the run.
 
