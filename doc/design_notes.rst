@@ -28,7 +28,98 @@ SPARSE solvers, maxord 2, looser vntol and abstol, rshunt 1e12 and 1e9 (1e10 wen
 gmin 1e-10, a 20 ns or 20 us VDDL ramp, VDDL 0.1 us behind VDD, VDD before VDDL, an operating
 point at full supply with .nodeset, uic, and a 1 mV pulse train forcing 5 ns breakpoints in the
 ramp (slower, no better). A 5 ns maximum step let 8 of 9 short power-ups through but would make
-each run about 30 minutes. Open: offset_after_trim at ss_cold stays pending.
+each run about 30 minutes. Then open; closed by the next note.
+
+ss_cold samples stopped in the power-up ramp (issue 8): VDDL now rises in 1 ns from time 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: samples 1, 2, 5, 7 and 8 at ss_cold stopped with 'timestep too small' at 1.23-1.33 us.
+Cause, from a diagnosis run of the deck as it was: at the stop the fastest nodes were the first
+delay cell's (input CLK) and the two synchroniser flops'; shorting all 32 delay cells moved the
+stop only to 1.39 us; with VDDL already up before VDD ramped, all eight samples passed the first
+6 us. The trouble is the logic's sub-threshold stretch while VDDL ramps slowly at -40 C, not a
+circuit fault: RST_N is low all along and the flops are held in reset.
+Attempts (each a scratch copy of the deck that signoff wrote, ngspice run directly, stopped
+after the ramp; the SAR of the next note unless said):
+
+1. VDDL 0 -> {vddl} in 10 ns at 0.1 us, maximum step 100 ns, old SAR: ss_cold samples 1 and 2
+   stopped at 0.104 us ('trouble with node vcm').
+2. VDDL in 1 ns at 0.1 us, maximum step 100 ns, old SAR: ss_cold samples 1 and 2 went through
+   8 us (70 and 95 s); the whole ss_cold and tt nominal runs then went through with the new SAR,
+   but the ff_hot nominal stopped at 0.1003 us ('trouble with node vcm').
+3. VDDL in 5 ns at 0.1 us: the ss_cold nominal and samples 1, 2, 3 and 5 (all that had
+   finished when the set was stopped) stopped at 0.1015 us ('trouble with node clk').
+4. VDDL in 1 ns from time 0 (the supply's first breakpoint is the simulation's start), 100 ns
+   maximum step: all 27 ramp-only runs (tt, ss_cold, ff_hot; nominal and samples 1-8; 3 us
+   each) went through.
+5. With 4, the whole ss_cold nominal run stopped at the RST_N release, 17.5003 us ('trouble with
+   node rst_n'), though the run before (VDDL at 0.1 us) had gone through there. The pin had only
+   its few fF behind the source's 1 kOhm. With 1 pF of pad and board wire on the pin (1 ns with
+   the 1 kOhm) the same deck went through to 19 us (scratch copy, 1.8 minutes).
+
+Fix: the cal bench's VDDL rises from 0 in 1 ns at time 0, then VDD and VCM ramp 0.5..2.5 us,
+RST_N low throughout and released at t_ok + t_rst as before (D11), and the RST_N pin carries
+1 pF; the known-start checks at 7.5 us stay. The supplies still come from zero; only VDDL's
+edge is fast. The maximum step is 100 ns (was 20 ns). The whole 27-run check is in "Cost of a whole-circuit run" below.
+
+D16: the SAR clocks on the comparator's decided signal, not on a 32-cell delay of CLK
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom (D16, by reading): CLKD was CLK through 32 kit delay cells on VDDL, 2.0 times the
+comparator's decision at ff_hot and by estimate 1.6-1.7 times at the VDD 3.0 V / VDDL 1.32 V
+crossing (the chain on VDDL, the comparator on VDD); it was 256 of about 1,250 MOS of every
+whole-circuit run and switched in the ramp where ss_cold stopped.
+Cause: a delay that must outlast a decision on another supply cannot track it.
+Fix: wz_comparator gets an output RDYL, an hv AOI22 RDYB = NOT((SM AND LQ) OR (SP AND LQB))
+down-shifted to VDDL like OUTL (10 MOS): RDY rises once the SR latch holds this strobe's
+decision and falls when CLKH falls. The SAR's flops (synchroniser included) run on RDY through
+4 delay cells (32 MOS). The decision time drops out; what is left are two orderings on one
+supply each: RDYL after OUTL (cmp.rdy_lag_ns 0.33 / 0.40 / 0.30 ns at tt / ss_cold / ff_hot,
+bench/cmp.sp, schematic) and CLKD after CMP at the SAR (cal.cmp_to_clkd_ns 1.72 / 2.12 / 1.60 ns,
+nominal cal runs, schematic, against CMP's two gates to the flops' D). The code now moves 6.9 /
+8.4 / 6.9 ns after its strobe's CLK edge (cal.apply_ns_max; D7 asks for 100 ns). Offset and
+hysteresis of the comparator are unchanged at tt (cmp bench: -0.139 mV and 0.19 mV with and
+without the AOI); the decision to OUTL is 4.37 ns against 4.15 ns. The logic bench's comparator
+model raises RDY after CMP; it now also runs 40 searches with slow decisions (up to 80 ns) and
+with strobes that give no decision (the search must wait), and checks that the first decision
+is the third strobe after the release. The whole circuit is 1,138 MOS in place of 1,352 (counted
+from the cell files and the kit's stdcell SPICE: the SAR 758 MOS in 58 kit cells, was 982 in 86,
+of which 480 are its 15 flops; the comparator 35, was 25).
+At the two crossings (``--at vdd=3.0 --at vddl=1.32`` at ff_hot, the case D16 named, and
+``--at vdd=3.6 --at vddl=1.08`` at ss_cold; nominal, schematic): cmp.rdy_lag_ns 0.38 / 0.33 ns
+(decision to OUTL 5.39 / 4.28 ns); whole calibration code 32, vos_after_mv +0.116 / +0.115,
+DONE 76.01 us, cmp_to_clkd_ns 1.69 / 2.08, apply_ns_max 7.3 / 8.4 ns, settle_bound_uv at most
+0.61 / 0.84.
+Side effect (D11): without VDD the comparator gives no RDY, so a release before VDD arrives makes
+the search wait instead of running to code 0; see the D11 note below for the run.
+
+Cost of a whole-circuit run (D9, D16, D20)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: one tt calibration took about 21,000 time points and 12-16 minutes of a core.
+Cause: the 20 ns maximum step over 112 us (5,600 points at least), and each CLK edge (two a
+period) walking through the 32-cell chain and the logic on fine steps.
+Fix: the SAR of the note above; the maximum step 100 ns once VDDL's edge is fast; the run ends
+88 us after the release (DONE at 76 us, the follower read 6..10 us after DONE), not 95; the
+waveform file has one time column and the 12 vectors that scripts/calwave.py plots (1.6 MB, was
+about 10 MB). Each CLK edge still costs about 220 time points (about 320 where the code moves):
+most of the remaining points.
+Runs (``signoff sim signoff/weld_zero.toml cal --corner C --samples 8 -j 2``, schematic, commit
+0e26a8a's benches and cells; four of these ngspice runs at a time beside the other work on the
+8-core machine, load average 4 to 8, so a run alone is likely somewhat faster):
+
+=========  ==========================  ===========================  =====================
+corner     nominal: minutes, points    8 samples: minutes           8 samples: points
+=========  ==========================  ===========================  =====================
+tt         3.9, 6,673                  3.7 - 4.0                    6,692 - 6,757
+ss_cold    6.5, 6,808                  5.7 - 6.3                    6,827 - 6,906
+ff_hot     3.9, 6,515                  3.3 - 4.0                    6,477 - 6,571
+=========  ==========================  ===========================  =====================
+
+All 27 went through; every cal row was met: offset_after_trim worst 0.194 / 0.199 / 0.174 mV
+(tt / ss_cold / ff_hot), function_tt 0.120 mV, function_corners 76.01 us at each corner, power
+4.62 mW at tt; settle_bound_uv at most 1.26 uV (ss_cold sample 6), apply_ns_max at most 8.98 ns.
+Levers weighed and left: the SAR's 15 flops (480 of its 758 MOS; a 3-bit pointer would save
+about 3 flops), and the 26 us from the release to the first decision (the two-flop synchroniser
+and D3's whole period at the reset code stand; the CLK phase in the bench could save at most
+5 us, about one CLK edge pair).
 
 Trim bench's operating point failed after the up-shifters got their power-up MIMs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -73,6 +164,17 @@ that (the bias is within 5 % before the supply ramp ends at every corner in the 
 and the CAL loop's time constant is under 1 us, so 10 us leaves more than ten of them); the cal
 bench releases RST_N at exactly that point at every corner. A power-good hold-off inside the IP
 is later work (the architecture's "beyond the specification").
+Run again after D16 (the SAR clocked by the comparator's RDY): ``signoff sim
+signoff/weld_zero.toml cal --corner tt --samples 0 --at vdd_late=150u`` (what ``make
+cal-late-vdd`` runs), schematic, same timing. Without VDD the comparator gives no RDY, so the
+search did not start at the release: the first decision came from the strobe at 173.5 us, the
+third CLK edge after VDD reached its level at 152.5 us (vos_before_mv -0.105, as in the normal
+run). DONE rose 206.0 us after the release (71 us after VDD was within range), code 32, and the
+follower read +0.120 mV (vos_after_mv), the normal run's figure. So the case of VDD arriving
+after the release no longer leaves a wrong trim; the pin table's condition still stands for VCM,
+for the bias and the loop settling before the first decision, and for any supply that comes up
+but is not yet within range. This run misses function_corners (DONE 206 us after the release
+against 100 us) by construction: the row is measured from the release.
 
 A '>' in a control-language let is a redirect
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
