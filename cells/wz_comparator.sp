@@ -28,7 +28,7 @@
 * At each strobe the tail falls about 0.8 V and pulls both gates down through Cgs (about 0.15 pF
 * a side): about 0.1 pC. OUT has only its 20 pF load at that time scale, VCM its 1 nF, so unguarded
 * the kick is about 5 mV on INP against 0.1 mV on INM: a systematic offset of several mV (first
-* cut, see doc/design_notes_logic.rst). Each gate therefore sits on its own 2 pF MIM behind about
+* cut, see doc/design_notes.rst). Each gate therefore sits on its own 2 pF MIM behind about
 * 20 kOhm of rppd: within the few ns of a decision both gates see the same kick (the same
 * charge into the same local capacitance, about 50 mV common mode), whatever drives the pins.
 * tau 20 kOhm x 2 pF = 40 ns: settled long before each strobe (10 us a code); no DC current.
@@ -65,7 +65,7 @@ XR4 NQ CLKH VDD VDD sg13_hv_pmos w=2u l=0.4u
 * ---- buffers: OM, OP -> SM, SP (high = that side decided) ----
 * The SR latch must not load OM and OP differently by its own state: a NAND latch on OM/OP
 * directly gave each side a different gate capacitance (one NMOS in inversion, one not) and a
-* hysteresis beyond 10 mV (doc/design_notes_logic.rst). These inverters see the same load on both
+* hysteresis beyond 10 mV (doc/design_notes.rst). These inverters see the same load on both
 * sides whatever the latch holds; their input is small (1 um N + 1 um P gate) against OM/OP.
 XIMN SM OM VSS VSS sg13_hv_nmos w=1u l=0.45u
 XIMP SM OM VDD VDD sg13_hv_pmos w=1u l=0.4u

@@ -452,7 +452,7 @@ Fix
   across its outer strips. Zero errors since.
 
 Extracted core: the ac bench's operating point at tt needs ngspice's transient fallback
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Symptom
   With the extraction, the ac analysis's own operating point at tt fails gmin and source stepping
   and is found by the transient fallback ("singular matrix" at a string node during stepping);

@@ -53,11 +53,13 @@ figures of the whole ``signoff run``.
        at most 5 mV); 0.08 mV input-referred after dividing by 51
    * - D7
      - 5 us of settling per code was not enough
-     - the SAR acts a short kit-delay-cell delay after each strobe, so each code settles for
-       nearly a whole 10 us period
-     - cal bench prints settle_bound_uv_1..6 before each decision strobe: 0.45 to 0.63 uV
-       at tt, 0.08 to 0.82 uV at ss_cold (budget 50 uV); the SAR's delay chain (32 kit delay cells, 11.6 / 14.8 / 10.6 ns) is over twice
-       the comparator's decision with 1 mV plus the up-shifter (4.8 / 5.3 / 5.3 ns)
+     - the SAR takes each decision a few ns after its strobe, clocked by the comparator's
+       decided signal RDY through 4 kit delay cells (D16), so each code settles for nearly a
+       whole 10 us period
+     - cal bench: settle_bound_uv_1..6 at most 1.26 uV over the 27 runs of the three corners
+       (budget 50 uV) and apply_ns_max (each code or DONE moved within this many ns of its
+       strobe) at most 8.98 ns, held at 100 ns by the project row code_apply_time; sar bench:
+       each code applied within 100 ns of its strobe and standing 9.9 us (0 failures)
    * - D8
      - trim range used up by VDD alone
      - degenerated trim pair (gm Rs >= 10) against the constant-gm bias; span scales with VDD
@@ -78,8 +80,10 @@ figures of the whole ``signoff run``.
      - RST_N had no condition on VDD or VCM
      - README pin table states the RST_N rule and t_rst; the cal bench releases RST_N at exactly
        t_rst after VDD, VDDL and VCM are within range
-     - cal bench at every corner; ``make cal-late-vdd`` (VDD 150 us late) ends at code 0 and
-       -14.2 mV, as the finding said: outcome in doc/design_notes.rst
+     - cal bench at every corner; ``make cal-late-vdd`` (VDD 150 us late) ended at code 0 and
+       -14.2 mV with the first SAR, as the finding said; since D16 the search waits for the
+       comparator's first decision, and the same run ends at code 32 and +0.120 mV, DONE
+       206 us after the release (doc/design_notes.rst)
    * - D12
      - the start-up bench passed a bias that never started
      - startup bench starts every node at 0 V, prints i_ratio against the started operating
@@ -94,3 +98,70 @@ figures of the whole ``signoff run``.
      - ac bench: pm_deg 77.4 / 80.2 / 71.8, ugb 11.6 / 9.84 / 13.2 MHz (schematic, first
        landing); the switch: V(AINM) lags the INM pin by 1.4 deg at 10 MHz at tt (the ac deck
        with the extracted core, an equivalent pole near 420 MHz), over 30 times the UGB
+   * - D14
+     - four benches stood an ideal divider in for the DAC
+     - ac, noise, thd and startup drive TRP, TRM, HP and HM from wz_fars_dac at code 32 with
+       CAL = 0, each code line from a source at {vddl} through 1 kOhm, a kit stdcell on VDDL and
+       wz_upshift, as wz_top wires them; the ideal 1 nF of the noise bench is gone
+     - the four benches at tt / ss_cold / ff_hot (signoff sim, commit 5c6a37a, schematic core):
+       gain 109.5 / 109.2 / 106.3 dB, PM 77.3 / 80.1 / 71.7 deg, noise 15.4 / 13.4 / 18.4
+       nV/rtHz, i_ratio 1 / 1 / 1.00; the README's table from the CI run
+   * - D15
+     - the THD bench ran at a gain of -1.82
+     - Ri is the source's impedance (two rppd units in parallel) plus two more units, Rf two
+       units in series: a gain of exactly -2 from one matched unit; the bench prints gain_cl
+     - thd bench: gain_cl -2.0000 at tt, ss_cold and ff_hot (signoff sim, commit 5c6a37a);
+       thd_db in the README's table
+   * - D16
+     - the SAR's 32-cell delay chain was thin and costly
+     - the SAR's flops clock on RDY, raised by the comparator once its SR latch holds the
+       strobe's decision, through 4 kit delay cells; no delay has to outlast the decision
+     - cmp bench: rdy_lag_ns (RDYL after OUTL) 0.326 / 0.398 / 0.301 ns at tt / ss_cold /
+       ff_hot, held at 0.1 ns or more by the project row comparator_ready_order; cal bench:
+       CMP settled 1.58 to 2.77 ns before the SAR's clock over the 27 runs, 1.69 and 2.08 ns at
+       the crossings ff 3.0 V / 1.32 V and ss 3.6 V / 1.08 V (doc/design_notes.rst); the
+       whole circuit is 1,138 MOS, was 1,352
+   * - D17
+     - the README's test command failed on a fresh machine
+     - ``make test`` and ``make cal`` build what they use: a venv in build/ from
+       requirements.txt (``make venv``), the SAR netlist and the drawn core's GDS
+     - both commands run from a fresh clone with an empty HOME (README, "Use")
+   * - D18
+     - the whole loop never ran far from code 32 on transistors
+     - two calibrations outside CI (``make cal-offset``) with one input-quad device widened in
+       a copy (tests/cases/offset_*.patch)
+     - cal bench at tt, schematic: +7.56 mV untrimmed ends at code 14 and -0.168 mV,
+       -7.77 mV at code 49 and -0.038 mV, DONE 76.01 us in both (doc/design_notes.rst)
+   * - D19
+     - the folding sinks carry less than the worst-case current into a folding node
+     - sinks left as they are, on the recovery shown: the cascode cuts off while the input
+       pair is fully steered, and recovers well inside the 10 us that each code stands
+     - step bench (bench/step.sp, make crossings): settling to 0.1 % in 0.21 to 0.24 us,
+       recovery after the output leaves its range 0.43 to 0.92 us (1.10 us with the trim at
+       code 63), slew 5.6 to 13.8 V/us, at tt, ss_cold, ff_hot and the crossings
+       (doc/design_notes.rst, "Crossings and step response")
+   * - D20
+     - CI time after the model bench
+     - one nominal tt calibration 3.9 minutes of a core (was 12 to 16); CI's time split by
+       bench by scripts/ci_times.py in every .ci/run
+     - README, section CI time, from the clean-clone run
+   * - D21
+     - the model's spreads cannot come from the header alone
+     - open: the model bench is the next issue's work (signoff/pending: model_bench)
+     - \-
+   * - D22
+     - an unsigned agreement cannot catch a wrong model
+     - open: the model bench is the next issue's work (signoff/pending: model_bench)
+     - \-
+   * - D23
+     - the model's circuit fault cannot fail model_agreement
+     - open: the model bench and its fault are the next issue's work (signoff/pending:
+       model_fault)
+     - \-
+   * - D24
+     - the layout fault, as first planned, could not be caught
+     - [[fault]] quad_gate_swapped in signoff/wz_opamp_core.toml: its patch wires the gate of
+       the quad's B2 to the AINP track in layout/wz_opamp_core.py, build = "make layout",
+       fails = "lvs"
+     - signoff run signoff/wz_opamp_core.toml: the fault is caught by lvs (12 PMOS in the
+       layout against 11 in the schematic, an extra gate on AINP)

@@ -13,7 +13,7 @@ Supplies and levels
 - VCM 1.4 V: common-mode reference pin, fed in benches from 1.4 V through 1 kOhm with 1 nF (D4).
 
 Subcircuits (one leaf a file in ``cells/``; parents ``.include`` nothing, benches include them)
--------------------------------------------------------------------------------------------
+-----------------------------------------------------------------------------------------------
 =================  ============================================================================
 wz_bias            ``VDD VSS VBP VBPC VBNC VBN``
 wz_opamp_core      leaf, drawn later; ports chosen in its file (input quad, tail, trim pair,
