@@ -133,20 +133,22 @@ monotonic 1 at tt / ss_cold / ff_hot, the same figures as before the change.
 
 The cal bench's waveforms at tt, as read (D9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Not a failure; the record that the issue asks for. Run: the cal bench at tt, nominal,
-schematic, in the ``signoff run`` of .ci/run on a clean clone; plot doc/img/cal_tt.png by
-scripts/calwave.py from that run's cal_wave.txt. The same reading held in the first tt runs.
-Read: the supplies ramp by 2.5 us; OUT - VCM dips to about -300 mV during the ramp and settles
-to -5 mV (51 x the -0.104 mV untrimmed offset) by about 6 us. RST_N rises at 17.5 us. The code
-stays at the reset code 32 through the synchroniser and one whole period; the first decision's
-strobe at 43.5 us reads CMP = 0 (OUT below VCM), so the MSB stays and the trial goes to 48;
-OUT - VCM jumps to about +360 mV (16 LSB x 0.447 mV x 51), CMP turns 1 at the next strobe and
-stays 1 through the trials 40, 36, 34 and 33, each clearing its bit; OUT - VCM halves at each
-step. DONE rises at 93.5 us (76.0 us after the release), CAL falls, and the follower reads
-+0.120 mV (-0.104 mV untrimmed + one half-LSB step of 0.224 mV at code 32). The search looks as a
-SAR search should: one bit decided a period, each trial settled long before its strobe
-(settle_bound_uv_1..6 0.45 to 0.63 uV, against a 50 uV budget). A tt run took 16.6 minutes of one core (21,188 time
-points at a 20 ns maximum step) while other runs shared the machine.
+Not a failure; the record that the issue asks for. Run: ``make cal`` (the cal bench at tt,
+nominal; blocks schematic, the op-amp core extracted from its drawing) on the merged tree of this
+landing (commit faa20f8), 2026-12-23; plot doc/img/cal_tt.png by scripts/calwave.py from that
+run's cal_wave.txt.
+Read: VDDL is up from the start, VDD and VCM ramp by 2.5 us; OUT - VCM swings to about -300 mV
+in the ramp and settles to -5 mV (51 x the -0.105 mV untrimmed offset) by about 6 us. RST_N rises
+at 17.5 us. The code stays at the reset code 32 through the synchroniser and one whole period;
+the first decision's strobe at 43.5 us (the third CLK edge after the release) reads CMP = 0 (OUT
+below VCM), so the MSB stays and the trial goes to 48; OUT - VCM jumps to about +360 mV (16 LSB x
+0.447 mV x 51), CMP turns 1 at the next strobe and stays 1 through the trials 40, 36, 34 and 33,
+each clearing its bit; OUT - VCM halves at each step. DONE rises at 93.5 us (76.0 us after the
+release), CAL falls, and the follower reads +0.120 mV (-0.105 mV untrimmed + one half-LSB step of
+0.224 mV at code 32). The search looks as a SAR search should: one bit decided a period, each
+trial settled long before its strobe. The run took 4.6 minutes of one core and 6,680 time points
+(100 ns maximum step) while five other simulations shared the machine; the first landing's
+took 16.6 minutes and 21,188 points.
 
 RST_N released before VDD arrives (D11), run once outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -618,3 +620,26 @@ gives settle_us 19.62 at tt).
 Why step and upshift are not CI benches: no row of the specification reads them, so in CI they
 would take time (about a minute a corner for step) and gate nothing; they run in this record,
 and the step response goes to the datasheet from it.
+
+Large offsets on transistors (D18), run once outside CI
+-------------------------------------------------------
+
+Run: ``make cal-offset`` (scripts/cal_offset.sh) on the merged tree of this landing (commit
+faa20f8), 2026-12-23: two copies of the project, each with one test case of tests/cases/
+applied (one device of the input quad widened from 280 to 328 um), the cal bench at tt, nominal,
+on the schematic (``--schematic``: the test case patches the schematic, so the drawn core's
+extraction must not stand in for it), the two side by side, 4.2 minutes.
+
+===================  ==============  ==========  ================  =========  ==========
+case                 device          vos_before  code_final        vos_after  done_us
+===================  ==============  ==========  ================  =========  ==========
+offset_plus8mv       XMB1 (AINM)     +7.56 mV    14                -0.168 mV  76.01
+offset_minus8mv      XMA1 (AINP)     -7.77 mV    49                -0.038 mV  76.01
+===================  ==============  ==========  ================  =========  ==========
+
+Read: both searches ran from the reset code 32 to a code 17 or 18 steps away (18 x 0.447 mV = 8.0
+mV, 17 x 0.447 mV = 7.6 mV, near the untrimmed offsets), through the fold at code 32 and the
+large early steps, and both residues are within the half LSB of 0.224 mV. No slew-limited first
+step or fold glitch left a wrong code. The first step, with the output far from VCM, is the case
+D19 names; the step bench's recovery (under 1.1 us) is well inside the 10 us that each code
+stands.

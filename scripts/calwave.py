@@ -55,7 +55,7 @@ def main(argv=None):
     parser.add_argument("wave")
     parser.add_argument("png")
     parser.add_argument("--vddl", type=float, default=1.2)
-    parser.add_argument("--title", default="power-up calibration, tt, 3.3 V, 27 C (schematic)")
+    parser.add_argument("--title", default="power-up calibration, tt, 3.3 V, 27 C (blocks schematic, op-amp core extracted)")
     args = parser.parse_args(argv)
     wave = read_wrdata(args.wave)
     half = args.vddl / 2
