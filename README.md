@@ -13,9 +13,10 @@ class-A output stage, for 10 kOhm || 20 pF.
             VDD ──► wz_bias ──► VBP VBPC VBNC VBN (to the op-amp)
  INP ─┐                                           ┌──────────► OUT (10k||20p)
  INM ─┤ wz_cal_sw ─ AINP/AINM ─► wz_opamp ────────┤
- VCM ─┘  (Rf/Ri=50, hv TGs)   │  (wz_opamp_core:  │
-                              │   input quad,     └─► wz_comparator (OUT vs VCM, StrongARM, ↓VDDL)
-                TRP/TRM HP/HM ┘   trim + half-step pairs)     │ CMP
+ VCM ─┘  (Rf/Ri=50, hv TGs)   │  (wz_opamp_core,  │
+                              │   drawn: input    └─► wz_comparator (OUT vs VCM, StrongARM, ↓VDDL)
+                TRP/TRM HP/HM ┘   quad, trim and              │ CMP, RDY (decided)
+                                  half-step pairs)            ▼
                   wz_fars_dac ◄── wz_upshift x8 ◄── wz_sar (SystemVerilog → sg13g2_stdcell) ◄─ CLK, RST_N
                                   (S, K[4:0], CAL, CMPCLK)         └─► DONE
 ```
@@ -66,11 +67,11 @@ verdict line of a whole run is SIGNOFF OPEN until they are closed.
 | pin | level | use |
 |---|---|---|
 | VDD, VSS | 3.0-3.6 V, 0 | analog supply (sg13_hv MOS) |
-| VDDL | 1.08-1.32 V | logic supply (sg13g2_stdcell) |
+| VDDL | 1.08-1.32 V | logic supply (sg13g2_stdcell). The benches power VDDL up first (a fast edge from 0), then ramp VDD and VCM; a slow VDDL ramp at ss_cold stops ngspice while the stdcells cross their sub-threshold region, so no other power-up order is shown (doc/design_notes.rst) |
 | VCM | 1.4 V | common-mode reference; no DC current in normal mode; in CAL at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges |
 | INP, INM, OUT | | the op-amp; OUT drives 10 kOhm \|\| 20 pF |
 | CLK | VDDL | 100 kHz calibration clock, 50 % duty |
-| RST_N | VDDL | low = calibrate from the start. **RST_N must stay low until VDD, VDDL and VCM are all within range, and for t_rst = 10 us after that.** Released earlier, the code is wrong until RST_N falls again (see doc/design_notes.rst, D11) |
+| RST_N | VDDL | low = calibrate from the start. **RST_N must stay low until VDD, VDDL and VCM are all within range, and for t_rst = 10 us after that.** Released before VDD, the search waits for the comparator's first decision and starts once VDD is up; released before VCM or the bias has settled, the code can be wrong until RST_N falls again (doc/design_notes.rst, D11) |
 | DONE | VDDL | high once the code is final; the trim then holds until RST_N falls |
 
 ## Use
@@ -82,7 +83,8 @@ specification from the project's benches. Only a last line of `SIGNOFF PASS` fro
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 The main job, the power-up calibration of the whole circuit on transistors at typical
-(tt, 3.3 V, 27 C), printing the offset before and after trim, the final code and the DONE time:
+(tt, 3.3 V, 27 C; the op-amp core extracted from its drawing), printing the offset before and
+after trim, the final code and the DONE time (about 4 minutes of one core):
 
     make cal
 
@@ -90,19 +92,35 @@ The tests (measurement scripts and the SAR logic benches):
 
     make test
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on each
-configuration in `signoff/`, and prints `signoff/pending`.
+Both set up what they use on a fresh clone, with an empty HOME: the Python packages in a venv
+in `build/venv` (`make venv`, from `$PYTHON_EXE`, which has KLayout's module), the SAR's stdcell
+netlist (`make sar`) and, for `make cal`, the drawn core's GDS (`make layout`, about a second).
+
+CI (`.ci/run`) installs what it uses, runs `make test`, draws the core (`make layout`), then runs
+`signoff run` whole on each configuration in `signoff/` (`weld_zero.toml`, the whole IP, kind
+models; `wz_opamp_core.toml`, the drawn core, kind analog: DRC, LVS and the phase margin on its
+extraction), prints each run's time split by bench, and prints `signoff/pending`.
+
+Records outside CI, each run once and written in `doc/design_notes.rst`:
+
+| command | what |
+|---|---|
+| `make crossings` | the short benches at the crossings (ss 3.6 V -40 C VDDL 1.08 V; ff 3.0 V 125 C VDDL 1.32 V; each MOS corner against the opposite resistor corner) and the step response (bench/crossings.toml) |
+| `make cal-offset` | two whole calibrations at about +8 and -8 mV untrimmed, from the test cases in `tests/cases/` (D18) |
+| `make cal-late-vdd` | the calibration with VDD 150 us late, after RST_N's release (D11) |
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block (`wz_*.sp`); `wz_top.sp` is the whole IP |
+| `layout/` | `wz_opamp_core.py`, the gdstk script that draws the op-amp core from the kit's PCells into `build/gds/`; `plot_layout.py` makes `doc/img/wz_opamp_core.png` |
 | `rtl/wz_sar.sv` | the SAR logic; `scripts/synth_sar.sh` makes its sg13g2_stdcell SPICE netlist in `build/sar/` |
-| `bench/` | plain ngspice decks, one a bench of `signoff/weld_zero.toml` |
+| `bench/` | plain ngspice decks, one a bench of `signoff/weld_zero.toml`; `crossings.toml`, the crossing corners (outside `signoff/`, so CI does not run it) |
 | `gmid/` | the gm/ID tables (generated by `gmid/make_tables.py` from `gmid/gmid_sweep.sp`) |
-| `signoff/` | the configuration, the unchanged copy of the locked limits, and `pending` |
-| `tests/` | pytest tests, the Icarus benches (`tests/sar/`), planted faults (`tests/faults/`) |
+| `signoff/` | the two configurations, the unchanged copies of the locked limits, and `pending` |
+| `tests/` | pytest tests, the Icarus benches (`tests/sar/`), planted faults (`tests/faults/`), own test cases (`tests/cases/`) |
+| `scripts/` | the SAR's synthesis, the sar bench, the cal plot, the results table, CI's time split, the crossings table, the large-offset runs |
 | `doc/` | interfaces, design notes, the design review table |
 
 ## Design notes and review
@@ -111,8 +129,9 @@ configuration in `signoff/`, and prints `signoff/pending`.
   the trim pair and the logic together.
 - `doc/design_notes.rst`: each design failure met (symptom, cause, fix), the reading of the cal
   bench's waveforms at tt, and the power-up case of D11.
-- `doc/design_review.rst`: each finding of the design review (D1-D13), what was done and the
-  test or run that shows it.
+- `doc/design_review.rst`: each finding of the design review (D1-D24), what was done and the
+  test or run that shows it, or the pending key that holds it.
+- `doc/img/wz_opamp_core.png`: the drawn core (layout/plot_layout.py from `make layout`'s GDS).
 
 ## CI time
 
