@@ -31,9 +31,12 @@ figures of the whole ``signoff run``.
        gives 1042 failures in the sar bench; cal bench converges at tt
    * - D3
      - asynchronous reset release, stale first decision
-     - two-flop synchroniser on CLK, CMPCLK strobing during reset, one whole period at the reset
-       code before the first decision, SR latch with a known idle state
-     - sar bench sweeps the release across a clock period (0 failures); reset test samples
+     - two-flop synchroniser, clocked since D16 by the comparator's RDY (each strobe's decided
+       signal); CMPCLK strobes during reset; the first decision is taken at the third strobe
+       after the release, so the reset code has stood two periods less one decision time; SR
+       latch with a known idle state
+     - sar bench sweeps the release across a clock period (0 failures) and checks that the
+       first decision comes from the third strobe; reset test samples
        every output every 250 ns and fails on any x or z (0 unknowns); cal bench checks the
        reset state at 7.5 us before the release
    * - D4
