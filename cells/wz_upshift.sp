@@ -18,6 +18,9 @@
 * Simulated (IN through 1 kOhm, 200 fF on OUT and OUT_B): ss, -40 C, VDD 3.6 V, VDDL 1.08 V flips
 * in 1.4 ns (OUT rising) and 3.0 ns (falling), and still flips with VDDL down to 0.9 V (not at
 * 0.8 V); ff_hot 0.7 / 3.0 ns; static current 14 fA (ss_cold) to 1.7 nA (ff_hot, leakage).
+* bench/upshift.sp (IN from a kit sg13g2_buf_1 on VDDL, 200 fF on each output; make crossings,
+* doc/design_notes.rst): 0.72-1.57 ns rising and 4.1-5.0 ns falling at the four crossings; OUT's
+* falling delay is the longer one. Since D16 no delay in the SAR has to outlast it.
 .subckt wz_upshift VDD VSS VDDL IN OUT OUT_B
 
 * ---- input inverters on VDDL (lv core devices, kit inv_1 sizes): INB = !IN, INR = IN ----
