@@ -123,7 +123,9 @@ let dn = 0
 let range = 0
 let tstop = t0c + 64*tcc
 set tss = $&tstop
-tran 10n $tss 0 20n
+* maximum step 10 ns: with 20 ns and the drawn core's extraction, the crossing ff MOS / wcs rppd
+* stopped with 'timestep too small' on an up-shifter at the K0 edge at 15 us (doc/design_notes.rst)
+tran 10n $tss 0 10n
 let vt = v(out) - v(inp)
 let vdt = v(trp) - v(trm)
 * per code: t(n) averaged over the last 0.2 us of its window, th(n) at mid-window (settling

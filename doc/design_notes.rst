@@ -609,6 +609,16 @@ Operating point of the startup bench's design current
 Operating point of the thd bench
   Symptom: the same failure at tt, 3.0 V, with the DAC. Fix: supplies and the code source ramp
   from 0 (as in the trim and cal benches); the 2 ms before the analysed periods cover the start.
+Trim bench at ff MOS / wcs rppd once the core was extracted
+  Symptom: the ``make crossings`` rerun on the merged tree (the op-amp core now simulated from its
+  drawing's extraction) stopped the trim bench at ff_hot_rwcs with 'timestep too small' at 15 us,
+  on the K0 up-shifter's latch node, as K0 changed (every other corner and bench went through).
+  Cause: not fully found; a numerical stop at a code edge, not a circuit failure (the same bench
+  on the schematic core had given 15.06 mV there). Tried on a copy of the run's deck: tstep 5 ns
+  (stopped at the same place), rshunt 1e12 (stopped), maximum step 10 ns (went through: range
+  15.06 mV, monotonic). Fix: bench/trim.sp's maximum step is 10 ns (was 20 ns); ``signoff sim
+  bench/crossings.toml trim --corner tt,ss_cold,ff_hot,ff_hot_rwcs``: range 14.12 / 12.78 /
+  15.53 / 15.06 mV, monotonic at all four, each run about 3 minutes with four at a time.
 
 Planted fault: ``tests/faults/bias_startup_open.patch`` still applies unchanged (wz_bias.sp is
 not changed), and with it the new startup bench gives i_ratio 7.72e-5 at ss_cold (fails
