@@ -471,10 +471,13 @@ Status
 Crossings and step response
 ---------------------------
 
-The record of ``make crossings`` (issue 8, items 4 and 5; D19). Run once, outside CI, on the
-tree of commit 73d5934 (its benches; bench/cmp.sp as it stands there, unchanged since commit
-817d23f), 2026-12-22: schematic, nominal (``--samples 0``, no mismatch), ngspice 45 through
-``signoff sim bench/crossings.toml``. bench/crossings.toml takes signoff/weld_zero.toml whole and
+The record of ``make crossings`` (issue 8, items 4 and 5; D19). Run on the merged tree of this
+landing (commit 931f8fa: the op-amp core simulated from its drawing's extraction, the comparator
+with RDY, the trim bench at a 10 ns maximum step), 2026-12-23, ``make crossings CROSS_JOBS=8``
+(6.3 minutes): blocks schematic, nominal (``--samples 0``, no mismatch), ngspice 45 through
+``signoff sim bench/crossings.toml``. A first run on commit 73d5934 (schematic core, the
+comparator before D16) gave the same verdicts; its trim bench then went through at ff_hot_rwcs,
+which the extracted core's run did not until the step was halved (the failure below). bench/crossings.toml takes signoff/weld_zero.toml whole and
 adds four crossing corners and the benches step and upshift:
 
 ============  =======  ========  =========  =======  ============================================
@@ -500,11 +503,11 @@ trim.range_mv      >= 10 (trim_range)                         -       -        -
 trim.monotonic     >= 1 (trim_monotonic)                      -       -        -       1            1           1             1
 trim.logic_ok      >= 1 (trim bench: lines at the rails)      -       -        -       1            1           1             1
 ac.gain_db         >= 85 (dc_gain)                            -       -        -       109.5        106         111.1         105.7
-ac.pm_deg          >= 55 (phase_margin)                       -       -        -       81.31        70.49       78.12         74.63
-ac.ugb_mhz         >= 10 (ugb (stretch))                      -       -        -       10.05        13.01       11.68         11.34
+ac.pm_deg          >= 55 (phase_margin)                       -       -        -       81.75        71.18       78.65         75.24
+ac.ugb_mhz         >= 10 (ugb (stretch))                      -       -        -       10.09        13.08       11.72         11.39
 cmp.offset_mv      reported                                   -       -        -       -0.199       -0.0755     -0.081        -0.201
 cmp.hyst_mv        reported                                   -       -        -       0.19         0.191       0.09          0.09
-cmp.tdec_ns        reported                                   -       -        -       4.055        5.107       4.246         4.72
+cmp.tdec_ns        reported                                   -       -        -       4.284        5.39        4.478         4.99
 cmp.tup_ns         reported                                   -       -        -       1.33         0.5318      1.21          0.5569
 dac.monotonic      >= 1 (dac_monotonic)                       -       -        -       1            1           1             1
 dac.i_ua           <= 50 (DAC brief: divider current)         -       -        -       18.19        17.98       18.5          17.68
@@ -513,9 +516,9 @@ dac.logic_ok       >= 1 (dac bench: lines at the rails)       -       -        -
 upshift.delay_ns   reported                                   -       -        -       4.115        4.961       4.616         4.148
 upshift.istat_na   reported                                   -       -        -       1.869e-05    1.383       1.512e-05     1.699
 upshift.flip_ok    >= 1 (upshift bench: flips both ways)      -       -        -       1            1           1             1
-step.slew_vus      reported                                   8.918   5.729    13.75   5.628        13.71       7.808         10.59
-step.settle_us     reported                                   0.2174  0.2323   0.2175  0.2363       0.2221      0.2143        0.2203
-step.recover_us    reported                                   0.5798  0.7858   0.4735  0.9243       0.4298      0.5625        0.5964
+step.slew_vus      reported                                   8.817   5.64     13.72   5.543        13.67       7.706         10.52
+step.settle_us     reported                                   0.2075  0.2276   0.1794  0.2326       0.1814      0.1751        0.2144
+step.recover_us    reported                                   0.5666  0.791    0.4666  0.9246       0.4231      0.5636        0.5788
 =================  =========================================  ======  =======  ======  ===========  ==========  ============  ===========
 
 Reading:
@@ -529,8 +532,9 @@ Reading:
 - The slowest DAC settling, 108.6 ns to 0.1 u at ff_3v0_hot (low VDD, so the highest TG
   resistance, and hot), is within the 110 ns that wz_fars_dac states and far inside the 10 us
   that a code is held in the search.
-- The comparator's decision (tdec_ns, 4.1 to 5.1 ns) and the CMPCLK up-shifter (tup_ns) are
-  recorded for the delay-chain margin of D16, which the comparator and SAR work judges.
+- The comparator's decision (tdec_ns, 4.3 to 5.4 ns) and the CMPCLK up-shifter (tup_ns) are
+  recorded; since D16 they set no margin (the SAR clocks on RDY), and RDYL follows OUTL by 0.30 to
+  0.40 ns at the four crossings (project row comparator_ready_order, met).
 
 Step response and the folding sinks (D19)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -543,9 +547,9 @@ The step bench (bench/step.sp: wz_opamp with wz_cal_sw in normal mode, CAL from 
 the DAC at code 32, bias, 10 kOhm || 20 pF, non-inverting gain 1.9 with rppd) measures it: in
 each plain 0.76 V output step the folding nodes do rise, to 1.8-2.3 V (0.3-0.6 V at rest), and
 in the overload (input 0.2 V, OUT at its floor of 10-38 mV) FP sits at 1.38-1.65 V. The
-recovery is still clean: the 0.1 % settling of a plain step takes 0.21-0.24 us at all seven
-corners, the recovery from the overload to the same band 0.43-0.92 us (a 1.0 V step at a slew
-rate of 5.6-13.8 V/us and the settling of a plain step, plus 0.1-0.5 us for the folding node
+recovery is still clean: the 0.1 % settling of a plain step takes 0.18-0.23 us at all seven
+corners, the recovery from the overload to the same band 0.42-0.92 us (a 1.0 V step at a slew
+rate of 5.5-13.7 V/us and the settling of a plain step, plus 0.1-0.5 us for the folding node
 and the input pair to come back).
 With the trim at an end code (a copy of the deck with code 63, and one with code 0, at
 ss_3v6_cold, the slowest corner; not committed): recovery 1.10 us (code 63) and 0.89 us (code

@@ -139,9 +139,10 @@ figures of the whole ``signoff run``.
      - the folding sinks carry less than the worst-case current into a folding node
      - sinks left as they are, on the recovery shown: the cascode cuts off while the input
        pair is fully steered, and recovers well inside the 10 us that each code stands
-     - step bench (bench/step.sp, make crossings): settling to 0.1 % in 0.21 to 0.24 us,
-       recovery after the output leaves its range 0.43 to 0.92 us (1.10 us with the trim at
-       code 63), slew 5.6 to 13.8 V/us, at tt, ss_cold, ff_hot and the crossings
+     - step bench (bench/step.sp, make crossings on commit 931f8fa, core extracted): settling
+       to 0.1 % in 0.18 to 0.23 us, recovery after the output leaves its range 0.42 to 0.92 us
+       (1.10 us with the trim at code 63, schematic core), slew 5.5 to 13.7 V/us, at tt,
+       ss_cold, ff_hot and the four crossings
        (doc/design_notes.rst, "Crossings and step response")
    * - D20
      - CI time after the model bench
