@@ -156,22 +156,20 @@ class Core:
     # -- taps --------------------------------------------------------------------------------
     def ntap(self, x0, x1, y, net):
         """An n-tap strip 1 um high (NBL.a) from x0 to x1, bottom at y, on net through Metal2."""
-        c = pcell("ntap1", w=f"{round(x1 - x0, 2)}u", l="1u")
-        self.place(c, x0, y)
-        rect(self.top, M2, x0 + 0.08, y + 0.25, x1 - 0.08, y + 0.75)
-        n = max(2, int((x1 - x0) / 4))
-        for i in range(n):
-            square(self.top, VIA1, x0 + 0.5 + i * (x1 - x0 - 1.0) / (n - 1), y + 0.5, VIA)
-        self.terms.append((net, x0 + 0.08, x1 - 0.08, y + 0.5))
+        self._tap("ntap1", 0.08, x0, x1, y, net)
 
     def ptap(self, x0, x1, y, net):
-        c = pcell("ptap1", w=f"{round(x1 - x0, 2)}u", l="1u")
+        """A substrate-tap strip, drawn as the n-tap is, with its Metal2 0.2 um in from its ends."""
+        self._tap("ptap1", 0.2, x0, x1, y, net)
+
+    def _tap(self, name, inset, x0, x1, y, net):
+        c = pcell(name, w=f"{round(x1 - x0, 2)}u", l="1u")
         self.place(c, x0, y)
-        rect(self.top, M2, x0 + 0.2, y + 0.25, x1 - 0.2, y + 0.75)
+        rect(self.top, M2, x0 + inset, y + 0.25, x1 - inset, y + 0.75)
         n = max(2, int((x1 - x0) / 4))
         for i in range(n):
             square(self.top, VIA1, x0 + 0.5 + i * (x1 - x0 - 1.0) / (n - 1), y + 0.5, VIA)
-        self.terms.append((net, x0 + 0.2, x1 - 0.2, y + 0.5))
+        self.terms.append((net, x0 + inset, x1 - inset, y + 0.5))
 
     def well(self, x0, y0, x1, y1):
         rect(self.top, NWELL, x0, y0, x1, y1)
