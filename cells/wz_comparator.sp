@@ -15,7 +15,8 @@
 * Offset (D6): kit A_VT is per device, 7 mV*um for hv NMOS, so a pair is 9.9 mV*um. Input pair
 * W 48 um x L 2 um = 96 um^2 a device: sigma 9.9/sqrt(96) = 1.0 mV; the latch pairs, divided by
 * the integration gain, add in quadrature (target 3-sigma <= 5 mV in all). Measured
-* (bench/cmp.sp, 8 fixed-seed samples, tt): sigma 1.32 mV, 3-sigma 3.96 mV. The first cut, at
+* (bench/cmp.sp, 8 fixed-seed samples, tt, in CI's run of commit f18a46a): sigma 1.10 mV, 3-sigma
+* 3.30 mV about a mean of +0.08 mV. The first cut, at
 * 48 um^2 a device, gave sigma 1.8 mV (3-sigma 5.4 mV, doc/design_notes.rst).
 * Bias point (gmid/sg13_hv_nmos.csv, L 2): the weak tail holds the pair's VGS below the 1.4 V
 * common mode, towards 0.9-1.0 V (gm/ID 5-6 /V, 2.2-3.9 uA/um at L 2) at the start of the

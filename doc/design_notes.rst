@@ -189,8 +189,10 @@ Comparator offset 5.4 mV 3-sigma against the 5 mV aim (D6)
 Symptom: bench/cmp.sp, 8 fixed-seed samples at tt, gave sigma 1.8 mV (3-sigma 5.4 mV).
 Cause: the input pair (48 um^2 a device, 1.43 mV sigma) and the latch pairs divided by the
 pair's gain add in quadrature.
-Fix: input pair doubled to 96 um^2 a device (W 48 um, L 2 um): 8 samples at tt give sigma
-1.32 mV, 3-sigma 3.96 mV; the decision with 1 mV takes 4.1-4.2 ns, and the kick on VCM is
+Fix: input pair doubled to 96 um^2 a device (W 48 um, L 2 um): 8 samples at tt gave sigma
+1.32 mV, 3-sigma 3.96 mV in the first signoff sim; CI's run of commit f18a46a, with the same
+devices and the RDY gate added since (D16), gives sigma 1.10 mV, 3-sigma 3.30 mV, the figure
+that the README and the comparator's header quote; the decision with 1 mV takes 4.1-4.2 ns, and the kick on VCM is
 0.30 mV (it was 0.15 mV), settled long before the next code.
 
 Bias, op-amp and calibration switches

@@ -52,8 +52,8 @@ figures of the whole ``signoff run``.
    * - D6
      - comparator offset understated (A_VT per device)
      - StrongARM input pair sized for 3-sigma at most 5 mV with the latch pairs counted
-     - cmp bench, 8 fixed-seed samples at tt: 3-sigma 3.96 mV in signoff sim, 3.30 mV in the CI run (project row comparator_offset,
-       at most 5 mV); 0.08 mV input-referred after dividing by 51
+     - cmp bench, 8 fixed-seed samples at tt: 3-sigma 3.30 mV (sigma 1.10 mV) in CI's run of commit f18a46a (project row comparator_offset,
+       at most 5 mV); 0.065 mV input-referred after dividing by 51
    * - D7
      - 5 us of settling per code was not enough
      - the SAR takes each decision a few ns after its strobe, clocked by the comparator's
