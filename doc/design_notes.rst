@@ -432,6 +432,16 @@ and each port is labelled on its track. 171.6 x 142.2 um (24,412 um^2).
 The schematic is unchanged: LVS drops the shorted dummies and merges the fingers and the series
 units, so cells/wz_opamp_core.sp matches as written.
 
+Wire loads: no estimate stood for wiring inside the core (cells/wz_top.sp's and the benches'
+estimates are for wires between blocks, such as AINP/AINM from the switches to the core's
+edge), so none was dropped; the extraction adds the core's own, about 0.2 pF a side on AINP and
+AINM. Mismatch on the extraction: the extracted netlist holds each quad and pair device as 8 or
+16 single-finger instances, each with its own draw; the kit's sg13_hv mismatch scales
+delvto as A / sqrt(w l) of the instance (models/sg13g2_moshv_mod_mismatch.lib), so the fingers'
+draws average to the same spread as one drawn device. The 8 samples of CI's run of commit
+f18a46a give offset_before_trim -0.16 .. +0.52 mV at tt, of the size the schematic samples gave
+(-0.83 .. +0.42 mV; other draws).
+
 Results (``signoff run signoff/wz_opamp_core.toml``, 2026-12-22, 17 s, SIGNOFF PASS): DRC zero
 errors (the kit's main and extra KLayout rules), LVS 49 devices and 11 ports match, extracted
 wiring capacitance 1105 fF (C only; TAIL 388 fF, AINP 212 fF, AINM 201 fF, FP 105 fF, FM 114 fF).
