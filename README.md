@@ -170,7 +170,12 @@ added up, wall-minutes the first start to the last end):
 | startup | 3 | 0.8 | 0.3 |
 | ac of wz_opamp_core.toml | 3 | 2.2 | 0.9 |
 
-One whole calibration in that run, eight at a time on the 8 cores, nominal and samples: tt 4.9
+A second `.ci/run` on a clean clone of commit ecbd60a (the layout script refactored to the same
+drawing, comments and docs changed), with nothing else running on the machine, gave the same
+figures in 34.3 minutes (weld_zero 1,988 s: spec 1,691 s, faults 296 s; cal 133.6 core-minutes,
+18.7 wall; wz_opamp_core 55 s).
+
+One whole calibration in the first run, eight at a time on the 8 cores, nominal and samples: tt 4.9
 to 5.6 minutes and 6,652 to 6,751 time points; ss_cold 7.6 to 9.1 minutes and 6,794 to 6,879
 points; ff_hot 4.4 to 5.2 minutes and 6,499 to 6,552 points. Alone on a core, `make cal` (one
 nominal tt calibration) took 4.1 minutes and 6,680 points on a fresh clone (the first landing:
