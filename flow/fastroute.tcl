@@ -1,0 +1,4 @@
+# Global routing of wz_sar's flow: the platform's layers with a 0.3 capacity adjustment
+# (signoff help closing, ihp-sg13g2).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
