@@ -14,7 +14,7 @@ export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 
 all: sar
 
@@ -58,6 +58,12 @@ crossings: venv
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
+
+# the SAR through the kit's stock OpenROAD flow to a routed GDS (flow/, about a minute of two
+# cores): routing, antenna and KLayout DRC violations, slack at the slow and fast corners, and the
+# proof that the routed netlist is the simulated one's logic (scripts/flow_bench.sh; build/flow)
+flow: venv
+	bash scripts/flow_bench.sh
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests
