@@ -10,7 +10,8 @@
 #                        parasitics (6_final.spef), one corner's Liberty loaded (flow/sta_corner.tcl)
 # and more figures: the parts of each, cells, area_um2, die_area_um2, and netlist_equal (1 when
 # yosys proves the routed netlist 6_final.v the same logic as the netlist of scripts/synth_sar.sh,
-# which the whole-circuit benches simulate: scripts/flow_equiv.sh).
+# which the whole-circuit benches simulate: scripts/flow_equiv.sh), gates_failures and
+# gates_reset_unknowns (the SAR's logic bench and reset test, scripts/sar_bench.sh, on 6_final.v).
 # Works in $SIGNOFF_DIR if set, else build/flow; everything there is made afresh. Exits non-zero
 # if a flow step, an STA run or a proof run fails or a report is missing or unread.
 set -euo pipefail
@@ -26,7 +27,7 @@ OUT=${SIGNOFF_DIR:-build/flow}
 mkdir -p "$OUT"
 OUT=$(cd "$OUT" && pwd)
 WORK=$OUT/orfs
-rm -rf "$WORK" "$OUT/sta_slow" "$OUT/sta_fast" "$OUT/sar" "$OUT/equiv"
+rm -rf "$WORK" "$OUT/sta_slow" "$OUT/sta_fast" "$OUT/sar" "$OUT/equiv" "$OUT/gates" "$OUT/gates.txt"
 PY=${PYTHON:-python3}
 [ -x build/venv/bin/python ] && PY=build/venv/bin/python
 export TMPDIR=${TMPDIR:-/tmp}
@@ -78,10 +79,14 @@ case $eq_rc in
     *) cat "$OUT/equiv/run.log" >&2; echo "error: the equivalence proof did not run" >&2; exit 2 ;;
 esac
 
+# the SAR's logic bench and reset test (Icarus, kit cell models) on the routed netlist
+SAR_SOURCES=$RES/6_final.v SAR_BENCH_DIR=$OUT/gates bash scripts/sar_bench.sh >"$OUT/gates.txt" 2>"$OUT/gates.err" \
+    || { cat "$OUT/gates.err" >&2; echo "error: the logic bench on 6_final.v did not run" >&2; exit 2; }
+
 "$PY" scripts/flow_figures.py \
     --route-drc "$REP/5_route_drc.rpt" --route-log "$LOG/5_2_route.log" \
     --antenna-report "$REP/drt_antennas.log" \
     --klayout-drc "$REP/6_drc.lyrdb" \
     --metrics "$LOG/6_report.json" \
     --sta slow="$OUT/sta_slow" --sta fast="$OUT/sta_fast" \
-    --netlist-equal "$equal"
+    --netlist-equal "$equal" --gates "$OUT/gates.txt"

@@ -11,6 +11,7 @@ Prints, as "name = value" lines:
   setup_CORNER_ns, hold_CORNER_ns   the two
   cells, area_um2, die_area_um2     standard cells (fillers and taps aside), their area, the die
   netlist_equal        as passed in (1: the routed netlist is proven the synthesised one's logic)
+  gates_failures, gates_reset_unknowns   scripts/sar_bench.sh's two figures on the routed netlist
 A missing, empty-where-it-must-not-be or unreadable report is an error (exit 2), never a zero.
 """
 import argparse
@@ -124,6 +125,18 @@ def design_metrics(report_json):
     return out
 
 
+def gate_bench(path):
+    """(failures, reset_unknowns) from scripts/sar_bench.sh's output: one line of each."""
+    text = _read(path)
+    out = []
+    for name in ("failures", "reset_unknowns"):
+        found = re.findall(rf"^{name} = ([0-9]+)$", text, re.M)
+        if len(found) != 1:
+            raise ReportError(f"no single '{name} = N' line in {path}")
+        out.append(int(found[0]))
+    return tuple(out)
+
+
 def figures(args):
     out = {}
     out["route_drc"] = route_drc(args.route_drc, args.route_log)
@@ -147,6 +160,7 @@ def figures(args):
     if args.netlist_equal not in ("0", "1"):
         raise ReportError(f"--netlist-equal wants 0 or 1, not {args.netlist_equal}")
     out["netlist_equal"] = int(args.netlist_equal)
+    out["gates_failures"], out["gates_reset_unknowns"] = gate_bench(args.gates)
     return out
 
 
@@ -159,6 +173,7 @@ def main(argv=None):
     ap.add_argument("--metrics", required=True)
     ap.add_argument("--sta", action="append", default=[], help="CORNER=FOLDER")
     ap.add_argument("--netlist-equal", required=True)
+    ap.add_argument("--gates", required=True, help="scripts/sar_bench.sh's output on 6_final.v")
     args = ap.parse_args(argv)
     try:
         out = figures(args)

@@ -153,11 +153,12 @@ def bench_inputs(tmp_path, slow, fast, drc_entries=0, ant=0, kl=()):
         "finish__design__instance__count__stdcell": 78,
         "finish__design__instance__area__stdcell": 1393.46,
         "finish__design__die__area": 10022.0}))
+    gates = write(tmp_path / "gates.txt", "failures = 0\nreset_unknowns = 2\n")
     s = sta_folder(tmp_path / "sta_slow", *slow)
     f = sta_folder(tmp_path / "sta_fast", *fast)
     return ["--route-drc", str(rep), "--route-log", str(log), "--antenna-report", str(antr),
             "--klayout-drc", str(db), "--metrics", str(metrics),
-            "--sta", f"slow={s}", "--sta", f"fast={f}", "--netlist-equal", "1"]
+            "--sta", f"slow={s}", "--sta", f"fast={f}", "--netlist-equal", "1", "--gates", str(gates)]
 
 
 def run_main(args):
@@ -187,6 +188,7 @@ def test_main_sums_violations(tmp_path):
     assert (figs["route_drc"], figs["antenna_nets"], figs["klayout_drc"],
             figs["klayout_density"]) == ("2", "3", "1", "1")
     assert figs["cells"] == "78" and figs["netlist_equal"] == "1"
+    assert (figs["gates_failures"], figs["gates_reset_unknowns"]) == ("0", "2")
 
 
 def test_main_missing_corner_or_report_fails(tmp_path):
@@ -194,6 +196,10 @@ def test_main_missing_corner_or_report_fails(tmp_path):
     i = args.index("--sta")
     rc, figs, _ = run_main(args[:i] + args[i + 2:])   # no slow corner
     assert rc == 2 and not figs
+    (tmp_path / "gates.txt").write_text("failures = 0\n")   # reset test's line missing
+    rc, figs, _ = run_main(args)
+    assert rc == 2 and not figs
+    (tmp_path / "gates.txt").write_text("failures = 0\nreset_unknowns = 0\n")
     (tmp_path / "m.json").write_text("{}")
     rc, figs, _ = run_main(args)
     assert rc == 2 and not figs
