@@ -669,3 +669,48 @@ large early steps, and both residues are within the half LSB of 0.224 mV. No sle
 step or fold glitch left a wrong code. The first step, with the output far from VCM, is the case
 D19 names; the step bench's recovery (under 1.1 us) is well inside the 10 us that each code
 stands.
+
+The SAR through the kit's stock OpenROAD flow
+---------------------------------------------
+``make flow`` (scripts/flow_bench.sh, the flow bench): flow/config.mk and flow/wz_sar.sdc on
+$FLOW_HOME's Makefile, work in build/flow (or $SIGNOFF_DIR). Failures met while building it:
+
+The delay cells lost their supplies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the PDN step logged ODB-0383 "g_dly[i].u_dly is marked do not touch and will be skipped
+in global connections" for the four delay cells RDY -> CLKD.
+Cause: the cells are marked do-not-touch before the floorplan (flow/dont_touch.tcl), since their
+Liberty function is a buffer's and remove_buffers and repair_timing would take them out or
+resize them; global_connect skips such cells, so their VDD and VSS pins stayed unconnected.
+Fix: a PRE_PDN_TCL (flow/pdn_connect.tcl) lifts the mark, connects their supply pins by the
+platform's rules and marks them again; the routed database shows VDD and VSS on all four.
+
+CMPCLK's falling edge was timed against CLK's next rising edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: the first run's final report gave -4998.3 ns on CMPCLK.
+Cause: CMPCLK is CLK through the clock gate (a clock as data to the port); an output delay
+relative to CLK's rising edge checks the falling edge, launched at 5 us, against the next
+rising edge.
+Fix: CMPCLK is held to 2 ns from the CLK edge that makes each of its edges by set_max_delay and
+set_min_delay from the CLK port, which replace the output delay's required times.
+
+The first equivalence proof did not close
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom: a miter of the synthesised and the routed netlists (clocks and latches made explicit
+with clk2fflogic) under k-induction failed at every length up to 40 (7 minutes).
+Cause: with its registers unpaired the induction starts from states that no reset reaches: a
+pointer that differs while RDY stays low never shows at the outputs within any bounded length.
+Fix: scripts/flow_equiv.sh pairs registers by name (the flow keeps them: b[i], ptr[i], sync1,
+run, and DONE through its output buffer), hides the names that each tool gives freely, and
+proves every pair with equiv_simple and equiv_induct in under a second. A copy with one gate
+swapped (o21ai for a21oi) is not proven (tests/test_flow_equiv.py).
+
+Figures of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
+Run: scripts/flow_bench.sh on commit 4907433 (this worktree), 57 s of at most two cores, routed
+layout (OpenRCX parasitics). violations = 0 (routing DRC 0, antenna nets 0, KLayout minimal deck
+0 beside 15 markers of chip-level density rules, which a block does not carry); slack_slow_ns =
+0.286 (hold; setup 1.633), slack_fast_ns = 0.120 (the CLK -> CMPCLK minimum; setup 1.021, the
+CMP path); 78 cells, 1393 um2 of cells on a 100 x 100 um die; netlist_equal = 1; the SAR's
+logic bench (1082 searches) and reset test (160 samples) on the routed netlist: failures = 0,
+reset_unknowns = 0.
