@@ -69,10 +69,11 @@ set_false_path -hold -from [get_ports RST_N]
 
 # ---- outputs launched on CLKD -------------------------------------------------------------------
 # S and K[4:0] go through up-shifters to the DAC, CAL to the calibration switches, DONE out of the
-# IP. Each decision's code must move within 100 ns of its strobe's CLK edge (row code_apply);
-# after RDY (at most rdy_max - tens of ns of decision and up-shift before it at nominal input)
-# the SAR is given out_budget to put it on its pins: CLKD (4 delay cells), a flop and the fold's
-# XNOR. The code is analog-settled downstream, which has no hold requirement: -min 0.
+# IP. Each decision's code must move within 100 ns of its strobe's CLK edge (row
+# code_apply_time); RDY comes up to 80 ns after that edge in the logic bench's slowest decisions,
+# so the SAR is given out_budget = 20 ns from RDY to its pins: CLKD (4 delay cells), the clock
+# tree, a flop and the fold's XNOR. The code settles in analog circuits downstream, which set no
+# hold requirement: -min 0.
 set out_budget 20.0
 set_output_delay -clock rdy -max [expr {$period - $out_budget}] [get_ports {S K[*] CAL DONE}]
 set_output_delay -clock rdy -min 0.0 [get_ports {S K[*] CAL DONE}]

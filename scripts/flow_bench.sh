@@ -3,8 +3,9 @@
 # on wz_sar from rtl/wz_sar.sv to a routed GDS with the project's configuration (flow/config.mk,
 # flow/wz_sar.sdc), then reads its reports and prints (scripts/flow_figures.py)
 #   violations = N       routing DRC (5_route_drc.rpt, with the router's last count), antenna
-#                        nets (check_antennas after routing) and the kit's KLayout DRC markers
-#                        (sg13g2_minimal) of every rule but the chip-level density ones
+#                        nets (check_antennas after routing) and the markers of the kit's own
+#                        KLayout DRC (run_drc.py: every rule and the antenna rules, the chip-level
+#                        density rules aside) on 6_final.gds
 #   slack_slow_ns = X    worst setup-type or hold-type slack (setup, recovery, clock gating,
 #   slack_fast_ns = Y    path delay; hold, removal) from OpenSTA on 6_final.odb with the flow's
 #                        parasitics (6_final.spef), one corner's Liberty loaded (flow/sta_corner.tcl)
@@ -27,7 +28,7 @@ OUT=${SIGNOFF_DIR:-build/flow}
 mkdir -p "$OUT"
 OUT=$(cd "$OUT" && pwd)
 WORK=$OUT/orfs
-rm -rf "$WORK" "$OUT/sta_slow" "$OUT/sta_fast" "$OUT/sar" "$OUT/equiv" "$OUT/gates" "$OUT/gates.txt"
+rm -rf "$WORK" "$OUT/kdrc" "$OUT/sta_slow" "$OUT/sta_fast" "$OUT/sar" "$OUT/equiv" "$OUT/gates" "$OUT/gates.txt"
 PY=${PYTHON:-python3}
 [ -x build/venv/bin/python ] && PY=build/venv/bin/python
 export TMPDIR=${TMPDIR:-/tmp}
@@ -43,7 +44,6 @@ run_make() {  # run_make TARGET LOG
     fi
 }
 run_make finish "$OUT/flow.log"
-run_make drc "$OUT/drc.log"
 
 RES=$WORK/results/ihp-sg13g2/wz_sar/base
 REP=$WORK/reports/ihp-sg13g2/wz_sar/base
@@ -51,6 +51,21 @@ LOG=$WORK/logs/ihp-sg13g2/wz_sar/base
 for f in "$RES/6_final.odb" "$RES/6_final.spef" "$RES/6_final.v" "$RES/6_final.gds"; do
     [ -s "$f" ] || { echo "error: the flow left no $f" >&2; exit 2; }
 done
+
+# the kit's own KLayout DRC deck, all rules and its antenna rules, on two cores; its density rules
+# (global density and 800 um windows) are the chip's, with its fill, and are left out
+KDRC=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+[ -f "$KDRC" ] || { echo "error: no $KDRC" >&2; exit 2; }
+mkdir -p "$OUT/kdrc"
+# exit 1 also for violations: the report database decides, and without one the run failed
+"${PYTHON_EXE:-python3}" "$KDRC" --path="$RES/6_final.gds" --topcell=wz_sar --run_dir="$OUT/kdrc" --mp=2 \
+    --no_density --antenna >"$OUT/kdrc.log" 2>&1 || true
+mapfile -t LYRDB < <(find "$OUT/kdrc" -maxdepth 1 -name '*.lyrdb')
+if [ ${#LYRDB[@]} -ne 1 ]; then
+    tail -20 "$OUT/kdrc.log" >&2
+    echo "error: the kit's DRC left ${#LYRDB[@]} report databases, not one (log: $OUT/kdrc.log)" >&2
+    exit 2
+fi
 
 # OpenSTA at each corner, one Liberty loaded
 LIBDIR=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
@@ -86,7 +101,7 @@ SAR_SOURCES=$RES/6_final.v SAR_BENCH_DIR=$OUT/gates bash scripts/sar_bench.sh >"
 "$PY" scripts/flow_figures.py \
     --route-drc "$REP/5_route_drc.rpt" --route-log "$LOG/5_2_route.log" \
     --antenna-report "$REP/drt_antennas.log" \
-    --klayout-drc "$REP/6_drc.lyrdb" \
+    --klayout-drc "${LYRDB[0]}" \
     --metrics "$LOG/6_report.json" \
     --sta slow="$OUT/sta_slow" --sta fast="$OUT/sta_fast" \
     --netlist-equal "$equal" --gates "$OUT/gates.txt"

@@ -5,8 +5,7 @@ Prints, as "name = value" lines:
   violations           routing DRC + antenna nets + counted KLayout DRC markers
   route_drc            violations in 5_route_drc.rpt (the router's last count must agree)
   antenna_nets         nets that check_antennas finds after routing (its last count)
-  klayout_drc          markers of the kit's KLayout deck, chip-level density rules aside
-  klayout_density      markers of those density rules (printed, not counted: see DENSITY_RULES)
+  klayout_drc          markers of the kit's KLayout DRC (run_drc.py, run without its density rules)
   slack_CORNER_ns      worst of setup-type and hold-type slack at the corner (OpenSTA, one corner)
   setup_CORNER_ns, hold_CORNER_ns   the two
   cells, area_um2, die_area_um2     standard cells (fillers and taps aside), their area, the die
@@ -20,11 +19,6 @@ import re
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
-
-# Rules of the kit's deck (sg13g2_minimal) on global density or on coverage of 800 um x 800 um
-# windows: they hold for a whole chip with its fill, which a block of 100 um does not carry.
-DENSITY_RULES = re.compile(
-    r"^(AFil\.g/g1|AFil\.g2/g3|GFil\.g|M[1-5]\.j/k|M[1-5]Fil\.h/k|TM[12]\.c/d)$")
 
 # Beyond this, OpenSTA's worst slack means that no path of that kind was found (it gives 1e30 s).
 NO_PATH_NS = 1e6
@@ -68,23 +62,19 @@ def antenna_nets(antenna_report, route_log):
 
 
 def klayout_drc(lyrdb):
-    """(counted, density) markers of the KLayout report database."""
+    """Markers in a KLayout report database, each with its rule."""
     try:
         root = ET.fromstring(_read(lyrdb))
     except ET.ParseError as e:
         raise ReportError(f"unreadable KLayout report {lyrdb}: {e}") from e
     if root.tag != "report-database" or root.find("categories") is None:
         raise ReportError(f"{lyrdb} is not a KLayout report database")
-    counted = density = 0
+    count = 0
     for item in root.iter("item"):
-        cat = (item.findtext("category") or "").strip().strip("'")
-        if not cat:
+        if not (item.findtext("category") or "").strip().strip("'"):
             raise ReportError(f"a marker without a rule in {lyrdb}")
-        if DENSITY_RULES.match(cat):
-            density += 1
-        else:
-            counted += 1
-    return counted, density
+        count += 1
+    return count
 
 
 def sta_slacks(folder):
@@ -141,7 +131,7 @@ def figures(args):
     out = {}
     out["route_drc"] = route_drc(args.route_drc, args.route_log)
     out["antenna_nets"] = antenna_nets(args.antenna_report, args.route_log)
-    out["klayout_drc"], out["klayout_density"] = klayout_drc(args.klayout_drc)
+    out["klayout_drc"] = klayout_drc(args.klayout_drc)
     out["violations"] = out["route_drc"] + out["antenna_nets"] + out["klayout_drc"]
     corners = {}
     for spec in args.sta:

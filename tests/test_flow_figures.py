@@ -95,16 +95,15 @@ def test_antenna_missing_report_or_count_fails(tmp_path):
 
 
 # ---- KLayout DRC ----
-def test_klayout_counts_rules_and_sets_density_aside(tmp_path):
-    db = write(tmp_path / "drc.lyrdb",
-               lyrdb(["M1.b", "M1.b", "V1.a", "M1.j/k", "AFil.g/g1", "TM2.c/d", "M3Fil.h/k"]))
-    assert ff.klayout_drc(db) == (3, 4)
+def test_klayout_counts_every_marker(tmp_path):
+    db = write(tmp_path / "drc.lyrdb", lyrdb(["M1.b", "M1.b", "V1.a", "Ant.a"]))
+    assert ff.klayout_drc(db) == 4
+    assert ff.klayout_drc(write(tmp_path / "clean.lyrdb", lyrdb([]))) == 0
 
 
-def test_klayout_a_density_like_name_of_a_real_rule_is_counted(tmp_path):
-    # M1.j alone or TM1.a are not the global density rules
-    db = write(tmp_path / "drc.lyrdb", lyrdb(["M1.j", "TM1.a"]))
-    assert ff.klayout_drc(db) == (2, 0)
+def test_klayout_marker_without_rule_fails(tmp_path):
+    with pytest.raises(ff.ReportError):
+        ff.klayout_drc(write(tmp_path / "drc.lyrdb", lyrdb([""])))
 
 
 def test_klayout_garbled_or_missing_fails(tmp_path):
@@ -148,7 +147,7 @@ def bench_inputs(tmp_path, slow, fast, drc_entries=0, ant=0, kl=()):
     rep = write(tmp_path / "drc.rpt", DRC_ENTRY * drc_entries)
     log = write(tmp_path / "route.log", ROUTE_LOG.format(n=drc_entries, ant=ant))
     antr = write(tmp_path / "ant.log", "")
-    db = write(tmp_path / "drc.lyrdb", lyrdb(list(kl) + ["M2.j/k"]))
+    db = write(tmp_path / "drc.lyrdb", lyrdb(list(kl)))
     metrics = write(tmp_path / "m.json", json.dumps({
         "finish__design__instance__count__stdcell": 78,
         "finish__design__instance__area__stdcell": 1393.46,
@@ -185,8 +184,7 @@ def test_main_sums_violations(tmp_path):
                                           kl=["M1.b"]))
     assert rc == 0, err
     assert figs["violations"] == "6"
-    assert (figs["route_drc"], figs["antenna_nets"], figs["klayout_drc"],
-            figs["klayout_density"]) == ("2", "3", "1", "1")
+    assert (figs["route_drc"], figs["antenna_nets"], figs["klayout_drc"]) == ("2", "3", "1")
     assert figs["cells"] == "78" and figs["netlist_equal"] == "1"
     assert (figs["gates_failures"], figs["gates_reset_unknowns"]) == ("0", "2")
 
