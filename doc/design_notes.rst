@@ -707,10 +707,13 @@ swapped (o21ai for a21oi) is not proven (tests/test_flow_equiv.py).
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
-Run: scripts/flow_bench.sh on commit 4907433 (this worktree), 57 s of at most two cores, routed
-layout (OpenRCX parasitics). violations = 0 (routing DRC 0, antenna nets 0, KLayout minimal deck
-0 beside 15 markers of chip-level density rules, which a block does not carry); slack_slow_ns =
-0.286 (hold; setup 1.633), slack_fast_ns = 0.120 (the CLK -> CMPCLK minimum; setup 1.021, the
-CMP path); 78 cells, 1393 um2 of cells on a 100 x 100 um die; netlist_equal = 1; the SAR's
-logic bench (1082 searches) and reset test (160 samples) on the routed netlist: failures = 0,
+Run: scripts/flow_bench.sh on commit 7e2db16, routed layout with the flow's OpenRCX parasitics;
+2.1 minutes of at most two cores (2.4 on a clean clone with SIGNOFF_DIR set, same figures), of
+which the flow about 1 and the kit's KLayout DRC about 1.2. violations = 0 (routing DRC 0,
+antenna nets 0, the kit's run_drc.py with every rule and its antenna rules 0; its density rules,
+global and over 800 um windows, are the chip's with its fill and are not run: the flow's minimal
+deck gave 15 markers, all of them such rules); slack_slow_ns = 0.286 (hold, the synchroniser's
+run flop; setup 1.633), slack_fast_ns = 0.120 (the CLK -> CMPCLK minimum; setup 1.021, the CMP
+path); 78 cells, 1393 um2 of cells on a 100 x 100 um die; netlist_equal = 1; the SAR's logic
+bench (1082 searches) and reset test (160 samples) on the routed netlist: failures = 0,
 reset_unknowns = 0.
