@@ -5,8 +5,9 @@
 #   checks.txt   check_setup -verbose (unclocked or unconstrained endpoints, loops, ...): empty if clean
 #   paths.txt    the worst max paths (setup, recovery, clock gating, path delay) and min paths
 #                (hold, removal) of each group
-#   slack.txt    max_slack_ns, min_slack_ns (the worst of each kind; OpenSTA gives seconds) and rdy_registers (the
-#                registers clocked by rdy; all 15 must be)
+#   slack.txt    max_slack_ns, min_slack_ns (the worst of each kind; OpenSTA gives seconds),
+#                rdy_registers (the registers clocked by rdy; all 15 must be) and the counts of
+#                slew, capacitance and fanout violations
 # Environment: WZ_ODB, WZ_SPEF, WZ_LIB, WZ_SDC, WZ_OUT.
 foreach v {WZ_ODB WZ_SPEF WZ_LIB WZ_SDC WZ_OUT} {
   if { ![info exists ::env($v)] } { error "sta_corner.tcl: $v is not set" }
@@ -29,4 +30,14 @@ set f [open $out/slack.txt w]
 puts $f "max_slack_ns = [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
 puts $f "min_slack_ns = [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
 puts $f "rdy_registers = [llength [all_registers -clock rdy]]"
+# Liberty's and the SDC's electrical limits (slew, capacitance, fanout: 8 on IHP); the report
+# comes first, as it sets up the checks that the counts read (without it the counts crash)
+close $f
+sta::redirect_file_begin $out/electrical.txt
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+sta::redirect_file_end
+set f [open $out/slack.txt a]
+puts $f "max_slew_violations = [sta::max_slew_violation_count]"
+puts $f "max_cap_violations = [sta::max_capacitance_violation_count]"
+puts $f "max_fanout_violations = [sta::max_fanout_violation_count]"
 close $f

@@ -9,7 +9,8 @@
 #   slack_slow_ns = X    worst setup-type or hold-type slack (setup, recovery, clock gating,
 #   slack_fast_ns = Y    path delay; hold, removal) from OpenSTA on 6_final.odb with the flow's
 #                        parasitics (6_final.spef), one corner's Liberty loaded (flow/sta_corner.tcl)
-# and more figures: the parts of each, cells, area_um2, die_area_um2, and netlist_equal (1 when
+# and more figures: the parts of each, electrical_slow and electrical_fast (slew, capacitance
+# and fanout violations at each corner), cells, area_um2, die_area_um2, and netlist_equal (1 when
 # yosys proves the routed netlist 6_final.v the same logic as the netlist of scripts/synth_sar.sh,
 # which the whole-circuit benches simulate: scripts/flow_equiv.sh), gates_failures and
 # gates_reset_unknowns (the SAR's logic bench and reset test, scripts/sar_bench.sh, on 6_final.v).

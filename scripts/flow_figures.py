@@ -8,6 +8,8 @@ Prints, as "name = value" lines:
   klayout_drc          markers of the kit's KLayout DRC (run_drc.py, run without its density rules)
   slack_CORNER_ns      worst of setup-type and hold-type slack at the corner (OpenSTA, one corner)
   setup_CORNER_ns, hold_CORNER_ns   the two
+  electrical_CORNER    slew, capacitance and fanout violations at the corner (Liberty's and the
+                       SDC's limits; not part of violations, which the row names)
   cells, area_um2, die_area_um2     standard cells (fillers and taps aside), their area, the die
   netlist_equal        as passed in (1: the routed netlist is proven the synthesised one's logic)
   gates_failures, gates_reset_unknowns   scripts/sar_bench.sh's two figures on the routed netlist
@@ -77,16 +79,20 @@ def klayout_drc(lyrdb):
     return count
 
 
+ELECTRICAL = ("max_slew_violations", "max_cap_violations", "max_fanout_violations")
+
+
 def sta_slacks(folder):
-    """(setup-type, hold-type) worst slack in ns from flow/sta_corner.tcl's slack.txt; its
-    checks.txt (check_setup) must be empty and all 15 registers clocked by rdy."""
+    """(setup-type slack, hold-type slack, electrical violations) at one corner from
+    flow/sta_corner.tcl's slack.txt, slacks in ns; its checks.txt (check_setup) must be empty and
+    all 15 registers clocked by rdy."""
     folder = Path(folder)
     checks = _read(folder / "checks.txt")
     if checks.strip():
         raise ReportError(f"check_setup is not clean in {folder}: {checks.strip()[:300]}")
     text = _read(folder / "slack.txt")
     vals = {}
-    for name in ("max_slack_ns", "min_slack_ns", "rdy_registers"):
+    for name in ("max_slack_ns", "min_slack_ns", "rdy_registers") + ELECTRICAL:
         found = re.findall(rf"^{name} = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", text, re.M)
         if len(found) != 1:
             raise ReportError(f"no single '{name} = X' line in {folder / 'slack.txt'}")
@@ -96,7 +102,10 @@ def sta_slacks(folder):
             raise ReportError(f"{name} = {vals[name]} in {folder}: no path of that kind")
     if vals["rdy_registers"] != 15:
         raise ReportError(f"{int(vals['rdy_registers'])} registers clocked by rdy in {folder}, not 15")
-    return vals["max_slack_ns"], vals["min_slack_ns"]
+    for name in ELECTRICAL:
+        if vals[name] < 0 or vals[name] != int(vals[name]):
+            raise ReportError(f"{name} = {vals[name]} in {folder} is not a count")
+    return vals["max_slack_ns"], vals["min_slack_ns"], int(sum(vals[n] for n in ELECTRICAL))
 
 
 def design_metrics(report_json):
@@ -142,10 +151,11 @@ def figures(args):
     for need in ("slow", "fast"):
         if need not in corners:
             raise ReportError(f"no STA folder for the {need} corner")
-    for name, (setup, hold) in corners.items():
+    for name, (setup, hold, electrical) in corners.items():
         out[f"slack_{name}_ns"] = min(setup, hold)
         out[f"setup_{name}_ns"] = setup
         out[f"hold_{name}_ns"] = hold
+        out[f"electrical_{name}"] = electrical
     out.update(design_metrics(args.metrics))
     if args.netlist_equal not in ("0", "1"):
         raise ReportError(f"--netlist-equal wants 0 or 1, not {args.netlist_equal}")

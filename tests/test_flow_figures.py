@@ -30,11 +30,13 @@ def lyrdb(categories):
             f"<cells/><items>{items}</items></report-database>")
 
 
-def sta_folder(path, setup, hold, regs=15, checks=""):
+def sta_folder(path, setup, hold, regs=15, checks="", drv=(0, 0, 0)):
     path.mkdir(parents=True, exist_ok=True)
     (path / "checks.txt").write_text(checks)
     (path / "slack.txt").write_text(
-        f"max_slack_ns = {setup}\nmin_slack_ns = {hold}\nrdy_registers = {regs}\n")
+        f"max_slack_ns = {setup}\nmin_slack_ns = {hold}\nrdy_registers = {regs}\n"
+        f"max_slew_violations = {drv[0]}\nmax_cap_violations = {drv[1]}\n"
+        f"max_fanout_violations = {drv[2]}\n")
     return path
 
 
@@ -117,8 +119,9 @@ def test_klayout_garbled_or_missing_fails(tmp_path):
 
 # ---- STA ----
 def test_sta_known_answer_and_sign(tmp_path):
-    assert ff.sta_slacks(sta_folder(tmp_path / "a", "1.6334", "0.2860")) == (1.6334, 0.286)
-    assert ff.sta_slacks(sta_folder(tmp_path / "b", "-0.0500", "0.2500")) == (-0.05, 0.25)
+    assert ff.sta_slacks(sta_folder(tmp_path / "a", "1.6334", "0.2860")) == (1.6334, 0.286, 0)
+    assert ff.sta_slacks(sta_folder(tmp_path / "b", "-0.0500", "0.2500")) == (-0.05, 0.25, 0)
+    assert ff.sta_slacks(sta_folder(tmp_path / "c", "1", "1", drv=(1, 2, 4)))[2] == 7
 
 
 def test_sta_unusable_reports_fail(tmp_path):
@@ -136,6 +139,9 @@ def test_sta_unusable_reports_fail(tmp_path):
     (d / "slack.txt").write_text("max_slack_ns = 1.0\nmax_slack_ns = 2.0\nmin_slack_ns = 0.2\n"
                                  "rdy_registers = 15\n")
     with pytest.raises(ff.ReportError):   # twice
+        ff.sta_slacks(d)
+    (d / "slack.txt").write_text("max_slack_ns = 1.0\nmin_slack_ns = 0.2\nrdy_registers = 15\n")
+    with pytest.raises(ff.ReportError):   # the electrical counts missing
         ff.sta_slacks(d)
     (d / "slack.txt").unlink()
     with pytest.raises(ff.ReportError):   # missing
@@ -187,6 +193,7 @@ def test_main_sums_violations(tmp_path):
     assert (figs["route_drc"], figs["antenna_nets"], figs["klayout_drc"]) == ("2", "3", "1")
     assert figs["cells"] == "78" and figs["netlist_equal"] == "1"
     assert (figs["gates_failures"], figs["gates_reset_unknowns"]) == ("0", "2")
+    assert (figs["electrical_slow"], figs["electrical_fast"]) == ("0", "0")
 
 
 def test_main_missing_corner_or_report_fails(tmp_path):
