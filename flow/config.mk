@@ -10,6 +10,9 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(WZ_ROOT)/rtl/wz_sar.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(WZ_ROOT)/flow/wz_sar.sdc
+# the platform reads abc's target from "-period N" in the SDC, which names it by a variable here
+# (it then gave abc -D 0): the clock period, 10 us, in ps
+export ABC_CLOCK_PERIOD_IN_PS = 10000000
 
 # Timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one session, so
 # that repair sees both; the platform's lists are those files. Hold is repaired with margin.
