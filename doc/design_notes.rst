@@ -714,14 +714,15 @@ Fix: ABC_CLOCK_PERIOD_IN_PS = 10000000 in flow/config.mk; the mapped netlist cam
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
-Run: scripts/flow_bench.sh on commit 7468310, routed layout with the flow's OpenRCX parasitics;
+Run: scripts/flow_bench.sh on the commit that adds this paragraph, routed layout with the flow's OpenRCX parasitics;
 2.1 to 2.6 minutes of at most two cores on a shared machine (2.4 on a clean clone with
 SIGNOFF_DIR set, same figures), of which the flow about 1 and the kit's KLayout DRC 1.2 to 1.4. violations = 0 (routing DRC 0,
 antenna nets 0, the kit's run_drc.py with every rule and its antenna rules 0; its density rules,
 global and over 800 um windows, are the chip's with its fill and are not run: the flow's minimal
 deck gave 15 markers, all of them such rules); slack_slow_ns = 0.286 and slack_fast_ns = 0.120,
 both the CLK -> CMPCLK minimum delay (the least register hold: the synchroniser's run flop, 0.297
-and 0.125; setup 1.633 and 1.021, the CMP path at the fast corner); no slew, capacitance or
+and 0.125; setup 1.633 and 0.821, the CMP path at the fast corner with CMP settling 0.1 ns
+before RDY, the bound of row comparator_ready_order); no slew, capacitance or
 fanout violation at either corner; 78 cells, 1393 um2 of cells on a 100 x 100 um die; netlist_equal = 1; the SAR's logic
 bench (1082 searches) and reset test (160 samples) on the routed netlist: failures = 0,
 reset_unknowns = 0.

@@ -17,9 +17,10 @@ create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [
 #     crossings, doc/design_notes.rst), and the decision and RDYL's own gates come on top; the
 #     least is taken, since the early RDY is the one that closes on the clock gate's hold.
 #   rdy_max 100 ns: the logic bench's slowest decisions are 80 ns, and the whole-circuit row
-#     code_apply (cal.apply_ns_max) holds a decision's code within 100 ns of its CLK edge. A
-#     strobe that takes longer gives no RDY in that period (the search waits), it never gives a
-#     late edge that the next CLK edge overtakes.
+#     code_apply_time (cal.apply_ns_max) holds a decision's code within 100 ns of its CLK edge.
+#     A slower decision, up to the strobe's end at half the period, still gives RDY; the one
+#     path between the clocks, DONE's flop into the clock gate's enable, then has half a period
+#     in place of nearly a whole one, still thousands of times its few ns.
 set rdy_min 1.0
 set rdy_max 100.0
 create_clock -name rdy -period $period \
@@ -43,13 +44,14 @@ set_load 0.02 [all_outputs]
 
 # ---- CMP: the decision, taken by the flops on the same RDY edge ----------------------------------
 # The comparator holds its decision on CMP (OUTL) in an SR latch and raises RDYL only after OUTL
-# has settled: RDY follows CMP by at least 0.30 ns (project row comparator_ready_order,
-# cmp.rdy_lag_ns 0.30 to 0.40 ns). So CMP settles at the latest cmp_lead before the RDY edge
+# has settled: RDY follows CMP by at least 0.1 ns, the bound of the project row
+# comparator_ready_order (cmp.rdy_lag_ns, measured 0.30 to 0.40 ns on the schematic at the
+# crossings; the bound is taken). So CMP settles at the latest cmp_lead before the RDY edge
 # that must take it: relative to the previous RDY edge, one period less cmp_lead. The flops then
 # take it on CLKD, that same edge through the delay cells (cal.cmp_to_clkd_ns is the margin on
 # transistors). CMP moves next at the next strobe's decision, no earlier than the next CLK edge,
 # which is at least period - rdy_max after this RDY edge.
-set cmp_lead 0.30
+set cmp_lead 0.10
 set_input_delay -clock rdy -max [expr {$period - $cmp_lead}] [get_ports CMP]
 set_input_delay -clock rdy -min [expr {$period - $rdy_max}] [get_ports CMP]
 
