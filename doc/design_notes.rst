@@ -714,7 +714,7 @@ Fix: ABC_CLOCK_PERIOD_IN_PS = 10000000 in flow/config.mk; the mapped netlist cam
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
-Run: scripts/flow_bench.sh on the commit that adds this paragraph, routed layout with the flow's OpenRCX parasitics;
+Run: scripts/flow_bench.sh on commit 7d1272c, routed layout with the flow's OpenRCX parasitics;
 2.1 to 2.6 minutes of at most two cores on a shared machine (2.4 on a clean clone with
 SIGNOFF_DIR set, same figures), of which the flow about 1 and the kit's KLayout DRC 1.2 to 1.4. violations = 0 (routing DRC 0,
 antenna nets 0, the kit's run_drc.py with every rule and its antenna rules 0; its density rules,
