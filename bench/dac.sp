@@ -244,5 +244,17 @@ echo "half_idle_u = $&half_idle"
 echo "i_ua = $&i_ua"
 echo "settle_ns = $&settle_ns"
 echo "logic_ok = $&logic_ok"
+* ---- the levels for `make dac-linearity` (scripts/dac_linearity.py), written into the run
+*      folder after every figure is printed: code n and Vd(n) = V(OUTP) - V(OUTM) in V, with the
+*      string's end taps REFB and REFT ----
+setplot new
+let code = vector(64)
+let vd_v = const.vd
+let refb_v = const.refb + 0*code
+let reft_v = const.reft + 0*code
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata dac_levels.txt vd_v refb_v reft_v
 .endc
 .end

@@ -118,5 +118,10 @@ if abs(f10k - 1e4) > 1
 end
 echo "en_1k_nv = $&en_1k_nv"
 echo "en_10k_nv = $&en_10k_nv"
+* ---- the spectrum for the datasheet (scripts/datasheet_plots.py), written into the run folder
+*      after every figure is printed: frequency, input-referred and output density in V/rtHz ----
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -230,5 +230,17 @@ echo "mid_mv = $&mid_mv"
 echo "gm_ratio = $&gm_ratio"
 echo "settle_uv = $&settle_uv"
 echo "logic_ok = $&logic_ok"
+* ---- the curve for the datasheet and `make dac-linearity` (scripts/datasheet_plots.py,
+*      scripts/dac_linearity.py), written into the run folder after every figure is printed:
+*      code n, t(n) (end of window), t at mid-window and Vd(n), in V, one line a code ----
+setplot new
+let code = vector(64)
+let trim_v = const.t
+let trim_mid_v = const.th
+let vd_v = const.vd
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim_curve.txt trim_v trim_mid_v vd_v
 .endc
 .end
