@@ -15,6 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
 .PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings
+.PHONY: dac-linearity datasheet-curves datasheet-plots
 
 all: sar
 
@@ -58,6 +59,30 @@ crossings: venv
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
+
+# the DAC's full linearity, once and outside CI (doc/datasheet.md, doc/design_notes.rst "DAC
+# linearity"): the trim and dac benches over all 64 codes at the three corners and the four
+# crossings (bench/crossings.toml), then the endpoint-fit INL and DNL of each in LSB:
+# build/signoff/dac_linearity.rst (table) and .csv (every code); exit 1 on a miss, after writing
+LIN_CORNERS := tt,ss_cold,ff_hot,$(CROSS_CORNERS)
+dac-linearity: venv layout
+	signoff sim bench/crossings.toml trim dac --corner $(LIN_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/dac_linearity
+	$(PYTHON) scripts/dac_linearity.py build/signoff/dac_linearity $(LIN_CORNERS) build/signoff/dac_linearity
+
+# the datasheet's curves (doc/datasheet.md): the ac, noise and thd benches at the three corners
+# write their curves into build/signoff/datasheet; datasheet-plots makes doc/img/*.png from that
+# run, from make dac-linearity's run (trim transfer) and from a signoff run of weld_zero.toml
+# (DS_CAL, the cal bench's record at tt). The labels name the runs in the plots' titles.
+DS_CURVES ?= build/signoff/datasheet
+DS_CAL ?= build/signoff/weld_zero
+DS_CURVES_LABEL ?= $(DS_CURVES)
+DS_LIN_LABEL ?= build/signoff/dac_linearity
+DS_CAL_LABEL ?= $(DS_CAL)
+datasheet-curves: venv layout
+	signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out $(DS_CURVES)
+
+datasheet-plots: venv
+	$(PYTHON) scripts/datasheet_plots.py --curves $(DS_CURVES) --curves-label "$(DS_CURVES_LABEL)" --linearity build/signoff/dac_linearity --linearity-label "$(DS_LIN_LABEL)" --cal $(DS_CAL) --cal-label "$(DS_CAL_LABEL)" --out doc/img
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests
