@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
 .PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings
-.PHONY: dac-linearity datasheet-curves datasheet-plots
+.PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
 
 all: sar
 
@@ -80,6 +80,12 @@ DS_LIN_LABEL ?= build/signoff/dac_linearity
 DS_CAL_LABEL ?= $(DS_CAL)
 datasheet-curves: venv layout
 	signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out $(DS_CURVES)
+
+# the datasheet's figures at the four crossings that make crossings does not run: the whole
+# calibration (offset after trim, power, DONE time; nominal, no mismatch), noise and THD (the thd
+# row holds VDD at 3.0 V), once and outside CI, into build/signoff/datasheet_crossings
+datasheet-crossings: venv sar layout
+	signoff sim bench/crossings.toml cal noise thd --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/datasheet_crossings
 
 datasheet-plots: venv
 	$(PYTHON) scripts/datasheet_plots.py --curves $(DS_CURVES) --curves-label "$(DS_CURVES_LABEL)" --linearity build/signoff/dac_linearity --linearity-label "$(DS_LIN_LABEL)" --cal $(DS_CAL) --cal-label "$(DS_CAL_LABEL)" --out doc/img

@@ -64,8 +64,8 @@ def table(rows):
         if isinstance(result, str):
             body.append([corner, bench, result, "", "", "", "MISSED"])
             continue
-        body.append([corner, bench, f"{result['lsb_mv']:.4f}", f"{result['inl_max']:.4f}",
-                     f"{result['dnl_min']:+.4f}", f"{result['dnl_max']:+.4f}",
+        body.append([corner, bench, f"{result['lsb_mv']:.4f}", f"{result['inl_max']:.5f}",
+                     f"{result['dnl_min']:+.5f}", f"{result['dnl_max']:+.5f}",
                      "yes" if result["monotonic"] else "MISSED"])
     widths = [max(len(str(r[i])) for r in [header] + body) for i in range(len(header))]
     rule = "  ".join("=" * w for w in widths)
@@ -86,8 +86,8 @@ def summary(rows):
         inl_where, inl = dd.worst((c, r["inl_max"]) for c, r in good)
         low_where, low = min(((c, r["dnl_min"]) for c, r in good), key=lambda p: p[1])
         high_where, high = max(((c, r["dnl_max"]) for c, r in good), key=lambda p: p[1])
-        lines.append(f"{bench}: worst |INL| {inl:.4f} LSB at {inl_where}; DNL from "
-                     f"{low:+.4f} LSB at {low_where} to {high:+.4f} LSB at {high_where}")
+        lines.append(f"{bench}: worst |INL| {inl:.5f} LSB at {inl_where}; DNL from "
+                     f"{low:+.5f} LSB at {low_where} to {high:+.5f} LSB at {high_where}")
     return lines
 
 

@@ -113,12 +113,12 @@ def plot_thd(folder, label, out):
     for corner in CORNERS:
         f, rel, thd = thd_of(folder, corner + "_vdd_3.0")
         keep = (f > 0) & (f <= 20e3)
-        axis.plot(f[keep] / 1e3, np.maximum(rel[keep], -200), lw=0.8, marker=".", ms=2,
+        axis.plot(f[keep] / 1e3, np.maximum(rel[keep], -180), lw=0.8, marker=".", ms=2,
                   label=f"{corner}, 3.0 V: THD {thd:.1f} dB")
     axis.axhline(-80, color="grey", lw=0.5, ls="--")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("OUT relative to 1 kHz (dB)")
-    axis.set_ylim(-200, 10)
+    axis.set_ylim(-180, 10)
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(True, lw=0.3)
     axis.set_title("THD spectrum, thd bench (gain -2, 2 Vpp, 1 kHz): 4 periods, 8000 points, "

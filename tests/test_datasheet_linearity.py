@@ -44,8 +44,8 @@ def test_known_levels(tmp_path):
     assert code == 0
     row = [r for r in table.splitlines() if r.startswith("tt") and " trim " in r][0].split()
     assert row[2] == "0.4500"                 # LSB in mV, not 0.9 or 0.225
-    assert row[3] == "0.2500"                 # max |INL|
-    assert row[4] == "-0.2500" and row[5] == "+0.2500"   # DNL out of and into code 40
+    assert row[3] == "0.25000"                 # max |INL|
+    assert row[4] == "-0.25000" and row[5] == "+0.25000"   # DNL out of and into code 40
     assert "tt,trim,40," in csv and "0.250000" in csv.split("tt,trim,40,")[1].split("\n")[0]
 
 
@@ -60,10 +60,10 @@ def test_worst_corner_both_orders(tmp_path):
     put(tmp_path / "b", "ff_hot", small, line(1e-2))
     _, table_a, _ = run(tmp_path / "a", ["tt", "ff_hot"])
     _, table_b, _ = run(tmp_path / "b", ["tt", "ff_hot"])
-    assert "trim: worst |INL| 0.3000 LSB at ff_hot" in table_a
-    assert "trim: worst |INL| 0.3000 LSB at tt" in table_b
-    assert "DNL from -0.3000 LSB at ff_hot to +0.3000 LSB at ff_hot" in table_a
-    assert "DNL from -0.3000 LSB at tt to +0.3000 LSB at tt" in table_b
+    assert "trim: worst |INL| 0.30000 LSB at ff_hot" in table_a
+    assert "trim: worst |INL| 0.30000 LSB at tt" in table_b
+    assert "DNL from -0.30000 LSB at ff_hot to +0.30000 LSB at ff_hot" in table_a
+    assert "DNL from -0.30000 LSB at tt to +0.30000 LSB at tt" in table_b
 
 
 def test_missing_corner_is_a_miss(tmp_path):

@@ -124,6 +124,8 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 | `make crossings` | the short benches at the crossings (ss 3.6 V -40 C VDDL 1.08 V; ff 3.0 V 125 C VDDL 1.32 V; each MOS corner against the opposite resistor corner) and the step response (bench/crossings.toml) |
 | `make cal-offset` | two whole calibrations at about +8 and -8 mV untrimmed, from the test cases in `tests/cases/` (D18) |
 | `make cal-late-vdd` | the calibration with VDD 150 us late, after RST_N's release (D11) |
+| `make dac-linearity` | the DAC's 64 levels (trim and dac benches) at the three corners and the four crossings: endpoint-fit INL and DNL in build/signoff/dac_linearity.rst |
+| `make datasheet-curves datasheet-plots` | the ac, noise and thd benches' curves at the three corners, then doc/img's plots (scripts/datasheet_plots.py) from the runs named in doc/datasheet.md |
 
 ## Layout of the repository
 
@@ -141,6 +143,8 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 
 ## Design notes and review
 
+- `doc/datasheet.md`: the datasheet: pins, conditions, the electrical table over corners and
+  crossings, the main curves, the DAC's linearity and the changes from the published design.
 - `doc/interfaces.rst`: the ports, levels, the one sign chain and the numbers that tie the DAC,
   the trim pair and the logic together.
 - `doc/design_notes.rst`: each design failure met (symptom, cause, fix), the reading of the cal

@@ -1,0 +1,205 @@
+# weld-zero datasheet
+
+Self-trimming precision op-amp, hard IP on IHP SG13G2 (sg13_hv MOS, VDD 3.0 to 3.6 V, -40 to
+125 C). At power-up the IP nulls its own input offset to 0.6 mV or better through an auxiliary
+trim pair, set by a 6-bit SAR search with a StrongARM comparator and a folded-alternated
+resistor-string DAC (FARS-DAC). The amplifier is a PMOS-input folded cascode with a class-A
+output stage and Miller compensation, for a load of 10 kOhm || 20 pF.
+
+Every figure on this page is a simulation (ngspice 45, the kit's PSP models), never a
+measurement. Its source is one of:
+
+- **core extracted**: the op-amp core (input quad, tails, trim and half-step pairs) simulated from
+  its drawing's extraction (capacitance only, layout/wz_opamp_core.py), every other block as
+  schematic transistors, the SAR as kit stdcell SPICE. Every bench of signoff/weld_zero.toml runs
+  so; signoff's own tables call it "schematic" because the other blocks are.
+- **schematic**: every block as schematic transistors (the comparator's and the DAC's own benches,
+  which do not contain the op-amp core).
+- **model**: the Python model of errors and noise. It is not built yet (signoff/pending:
+  model_bench): no figure here comes from it.
+
+## The runs
+
+| run | what | when, commit | used for |
+|---|---|---|---|
+| A, CI | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit ecbd60a, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot; the calibration waveform |
+| B, crossings | `make crossings` (bench/crossings.toml: startup, trim, ac, cmp, dac, upshift, step at the four crossings; step at tt, ss_cold, ff_hot), nominal | RUN_B_WHEN | the crossings' columns; slew and settling |
+| C, curves | `make datasheet-curves` (`signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0`; thd at VDD 3.0 V), into build/signoff/datasheet | 2026-12-23, commit c440b05 | gain and phase, noise density, THD spectrum |
+| D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | RUN_D_WHEN | trim transfer, INL and DNL |
+
+Runs B, C and D are on the same circuits as run A: the commits between ecbd60a and them change
+docs, tests and the benches' `wrdata` lines only. Run C's printed figures at tt, ss_cold and
+ff_hot equal run A's to every printed digit (gain, UGB, PM, noise at 1 and 10 kHz, THD,
+closed-loop gain).
+
+## Block diagram
+
+```
+            VDD ──► wz_bias ──► VBP VBPC VBNC VBN (to the op-amp)
+ INP ─┐                                           ┌──────────► OUT (10k||20p)
+ INM ─┤ wz_cal_sw ─ AINP/AINM ─► wz_opamp ────────┤
+ VCM ─┘  (Rf/Ri=50, hv TGs)   │  (wz_opamp_core,  │
+                              │   drawn: input    └─► wz_comparator (OUT vs VCM, StrongARM, ↓VDDL)
+                TRP/TRM HP/HM ┘   quad, trim and              │ CMP, RDY (decided)
+                                  half-step pairs)            ▼
+                  wz_fars_dac ◄── wz_upshift x8 ◄── wz_sar (SystemVerilog → sg13g2_stdcell) ◄─ CLK, RST_N
+                                  (S, K[4:0], CAL, CMPCLK)         └─► DONE
+```
+
+In calibration (CAL = 1) the switches open INP and INM, tie AINP to VCM and close the amplifier
+around Rf/Ri = 50, so OUT - VCM = 51 (Vos + trim). The comparator reads OUT against VCM at each
+CLK strobe; the SAR, clocked by the comparator's decided signal RDY, sets one bit a period from
+the reset code 100000 (32). The DAC's output Vd = (2n - 63) u drives the trim pair (input-referred
+trim 0.0444 Vd); the half-step pair holds -u during the search and 0 after it, so the search
+decides halfway between the levels it applies. After six decisions CAL falls, DONE rises and the
+code holds until RST_N falls. Ports and the sign chain: doc/interfaces.rst.
+
+## Pins
+
+| pin | level | use |
+|---|---|---|
+| VDD, VSS | 3.0-3.6 V, 0 | analog supply (sg13_hv MOS) |
+| VDDL | 1.08-1.32 V | logic supply (sg13g2_stdcell); in every bench VDDL is up before VDD |
+| VCM | 1.4 V | common-mode reference; no DC current in normal mode; in CAL at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges |
+| INP, INM, OUT | | the op-amp; OUT drives 10 kOhm \|\| 20 pF |
+| CLK | VDDL | 100 kHz calibration clock, 50 % duty |
+| RST_N | VDDL | low = calibrate from the start (CAL = 1, code 32, DONE = 0, the comparator strobing) |
+| DONE | VDDL | high once the code is final; the trim then holds until RST_N falls |
+
+**The RST_N contract.** RST_N must stay low until VDD, VDDL and VCM are all within range, and for
+t_rst = 10 us after that. The first decision is taken at the third comparator strobe after the
+release (two-flop synchroniser on RDY), and DONE rises 76.0 us after the release at 100 kHz.
+Released before VDD, the search waits for the comparator's first decision and starts once VDD is
+up (cal bench at tt with VDD 150 us late: code 32, +0.120 mV, core schematic;
+doc/design_notes.rst, D11). Released before VCM or the bias has settled, the code can be wrong
+until RST_N falls again.
+
+## Operating conditions
+
+| quantity | range | corners simulated |
+|---|---|---|
+| VDD | 3.0 to 3.6 V | tt 3.3 V, ss_cold 3.0 V, ff_hot 3.6 V; crossings 3.0 and 3.6 V |
+| VDDL | 1.08 to 1.32 V | tt 1.2 V, ss_cold 1.08 V, ff_hot 1.32 V; crossings 1.08 and 1.32 V |
+| temperature | -40 to 125 C | tt 27 C, ss_cold -40 C, ff_hot 125 C |
+| VCM | 1.4 V, fed through 1 kOhm with 1 nF in every bench | |
+| load | 10 kOhm \|\| 20 pF to VSS | every bench |
+| CLK | 100 kHz, 50 % duty, at VDDL | |
+
+Corners: tt (tt MOS, 3.3 V, 27 C, VDDL 1.2 V); ss_cold (ss MOS, 3.0 V, -40 C, VDDL 1.08 V, rppd
+and MIM wcs); ff_hot (ff MOS, 3.6 V, 125 C, VDDL 1.32 V, rppd and MIM bcs). Crossings (run B and
+D): ss_3v6_cold (ss, 3.6 V, -40 C, VDDL 1.08 V, wcs), ff_3v0_hot (ff, 3.0 V, 125 C, VDDL 1.32 V,
+bcs), ss_cold_rbcs (ss, 3.0 V, -40 C, VDDL 1.08 V, rppd bcs against MIM wcs), ff_hot_rwcs (ff,
+3.6 V, 125 C, VDDL 1.32 V, rppd wcs against MIM bcs).
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## Curves
+
+### Open-loop gain and phase
+
+![open-loop gain and phase](img/ac_openloop.png)
+
+The loop gain -V(OUT)/V(test source) of the ac bench: unity-gain follower with the input switch
+in normal mode inside the loop, broken for AC only by a series source between OUT and the INM
+pin; the DAC at code 32 on the trim and half-step gates. Run C, tt / ss_cold / ff_hot, core
+extracted. The phase margin is 180 deg plus the phase at the 0 dB crossing (the dashed line is
+-125 deg, a 55 deg margin).
+
+### Input noise density
+
+![input noise density](img/noise_density.png)
+
+`inoise_spectrum` of the noise bench (.noise from OUT to the input source, the follower of the ac
+bench with its switch and DAC), run C, tt / ss_cold / ff_hot, core extracted. The row reads it at
+10 kHz. Below a few kHz it is flicker noise of the hv devices.
+
+### THD spectrum
+
+![THD spectrum](img/thd_spectrum.png)
+
+OUT of the thd bench (inverting gain -2.000 with rppd Ri and Rf, the source's impedance counted,
+2 Vpp at OUT about 1.4 V, 1 kHz, VDD 3.0 V), run C, tt / ss_cold / ff_hot, core extracted. The
+spectrum is an FFT in scripts/datasheet_data.py of the bench's linearized record: 4 whole periods
+from 2 ms, 8000 points of 0.5 us, rectangular window (coherent: the fundamental and its
+harmonics fall on bins of 250 Hz), amplitudes relative to the 1 kHz line. THD is harmonics 2 to
+9, as the bench: the FFT gives -117.67 / -117.83 / -110.24 dB, the bench's own DFT -117.675 /
+-117.834 / -110.243 dB. The simulator's floor (a linear RC through the same DFT reads -241 dB) is
+in doc/design_notes.rst.
+
+### Trim transfer over the 64 codes
+
+![trim transfer](img/trim_transfer.png)
+
+The input-referred trim t(n) = V(OUT) - V(INP) of the trim bench (the op-amp as a follower, the
+code through kit stdcells on VDDL, the up-shifters and the DAC, CAL = 0), code n held 1 us and read
+over its last 0.2 us; the lower panel is its endpoint-fit INL. Run D, the three corners (solid)
+and the four crossings (dashed), core extracted. t(n) includes the op-amp's own systematic offset
+(trim.mid_mv, -0.08 to -0.13 mV at the corners); mismatch is not in this bench.
+
+### The power-up calibration
+
+![power-up calibration at tt](img/cal_tt.png)
+
+The cal bench at tt, nominal (no mismatch): the whole IP on transistors, powered from zero, RST_N
+released 10 us after the supplies and VCM are within range. OUT - VCM (51 times the residual
+offset plus trim during CAL), the code decoded from S and K[4:0], CMP and CAL, RST_N and DONE.
+Run A (CI on ecbd60a), core extracted: DONE 76.0 us after the release, code 32, +0.120 mV after
+trim. The plot is scripts/calwave.py's, called from scripts/datasheet_plots.py.
+
+### Offset before and after trim
+
+![offset before and after trim](img/offset_trim.png)
+
+OFFSET_TRIM_CAPTION (to be filled: the transistor samples of run A over the model's 2000 draws;
+the plot and its generator come with the model bench).
+
+The transistor samples alone (run A, core extracted, 8 fixed-seed mismatch samples and the
+nominal run at each corner): before trim -0.224 to +0.567 mV, after trim -0.242 to +0.208 mV.
+
+### The drawn core
+
+![wz_opamp_core](img/wz_opamp_core.png)
+
+wz_opamp_core as drawn by layout/wz_opamp_core.py (`make layout`, build/gds/wz_opamp_core.gds),
+pictured by layout/plot_layout.py: 171.6 x 142.2 um (24,412 um^2), zero DRC errors (the kit's
+main and extra KLayout rules), LVS match (49 devices, 11 ports), 1,105 fF of extracted wiring
+capacitance (signoff/wz_opamp_core.toml, in run A's CI job). Top to bottom: the five tails in one
+VDD well, the input quad A1 B1 B2 A2 (common centroid) between dummies, the trim and half-step
+devices, the two degeneration strings of rppd.
+
+## DAC linearity
+
+DAC_LINEARITY
+
+## Changes from the published design
+
+The published design (Morimoto et al., Japanese Journal of Applied Physics 51, 02BE10 (2012),
+and the final research report of the KAKENHI project "Study on automatic operating margin
+maximization for analog VLSI circuits with endurance for device variation and aging", Kyushu
+Institute of Technology, 2009-2011): a closed-loop offset amplifier (Rf/Ri) read by a
+comparator, a successive-approximation search and a 6-bit FARS-DAC whose output pair biases an
+auxiliary input pair, in 0.35 um CMOS; offset after calibration at most 1.5 mV, measured. The
+technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_review.rst):
+
+| change | why |
+|---|---|
+| Process: IHP SG13G2, sg13_hv MOS at 3.0-3.6 V for every analog block, rppd string and resistors, MIM capacitors; the SAR on the kit's 1.2 V stdcells | the product's kit and supply; thick-oxide MOS for 3.3 V |
+| Half-step pair and half-step search (D1): a second degenerated pair, a copy of the trim pair, whose gates see taps T32/T33 (-u) during CAL and T33/T33 after it | a sign-only search brackets zero between two levels and keeps one, leaving up to a whole LSB; with the half step the search decides halfway between the levels it then applies, so the residue is half an LSB (0.22 mV at tt). At the reset code the -u cancels the code's +u, so the offset read there is the untrimmed one (D5) |
+| Degenerated trim pair (D8): the auxiliary pair is source-degenerated with rppd (gm Rs >= 10), its gm set against the constant-gm bias by a resistor ratio; trim = 0.0444 Vd | an undegenerated pair saturates within about +/-70 mV of Vd and its gm moves with the corner; the ratio is flat within 0.2 % over the DAC span and 0.0446 to 0.0451 over the corners, and the DAC's span scales with VDD, so the range holds at every corner (12.8 mV at ss_cold against the 10 mV row) |
+| Up-shifted code (D10): the SAR runs at VDDL (1.08-1.32 V) and each of its lines (S, K[4:0], CAL, CMPCLK) reaches the 3.3 V DAC tree through its own wz_upshift; K_i = b_i XNOR b5 is made in the logic | the DAC's transmission gates and the hv switches need full VDD levels; every bench drives these lines from sources at the corner's VDDL through kit stdcells, so the crossing of the lowest VDDL with the highest VDD is covered |
+| The comparator's input isolation: each input gate of the StrongARM sits on its own 2 pF MIM behind about 20 kOhm of rppd (tau 40 ns) | at each strobe the tail's fall kicked both gates through Cgs; OUT (20 pF) moved about 50 times more than VCM (1 nF), a 7 mV differential kick during the decision and a systematic offset. Now both inputs take the same charge on the same capacitance (nominal offset -0.08 to -0.20 mV) |
+| The comparator's SR latch behind inverters, and an input pair of 96 um^2 a device (D6) | a latch straight on the StrongARM's outputs loaded them unequally (more than 10 mV of hysteresis, now 0.19 mV); the pair's size holds the 3-sigma offset at 3.3 mV (5 mV aim), 0.065 mV at the input after dividing by 51 |
+| RDY-clocked SAR (D16): the comparator raises RDY once its latch holds the strobe's decision; the SAR's flops, synchroniser included, clock on RDY through 4 kit delay cells | a delay of CLK that must outlast a decision on another supply cannot track it; now each code moves 6.9-8.4 ns after its strobe and stands nearly the whole 10 us period (D7), a strobe without a decision makes the search wait, and the whole circuit has 1,138 MOS (was 1,352) |
+| Reset: a two-flop synchroniser; the comparator strobes during reset and the first decision is the third strobe after the release; the RST_N contract (D3, D11) | an asynchronous release could take a stale first decision; released before VDD the search now waits instead of running to code 0 |
+| Rf/Ri = 50 on rppd with hv transmission gates whose current-carrying switches are at most 1 % of Ri; the network is cut at both ends in normal mode (D5) | the calibration gain of 51 within 1 %; in normal mode the network loads neither OUT nor VCM |
+| A PMOS-input folded cascode, class-A output, Miller compensation with a nulling resistor; the input switch counted inside the loop (D13) and the folding sinks left at 9 bias units (D19) | the specification's first stage for input range; phase margin shown with the shipped switch; the sinks' overload recovers within 0.42-0.92 us, well inside the 10 us a code stands |
+| The offset before trim is read at the op-amp's own pins in CAL at the reset code (D5) | no Rf/Ri or switch ratio enters the reported figure |
+
+The published 1.5 mV is a measurement of silicon; weld-zero's 0.242 mV (worst of 27 runs, run A)
+is a simulation with fixed-seed mismatch samples, not a comparable figure.
+
+## Not run, or open
+
+GAPS
