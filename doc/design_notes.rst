@@ -135,8 +135,9 @@ The cal bench's waveforms at tt, as read (D9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Not a failure; the record that the issue asks for. Run: ``make cal`` (the cal bench at tt,
 nominal; blocks schematic, the op-amp core extracted from its drawing) on the merged tree of this
-landing (commit faa20f8), 2026-12-23; plot doc/img/cal_tt.png by scripts/calwave.py from that
-run's cal_wave.txt.
+landing (commit faa20f8), 2026-12-23, plotted by scripts/calwave.py from that run's
+cal_wave.txt (doc/img/cal_tt.png now shows the same bench in CI's run of ecbd60a, by ``make
+datasheet-plots``: the same code 32, +0.120 mV and DONE 76.0 us after the release).
 Read: VDDL is up from the start, VDD and VCM ramp by 2.5 us; OUT - VCM swings to about -300 mV
 in the ramp and settles to -5 mV (51 x the -0.105 mV untrimmed offset) by about 6 us. RST_N rises
 at 17.5 us. The code stays at the reset code 32 through the synchroniser and one whole period;
@@ -669,3 +670,35 @@ large early steps, and both residues are within the half LSB of 0.224 mV. No sle
 step or fold glitch left a wrong code. The first step, with the output far from VCM, is the case
 D19 names; the step bench's recovery (under 1.1 us) is well inside the 10 us that each code
 stands.
+
+DAC linearity (issue 9), run once outside CI
+--------------------------------------------
+
+Run: ``make dac-linearity`` on the benches of commit c440b05 (the circuits of ecbd60a; the trim
+and dac benches only gained their ``wrdata`` lines), 2026-12-23, 17.9 minutes at two runs at a
+time: ``signoff sim bench/crossings.toml trim dac`` at tt, ss_cold, ff_hot and the four crossings,
+nominal, then scripts/dac_linearity.py (endpoint-fit INL and DNL in LSB of each reading;
+build/signoff/dac_linearity.rst). The trim reading is t(n), the input-referred trim in the
+op-amp (core extracted); the dac reading is Vd(n) of wz_fars_dac alone (schematic). The printed
+figures of both benches at tt, ss_cold and ff_hot equal CI's run of ecbd60a digit for digit.
+
+=============  ========  =========  ===================  =========  =========
+corner         trim LSB  trim INL   trim DNL             DAC 2u     DAC INL
+               (mV)      (LSB)      (LSB)                (mV)       (LSB)
+=============  ========  =========  ===================  =========  =========
+tt             0.4483    0.0029     -0.0007 .. +0.0002   10.025     < 0.00001
+ss_cold        0.4058    0.0045     -0.0011 .. +0.0004   9.101      < 0.00001
+ff_hot         0.4931    0.0016     -0.0005 .. +0.0002   10.928     0.00005
+ss_3v6_cold    0.4815    0.0072     -0.0014 .. +0.0005   10.922     < 0.00001
+ff_3v0_hot     0.4143    0.0011     -0.0006 .. +0.0004   9.107      0.00005
+ss_cold_rbcs   0.4184    0.0030     -0.0009 .. +0.0003   9.212      < 0.00001
+ff_hot_rwcs    0.4780    0.0022     -0.0006 .. +0.0002   10.819     0.00006
+=============  ========  =========  ===================  =========  =========
+
+Read: no miss; every reading rises monotonically at every corner and crossing (the trim at
+ff_hot_rwcs too, which first stopped there on the extracted core, see "Trim bench at ff MOS /
+wcs rppd" above). The DAC alone is linear to 1e-4 LSB (its DNL at most 7e-5 LSB, the hot
+corners' TG leakage); the trim's INL, at most 0.0072 LSB (ss_3v6_cold), is the degenerated
+pair's residual curvature over the DAC span. Open: the record is nominal; the mismatch of the
+string's rppd units, the trees and the trim pair is not in it, since the trim and dac benches
+have no mismatch row and ``--samples`` draws none for them.

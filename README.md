@@ -23,7 +23,7 @@ class-A output stage, for 10 kOhm || 20 pF.
 
 ## Results
 
-The power-up calibration at tt (`make cal`; blocks schematic, op-amp core extracted): ![power-up calibration at tt](doc/img/cal_tt.png)
+The power-up calibration at tt (the cal bench of CI's run on a clean clone of ecbd60a, plotted by `make datasheet-plots`; blocks schematic, op-amp core extracted): ![power-up calibration at tt](doc/img/cal_tt.png)
 
 The drawn op-amp core (layout/wz_opamp_core.py, 171.6 x 142.2 um; DRC clean, LVS match): ![wz_opamp_core](doc/img/wz_opamp_core.png)
 

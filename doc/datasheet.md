@@ -171,7 +171,33 @@ devices, the two degeneration strings of rppd.
 
 ## DAC linearity
 
-DAC_LINEARITY
+Run D (`make dac-linearity`, 2026-12-23, 17.9 minutes at two runs at a time): the 64 levels
+of the trim bench (t(n), input-referred, as the trim pair applies them in the op-amp) and of the
+dac bench (Vd(n) = V(OUTP) - V(OUTM) of wz_fars_dac with its up-shifters, operating points), at
+the three corners and the four crossings, nominal (no mismatch). INL and DNL are endpoint-fit, in
+LSB of each reading (scripts/dac_linearity.py; the table is build/signoff/dac_linearity.rst, every
+code in build/signoff/dac_linearity.csv). The trim reading is core extracted; the dac reading is
+schematic (the DAC alone).
+
+| corner | trim LSB (mV) | trim max abs INL (LSB) | trim DNL (LSB) | DAC step 2u (mV) | DAC max abs INL (LSB) | DAC DNL (LSB) | monotonic |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4483 | 0.0029 | -0.0007 .. +0.0002 | 10.025 | < 0.00001 | -0.00000 .. +0.00000 | both |
+| ss_cold | 0.4058 | 0.0045 | -0.0011 .. +0.0004 | 9.101 | < 0.00001 | -0.00000 .. +0.00000 | both |
+| ff_hot | 0.4931 | 0.0016 | -0.0005 .. +0.0002 | 10.928 | 0.00005 | -0.00006 .. +0.00001 | both |
+| ss_3v6_cold | 0.4815 | 0.0072 | -0.0014 .. +0.0005 | 10.922 | < 0.00001 | -0.00000 .. +0.00000 | both |
+| ff_3v0_hot | 0.4143 | 0.0011 | -0.0006 .. +0.0004 | 9.107 | 0.00005 | -0.00007 .. +0.00001 | both |
+| ss_cold_rbcs | 0.4184 | 0.0030 | -0.0009 .. +0.0003 | 9.212 | < 0.00001 | -0.00000 .. +0.00000 | both |
+| ff_hot_rwcs | 0.4780 | 0.0022 | -0.0006 .. +0.0002 | 10.819 | 0.00006 | -0.00006 .. +0.00001 | both |
+
+Every reading is monotonic and rising at every corner and crossing; nothing missed. Worst: the
+trim's INL 0.0072 LSB and DNL -0.0014 LSB at ss_3v6_cold; the DAC's INL 0.00006 LSB at
+ff_hot_rwcs (the hot corners' TG leakage). The trim's INL is a smooth S over the codes (plot
+above) with a small alternation between even and odd codes, where the DAC's upper and lower taps
+take turns to move: the residual non-linearity of the degenerated trim pair over the DAC's span.
+The largest single step anywhere is 0.4932 mV (ff_hot), so the half-step search leaves at most
+0.247 mV from the step alone. These are nominal figures: the mismatch of the string's rppd units,
+the trees and the trim pair is not in this record (the trim and dac benches have no mismatch row,
+so `--samples` draws none); the model's DAC-step spread is where it belongs.
 
 ## Changes from the published design
 
