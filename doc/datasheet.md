@@ -23,14 +23,16 @@ measurement. Its source is one of:
 | run | what | when, commit | used for |
 |---|---|---|---|
 | A, CI | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit ecbd60a, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot; the calibration waveform |
-| B, crossings | `make crossings` (bench/crossings.toml: startup, trim, ac, cmp, dac, upshift, step at the four crossings; step at tt, ss_cold, ff_hot), nominal | RUN_B_WHEN | the crossings' columns; slew and settling |
+| B, crossings | `make crossings` (bench/crossings.toml: startup, trim, ac, cmp, dac, upshift, step at the four crossings; step at tt, ss_cold, ff_hot), nominal | 2026-12-23, benches of c440b05; 23.0 minutes at two runs at a time | the crossings' columns; slew and settling |
 | C, curves | `make datasheet-curves` (`signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0`; thd at VDD 3.0 V), into build/signoff/datasheet | 2026-12-23, commit c440b05 | gain and phase, noise density, THD spectrum |
-| D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | RUN_D_WHEN | trim transfer, INL and DNL |
+| D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | 2026-12-23, benches of c440b05; 17.9 minutes at two runs at a time | trim transfer, INL and DNL |
+| E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | RUN_E_WHEN | the crossings' offset, power, calibration time, noise and THD |
 
-Runs B, C and D are on the same circuits as run A: the commits between ecbd60a and them change
-docs, tests and the benches' `wrdata` lines only. Run C's printed figures at tt, ss_cold and
-ff_hot equal run A's to every printed digit (gain, UGB, PM, noise at 1 and 10 kHz, THD,
-closed-loop gain).
+Runs B to E are on the same circuits as run A: the commits between ecbd60a and them change
+docs, tests and the benches' `wrdata` lines only. Run C's and run D's printed figures at tt,
+ss_cold and ff_hot equal run A's to every printed digit (gain, UGB, PM, noise at 1 and 10 kHz,
+THD, closed-loop gain; every figure of the trim and dac benches), and run B's equal the crossings
+record in doc/design_notes.rst (commit 931f8fa).
 
 ## Block diagram
 
@@ -228,4 +230,23 @@ is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
 ## Not run, or open
 
-GAPS
+What this page does not show, and why:
+
+- **No model figure.** The Python model of errors and noise is not built (signoff/pending:
+  model_bench, model_fault; rows model_agreement, model_yield and model_dynamic_range not
+  measured). The offset histogram over the model's 2000 draws comes with it.
+- **Mismatch only at the three corners and only in the cal rows.** The offset before and after
+  trim has 8 fixed-seed samples at tt, ss_cold and ff_hot (run A); at the crossings it is nominal
+  (run E). The trim, dac and ac benches are nominal everywhere, so the DAC's linearity above has
+  no mismatch in it.
+- **UGB (stretch) is missed at ss_cold**: 9.86 MHz against 10 MHz; a stretch row, it gates
+  nothing.
+- **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
+  3.3 V, where it is met.
+- **No run** for: common-mode and supply rejection, input and output voltage ranges, output
+  current, offset drift after trim over temperature (the trim is taken at power-up at the
+  operating temperature; a chopped version that holds it is later work), and the noise of the
+  clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
+  amplifier in normal mode, with calibration idle).
+- **Not built**: the SAR through the kit's stock OpenROAD flow (rows flow_violations,
+  flow_slack_slow, flow_slack_fast, pending).
