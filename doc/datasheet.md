@@ -24,9 +24,9 @@ measurement. Its source is one of:
 |---|---|---|---|
 | A, CI | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit ecbd60a, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot; the calibration waveform |
 | B, crossings | `make crossings` (bench/crossings.toml: startup, trim, ac, cmp, dac, upshift, step at the four crossings; step at tt, ss_cold, ff_hot), nominal | 2026-12-23, benches of c440b05; 23.0 minutes at two runs at a time | the crossings' columns; slew and settling |
-| C, curves | `make datasheet-curves` (`signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0`; thd at VDD 3.0 V), into build/signoff/datasheet | 2026-12-23, commit c440b05 | gain and phase, noise density, THD spectrum |
+| C, curves | `make datasheet-curves` (`signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0`; thd at VDD 3.0 V), into build/signoff/datasheet | 2026-12-23, benches of c440b05; 4.7 minutes | gain and phase, noise density, THD spectrum |
 | D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | 2026-12-23, benches of c440b05; 17.9 minutes at two runs at a time | trim transfer, INL and DNL |
-| E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | RUN_E_WHEN | the crossings' offset, power, calibration time, noise and THD |
+| E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | 2026-12-23, benches of c440b05; 21.4 minutes at two runs at a time | the crossings' offset, power, calibration time, noise and THD |
 
 Runs B to E are on the same circuits as run A: the commits between ecbd60a and them change
 docs, tests and the benches' `wrdata` lines only. Run C's and run D's printed figures at tt,
@@ -88,14 +88,62 @@ until RST_N falls again.
 | CLK | 100 kHz, 50 % duty, at VDDL | |
 
 Corners: tt (tt MOS, 3.3 V, 27 C, VDDL 1.2 V); ss_cold (ss MOS, 3.0 V, -40 C, VDDL 1.08 V, rppd
-and MIM wcs); ff_hot (ff MOS, 3.6 V, 125 C, VDDL 1.32 V, rppd and MIM bcs). Crossings (run B and
-D): ss_3v6_cold (ss, 3.6 V, -40 C, VDDL 1.08 V, wcs), ff_3v0_hot (ff, 3.0 V, 125 C, VDDL 1.32 V,
+and MIM wcs); ff_hot (ff MOS, 3.6 V, 125 C, VDDL 1.32 V, rppd and MIM bcs). Crossings (runs B, D and
+E): ss_3v6_cold (ss, 3.6 V, -40 C, VDDL 1.08 V, wcs), ff_3v0_hot (ff, 3.0 V, 125 C, VDDL 1.32 V,
 bcs), ss_cold_rbcs (ss, 3.0 V, -40 C, VDDL 1.08 V, rppd bcs against MIM wcs), ff_hot_rwcs (ff,
 3.6 V, 125 C, VDDL 1.32 V, rppd wcs against MIM bcs).
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+Min and max are over the nominal runs and mismatch samples at tt, ss_cold and ff_hot and over
+the four crossings where a run exists there; typ is tt, nominal. "where" names the corner (and
+sample) of the min and the max. A: CI's run of ecbd60a; B: `make crossings`; C: the curves run;
+D: `make dac-linearity`; E: `make datasheet-crossings` (cal, noise and thd at the four crossings,
+nominal). Core extracted unless the source says schematic. Rows of the specification first;
+**(stretch)** marks a stretch row, which gates nothing.
+
+| parameter | condition | min | typ | max | unit | where: min / max | limit (row) | source, runs |
+|---|---|---|---|---|---|---|---|---|
+| offset before trim **(stretch, reported)** | V(AINM) - V(AINP) in CAL at the reset code | -0.224 | -0.105 | +0.567 | mV | ff_hot sample 6 / ff_hot sample 7 | reported (offset_before_trim) | A (27 runs: nominal and 8 samples at each corner); E, nominal at the crossings: -0.152 to -0.067 |
+| offset after trim | follower after DONE, whole IP on transistors | -0.242 | +0.120 | +0.208 | mV | ff_hot sample 4 / ff_hot sample 5 | abs at most 0.6 (offset_after_trim, function_tt) | A (27 runs); E, nominal at the crossings: +0.087 to +0.143 |
+| trim range | the smaller of t(63) - mid and mid - t(0) | 12.78 | 14.12 | 15.53 | mV | ss_cold / ff_hot | at least 10 (trim_range) | A, D (crossings 13.05 to 15.17) |
+| trim step (LSB) | mean step (t(63) - t(0))/63 | 0.406 | 0.448 | 0.493 | mV | ss_cold / ff_hot | - | A, D (crossings 0.414 to 0.482) |
+| trim step, single | smallest and largest of the 63 steps | 0.4054 | - | 0.4932 | mV | ss_cold / ff_hot | monotonic (trim_monotonic: met everywhere) | A, D |
+| trim transconductance ratio | gm_trim / gm_in | 0.0441 | 0.0447 | 0.0455 | | ss_3v6_cold / ff_3v0_hot | 0.0444 nominal (doc/interfaces.rst) | A, D |
+| open-loop DC gain | at 1 Hz, ac bench | 105.7 | 109.5 | 111.1 | dB | ff_hot_rwcs / ss_cold_rbcs | at least 85 (dc_gain) | A, B |
+| phase margin | unity-gain follower, input switch in the loop | 71.2 | 77.9 | 81.8 | deg | ff_3v0_hot / ss_3v6_cold | at least 55 (phase_margin) | A, B |
+| unity-gain bandwidth **(stretch)** | ac bench | 9.86 | 11.65 | 13.29 | MHz | ss_cold / ff_hot | at least 10 (ugb, stretch): missed at ss_cold | A, B |
+| THD | gain -2, 2 Vpp at OUT about 1.4 V, 1 kHz, VDD 3.0 V, harmonics 2-9 | -118.9 | -117.7 | -110.2 | dB | ss_cold_rbcs / ff_hot and ff_3v0_hot | at most -80 (thd); at most -90 (thd_stretch, **stretch**) | A; E (at 3.0 V, as the row states, so ss_3v6_cold and ff_3v0_hot repeat ss_cold and ff_hot) |
+| input noise density | 10 kHz, .noise | 13.07 | 15.42 | 18.63 | nV/rtHz | ss_cold_rbcs / ff_hot_rwcs | at most 25 (noise) | A, C; E |
+| input noise density | 1 kHz, .noise | 35.6 | 42.5 | 52.3 | nV/rtHz | ss_3v6_cold / ff_3v0_hot | - | C, E |
+| power, calibration idle | VDD and VDDL, after DONE | see below | 4.62 | see below | mW | | at most 7 at tt and 3.3 V (power) | A, E; each corner below |
+| calibration time | DONE after RST_N's release, CLK 100 kHz | 76.006 | 76.007 | 76.009 | us | tt sample 4 / ss_cold sample 7 | at most 100 (function_corners) | A (27 runs); E (76.0065 to 76.0080 at the crossings) |
+| slew rate | non-inverting gain 1.9, 0.76 V output step, 20-80 %, the smaller edge | 5.54 | 8.82 | 13.72 | V/us | ss_3v6_cold / ff_hot | - | B (step bench) |
+| settling to 0.1 % | the same steps | 0.175 | 0.208 | 0.233 | us | ss_cold_rbcs / ss_3v6_cold | - | B (step bench) |
+| overload recovery to 0.1 % | after the output sat at its floor | 0.42 | 0.57 | 0.92 | us | ff_3v0_hot / ss_3v6_cold | - | B (step bench) |
+| bias start-up | bias current within 5 % after the supply ramp | 0 | 0 | 0 | us | | at most 10 (bias_startup) | A, B |
+| comparator offset | 3-sigma of 8 fixed-seed samples at tt | - | 3.30 | - | mV | mean +0.08, -3.22 .. +3.38 | at most 5 (comparator_offset) | A, schematic |
+| comparator offset, input-referred | the above divided by 51 | - | 0.065 | - | mV | | budget 0.10 | A, schematic |
+| code apply time | each code or DONE after its strobe's CLK edge | 6.90 | 6.94 | 8.48 | ns | ff_hot_rwcs / ss_cold_rbcs | at most 100 (code_apply_time) | A, E |
+| DAC span REFT - REFB | dac bench | 286.7 | 315.8 | 344.2 | mV | ss_cold / ff_hot | scales with VDD | A, D (schematic) |
+| DAC current | divider and string, from VDD | 15.2 | 18.2 | 21.6 | uA | ss_cold / ff_hot | at most 50 at 3.6 V (DAC's block figure) | A, B (schematic) |
+| DAC settling | to 0.1 u after a code edge | 91.9 | 97.3 | 108.6 | ns | ff_hot / ff_3v0_hot | at most 110 (wz_fars_dac's figure) | A, B (schematic) |
+
+Power at each corner (calibration idle, VDD and VDDL, A: nominal and 8 samples; E: nominal):
+
+| corner | VDD, temp | power (mW) | runs |
+|---|---|---|---|
+| tt | 3.3 V, 27 C | 4.51 to 4.69 (nominal 4.62) | A, 9 |
+| ss_cold | 3.0 V, -40 C | 2.85 to 2.97 (nominal 2.92) | A, 9 |
+| ff_hot | 3.6 V, 125 C | 7.61 to 7.88 (nominal 7.77) | A, 9 |
+| ss_3v6_cold | 3.6 V, -40 C | 3.58 | E, 1 |
+| ff_3v0_hot | 3.0 V, 125 C | 6.39 | E, 1 |
+| ss_cold_rbcs | 3.0 V, -40 C, rppd bcs | 3.89 | E, 1 |
+| ff_hot_rwcs | 3.6 V, 125 C, rppd wcs | 5.86 | E, 1 |
+
+The power row (at most 7 mW) is stated at tt and 3.3 V, where it is met with 4.69 mW at most;
+at ff_hot (3.6 V, 125 C) the IP draws 7.61 to 7.88 mW, over 7 mW: the constant-gm bias's
+currents roughly double at 125 C, and the supply is 9 % higher.
 
 ## Curves
 
@@ -154,8 +202,9 @@ trim. The plot is scripts/calwave.py's, called from scripts/datasheet_plots.py.
 
 ![offset before and after trim](img/offset_trim.png)
 
-OFFSET_TRIM_CAPTION (to be filled: the transistor samples of run A over the model's 2000 draws;
-the plot and its generator come with the model bench).
+*Caption to be written with the model bench: the offset before and after trim of the
+transistor samples (run A) over the model's 2000 draws; the plot and its generator come with the
+model bench, not from scripts/datasheet_plots.py.*
 
 The transistor samples alone (run A, core extracted, 8 fixed-seed mismatch samples and the
 nominal run at each corner): before trim -0.224 to +0.567 mV, after trim -0.242 to +0.208 mV.
@@ -215,11 +264,11 @@ technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_
 |---|---|
 | Process: IHP SG13G2, sg13_hv MOS at 3.0-3.6 V for every analog block, rppd string and resistors, MIM capacitors; the SAR on the kit's 1.2 V stdcells | the product's kit and supply; thick-oxide MOS for 3.3 V |
 | Half-step pair and half-step search (D1): a second degenerated pair, a copy of the trim pair, whose gates see taps T32/T33 (-u) during CAL and T33/T33 after it | a sign-only search brackets zero between two levels and keeps one, leaving up to a whole LSB; with the half step the search decides halfway between the levels it then applies, so the residue is half an LSB (0.22 mV at tt). At the reset code the -u cancels the code's +u, so the offset read there is the untrimmed one (D5) |
-| Degenerated trim pair (D8): the auxiliary pair is source-degenerated with rppd (gm Rs >= 10), its gm set against the constant-gm bias by a resistor ratio; trim = 0.0444 Vd | an undegenerated pair saturates within about +/-70 mV of Vd and its gm moves with the corner; the ratio is flat within 0.2 % over the DAC span and 0.0446 to 0.0451 over the corners, and the DAC's span scales with VDD, so the range holds at every corner (12.8 mV at ss_cold against the 10 mV row) |
+| Degenerated trim pair (D8): the auxiliary pair is source-degenerated with rppd (gm Rs >= 10), its gm set against the constant-gm bias by a resistor ratio; trim = 0.0444 Vd | an undegenerated pair saturates within about +/-70 mV of Vd and its gm moves with the corner; the ratio is flat within 0.2 % over the DAC span and 0.0441 to 0.0455 over the corners and crossings, and the DAC's span scales with VDD, so the range holds at every corner (12.8 mV at ss_cold against the 10 mV row) |
 | Up-shifted code (D10): the SAR runs at VDDL (1.08-1.32 V) and each of its lines (S, K[4:0], CAL, CMPCLK) reaches the 3.3 V DAC tree through its own wz_upshift; K_i = b_i XNOR b5 is made in the logic | the DAC's transmission gates and the hv switches need full VDD levels; every bench drives these lines from sources at the corner's VDDL through kit stdcells, so the crossing of the lowest VDDL with the highest VDD is covered |
 | The comparator's input isolation: each input gate of the StrongARM sits on its own 2 pF MIM behind about 20 kOhm of rppd (tau 40 ns) | at each strobe the tail's fall kicked both gates through Cgs; OUT (20 pF) moved about 50 times more than VCM (1 nF), a 7 mV differential kick during the decision and a systematic offset. Now both inputs take the same charge on the same capacitance (nominal offset -0.08 to -0.20 mV) |
 | The comparator's SR latch behind inverters, and an input pair of 96 um^2 a device (D6) | a latch straight on the StrongARM's outputs loaded them unequally (more than 10 mV of hysteresis, now 0.19 mV); the pair's size holds the 3-sigma offset at 3.3 mV (5 mV aim), 0.065 mV at the input after dividing by 51 |
-| RDY-clocked SAR (D16): the comparator raises RDY once its latch holds the strobe's decision; the SAR's flops, synchroniser included, clock on RDY through 4 kit delay cells | a delay of CLK that must outlast a decision on another supply cannot track it; now each code moves 6.9-8.4 ns after its strobe and stands nearly the whole 10 us period (D7), a strobe without a decision makes the search wait, and the whole circuit has 1,138 MOS (was 1,352) |
+| RDY-clocked SAR (D16): the comparator raises RDY once its latch holds the strobe's decision; the SAR's flops, synchroniser included, clock on RDY through 4 kit delay cells | a delay of CLK that must outlast a decision on another supply cannot track it; now each code moves 6.9-8.5 ns after its strobe and stands nearly the whole 10 us period (D7), a strobe without a decision makes the search wait, and the whole circuit has 1,138 MOS (was 1,352) |
 | Reset: a two-flop synchroniser; the comparator strobes during reset and the first decision is the third strobe after the release; the RST_N contract (D3, D11) | an asynchronous release could take a stale first decision; released before VDD the search now waits instead of running to code 0 |
 | Rf/Ri = 50 on rppd with hv transmission gates whose current-carrying switches are at most 1 % of Ri; the network is cut at both ends in normal mode (D5) | the calibration gain of 51 within 1 %; in normal mode the network loads neither OUT nor VCM |
 | A PMOS-input folded cascode, class-A output, Miller compensation with a nulling resistor; the input switch counted inside the loop (D13) and the folding sinks left at 9 bias units (D19) | the specification's first stage for input range; phase margin shown with the shipped switch; the sinks' overload recovers within 0.42-0.92 us, well inside the 10 us a code stands |
