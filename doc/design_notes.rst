@@ -702,3 +702,26 @@ corners' TG leakage); the trim's INL, at most 0.0072 LSB (ss_3v6_cold), is the d
 pair's residual curvature over the DAC span. Open: the record is nominal; the mismatch of the
 string's rppd units, the trees and the trim pair is not in it, since the trim and dac benches
 have no mismatch row and ``--samples`` draws none for them.
+
+Calibration, noise and THD at the crossings (issue 9), run once outside CI
+--------------------------------------------------------------------------
+
+Run: ``make datasheet-crossings`` on the benches of commit c440b05, 2026-12-23, 21.4 minutes at
+two runs at a time: the whole calibration, noise and thd at the four crossings of
+bench/crossings.toml, nominal (the thd row holds VDD at 3.0 V, so its ss_3v6_cold and ff_3v0_hot
+runs repeat ss_cold's and ff_hot's -117.83 and -110.24 dB). ``make crossings`` on the same
+benches gave the table of "Crossings and step response" above digit for digit.
+
+=============  ==========  =========  =======  ========  ========  ==========  ===========
+crossing       vos_before  vos_after  code     done_us   power     noise 10k   THD (3.0 V)
+               (mV)        (mV)                          (mW)      (nV/rtHz)   (dB)
+=============  ==========  =========  =======  ========  ========  ==========  ===========
+ss_3v6_cold    -0.126      +0.115     32       76.008    3.58      13.16       -117.83
+ff_3v0_hot     -0.091      +0.116     32       76.007    6.39      18.54       -110.24
+ss_cold_rbcs   -0.067      +0.143     32       76.008    3.89      13.07       -118.88
+ff_hot_rwcs    -0.152      +0.087     32       76.007    5.86      18.63       -113.47
+=============  ==========  =========  =======  ========  ========  ==========  ===========
+
+Read: no miss; every row that reads these benches would be met at the crossings (offset after
+trim, DONE time, noise, THD; power too, though its row is held at tt). The highest power of any
+run is at ff_hot (7.61-7.88 mW over CI's nine runs, not a row), above these crossings'.

@@ -151,7 +151,7 @@ currents roughly double at 125 C, and the supply is 9 % higher.
 
 ![open-loop gain and phase](img/ac_openloop.png)
 
-The loop gain -V(OUT)/V(test source) of the ac bench: unity-gain follower with the input switch
+The loop gain T = -V(OUT)/V(INM pin) of the ac bench: unity-gain follower with the input switch
 in normal mode inside the loop, broken for AC only by a series source between OUT and the INM
 pin; the DAC at code 32 on the trim and half-step gates. Run C, tt / ss_cold / ff_hot, core
 extracted. The phase margin is 180 deg plus the phase at the 0 dB crossing (the dashed line is
@@ -161,8 +161,9 @@ extracted. The phase margin is 180 deg plus the phase at the 0 dB crossing (the 
 
 ![input noise density](img/noise_density.png)
 
-`inoise_spectrum` of the noise bench (.noise from OUT to the input source, the follower of the ac
-bench with its switch and DAC), run C, tt / ss_cold / ff_hot, core extracted. The row reads it at
+`inoise_spectrum` of the noise bench (.noise from OUT to the input source: the follower with the
+input switches in the signal path and the DAC on the trim gates; the bench's own source
+resistors noiseless), run C, tt / ss_cold / ff_hot, core extracted. The row reads it at
 10 kHz. Below a few kHz it is flicker noise of the hv devices.
 
 ### THD spectrum
