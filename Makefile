@@ -60,7 +60,7 @@ crossings: venv
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
 
-# the SAR through the kit's stock OpenROAD flow to a routed GDS (flow/, about a minute of two
+# the SAR through the kit's stock OpenROAD flow to a routed GDS (flow/, about 2.5 minutes of two
 # cores): routing, antenna and KLayout DRC violations, slack at the slow and fast corners, and the
 # proof that the routed netlist is the simulated one's logic (scripts/flow_bench.sh; build/flow)
 flow: venv
