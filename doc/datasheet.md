@@ -251,6 +251,29 @@ The largest single step anywhere is 0.4932 mV (ff_hot), so the half-step search 
 the trees and the trim pair is not in this record (the trim and dac benches have no mismatch row,
 so `--samples` draws none); the model's DAC-step spread is where it belongs.
 
+## The SAR logic through the kit's stock OpenROAD flow
+
+`make flow` (scripts/flow_bench.sh, the `flow` bench of signoff/weld_zero.toml, run once with no
+analog corner) takes rtl/wz_sar.sv through the kit's stock OpenROAD flow with flow/config.mk and
+flow/wz_sar.sdc (CLK at 100 kHz, RDY a clock of the same period that rises after CLK, 5 % derate
+early and late) to a routed GDS, then times it with OpenSTA on the routed design and the flow's
+parasitics, one Liberty corner loaded at a time. Run F: `signoff sim signoff/weld_zero.toml flow`
+on commit ac0169e, 2026-12-23:
+
+| figure | value | row |
+|---|---|---|
+| violations (routing DRC, antenna nets, the kit's KLayout DRC without the chip-level density rules) | 0 | flow_violations, at most 0 |
+| worst setup or hold slack, slow (1.08 V, 125 C) | 0.286 ns (setup 1.633 ns) | flow_slack_slow, at least 0 |
+| worst setup or hold slack, fast (1.32 V, -40 C) | 0.120 ns (setup 0.821 ns) | flow_slack_fast, at least 0 |
+| slew, capacitance and fanout violations, slow / fast | 0 / 0 | flow_electrical_slow / _fast |
+| routed netlist proven the same logic as the simulated one (yosys) | 1 | flow_netlist_equal |
+| the SAR's logic bench and reset test on the routed netlist (Icarus) | 0 failures, 0 unknowns | flow_gates_bench, flow_gates_reset |
+| cells, area | 78 cells, 1,393 um^2 on a 100 x 100 um die | - |
+
+The whole-circuit benches simulate build/sar/wz_sar.sp, made from the synthesised netlist of
+scripts/synth_sar.sh; the flow's routed netlist (with its clock buffers and resized cells) is
+proven the same logic by scripts/flow_equiv.sh in every flow run.
+
 ## Changes from the published design
 
 The published design (Morimoto et al., Japanese Journal of Applied Physics 51, 02BE10 (2012),
@@ -298,5 +321,5 @@ What this page does not show, and why:
   operating temperature; a chopped version that holds it is later work), and the noise of the
   clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
   amplifier in normal mode, with calibration idle).
-- **Not built**: the SAR through the kit's stock OpenROAD flow (rows flow_violations,
-  flow_slack_slow, flow_slack_fast, pending).
+- **The SAR's layout is not part of this IP's drawing yet**: the flow below routes wz_sar alone
+  (a 100 x 100 um block); placing it beside the drawn core is later work.
