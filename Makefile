@@ -14,7 +14,8 @@ export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings
+.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings \
+	model-hist model-offset
 
 all: sar
 
@@ -58,6 +59,21 @@ crossings: venv
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
+
+# ---- the model of errors and noise, outside CI (model/, doc/design_notes.rst "Model bench") ----
+# the model's post-trim offset over its 2000 draws at each corner, as histograms in build/model/
+# (the model_blocks bench at the three corners, two at a time); with CAL_RUNS set to the spec
+# folder of a cal run with mismatch samples, also doc/img/offset_trim.png (before and after trim
+# at tt, the transistor samples over the model's draws)
+CAL_RUNS ?=
+model-hist: venv layout
+	signoff sim signoff/weld_zero.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/model_hist
+	$(PYTHON) scripts/model_hist.py build/signoff/model_hist/spec/model_blocks build/model \
+	  $(if $(CAL_RUNS),--cal $(CAL_RUNS) --doc doc/img/offset_trim.png)
+
+# D22: the model against the two large-offset calibrations (the cases of make cal-offset)
+model-offset: venv
+	bash scripts/model_offset.sh
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests
