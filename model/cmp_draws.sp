@@ -36,7 +36,7 @@ VCK CKS 0 pulse(0 {vdd} @@TCK0@@ 1n 1n @@TON@@ @@PER@@)
 
 .control
 set num_threads=1
-tran 1n @@TSTOP@@ 0 5n
+tran 1n @@TSTOP@@ 0 10n
 let halfl = v(vddl)[0]/2
 @@MEAS@@
 echo "copies_done = 1"

@@ -55,7 +55,7 @@ CMP_FINE_MARGIN = 1e-3
 CMP_T0 = 1e-6
 # the static transfer: swept range and step
 THD_X0 = 1.4
-THD_STEP = 0.005
+THD_STEP = 0.01
 
 SECTIONS_WITH_MISMATCH = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                           "cornerHBT.lib")
