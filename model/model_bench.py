@@ -531,7 +531,7 @@ def main(argv):
         err = abs(res["residue_mv"] - cal["vos_after_mv"])
         print(f"info: transistors: final code {code_t}, post-trim offset {cal['vos_after_mv']:+.4f} mV, "
               f"before trim {cal['vos_before_mv']:+.4f} mV")
-        print(f"error_mv = {err:.4f}")
+        print(f"error_mv = {err:.5f}")
         print(f"code_diff = {res['code'] - code_t}")
 
     total = time.time() - t_start
