@@ -669,3 +669,139 @@ large early steps, and both residues are within the half LSB of 0.224 mV. No sle
 step or fold glitch left a wrong code. The first step, with the output far from VCM, is the case
 D19 names; the step bench's recovery (under 1.1 us) is well inside the 10 us that each code
 stands.
+
+Model of errors and noise (D20-D23)
+-----------------------------------
+
+model/weld_zero_model.py is the model; model/model_bench.py runs its block decks (model/*.sp and
+bench/cal.sp) through the corner's header and netlist and prints the figures; two command benches
+of signoff/weld_zero.toml run it: ``model`` (every block, the model's draws, the amplifier's
+transfer and noise, and one whole calibration) and ``model_blocks`` (the block runs and the draws
+alone, for the row that the model's circuit fault is aimed at, D23).
+
+What the model reads, each a block run at the corner (nominal sections unless named):
+
+- trim: wz_opamp as a follower with wz_bias and wz_fars_dac, DC operating points of the 64 codes
+  with CAL = 0 and of codes 32 and 31 with CAL = 1: the untrimmed offset (Vd = 0, between codes
+  31 and 32), the 64 levels as the trim pair applies them, and the half-step h as applied;
+- op-amp draws: 24 written-out copies of wz_opamp with its own wz_bias in one run of the kit's
+  *_mismatch sections (MOS lv and hv, RES, CAP, HBT; DIO has none), seed 11, trim and half-step
+  gates at the middle tap (Vd = 0): the spread of the untrimmed offset;
+- comparator: one nominal copy and 16 written-out copies with the mismatch sections, seed 12,
+  each with its own ramp at OUT level (2 MHz strobes as in bench/cmp.sp, a coarse sinh ramp to
+  +/-150 mV, then a fine linear ramp of 12 steps about each copy's trip points; the two runs have
+  the same netlist and seed, so the same draws): offset = mean of the up and down trips;
+- loop: the open-loop gain (|T| at 1 Hz, the loop broken at INM as in bench/ac.sp; CAL gain
+  51 A / (A + 51)), and .noise of the CAL loop at the comparator's gates (its 20 kOhm / 2 pF input
+  network included), integrated 10 Hz to 100 MHz: the noise at the decision, an estimate (ngspice
+  has no periodic noise analysis; the latch's own noise during evaluation is not in it);
+- thd: the static transfer of the thd configuration (gain -2) swept by DC, and the output noise
+  integrated 10 Hz to 20 kHz (the band of the dynamic range).
+
+The model runs the SAR's search on these (sign rule D2, half-step thresholds, the reset code,
+six decisions, CMP = 1 when Gcal (Vos + T(n) - h) is above the comparator's offset and the
+decision's noise at OUT). model.error_mv is |model's signed residue - transistors' signed
+vos_after_mv|, model.code_diff the model's final code less the transistors'. The 2000 draws
+(seed 2000) draw the untrimmed offset, the comparator offset (normal, the draws' sigma about the
+nominal) and a noise value a decision; offset_3sigma_mv is |mean| + 3 sigma (ddof 1) of their
+signed post-trim offsets, yield_pct the share within 0.6 mV. The dynamic range is the largest
+output amplitude whose THD, from the DFT of the static transfer driven by a sine, stays within
+the thd row's -80 dB, in rms over the integrated output noise. Left out: the op-amp's mismatch of
+the trim ratio (the levels are nominal), the DAC's mismatch, and dynamic distortion.
+
+Run: ``signoff sim signoff/weld_zero.toml model --corner tt`` (the command itself, same decks, at
+tt) and ``--corner ss_cold,ff_hot -j 2``, schematic blocks and the drawn core's extraction,
+2026-12-23, on this branch (i9-model); the figures of ``model_blocks`` are the same runs' (same
+decks, seeds and draws).
+
+=====================================  =========  =========  =========
+figure (model.NAME)                    tt         ss_cold    ff_hot
+=====================================  =========  =========  =========
+untrimmed offset, trim block (mV)      -0.1046    -0.0777    -0.1317
+LSB (mV), half-step h (mV)             0.4484,    0.4059,    0.4931,
+                                       0.2242     0.2030     0.2466
+open-loop gain (dB), CAL gain          109.5,     109.3,     106.3,
+                                       50.991     50.991     50.987
+noise at the decision, at OUT (uV)     542        451        673
+op-amp offset sigma, 24 draws (mV)     0.464      0.443      0.485
+comparator offset sigma, 16 draws      1.18       1.20       1.09
+(mV at OUT; cmp bench: 1.10, 8 samples)
+model: final code, post-trim (mV)      32, +0.1198  32, +0.1255  32, +0.1151
+transistors (cal.code_final,           32, +0.1197  32, +0.1254  32, +0.1151
+vos_after_mv)
+error_mv                               0.0001     0.0001     0.0000
+code_diff                              0          0          0
+offset_3sigma_mv (max 0.6)             0.394      0.358      0.435
+yield_pct                              100        100        100
+dr_db (10 Hz..20 kHz, THD -80 dB)      97.6       98.9       95.8
+largest output (V peak), noise (uV)    1.380, 12.9  1.380, 11.0  1.360, 15.6
+=====================================  =========  =========  =========
+
+Read: the nominal search ends at code 32 at every corner (the untrimmed offset is below half an
+LSB) on the model and on the transistors, and the signed residues agree within a microvolt: both
+read the same follower at the same code, and the comparator's offset and the noise at the
+decision, divided by the CAL gain of 51, are 0.02 mV and 0.01 mV, far from any threshold. The
+2000 draws stay within about +/-0.3 mV (the half LSB plus the comparator and noise), so the
+yield is 100 % and offset_3sigma_mv is the quantisation's 3 sigma, 3 x LSB / sqrt(12). The CAL
+loop's V(AINM) - V(AINP) at code 32 equals the follower's untrimmed offset within 0.3 uV at every
+corner (printed by the loop deck), so the follower's offset is the one that the search sees.
+
+Time of the model bench (one core, beside one other ngspice run of this branch and the other
+worktrees' runs): tt 13.0 minutes (block runs 5.9, the static transfer 1.1, the whole calibration
+6.0), ss_cold 17.2 (block runs 5.6, transfer 1.9, calibration 9.7), ff_hot 10.7 (block runs 5.4,
+transfer 0.5, calibration 4.9); ``minutes = 30``. (tt ran with the comparator decks' first 5 ns
+maximum step: its comparator draws took 3.2 minutes against 2.6 to 2.8 at 10 ns.) model_blocks: 6.2 minutes at ss_cold (5 ns step), 4.9 at tt (the
+fault check below, 10 ns step); ``minutes = 15``.
+
+Model bench: DC states of the op-amp needed source stepping
+    Symptom: the trim deck's 66 operating points (one a code) took about 6.5 s each, 7 minutes
+    a corner: with the extracted core's capacitor-only nodes, gmin stepping failed at each op and
+    source stepping ran instead. Cause: each ``op`` starts again from the .nodeset guess of the
+    bias alone. Fix: 10 GOhm rshunt on every node (as bench/ac.sp) and a first run at code 32
+    whose node voltages become the .nodeset of the 66 states and of every op-amp copy of the
+    draws: 0.4 s a state, the trim block in about 40 s.
+
+Model bench: rshunt in the CAL loop moved its output by 7 mV
+    Symptom: in CAL at code 32 the loop deck gave V(OUT) - V(VCM) = +2.2 mV where 51 times the
+    untrimmed offset is -5.3 mV, while V(AINM) - V(AINP) agreed with the follower. Cause: rshunt
+    = 10 GOhm puts 0.14 nA to ground at each of the about 50 nodes of Rf's 500 kOhm chain: a few
+    nA through Rf. Fix: rshunt 1 TOhm in that deck (as bench/thd.sp): -5.23 mV, -0.1026 mV over the
+    CAL gain.
+
+Model bench: the comparator's offset depends on the strobe rate
+    Symptom: the same 4 draws (seed 12) gave offsets of +1.42, +1.02, -0.33, +0.33 mV at 2 MHz
+    strobes and +0.66, -0.66, -1.10, -0.66 mV at 4 MHz. Cause: each strobe's kick-back recovers
+    through the 20 kOhm / 2 pF input filter (tau 40 ns) and differently on OUT's 20 pF and VCM's
+    1 nF, so a fast strobe leaves a memory of the last decision. Fix: the draws strobe at 2 MHz as
+    bench/cmp.sp (the product strobes at 100 kHz); sigma over 16 draws 1.18 mV at tt against the
+    cmp bench's 1.10 mV over its 8 samples. The offset enters the search divided by the CAL gain,
+    so the model does not need it closer.
+
+Model bench: the comparator transient at a 20 ns maximum step
+    Symptom: 'timestep too small' on x0.clkh at 11 us, tt, reltol 1e-3. Fix: 10 ns (5 ns gave the
+    same trips in a third more time); reltol 1e-3 in the comparator decks alone (the trip points
+    need no tighter solution: the same trips as 1e-4 on 4 draws, in half the time).
+
+Model bench: the integrated noise is not always plot noise2
+    Symptom: ``setplot noise2`` after op, ac and a second op held the noise spectrum, and
+    onoise_total was missing. Cause: ngspice numbers its plots by kind over the whole run. Fix:
+    read onoise_total from the current plot, which the noise analysis leaves at its integrated
+    noise.
+
+The model's circuit fault (D23): the comparator pair ten times too small is not caught
+    Symptom: with the comparator's input pair at 4.8 um x 2 um (a dropped digit, a tenth of the
+    area), 16 draws at tt gave a sigma of 3.21 mV at OUT against 1.18 mV: 0.063 mV input-referred
+    after the CAL gain of 51, so offset_3sigma_mv moves from 0.394 to about 0.40 mV, nowhere near
+    0.6 mV. Cause: in CAL the comparator sees 51 times the input, so its offset counts 51 times
+    less; a pair would have to be at the kit's minimum size (sigma near 27 mV) to move the figure
+    past 0.6 mV. Fix: the planted fault is a slip in the DAC, which the model reads as the trim
+    pair applies it: dac_divider_short (tests/faults/dac_divider_short.patch), the divider's end
+    resistors left at two units of four, so u and the LSB grow about 1.8 times (0.818 mV at tt,
+    half-step 0.409 mV). Every step still rises and the trim range only grows, so no other row
+    moves, and the whole circuit's residues stay within about 0.41 mV (eight samples would pass
+    offset_after_trim); offset_3sigma_mv from block runs alone becomes 0.718 mV at tt (yield still 100 %): the row
+    model_offset_3sigma misses. Checked by hand: the patch applied to a copy of the project
+    (with build/gds, build/sar), ``signoff sim signoff/weld_zero.toml model_blocks --corner tt``:
+    "row model_offset_3sigma, missed on the schematic: 0.7184 mV (at most 0.6) at tt", in 5.0
+    minutes. At ss_cold and ff_hot the LSB scales the same way (0.41 and 0.49 mV now), so the
+    figure should land near 0.65 and 0.79 mV there (not run).
