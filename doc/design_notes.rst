@@ -798,8 +798,8 @@ The model's circuit fault (D23): the comparator pair ten times too small is not 
     pair applies it: dac_divider_short (tests/faults/dac_divider_short.patch), the divider's end
     resistors left at two units of four, so u and the LSB grow about 1.8 times (0.818 mV at tt,
     half-step 0.409 mV). Every step still rises and the trim range only grows, so no other row
-    moves, and the whole circuit's residues stay within about 0.41 mV (eight samples would pass
-    offset_after_trim); offset_3sigma_mv from block runs alone becomes 0.718 mV at tt (yield still 100 %): the row
+    should miss, and the whole circuit's residues stay within about 0.41 mV plus the comparator
+    and noise (eight samples should pass offset_after_trim; not run); offset_3sigma_mv from block runs alone becomes 0.718 mV at tt (yield still 100 %): the row
     model_offset_3sigma misses. Checked by hand: the patch applied to a copy of the project
     (with build/gds, build/sar), ``signoff sim signoff/weld_zero.toml model_blocks --corner tt``:
     "row model_offset_3sigma, missed on the schematic: 0.7184 mV (at most 0.6) at tt", in 5.0

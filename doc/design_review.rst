@@ -151,17 +151,26 @@ figures of the whole ``signoff run``.
      - README, section CI time, from the clean-clone run
    * - D21
      - the model's spreads cannot come from the header alone
-     - open: the model bench is the next issue's work (signoff/pending: model_bench)
-     - \-
+     - model/model_bench.py draws the op-amp (24 copies, seed 11) and the comparator (16
+       copies, seed 12) itself, in runs of the header with the kit's *_mismatch sections, and
+       fails on a zero spread
+     - model bench (signoff sim, this branch): comparator sigma 1.18 / 1.20 / 1.09 mV at tt /
+       ss_cold / ff_hot against the cmp bench's 1.10 mV (8 samples, tt); op-amp 0.46 / 0.44 /
+       0.48 mV (doc/design_notes.rst, "Model of errors and noise")
    * - D22
      - an unsigned agreement cannot catch a wrong model
-     - open: the model bench is the next issue's work (signoff/pending: model_bench)
-     - \-
+     - model.error_mv compares signed residues; the project's row model_code holds
+       model.code_diff at 0; the model runs against the two large-offset calibrations
+       (make model-offset)
+     - model bench: error_mv 0.0001 / 0.0001 / 0.0000 mV, code_diff 0 at every corner
+       (doc/design_notes.rst)
    * - D23
      - the model's circuit fault cannot fail model_agreement
-     - open: the model bench and its fault are the next issue's work (signoff/pending:
-       model_fault)
-     - \-
+     - the project's row model_offset_3sigma (model_blocks.offset_3sigma_mv, block runs alone,
+       at most 0.6 mV) and the [[fault]] dac_divider_short aimed at it (a comparator pair ten
+       times too small moves the figure by about 0.01 mV: the CAL gain divides it by 51)
+     - the fault by hand on a copy: 0.718 mV at tt against 0.394 clean
+       (doc/design_notes.rst)
    * - D24
      - the layout fault, as first planned, could not be caught
      - [[fault]] quad_gate_swapped in signoff/wz_opamp_core.toml: its patch wires the gate of
