@@ -805,3 +805,26 @@ The model's circuit fault (D23): the comparator pair ten times too small is not 
     "row model_offset_3sigma, missed on the schematic: 0.7184 mV (at most 0.6) at tt", in 5.0
     minutes. At ss_cold and ff_hot the LSB scales the same way (0.41 and 0.49 mV now), so the
     figure should land near 0.65 and 0.79 mV there (not run).
+
+The model against the large offsets (D22), run once outside CI
+    Run: ``make model-offset`` (scripts/model_offset.sh) on this branch, 2026-12-23: the two test
+    cases of tests/cases/ each applied to a copy, bench model_blocks at tt on the schematic, the
+    two side by side, 3.9 minutes. The model reads the patched op-amp's offset and levels (its
+    LSB falls to 0.4416 mV: the wider input device raises gm_in against the trim pair's Gm).
+
+    ===================  =============  ==================  ==================================
+    case                 untrimmed      model: code, mV     transistors (make cal-offset, above)
+    ===================  =============  ==================  ==================================
+    offset_plus8mv       +7.5600 mV     14, -0.1697         +7.56 mV: 14, -0.168
+    offset_minus8mv      -7.7663 mV     49, -0.0368         -7.77 mV: 49, -0.038
+    ===================  =============  ==================  ==================================
+
+    Read: the same codes, the signed residues within 2 uV. An ideal 0.448 mV LSB would have ended
+    the +7.56 mV case at code 15 (+0.16 mV): the model follows the measured levels, not ideal ones.
+
+Histograms of the model's 2000 draws (make model-hist): the generator scripts/model_hist.py run
+on the model bench's run folders above (the same parameters and draws as model_blocks) gave
+mean +0.0009 / -0.0005 / -0.0003 mV, sigma 0.131 / 0.119 / 0.145 mV, largest |offset| 0.274 /
+0.266 / 0.323 mV at tt / ss_cold / ff_hot, yield 100 % (build/model/offset_trim_CORNER.png, not
+committed). doc/img/offset_trim.png, with the transistor samples drawn over the model's draws,
+needs a cal run folder with the 8 mismatch samples (make model-hist CAL_RUNS=...): not made here.
