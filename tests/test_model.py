@@ -198,3 +198,18 @@ def test_truncated_parameter_file_fails(tmp_path):
     f.write_text(json.dumps(params())[:200])
     with pytest.raises(wzm.ModelError):
         wzm.load_params(f)
+
+
+def test_vectorised_draws_match_the_scalar_search():
+    # the 2000-draw SAR (vectorised) against search_code, draw by draw, with every term drawn
+    p = wzm.check_params(params(vos=0.3, vos_sigma=5.0, vc=2.0, vc_sigma=20.0, noise=5.0, gcal=40.0))
+    codes, res = wzm.draw_residues(p, 300, 5)
+    rng = np.random.default_rng(5)
+    vos = p["vos_mv"] + p["vos_sigma_mv"] * rng.standard_normal(300)
+    vc = p["vc_out_mv"] + p["vc_sigma_mv"] * rng.standard_normal(300)
+    e = p["noise_out_mv"] * rng.standard_normal((300, 6))
+    for i in range(300):
+        c = wzm.search_code(vos[i], p["trim_mv"], p["half_mv"], vc[i], p["gcal"], e[i])
+        assert c == codes[i]
+        assert res[i] == pytest.approx(vos[i] + p["trim_mv"][c])
+    assert len(set(codes.tolist())) > 10
