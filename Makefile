@@ -16,6 +16,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
+.PHONY: model-hist model-offset
 
 all: sar
 
@@ -95,6 +96,21 @@ datasheet-crossings: venv sar layout
 
 datasheet-plots: venv
 	$(PYTHON) scripts/datasheet_plots.py --curves $(DS_CURVES) --curves-label "$(DS_CURVES_LABEL)" --linearity build/signoff/dac_linearity --linearity-label "$(DS_LIN_LABEL)" --cal $(DS_CAL) --cal-label "$(DS_CAL_LABEL)" --out doc/img
+
+# ---- the model of errors and noise, outside CI (model/, doc/design_notes.rst "Model bench") ----
+# the model's post-trim offset over its 2000 draws at each corner, as histograms in build/model/
+# (the model_blocks bench at the three corners, two at a time); with CAL_RUNS set to the spec
+# folder of a cal run with mismatch samples, also doc/img/offset_trim.png (before and after trim
+# at tt, the transistor samples over the model's draws)
+CAL_RUNS ?=
+model-hist: venv layout
+	signoff sim signoff/weld_zero.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/model_hist
+	$(PYTHON) scripts/model_hist.py build/signoff/model_hist/spec/model_blocks build/model \
+	  $(if $(CAL_RUNS),--cal $(CAL_RUNS) --doc doc/img/offset_trim.png)
+
+# D22: the model against the two large-offset calibrations (the cases of make cal-offset)
+model-offset: venv
+	bash scripts/model_offset.sh
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests
