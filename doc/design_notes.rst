@@ -826,5 +826,17 @@ Histograms of the model's 2000 draws (make model-hist): the generator scripts/mo
 on the model bench's run folders above (the same parameters and draws as model_blocks) gave
 mean +0.0009 / -0.0005 / -0.0003 mV, sigma 0.131 / 0.119 / 0.145 mV, largest |offset| 0.274 /
 0.266 / 0.323 mV at tt / ss_cold / ff_hot, yield 100 % (build/model/offset_trim_CORNER.png, not
-committed). doc/img/offset_trim.png, with the transistor samples drawn over the model's draws,
-needs a cal run folder with the 8 mismatch samples (make model-hist CAL_RUNS=...): not made here.
+committed). doc/img/offset_trim.png (generated, by scripts/model_hist.py --doc, named in the
+image) draws the whole circuit's offsets before and after trim at tt (the cal bench on the
+extracted core, nominal and its 8 fixed-seed samples: ``signoff sim signoff/weld_zero.toml cal
+--corner tt --samples 8 -j 2``, this branch, 24 minutes on two cores) over the model's 2000 draws
+at tt: before trim -0.16 .. +0.521 mV (sigma 0.26 mV over the 8 samples), after trim -0.154 ..
++0.175 mV, all inside the model's +/-0.27 mV.
+
+The op-amp's spread, model against whole circuit
+    The model's 24 op-amp draws (seed 11, one run) give sigma 0.46 mV at tt; 12 single-copy runs
+    of the same deck (seeds 1 to 12, one draw a run, as signoff draws its samples) give 0.38 mV;
+    the whole circuit's 8 samples 0.26 mV. The three agree within their counts (an F test of 0.46
+    against 0.26 mV with 23 and 7 degrees of freedom sits near the 6 % level), so no fault of the
+    copies is shown; the model's figures do not hang on it (the trim range is 30 sigma, and the
+    post-trim offset is the quantisation's). More draws would tell, at 1.5 s of a core each.
