@@ -839,4 +839,4 @@ The op-amp's spread, model against whole circuit
     the whole circuit's 8 samples 0.26 mV. The three agree within their counts (an F test of 0.46
     against 0.26 mV with 23 and 7 degrees of freedom sits near the 6 % level), so no fault of the
     copies is shown; the model's figures do not hang on it (the trim range is 30 sigma, and the
-    post-trim offset is the quantisation's). More draws would tell, at 1.5 s of a core each.
+    post-trim offset is the quantisation's). More draws would tell, at 2 to 3 s of a core each.
