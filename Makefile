@@ -103,10 +103,14 @@ datasheet-plots: venv
 # folder of a cal run with mismatch samples, also doc/img/offset_trim.png (before and after trim
 # at tt, the transistor samples over the model's draws)
 CAL_RUNS ?=
+HIST_LABEL ?=
+# MODEL_RUNS: the spec folder of a model or model_blocks run that already exists (a signoff run's
+# build/signoff/weld_zero/spec/model, say) in place of the three new model_blocks runs
+MODEL_RUNS ?=
 model-hist: venv layout
-	signoff sim signoff/weld_zero.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/model_hist
-	$(PYTHON) scripts/model_hist.py build/signoff/model_hist/spec/model_blocks build/model \
-	  $(if $(CAL_RUNS),--cal $(CAL_RUNS) --doc doc/img/offset_trim.png)
+	$(if $(MODEL_RUNS),,signoff sim signoff/weld_zero.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/model_hist)
+	$(PYTHON) scripts/model_hist.py $(or $(MODEL_RUNS),build/signoff/model_hist/spec/model_blocks) build/model \
+	  $(if $(CAL_RUNS),--cal $(CAL_RUNS) --doc doc/img/offset_trim.png) $(if $(HIST_LABEL),--label "$(HIST_LABEL)")
 
 # D22: the model against the two large-offset calibrations (the cases of make cal-offset)
 model-offset: venv

@@ -60,7 +60,9 @@ set num_threads=1
 let per    = 500e-9
 
 * ---- offset: ramp up then down ----
-tran 1n 201u 0 5n
+* maximum step 10 ns: the trips do not move from 5 ns (the model bench's comparator decks, same
+* strobes, doc/design_notes.rst), in about three quarters of the time (D20)
+tran 1n 201u 0 10n
 * thresholds from the supplies of this corner
 let half   = v(vdd)[0]/2
 let halfl  = v(vddl)[0]/2

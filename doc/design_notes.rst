@@ -953,3 +953,25 @@ The op-amp's spread, model against whole circuit
     against 0.26 mV with 23 and 7 degrees of freedom sits near the 6 % level), so no fault of the
     copies is shown; the model's figures do not hang on it (the trim range is 30 sigma, and the
     post-trim offset is the quantisation's). More draws would tell, at 2 to 3 s of a core each.
+
+CI time with the model bench and the flow (D20)
+    Symptom: ``.ci/run`` on a clean clone of b14540b (the model, its fault and the flow merged),
+    8 cores, empty HOME: both configurations SIGNOFF PASS, but 49.5 minutes in all, over the 45
+    minutes of D20 (weld_zero 2,881 s: spec 2,501 s, faults 379 s; wz_opamp_core 69 s). The
+    whole calibrations took 176 core-minutes (134 and 161 in the two runs of the issue before,
+    the same circuit: the machine's speed varies by about 15 % between runs).
+    Cause: signoff starts the runs in the order of the rows that use them, the locked rows
+    first, whatever the order of the [[bench]] entries: the model bench (its rows come after the
+    cal, trim, ac, thd, noise and startup rows) started 24.8 minutes in, after the 27 cal runs and
+    15 short ones, and ran 11 to 17 minutes a corner with its block runs and its calibration one
+    after the other, so the spec stage ended at 41.7 minutes. In the fault stage each of the four
+    faults gets two of the 8 cores: dac_trees_swapped reran the trim bench at three corners in
+    two waves (6.3 minutes), and dac_divider_short's model_blocks ran 4.5 minutes.
+    Fix: model/model_bench.py runs two ngspice runs at a time (each on one thread): in the model
+    bench the whole calibration beside the block runs, in model_blocks the comparator's runs
+    beside the op-amp's; bench/cmp.sp's 201 us ramp runs at a 10 ns maximum step (the model
+    bench's comparator decks showed the same trips as at 5 ns, in three quarters of the time);
+    the fault dac_trees_swapped is aimed at a twin of trim_monotonic held at tt alone
+    (trim_monotonic_tt), so that it reruns one trim run, not three. The total work stays about
+    290 core-minutes, 36 minutes of the 8 cores at best: CI's time is recorded in the README from
+    the next clean-clone run.

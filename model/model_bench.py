@@ -16,6 +16,8 @@ Mismatch draws (D21): the model rows have no samples, so the header loads the no
 The op-amp and comparator draws use a copy of the header with each kit section that has one
 (MOS lv and hv, RES, CAP, HBT) switched to its *_mismatch section and a fixed seed; in one run
 every instance draws apart, so each written-out copy of a block is one draw.
+Two ngspice runs at a time, each on one thread (D20): in `full` the whole calibration runs beside
+the block runs, in `blocks` and `nominal` the comparator's runs beside the op-amp's.
 Prints figures as `name = number`; exits non-zero when a simulation fails or a value is missing.
 """
 
@@ -25,6 +27,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -444,6 +447,23 @@ def block_cal(ctx):
     return v, dt
 
 
+def block_comparator(ctx, nominal, times):
+    """The comparator's nominal offset and, unless nominal, the spread of its fixed-seed draws
+    (D21); returns (nominal offsets, sigma) in mV at OUT."""
+    c_nom, h_nom, times["cmp_nominal"] = block_cmp(ctx, 1, ctx["header"], "cmp_nominal")
+    print(f"info: comparator offset: nominal {c_nom[0]:+.3f} mV (hysteresis {h_nom[0]:+.3f} mV)")
+    cm_sigma = 0.0
+    if not nominal:
+        hdr = os.path.join(ctx["dir"], "header_mismatch_cmp.spice")
+        with open(hdr, "w") as f:
+            f.write(mismatch_header(ctx["header_text"], CMP_SEED))
+        cm, hm, times["cmp_draws"] = block_cmp(ctx, CMP_DRAWS, hdr, "cmp_draws")
+        cm_mean, cm_sigma = wzm.spread(cm)
+        print(f"info: comparator offset draws: {CMP_DRAWS} copies, seed {CMP_SEED}: mean {cm_mean:+.3f} mV, "
+              f"sigma {cm_sigma:.3f} mV, 3-sigma {3 * cm_sigma:.3f} mV, range {cm.min():+.2f}..{cm.max():+.2f} mV")
+    return c_nom, cm_sigma
+
+
 # ---- the bench ----
 
 def main(argv):
@@ -460,6 +480,11 @@ def main(argv):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     times = {}
 
+    # one run beside the main sequence: the whole calibration in `full`, else the comparator's
+    pool = ThreadPoolExecutor(max_workers=1)
+    cal_future = pool.submit(block_cal, ctx) if full else None
+    cmp_future = None if full else pool.submit(block_comparator, ctx, nominal, times)
+
     tp, nodes, times["trim"] = block_trim(ctx)
     print(f"info: {corner}: untrimmed offset {tp['vos_mv']:+.4f} mV, LSB {tp['lsb_mv']:.4f} mV, "
           f"half-step {tp['half_mv']:.4f} mV, gm ratio {tp['gm_ratio']:.5f}, middle tap {tp['vtap_v']:.4f} V")
@@ -471,17 +496,10 @@ def main(argv):
         print(f"info: op-amp offset draws: {OA_DRAWS} copies, seed {OA_SEED}: mean {oa_mean:+.4f} mV, "
               f"sigma {oa_sigma:.4f} mV, range {oa.min():+.3f}..{oa.max():+.3f} mV")
 
-    c_nom, h_nom, times["cmp_nominal"] = block_cmp(ctx, 1, ctx["header"], "cmp_nominal")
-    print(f"info: comparator offset: nominal {c_nom[0]:+.3f} mV (hysteresis {h_nom[0]:+.3f} mV)")
-    cm_sigma = 0.0
-    if not nominal:
-        hdr = os.path.join(ctx["dir"], "header_mismatch_cmp.spice")
-        with open(hdr, "w") as f:
-            f.write(mismatch_header(ctx["header_text"], CMP_SEED))
-        cm, hm, times["cmp_draws"] = block_cmp(ctx, CMP_DRAWS, hdr, "cmp_draws")
-        cm_mean, cm_sigma = wzm.spread(cm)
-        print(f"info: comparator offset draws: {CMP_DRAWS} copies, seed {CMP_SEED}: mean {cm_mean:+.3f} mV, "
-              f"sigma {cm_sigma:.3f} mV, 3-sigma {3 * cm_sigma:.3f} mV, range {cm.min():+.2f}..{cm.max():+.2f} mV")
+    if cmp_future is None:
+        c_nom, cm_sigma = block_comparator(ctx, nominal, times)
+    else:
+        c_nom, cm_sigma = cmp_future.result()
 
     lp, times["loop"] = block_loop(ctx)
     gcal = wzm.cal_gain(lp["a_ol"])
@@ -526,7 +544,7 @@ def main(argv):
         print(f"info: largest output within THD {THD_LIMIT_DB:g} dB: {amp:.3f} V peak (THD {thd_at:.1f} dB); "
               f"output noise {vn_uv:.2f} uV rms over {NOISE_DR_BAND[0]:g} Hz..{NOISE_DR_BAND[1]:g} Hz")
         print(f"dr_db = {dr:.2f}")
-        cal, times["cal"] = block_cal(ctx)
+        cal, times["cal"] = cal_future.result()
         code_t = int(round(cal["code_final"]))
         err = abs(res["residue_mv"] - cal["vos_after_mv"])
         print(f"info: transistors: final code {code_t}, post-trim offset {cal['vos_after_mv']:+.4f} mV, "
@@ -541,7 +559,11 @@ def main(argv):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv))
+        code = main(sys.argv)
     except (BenchError, wzm.ModelError, subprocess.TimeoutExpired, KeyError, OSError) as e:
         print(f"model bench: {e}", file=sys.stderr)
-        sys.exit(1)
+        code = 1
+    sys.stdout.flush()
+    sys.stderr.flush()
+    # a failure leaves no wait for the run beside it (its thread would hold the exit)
+    os._exit(code)

@@ -1,13 +1,15 @@
 """Histograms of the model's post-trim offset over its 2000 draws (make model-hist, outside CI).
 
-  python3 scripts/model_hist.py RUNS OUTDIR [--cal CAL_RUNS] [--doc PNG]
+  python3 scripts/model_hist.py RUNS OUTDIR [--cal CAL_RUNS] [--doc PNG] [--label TEXT]
 
 RUNS: the spec folder of a model_blocks run (signoff sim ... model_blocks), holding CORNER/ with
 the bench's model_params.json and model_residues_mv.txt (written by model/model_bench.py).
 Writes OUTDIR/offset_trim_CORNER.png for each corner found, and prints each corner's statistics.
 --cal: the spec folder of a cal run with mismatch samples (signoff run, or signoff sim ... cal
 --samples 8): its tt runs' vos_before_mv and vos_after_mv (the transistor samples) are drawn over
-the model's draws in the --doc figure (offset before and after trim at tt), which names both.
+the model's draws in the --doc figure (offset before and after trim at tt), which names both;
+--label: a line under the --doc figure's title that names the runs (for example the CI run's
+commit). RUNS may also be the spec folder of the model bench, which writes the same files.
 Fails when a corner's files are missing or garbled.
 """
 
@@ -66,6 +68,11 @@ def read_cal_samples(folder, corner="tt"):
 def main(argv):
     args = argv[1:]
     cal = doc = None
+    label = ""
+    if "--label" in args:
+        i = args.index("--label")
+        label = args[i + 1]
+        del args[i:i + 2]
     if "--cal" in args:
         i = args.index("--cal")
         cal = args[i + 1]
@@ -122,7 +129,7 @@ def main(argv):
         axs[0].set_xlabel("offset before trim (mV)")
         axs[1].set_xlabel("offset after trim (mV)")
         fig.suptitle("weld-zero at tt: model (block runs) and whole circuit (extracted core); "
-                     "scripts/model_hist.py", fontsize=7)
+                     "scripts/model_hist.py" + (f"\n{label}" if label else ""), fontsize=7)
         fig.tight_layout()
         fig.savefig(doc, dpi=70)
         plt.close(fig)

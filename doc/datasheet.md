@@ -15,8 +15,10 @@ measurement. Its source is one of:
   so; signoff's own tables call it "schematic" because the other blocks are.
 - **schematic**: every block as schematic transistors (the comparator's and the DAC's own benches,
   which do not contain the op-amp core).
-- **model**: the Python model of errors and noise. It is not built yet (signoff/pending:
-  model_bench): no figure here comes from it.
+- **model**: the Python model of errors and noise (model/weld_zero_model.py), whose parameters
+  come from block runs at the same corner in the `model` bench of signoff/weld_zero.toml (block
+  decks through the corner's header and netlist, its own fixed-seed mismatch draws of the op-amp
+  and the comparator, and one whole calibration on transistors to compare with).
 
 ## The runs
 
@@ -203,12 +205,18 @@ trim. The plot is scripts/calwave.py's, called from scripts/datasheet_plots.py.
 
 ![offset before and after trim](img/offset_trim.png)
 
-*Caption to be written with the model bench: the offset before and after trim of the
-transistor samples (run A) over the model's 2000 draws; the plot and its generator come with the
-model bench, not from scripts/datasheet_plots.py.*
+At tt: the model's 2000 draws (histograms; run G, the model bench in CI) and the whole circuit's
+nominal run and 8 fixed-seed mismatch samples (red lines; run A's cal bench, core extracted),
+before trim (left: the op-amp's own input difference at the reset code; the model draws it from
+the nominal untrimmed offset and the spread of its 24 op-amp draws) and after trim (right). Made
+by scripts/model_hist.py (`make model-hist MODEL_RUNS=... CAL_RUNS=...`), which names the runs in
+the plot.
 
 The transistor samples alone (run A, core extracted, 8 fixed-seed mismatch samples and the
-nominal run at each corner): before trim -0.224 to +0.567 mV, after trim -0.242 to +0.208 mV.
+nominal run at each corner): before trim -0.224 to +0.567 mV, after trim -0.242 to +0.208 mV. The
+model's draws at tt: before trim sigma 0.46 mV about -0.10 mV (24 op-amp draws: wider than the
+whole circuit's 8 samples, 0.26 mV, within what the counts allow; doc/design_notes.rst), after
+trim within +/-0.27 mV (sigma 0.131 mV), yield 100 %.
 
 ### The drawn core
 
@@ -249,7 +257,40 @@ take turns to move: the residual non-linearity of the degenerated trim pair over
 The largest single step anywhere is 0.4932 mV (ff_hot), so the half-step search leaves at most
 0.247 mV from the step alone. These are nominal figures: the mismatch of the string's rppd units,
 the trees and the trim pair is not in this record (the trim and dac benches have no mismatch row,
-so `--samples` draws none); the model's DAC-step spread is where it belongs.
+so `--samples` draws none), nor in the model, which reads the 64 nominal levels of the trim
+bench's circuit at each corner (doc/design_notes.rst, "Model of errors and noise").
+
+## The model of errors and noise
+
+Run G: the `model` bench of `signoff run signoff/weld_zero.toml` in CI (the same run as A's
+table once the README's CI run is the one named there; figures of the clean-clone run of
+b14540b, 2026-12-23). At each corner the bench reads from block runs: the untrimmed offset and
+the 64 levels as the trim pair applies them (DC states of the op-amp with the real DAC), the
+half-step, the open-loop gain (the CAL gain 51 A / (A + 51)), the comparator's nominal offset and
+the spread of 16 fixed-seed copies (seed 12), the op-amp's spread over 24 copies (seed 11), the
+noise at the comparator's decision (.noise of the CAL loop, 10 Hz to 100 MHz: an estimate), and
+the static transfer at gain -2 with its output noise (10 Hz to 20 kHz). It runs the SAR's search
+on them and compares with one whole calibration on transistors at the same corner.
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| final code, model / transistors | 32 / 32 | 32 / 32 | 32 / 32 | model_code: difference 0 |
+| post-trim offset, model / transistors (mV) | +0.1198 / +0.1197 | +0.1255 / +0.1254 | +0.1151 / +0.1151 | model_agreement: at most 0.2 (signed) |
+| error (mV) | 0.00006 | 0.00012 | 0.00005 | |
+| post-trim offset over 2000 draws, mean / sigma / largest (mV) | +0.001 / 0.131 / 0.274 | -0.001 / 0.119 / 0.266 | -0.000 / 0.145 / 0.323 | |
+| \|mean\| + 3 sigma of the 2000 draws (mV) | 0.394 | 0.358 | 0.435 | model_offset_3sigma: at most 0.6 |
+| yield within 0.6 mV (%) | 100 | 100 | 100 | model_yield (stretch, reported) |
+| output dynamic range (dB), 10 Hz to 20 kHz | 97.6 | 98.9 | 95.8 | model_dynamic_range (stretch, reported) |
+| largest output within -80 dB THD (V peak, static transfer) | 1.380 | 1.380 | 1.360 | |
+| output noise, 10 Hz to 20 kHz (uV rms) | 12.9 | 11.0 | 15.6 | |
+| op-amp offset sigma, 24 draws (mV) | 0.464 | 0.443 | 0.485 | |
+| comparator offset sigma, 16 draws (mV; the cmp bench's 8 samples at tt: 1.10) | 1.18 | 1.20 | 1.09 | |
+| noise at the decision, at OUT / input-referred (uV rms) | 542 / 10.6 | 451 / 8.8 | 673 / 13.2 | |
+
+Outside CI (doc/design_notes.rst, "Model of errors and noise"): against the two large-offset
+calibrations of `make cal-offset` (schematic, tt), `make model-offset` gives code 14 and
+-0.1697 mV for +7.56 mV untrimmed (transistors: 14, -0.168 mV) and code 49 and -0.0368 mV for
+-7.77 mV (transistors: 49, -0.038 mV); an ideal DAC would have ended the first at code 15.
 
 ## The SAR logic through the kit's stock OpenROAD flow
 
@@ -305,9 +346,11 @@ is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
 What this page does not show, and why:
 
-- **No model figure.** The Python model of errors and noise is not built (signoff/pending:
-  model_bench, model_fault; rows model_agreement, model_yield and model_dynamic_range not
-  measured). The offset histogram over the model's 2000 draws comes with it.
+- **The model leaves out** the mismatch of the DAC's string and trees and of the trim ratio (it
+  reads the nominal 64 levels at each corner), dynamic distortion (its harmonics come from the
+  static transfer), and the latch's own noise during evaluation (the noise at the decision is
+  .noise of the CAL loop at the comparator's gates: an estimate, since ngspice has no periodic
+  noise analysis).
 - **Mismatch only at the three corners and only in the cal rows.** The offset before and after
   trim has 8 fixed-seed samples at tt, ss_cold and ff_hot (run A); at the crossings it is nominal
   (run E). The trim, dac and ac benches are nominal everywhere, so the DAC's linearity above has
