@@ -973,5 +973,12 @@ CI time with the model bench and the flow (D20)
     bench's comparator decks showed the same trips as at 5 ns, in three quarters of the time);
     the fault dac_trees_swapped is aimed at a twin of trim_monotonic held at tt alone
     (trim_monotonic_tt), so that it reruns one trim run, not three. The total work stays about
-    290 core-minutes, 36 minutes of the 8 cores at best: CI's time is recorded in the README from
-    the next clean-clone run.
+    290 core-minutes, 36 minutes of the 8 cores at best.
+    Result: ``.ci/run`` on a clean clone of 8a1f4bf, empty HOME: 43.0 minutes in all, both
+    configurations SIGNOFF PASS, the same figures (the comparator's 3-sigma offset 3.33 mV against
+    3.30 at a 5 ns step; its 8 samples moved by 0.05 mV at most). The model bench took 7.5 to 11.4
+    minutes a corner (its calibration 7.1 to 11.4, beside its block runs), model_blocks 3.1, the
+    fault stage 221 s (was 379). Left: the dac bench at ss_cold, 8 minutes (gmin stepping at each
+    of its operating points at -40 C), started 30 minutes in as its row is among the last, ended
+    the spec stage; a .nodeset from a first operating point, as in the model's trim deck, is the
+    next lever.

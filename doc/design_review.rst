@@ -147,30 +147,41 @@ figures of the whole ``signoff run``.
    * - D20
      - CI time after the model bench
      - one nominal tt calibration 3.9 minutes of a core (was 12 to 16); CI's time split by
-       bench by scripts/ci_times.py in every .ci/run
-     - README, section CI time, from the clean-clone run
+       bench by scripts/ci_times.py in every .ci/run; the model bench runs its whole
+       calibration beside its block runs (two ngspice runs at a time), the cmp bench's ramp at a
+       10 ns maximum step, the faults aimed at rows held at tt alone (trim_monotonic_tt,
+       model_offset_3sigma_blocks), since signoff starts runs in the rows' order and gives each
+       fault two cores (doc/design_notes.rst, "CI time with the model bench and the flow")
+     - README, section CI time, from the clean-clone run of 8a1f4bf: 43.0 minutes
+       in all (b14540b, before these measures: 49.5)
    * - D21
      - the model's spreads cannot come from the header alone
      - model/model_bench.py draws the op-amp (24 copies, seed 11) and the comparator (16
        copies, seed 12) itself, in runs of the header with the kit's *_mismatch sections, and
-       fails on a zero spread
-     - model bench (signoff sim, this branch): comparator sigma 1.18 / 1.20 / 1.09 mV at tt /
-       ss_cold / ff_hot against the cmp bench's 1.10 mV (8 samples, tt); op-amp 0.46 / 0.44 /
-       0.48 mV (doc/design_notes.rst, "Model of errors and noise")
+       fails on a zero spread; it prints both spreads (model.oa_sigma_mv, model.cmp_sigma_mv)
+     - model bench in CI (clean clone of 8a1f4bf): comparator sigma 1.18 / 1.20 / 1.09 mV at
+       tt / ss_cold / ff_hot against the cmp bench's 8 samples at tt (sigma 1.11 mV); op-amp
+       0.46 / 0.44 / 0.48 mV against the cal bench's 8 samples a corner (0.26 mV at tt; within
+       the counts, doc/design_notes.rst, "Model of errors and noise")
    * - D22
      - an unsigned agreement cannot catch a wrong model
      - model.error_mv compares signed residues; the project's row model_code holds
        model.code_diff at 0; the model runs against the two large-offset calibrations
        (make model-offset)
-     - model bench: error_mv 0.0001 / 0.0001 / 0.0000 mV, code_diff 0 at every corner
-       (doc/design_notes.rst)
+     - model bench in CI: error_mv 0.00006 / 0.00012 / 0.00005 mV, code_diff 0 at tt / ss_cold /
+       ff_hot (both sides at code 32); make model-offset: codes 14 and 49 as the transistors',
+       residues within 2 uV, where an ideal DAC would end the first at code 15
    * - D23
      - the model's circuit fault cannot fail model_agreement
-     - the project's row model_offset_3sigma (model_blocks.offset_3sigma_mv, block runs alone,
-       at most 0.6 mV) and the [[fault]] dac_divider_short aimed at it (a comparator pair ten
-       times too small moves the figure by about 0.01 mV: the CAL gain divides it by 51)
-     - the fault by hand on a copy: 0.718 mV at tt against 0.394 clean
-       (doc/design_notes.rst)
+     - the project's rows model_offset_3sigma (model.offset_3sigma_mv, every corner) and
+       model_offset_3sigma_blocks (the same figure from block runs alone in the short bench
+       model_blocks, at tt), at most 0.6 mV; the [[fault]] dac_divider_short (the DAC
+       divider's end resistors at two units of four: the LSB 1.8 times too large, still
+       monotonic) aimed at the second; a comparator pair ten times too small moves the figure
+       by about 0.01 mV only (the CAL gain divides it by 51), so it is not the planted slip
+     - CI (clean clone of 8a1f4bf): the fault caught by model_offset_3sigma_blocks at tt
+       (0.7184 mV against 0.3944 clean; the LSB 0.818 mV, the nominal search still at code 32
+       with +0.305 mV)
    * - D24
      - the layout fault, as first planned, could not be caught
      - [[fault]] quad_gate_swapped in signoff/wz_opamp_core.toml: its patch wires the gate of

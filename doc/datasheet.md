@@ -28,6 +28,7 @@ measurement. Its source is one of:
 | B, crossings | `make crossings` (bench/crossings.toml: startup, trim, ac, cmp, dac, upshift, step at the four crossings; step at tt, ss_cold, ff_hot), nominal | 2026-12-23, benches of c440b05; 23.0 minutes at two runs at a time | the crossings' columns; slew and settling |
 | C, curves | `make datasheet-curves` (`signoff sim signoff/weld_zero.toml ac noise thd --corner tt,ss_cold,ff_hot --samples 0`; thd at VDD 3.0 V), into build/signoff/datasheet | 2026-12-23, benches of c440b05; 4.7 minutes | gain and phase, noise density, THD spectrum |
 | D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | 2026-12-23, benches of c440b05; 17.9 minutes at two runs at a time | trim transfer, INL and DNL |
+| G, CI of the model and flow | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit 8a1f4bf, empty HOME (SIGNOFF PASS); every figure of run A again, the same to every printed digit but the comparator's (its ramp now runs at a 10 ns maximum step) | 2026-12-23 | the model, the SAR's flow, the comparator's offset; the offset plot with the model's draws |
 | E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | 2026-12-23, benches of c440b05; 21.4 minutes at two runs at a time | the crossings' offset, power, calibration time, noise and THD |
 
 Runs B to E are on the same circuits as run A: the commits between ecbd60a and them change
@@ -124,8 +125,8 @@ nominal). Core extracted unless the source says schematic. Rows of the specifica
 | settling to 0.1 % | the same steps | 0.175 | 0.208 | 0.233 | us | ss_cold_rbcs / ss_3v6_cold | - | B (step bench) |
 | overload recovery to 0.1 % | after the output sat at its floor | 0.42 | 0.57 | 0.92 | us | ff_3v0_hot / ss_3v6_cold | - | B (step bench) |
 | bias start-up | bias current within 5 % after the supply ramp | 0 | 0 | 0 | us | | at most 10 (bias_startup) | A, B |
-| comparator offset | 3-sigma of 8 fixed-seed samples at tt | - | 3.30 | - | mV | mean +0.08, -3.22 .. +3.38 | at most 5 (comparator_offset) | A, schematic |
-| comparator offset, input-referred | the above divided by 51 | - | 0.065 | - | mV | | budget 0.10 | A, schematic |
+| comparator offset | 3-sigma of 8 fixed-seed samples at tt | - | 3.33 | - | mV | mean +0.09, -3.24 .. +3.42 | at most 5 (comparator_offset) | G, schematic (A: 3.30 at a 5 ns step) |
+| comparator offset, input-referred | the above divided by 51 | - | 0.065 | - | mV | | budget 0.10 | G, schematic |
 | code apply time | each code or DONE after its strobe's CLK edge | 6.90 | 6.94 | 8.48 | ns | ff_hot_rwcs / ss_cold_rbcs | at most 100 (code_apply_time) | A, E |
 | DAC span REFT - REFB | dac bench | 286.7 | 315.8 | 344.2 | mV | ss_cold / ff_hot | scales with VDD | A, D (schematic) |
 | DAC current | divider and string, from VDD | 15.2 | 18.2 | 21.6 | uA | ss_cold / ff_hot | at most 50 at 3.6 V (DAC's block figure) | A, B (schematic) |
@@ -262,9 +263,8 @@ bench's circuit at each corner (doc/design_notes.rst, "Model of errors and noise
 
 ## The model of errors and noise
 
-Run G: the `model` bench of `signoff run signoff/weld_zero.toml` in CI (the same run as A's
-table once the README's CI run is the one named there; figures of the clean-clone run of
-b14540b, 2026-12-23). At each corner the bench reads from block runs: the untrimmed offset and
+Run G: the `model` bench of `signoff run signoff/weld_zero.toml` in CI on a clean clone of
+8a1f4bf (2026-12-23; the run before it, of b14540b, gave the same figures). At each corner the bench reads from block runs: the untrimmed offset and
 the 64 levels as the trim pair applies them (DC states of the op-amp with the real DAC), the
 half-step, the open-loop gain (the CAL gain 51 A / (A + 51)), the comparator's nominal offset and
 the spread of 16 fixed-seed copies (seed 12), the op-amp's spread over 24 copies (seed 11), the
@@ -299,7 +299,7 @@ analog corner) takes rtl/wz_sar.sv through the kit's stock OpenROAD flow with fl
 flow/wz_sar.sdc (CLK at 100 kHz, RDY a clock of the same period that rises after CLK, 5 % derate
 early and late) to a routed GDS, then times it with OpenSTA on the routed design and the flow's
 parasitics, one Liberty corner loaded at a time. Run F: `signoff sim signoff/weld_zero.toml flow`
-on commit ac0169e, 2026-12-23:
+on commit ac0169e, 2026-12-23 (run G's flow bench gave the same violations and slacks):
 
 | figure | value | row |
 |---|---|---|
