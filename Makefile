@@ -13,6 +13,14 @@ PYTHON := $(VENV)/bin/python
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
+# An empty or missing HOME must not matter (D17): magic, which signoff runs to extract the drawn
+# core, crashes (signal 11) when HOME is unset, so a HOME that is unset, missing or not writable
+# becomes build/home, as in .ci/run.
+HOME_OK := $(shell [ -n "$$HOME" ] && [ -d "$$HOME" ] && [ -w "$$HOME" ] && echo yes)
+ifneq ($(HOME_OK),yes)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p "$(CURDIR)/build/home")
+endif
 
 .PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
