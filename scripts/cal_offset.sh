@@ -18,10 +18,9 @@ pids=()
 for c in "${cases[@]}"; do
   name=$(basename "$c" .patch)
   dir=$out/$name
-  rm -rf "$dir"; mkdir -p "$dir/build/sar"
-  git ls-files -z | xargs -0 cp --parents -t "$dir"
+  bash scripts/case_copy.sh "$c" "$dir"
+  mkdir -p "$dir/build/sar"
   cp build/sar/wz_sar.sp "$dir/build/sar/"
-  patch -s -p1 -d "$dir" < "$c"
   ( cd "$dir" && signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --schematic \
       > run.log 2>&1 ) &
   pids+=($!)

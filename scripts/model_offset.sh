@@ -18,10 +18,8 @@ pids=()
 for c in "${cases[@]}"; do
   name=$(basename "$c" .patch)
   dir=$out/$name
-  rm -rf "$dir"; mkdir -p "$dir/build"
-  git ls-files -z | xargs -0 cp --parents -t "$dir"
+  bash scripts/case_copy.sh "$c" "$dir"
   ln -s "$ROOT/build/venv" "$dir/build/venv"
-  patch -s -p1 -d "$dir" < "$c"
   ( cd "$dir" && signoff sim signoff/weld_zero.toml model_blocks --corner tt --samples 0 --schematic \
       > run.log 2>&1 ) &
   pids+=($!)
