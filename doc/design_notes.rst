@@ -982,3 +982,12 @@ CI time with the model bench and the flow (D20)
     of its operating points at -40 C), started 30 minutes in as its row is among the last, ended
     the spec stage; a .nodeset from a first operating point, as in the model's trim deck, is the
     next lever.
+
+make cal with HOME unset: magic crashed in the core's extraction
+    Symptom: ``make cal`` on a fresh clone, run as ``env -u HOME make cal``, stopped with "magic
+    exited with -11" in signoff's extraction of wz_opamp_core; every cal row "not measured".
+    Cause: magic (8.3.629) takes a segmentation fault at start-up when HOME is unset (the same
+    extraction script passes with HOME set to an empty folder). .ci/run already set HOME to
+    build/home; the Makefile did not.
+    Fix: the Makefile makes an unset, missing or unwritable HOME build/home for every target.
+    ``make cal`` and ``make test`` were then run again on a fresh clone with HOME unset.
