@@ -193,34 +193,37 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 
 ## CI time
 
-One `.ci/run` on a clean clone of commit 8a1f4bf, 8 cores, empty HOME: 43.0 minutes in all
-(tests 7 s; `signoff run signoff/weld_zero.toml` 2,504 s, of which the spec stage 2,282 s and the
-four faults 221 s; `signoff run signoff/wz_opamp_core.toml` 62 s). The bound of 45 minutes (D20)
-is met; the aim of 30 minutes is missed. The split by bench, which `.ci/run` prints from the run
-folders (`scripts/ci_times.py`; core-minutes are the runs' lengths added up, wall-minutes the
-first start to the last end; a command bench's "runs" are the folders of its own ngspice runs):
+One `.ci/run` on a clean clone of commit d2a31e7 (the final code; the README's figures come from
+the run of 8a1f4bf, and this run gave every one of them again to the last digit), 8 cores, empty
+HOME: 40.9 minutes in all (tests 5 s; `signoff run signoff/weld_zero.toml` 2,384 s, of which the
+spec stage 2,211 s and the four faults 172 s; `signoff run signoff/wz_opamp_core.toml` 55 s),
+both SIGNOFF PASS. The run of 8a1f4bf took 43.0 minutes. The bound of 45 minutes (D20) is met;
+the aim of 30 minutes is missed. The split by bench of the run of d2a31e7, which `.ci/run` prints
+from the run folders (`scripts/ci_times.py`; core-minutes are the runs' lengths added up,
+wall-minutes the first start to the last end; a command bench's "runs" are the folders of its own
+ngspice runs):
 
 | bench | runs | core-minutes | wall-minutes |
 |---|---|---|---|
-| cal | 27 | 157.7 | 22.3 |
-| model | 30 | 50.8 | 11.5 |
-| cmp | 11 | 39.5 | 10.0 |
-| dac | 3 | 9.6 | 8.1 |
-| trim | 3 | 9.1 | 3.7 |
-| thd | 3 | 7.3 | 2.8 |
-| model_blocks | 8 | 5.7 | 3.1 |
-| ac | 3 | 2.3 | 2.3 |
-| noise | 3 | 1.2 | 1.0 |
-| startup | 3 | 1.1 | 0.7 |
-| fault dac_divider_short (model_blocks at tt) | 8 | 5.2 | 3.2 |
-| fault dac_trees_swapped (trim at tt) | 1 | 3.6 | 3.6 |
-| fault bias_startup_open (startup) | 3 | 1.4 | 0.7 |
-| ac of wz_opamp_core.toml | 3 | 2.2 | 0.9 |
+| cal | 27 | 156.4 | 22.2 |
+| model | 30 | 47.8 | 10.4 |
+| cmp | 11 | 36.4 | 9.5 |
+| trim | 3 | 10.4 | 4.4 |
+| dac | 3 | 8.5 | 7.4 |
+| thd | 3 | 7.7 | 3.1 |
+| model_blocks | 8 | 3.9 | 2.5 |
+| ac | 3 | 2.5 | 2.5 |
+| noise | 3 | 1.2 | 0.8 |
+| startup | 3 | 1.0 | 0.6 |
+| fault dac_divider_short (model_blocks at tt) | 8 | 3.9 | 2.5 |
+| fault dac_trees_swapped (trim at tt) | 1 | 2.8 | 2.8 |
+| fault bias_startup_open (startup) | 3 | 0.9 | 0.6 |
 
 The flow bench (the SAR through ORFS, two cores) and the sar bench are not in the split (no
-ngspice folders); the flow took about 3 minutes of that run. signoff starts the runs in the order
+ngspice folders); the flow took about 3 minutes in the run of 8a1f4bf. signoff starts the runs in the order
 of the rows that use them, the locked rows first: the 27 calibrations, then the short benches,
-then the model bench (22 minutes in), the cmp samples and the dac bench. The last run to end was
+then the model bench (22 minutes in, in the run of 8a1f4bf), the cmp samples and the dac bench.
+The last run to end there was
 the dac bench at ss_cold (8 minutes: each of its operating points needs gmin stepping at
 -40 C), started 30 minutes in; it is the next lever (doc/design_notes.rst, "CI time with the
 model bench and the flow").
@@ -230,7 +233,7 @@ runs, the cmp ramp at a 5 ns step, the DAC fault rerunning three trim runs) took
 with the same verdicts and figures (comparator 3-sigma 3.30 mV there, 3.33 mV here, from the
 ramp's step).
 
-One whole calibration in that run, eight at a time on the 8 cores, nominal and samples: tt 4.4
+One whole calibration in the run of 8a1f4bf, eight at a time on the 8 cores, nominal and samples: tt 4.4
 to 5.7 minutes and 6,652 to 6,751 time points; ss_cold 7.3 to 8.7 minutes and 6,794 to 6,879
 points; ff_hot 4.3 to 5.1 minutes and 6,499 to 6,552 points. Alone on a core, `make cal` (one nominal tt
 calibration) took 4.1 minutes and 6,680 points on a fresh clone (the first landing: 12 to 16
