@@ -1,8 +1,8 @@
-wz_comparator bench: input offset (slow ramp up and down, repeated strobes) and decision time
+wz_comparator bench: input offset and hysteresis (a search over strobes from both sides) and decision time
 * Prints
-*   cmp.offset_mv  input offset: V(INP) - V(INM) at which OUTL flips, mean of the up-ramp and
-*                  down-ramp trip points (0.1 mV a strobe); with --samples, mismatch included
-*   cmp.hyst_mv    up-ramp trip minus down-ramp trip (memory or kick-back shows here)
+*   cmp.offset_mv  input offset: V(INP) - V(INM) at which OUTL flips, mean of the trip point
+*                  approached from below and from above; with --samples, mismatch included
+*   cmp.hyst_mv    trip from below minus trip from above (memory or kick-back shows here, D6)
 *   cmp.tdec_ns    worse of OUTL rising and falling, from CLKH rising (VDD/2) to OUTL crossing
 *                  VDDL/2, with +1 mV / -1 mV about the measured offset on alternate strobes
 *   cmp.tup_ns     CMPCLK (VDDL/2) to CLKH (VDD/2) through one wz_upshift
@@ -12,10 +12,17 @@ wz_comparator bench: input offset (slow ramp up and down, repeated strobes) and 
 *                  its delay cells, so this must be above zero: positive means CMP is already
 *                  there when RDY starts the clock; the SAR's cells then cover CMP's gates)
 *   cmp.tdec_rdy_ns  worse of the two: CLKH rising to RDYL rising (the decision as the SAR sees it)
-* Strobes run at 2 MHz here (250 ns reset, 250 ns evaluation) to keep the ramp short; in the
-* product they run at 100 kHz. INP stands for the op-amp OUT: 1 kOhm source with the 20 pF load
-* (the 10 kOhm load is left out: the op-amp's closed-loop output holds the level, not the
-* 1 kOhm that stands in for it here). INM is VCM: 1.4 V through 1 kOhm with 1 nF (D4).
+* The trip point is found by a binary search over strobes (D27: a 200 us ramp of 0.1 mV a strobe
+* took about 3 minutes a run). Each trial is a short transient of two strobes: the first at
+* -10 mV (from below) or +10 mV (from above), so that the latch, its SR stage and the VCM pin's
+* kick-back come from the opposite decision, as on a slow ramp, and the second at the trial level;
+* OUTL after the second strobe halves the bracket. Eleven trials a side from +/-10.24 mV leave a
+* bracket of 0.01 mV; the trip is the mean of the bracket's two V(INP) - V(INM), read at the
+* trial strobes. The up-trip minus the down-trip is the hysteresis, as the ramp's was.
+* Strobes run at 2 MHz here (250 ns reset, 250 ns evaluation); in the product they run at
+* 100 kHz. INP stands for the op-amp OUT: 1 kOhm source with the 20 pF load (the 10 kOhm load is
+* left out: the op-amp's closed-loop output holds the level, not the 1 kOhm that stands in for it
+* here). INM is VCM: 1.4 V through 1 kOhm with 1 nF (D4).
 * CLKH comes from CMPCLK (a {vddl} source, 1 kOhm, 1 ns edges) through one wz_upshift.
 
 .include cells/wz_upshift.sp
@@ -33,10 +40,11 @@ VCMS VCMS 0 1.4
 RCM  VCMS INM 1k
 CCM  INM  VSS 1n
 
-* OUT stand-in: 1.4 V plus VRAMP, through 1 kOhm, 20 pF load.
-* VRAMP: -10 mV to +10 mV over 100 us, back down over the next 100 us (0.1 mV a strobe).
+* OUT stand-in: 1.4 V plus VRAMP, through 1 kOhm, 20 pF load (20 ns: settled to far below
+* 0.01 mV 250 ns after a step). VRAMP: the first strobe's level, then a 1 ns step at 500 ns to
+* the trial level (the search alters both).
 VINP  INPB 0 1.4
-VRAMP INPS INPB pulse(-10m 10m 0 100u 100u 1n 1)
+VRAMP INPS INPB pulse(-10m 0 500n 1n 1n 1 2)
 RINP  INPS INP 1k
 CINP  INP  VSS 20p
 
@@ -59,44 +67,72 @@ XCWR RDYL VSS cparasitic c=10f
 set num_threads=1
 let per    = 500e-9
 
-* ---- offset: ramp up then down ----
-* maximum step 10 ns: the trips do not move from 5 ns (the model bench's comparator decks, same
-* strobes, doc/design_notes.rst), in about three quarters of the time (D20)
-tran 1n 201u 0 10n
-* thresholds from the supplies of this corner
-let half   = v(vdd)[0]/2
-let halfl  = v(vddl)[0]/2
-* as variables, which outlive this plot (vectors do not)
-set halfv  = $&half
-set halflv = $&halfl
-let tr_up = -1
-let tr_dn = -1
-meas tran tr_up when v(outl)=$&halfl rise=1
-meas tran tr_dn when v(outl)=$&halfl fall=1 td=100u
-if (tr_up < 0) or (tr_dn < 0)
-  echo "error: OUTL did not flip on both ramps (offset beyond +/-10 mV or no decision)"
-else
-  * the strobe that flipped OUTL: the last CMPCLK rising edge before the crossing
-  let ts_up = 250e-9 + floor((tr_up - 250e-9)/per)*per - 2e-9
-  let ts_dn = 250e-9 + floor((tr_dn - 250e-9)/per)*per - 2e-9
-  let vp_up = -1
-  let vm_up = -1
-  let vp_dn = -1
-  let vm_dn = -1
-  meas tran vp_up find v(inp) at=$&ts_up
-  meas tran vm_up find v(inm) at=$&ts_up
-  meas tran vp_dn find v(inp) at=$&ts_dn
-  meas tran vm_dn find v(inm) at=$&ts_dn
-  let v_up = vp_up - vm_up
-  let v_dn = vp_dn - vm_dn
-  let offset_mv = 500*(v_up + v_dn)
-  let hyst_mv = 1000*(v_up - v_dn)
-  if (vm_up < 0) or (vm_dn < 0) or (abs(v_up) > 0.02) or (abs(v_dn) > 0.02)
-    echo "error: trip point outside the ramp"
+* ---- offset and hysteresis: a search over strobes from each side ----
+* trial strobes rise at 750 ns; V(INP) - V(INM) is read 2 ns before, OUTL 240 ns after
+let trips = vector(2)
+let ok = 1
+let side = 0
+while side < 2
+  if side = 0
+    let pre = -0.01
   else
-    echo "offset_mv = $&offset_mv"
-    echo "hyst_mv = $&hyst_mv"
+    let pre = 0.01
   end
+  let lo = -0.01024
+  let hi = 0.01024
+  let vd_lo = 1
+  let vd_hi = 1
+  let n = 0
+  while n < 11
+    let mid = (lo + hi)/2
+    alter @vramp[pulse] = [ $&pre $&mid 500n 1n 1n 1 2 ]
+    tran 1n 1u 0 10n
+    let halfl = v(vddl)[0]/2
+    let half = v(vdd)[0]/2
+    let vo = -1
+    let vp = -1
+    let vm = -1
+    meas tran vo find v(outl) at=990n
+    meas tran vp find v(inp) at=748n
+    meas tran vm find v(inm) at=748n
+    * the readings leave the transient's plot as variables; the search's state stays in the
+    * const plot, which outlives each transient's
+    set halflv = $&halfl
+    set halfv = $&half
+    set vo_s = $&vo
+    set vp_s = $&vp
+    set vm_s = $&vm
+    destroy all
+    setplot const
+    if ($vo_s < 0) or ($vp_s < 0) or ($vm_s < 0)
+      echo "error: a trial strobe gave no reading"
+      let ok = 0
+    end
+    if $vo_s > $halflv
+      let hi = mid
+      let vd_hi = $vp_s - $vm_s
+    else
+      let lo = mid
+      let vd_lo = $vp_s - $vm_s
+    end
+    let n = n + 1
+  end
+  * both ends of the bracket must have been tried: a trip outside +/-10.24 mV leaves one untried
+  if (vd_lo > 0.5) or (vd_hi > 0.5)
+    echo "error: the trip point is outside the search's +/-10.24 mV"
+    let ok = 0
+  end
+  let trips[side] = (vd_lo + vd_hi)/2
+  let side = side + 1
+end
+if ok = 1
+  let offset_mv = 500*(trips[0] + trips[1])
+  let hyst_mv = 1000*(trips[0] - trips[1])
+  echo "offset_mv = $&offset_mv"
+  echo "hyst_mv = $&hyst_mv"
+  let tr_up_mv = 1000*trips[0]
+  let tr_dn_mv = 1000*trips[1]
+  echo "info: trip from below $&tr_up_mv mV, from above $&tr_dn_mv mV"
 
   * ---- decision time: +1 mV / -1 mV about the offset on alternate strobes ----
   let vlo = (offset_mv - 1)/1000
