@@ -44,9 +44,24 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 .csparam t_stop={t_stop}
 .csparam t_vdd_ok={t_vdd_ok}
 .csparam vddl_nom={vddl}
-* maximum time step (once VDDL is up, 100 ns held the power-up at ss_cold, doc/design_notes.rst)
-.param tmax=100n
+* maximum time step: 1 us once the power-up is over (D27). Through the power-up, to 8 us (VDD and
+* VCM ramp over 0.5..2.5 us, the bias starts, VCM settles by t_ok = 7.5 us), the steps are held
+* at 100 ns at most, as 100 ns held the power-up at ss_cold (doc/design_notes.rst), by the
+* breakpoints of the pacer below: a bench-only source into its own resistor, tied to nothing
+* else, whose corners every 100 ns are time points that the solver must land on.
+.param tmax=1u
 .csparam tmax={tmax}
+Vpace pace 0 pwl(
++ 0.0u 0 0.1u 1m 0.2u 0 0.3u 1m 0.4u 0 0.5u 1m 0.6u 0 0.7u 1m 0.8u 0
++ 0.9u 1m 1.0u 0 1.1u 1m 1.2u 0 1.3u 1m 1.4u 0 1.5u 1m 1.6u 0 1.7u 1m
++ 1.8u 0 1.9u 1m 2.0u 0 2.1u 1m 2.2u 0 2.3u 1m 2.4u 0 2.5u 1m 2.6u 0
++ 2.7u 1m 2.8u 0 2.9u 1m 3.0u 0 3.1u 1m 3.2u 0 3.3u 1m 3.4u 0 3.5u 1m
++ 3.6u 0 3.7u 1m 3.8u 0 3.9u 1m 4.0u 0 4.1u 1m 4.2u 0 4.3u 1m 4.4u 0
++ 4.5u 1m 4.6u 0 4.7u 1m 4.8u 0 4.9u 1m 5.0u 0 5.1u 1m 5.2u 0 5.3u 1m
++ 5.4u 0 5.5u 1m 5.6u 0 5.7u 1m 5.8u 0 5.9u 1m 6.0u 0 6.1u 1m 6.2u 0
++ 6.3u 1m 6.4u 0 6.5u 1m 6.6u 0 6.7u 1m 6.8u 0 6.9u 1m 7.0u 0 7.1u 1m
++ 7.2u 0 7.3u 1m 7.4u 0 7.5u 1m 7.6u 0 7.7u 1m 7.8u 0 7.9u 1m 8.0u 0)
+Rpace pace 0 1k
 
 * ---- supplies, straight from the sources, from 0: VDDL rises in 1 ns from time 0, then VDD
 *      ramps over 0.5..2.5 us, RST_N low all along. Slower VDDL edges (5 ns to 2 us) made ngspice
