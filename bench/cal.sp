@@ -95,6 +95,10 @@ Cload out 0 20p
 
 Xtop vdd 0 vddl vcm inp inm out clk rst_n done wz_top
 
+* KLU, ngspice's other sparse solver: the same 6,201 time points and figures at tt in about 16 %
+* less time than the default solver (D27; not used in .noise, where it fails)
+.options klu
+
 .control
 set num_threads=1
 save v(out) v(inp) v(vcm) v(done) v(clk) v(rst_n) v(vdd) v(vddl) i(vvdd) i(vvddl)
