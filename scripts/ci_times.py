@@ -9,7 +9,14 @@ the first folder below anything else (a fault's copy, say). For each group it pr
 runs, the core-minutes (the sum of the runs' lengths) and the wall-minutes (first start to last
 end), then the totals. A root with no run, or a run folder with a deck and no log, is an error:
 the split would leave something out.
+
+Beside the split, outside its totals (D27), it prints what runs no ngspice of its own: each check's
+seconds from the run's report.json (drc, lvs, pex, spec, faults, ...: DRC, LVS and extraction
+among them), and each command bench folder that holds no ngspice run (the flow and the logic
+bench), timed from its command.log.cmd (written at the start) to its command.log. A report.json
+that can't be read, or a check without its seconds, is an error.
 """
+import json
 import os
 import sys
 from pathlib import Path
@@ -54,6 +61,33 @@ def split(runs):
     return table, total
 
 
+def checks(root: Path):
+    """[(check, status, seconds)] from root/report.json, in the report's order."""
+    path = root / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        return [(name, c["status"], float(c["seconds"])) for name, c in report["checks"].items()]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as err:
+        raise ValueError(f"{path} can't be read for the checks' seconds: {err!r}") from None
+
+
+def commands(root: Path):
+    """[(group, seconds)] for every command bench folder under root with no run.sp below it."""
+    out = []
+    for cmd in sorted(root.rglob("command.log.cmd")):
+        folder = cmd.parent
+        if any(folder.rglob("run.sp")):
+            continue
+        log = folder / "command.log"
+        if not log.is_file():
+            raise ValueError(f"{cmd} has no command.log beside it")
+        start, end = cmd.stat().st_mtime, log.stat().st_mtime
+        if end < start:
+            raise ValueError(f"{log} is older than its command")
+        out.append((str(folder.relative_to(root)), end - start))
+    return out
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
@@ -68,6 +102,11 @@ def main(argv):
             print(f"  {g:<28} {n:>5} {core / 60:>9.1f} {wall / 60:>9.1f}")
         n, core, wall = total
         print(f"  {'all':<28} {n:>5} {core / 60:>9.1f} {wall / 60:>9.1f}")
+        print("  beside the split (no ngspice run of their own; not in the totals above):")
+        for name, seconds in commands(root):
+            print(f"    command {name:<30} {seconds / 60:>6.1f} min")
+        for name, status, seconds in checks(root):
+            print(f"    check {name:<10} {status:<5} {seconds / 60:>6.1f} min")
     return 0
 
 

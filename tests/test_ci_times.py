@@ -1,4 +1,5 @@
 """scripts/ci_times.py: known answers on run folders made here, both orders, and bad input."""
+import json
 import os
 import subprocess
 import sys
@@ -59,3 +60,55 @@ def test_log_older_than_deck_fails(tmp_path):
     make_run(tmp_path, "spec/cal/tt", T0 + 10, T0)
     with pytest.raises(ValueError):
         ci_times.collect(tmp_path)
+
+
+def make_report(root, checks):
+    (root / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": checks}))
+
+
+def make_command(root, rel, start, end, with_run=False):
+    d = root / rel
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("bash flow/flow_bench.sh\n")
+    (d / "command.log").write_text("log\n")
+    os.utime(d / "command.log.cmd", (start, start))
+    os.utime(d / "command.log", (end, end))
+    if with_run:
+        make_run(root, rel + "/runs/blocks", start, end)
+
+
+def test_checks_known_and_in_order(tmp_path):
+    # unequal seconds given in both orders: the report's order is kept, the values are not swapped
+    make_report(tmp_path, {"drc": {"status": "pass", "seconds": 11.3},
+                           "lvs": {"status": "fail", "seconds": 2.6}})
+    assert ci_times.checks(tmp_path) == [("drc", "pass", 11.3), ("lvs", "fail", 2.6)]
+    make_report(tmp_path, {"lvs": {"status": "pass", "seconds": 2.6},
+                           "drc": {"status": "pass", "seconds": 11.3}})
+    assert ci_times.checks(tmp_path) == [("lvs", "pass", 2.6), ("drc", "pass", 11.3)]
+
+
+def test_checks_garbled_fail(tmp_path):
+    with pytest.raises(ValueError):
+        ci_times.checks(tmp_path)  # no report.json
+    (tmp_path / "report.json").write_text("{not json")
+    with pytest.raises(ValueError):
+        ci_times.checks(tmp_path)
+    make_report(tmp_path, {"drc": {"status": "pass"}})  # no seconds
+    with pytest.raises(ValueError):
+        ci_times.checks(tmp_path)
+
+
+def test_commands_known(tmp_path):
+    # the flow: 150 s with no ngspice run below it; the model: a command with ngspice runs of its
+    # own, which the split counts and this list leaves out
+    make_command(tmp_path, "spec/flow/tt", T0, T0 + 150)
+    make_command(tmp_path, "spec/sar/tt", T0 + 10, T0 + 16)
+    make_command(tmp_path, "spec/model/tt", T0, T0 + 600, with_run=True)
+    assert ci_times.commands(tmp_path) == [("spec/flow/tt", 150.0), ("spec/sar/tt", 6.0)]
+
+
+def test_commands_missing_log_fails(tmp_path):
+    make_command(tmp_path, "spec/flow/tt", T0, T0 + 150)
+    (tmp_path / "spec/flow/tt/command.log").unlink()
+    with pytest.raises(ValueError):
+        ci_times.commands(tmp_path)
