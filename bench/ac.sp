@@ -10,6 +10,7 @@
 * Prints gain_db (at 1 Hz), ugb_mhz, pm_deg.
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp

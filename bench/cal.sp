@@ -19,6 +19,7 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 *                     single-pole settling with tau below 2.9 us (D7)
 .include cells/wz_top.sp
 .include cells/wz_opamp.sp
+.include cells/wz_opamp_out.sp
 .include build/sar/wz_sar.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

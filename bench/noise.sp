@@ -8,6 +8,7 @@
 * Prints en_10k_nv = the input-referred density at 10 kHz in nV/rtHz (no KLU).
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp

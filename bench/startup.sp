@@ -14,6 +14,7 @@
 * final value.
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_fars_dac.sp
 .include cells/wz_upshift.sp

@@ -27,6 +27,7 @@ weld-zero step bench: slew rate, settling and recovery from an output overload (
 
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp

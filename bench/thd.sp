@@ -14,6 +14,7 @@
 * the source's open-circuit voltage (real part of the complex ratio, so its sign is the gain's).
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp

@@ -21,6 +21,7 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_fars_dac.sp
 .include cells/wz_upshift.sp

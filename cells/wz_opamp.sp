@@ -1,39 +1,13 @@
 * wz_opamp: two-stage op-amp, PMOS-input NMOS folded cascode + class-A NMOS common source.
 * Ports: VDD VSS INP INM OUT TRP TRM HP HM VBP VBPC VBNC VBN
-* Parent: instantiates wz_opamp_core (input quad, tails, trim and half-step pairs); benches
-* .include cells/wz_opamp_core.sp or list it as a cell. Bias from wz_bias (units: NMOS sink
-* L = 6 um W = 30 um, PMOS source L = 4 um W = 40 um, about 25 uA each at tt).
-* Sign: INP is the non-inverting input; FP (AINP side) feeds node X, X drives the inverting
-* output stage, so V(INP) up -> I(cascode at X) up -> X down -> OUT up.
-* Operating points quoted at tt, 3.3 V, follower at 1.4 V (sizes from gmid/sg13_hv_*.csv).
+* Parent of two leaves and nothing else (D28), each drawn in its own layout:
+*   wz_opamp_core  the input quad, tails, trim and half-step pairs (cells/wz_opamp_core.sp)
+*   wz_opamp_out   the folding sinks and cascodes, the PMOS cascoded mirror, the class-A output
+*                  stage, Cc and Rz (cells/wz_opamp_out.sp)
+* Benches .include both leaves' files (or list them as cells). Bias from wz_bias.
+* Sign: INP is the non-inverting input; FP (AINP side) feeds node X in wz_opamp_out, X drives the
+* inverting output stage, so V(INP) up -> I(cascode at X) up -> X down -> OUT up.
 .subckt wz_opamp VDD VSS INP INM OUT TRP TRM HP HM VBP VBPC VBNC VBN
 XCORE VDD VSS VBP INP INM TRP TRM HP HM FP FM wz_opamp_core
-* -- folding sinks: 9 VBN units, about 222 uA each = input 102 + trim 32 + half-step 32 + cascode
-*    branch 58 uA. L = 6 um: the hv NMOS flicker noise dominated at 10 kHz with L = 2 um (20 nV/rtHz
-*    a sink, input-referred); referred flicker scales as sqrt(I)/L. VDS 0.38 V, margin over
-*    VDSAT >= 0.07 V at every corner. Offset share: 7 mV*um/sqrt(1620 um^2) x gm_s/gm_in ~ 0.2 mV.
-XMS1 FP VBN VSS VSS sg13_hv_nmos w=270u l=6u ng=18
-XMS2 FM VBN VSS VSS sg13_hv_nmos w=270u l=6u ng=18
-* -- NMOS cascodes, about 58 uA at gm/ID ~ 12 (L = 1 um): wide so that X (about 0.91 V, set by
-*    the output device) keeps >= 0.2 V over VDSAT at ff_hot
-XMNC1 X VBNC FP VSS sg13_hv_nmos w=100u l=1u ng=8
-XMNC2 D1 VBNC FM VSS sg13_hv_nmos w=100u l=1u ng=8
-* -- PMOS cascoded load, self-biased (wide-swing) mirror, the sources' gates on D1:
-*    sources L = 4 um gm/ID ~ 6 (flicker: 2.4 nV/rtHz each); cascodes L = 1 um, wide (low VDSAT)
-*    because VSG(source) - VDS(source) must cover the cascode's VDSAT (tightest at ff_hot)
-XMPS1 PC1 D1 VDD VDD sg13_hv_pmos w=110u l=4u ng=8
-XMPS2 PC2 D1 VDD VDD sg13_hv_pmos w=110u l=4u ng=8
-XMPC1 X VBPC PC1 VDD sg13_hv_pmos w=200u l=1u ng=8
-XMPC2 D1 VBPC PC2 VDD sg13_hv_pmos w=200u l=1u ng=8
-* -- output stage: NMOS common source, about 670 uA, L = 1 um, W = 150 um (gm/ID ~ 7, VGS 0.91 V,
-*    high enough for the folded cascode's headroom): gm ~ 5 mS; PMOS load 32 VBP units (810 uA),
-*    which covers 240 uA into 10 kOhm at 2.4 V (VDS 0.6 V at VDD 3.0 V, VDSAT ~ 0.4 V).
-XMO OUT X VSS VSS sg13_hv_nmos w=150u l=1u ng=8
-XMPL OUT VBP VDD VDD sg13_hv_pmos w=1280u l=4u ng=64
-* -- Miller compensation: Cc = 100 x 100 um cap_cmim (about 15 pF) for UGB = gm_in/(2 pi Cc)
-*    ~ 11 MHz; nulling resistor Rz = rppd 2 x 8 um (about 1.0 kOhm > 1/gm_o ~ 0.2 kOhm) puts the
-*    zero in the left half plane near 13 MHz, where it offsets the fold-node and output poles
-*    (Rz of 0.4 kOhm gave PM 54 deg; 1.0 kOhm gives 72-80 deg over the corners).
-XCC OUT CZ cap_cmim w=100u l=100u
-XRZ CZ X VSS rppd w=2u l=8u b=0
+XOUT VDD VSS FP FM OUT VBP VBPC VBNC VBN wz_opamp_out
 .ends wz_opamp

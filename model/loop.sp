@@ -11,6 +11,7 @@ weld-zero model bench, block deck: open-loop gain and the noise at the comparato
 * Prints a_ol; in CAL at code 32 vout_cal_v and vcm_cal_v (V(OUT) - V(VCM) about 51 Vos) and
 * vdiff_cal_mv = V(AINM) - V(AINP) (as the cal bench's vos_before_mv); vn_cmp_uv (rms at the gates).
 .include @@ROOT@@/cells/wz_opamp.sp
+.include @@ROOT@@/cells/wz_opamp_out.sp
 
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}

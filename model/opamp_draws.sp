@@ -8,6 +8,7 @@ weld-zero model bench, block deck: the op-amp's untrimmed offset, one draw a cop
 * half-step pair's -u cancels the reset code's +u (D5). DC operating point.
 * Prints vos_k = V(OUT) - V(INP) of copy k in mV.
 .include @@ROOT@@/cells/wz_opamp.sp
+.include @@ROOT@@/cells/wz_opamp_out.sp
 
 .subckt wzm_oa_fixture VDD VTAP OUT INP
 Xbias VDD 0 VBP VBPC VBNC VBN wz_bias

@@ -7,6 +7,7 @@ weld-zero model bench, block deck: the amplifier's static transfer and output no
 *    the operating point at 1.4 V: out(x), written to thd_up.txt and thd_dn.txt (x, V(OUT)).
 * 2. .noise at OUT, integrated @@NFLO@@..@@NFHI@@ Hz: vn_out_uv (rms).
 .include @@ROOT@@/cells/wz_opamp.sp
+.include @@ROOT@@/cells/wz_opamp_out.sp
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 
 VDD vdd 0 {vdd}

@@ -10,6 +10,7 @@ weld-zero model bench, block deck: the FARS-DAC's 64 levels as the trim pair app
 * States 0..63: code n with CAL = 0; then code 32 and code 31 with CAL = 1 (the half-step pair's
 * -u applied, HP = T32, HM = T33), which give the half-step h = t(n, CAL 0) - t(n, CAL 1).
 .include @@ROOT@@/cells/wz_opamp.sp
+.include @@ROOT@@/cells/wz_opamp_out.sp
 
 VDD VDD 0 {vdd}
 * control lines at VDD level, 1 kOhm each (values set per state by alter)
