@@ -2,7 +2,7 @@
 #   make cal       the main job: power-up calibration of the whole circuit at typical (tt, 3.3 V, 27 C)
 #   make test      the project's tests (measurement scripts, SAR logic benches)
 #   make signoff   the whole sign-off run on every configuration in signoff/
-#   make layout    the drawn op-amp core, build/gds/wz_opamp_core.gds (before sign-off)
+#   make layout    the drawn op-amp core and output side, build/gds/wz_opamp_{core,out}.gds (before sign-off)
 SHELL := /bin/bash
 # The project's Python: a venv in build/ made from the EDA Python ($PYTHON_EXE, which has the
 # klayout module) with the packages of requirements.txt; every target that runs Python sets it up
@@ -40,11 +40,12 @@ sar: build/sar/wz_sar.sp
 build/sar/wz_sar.sp: rtl/wz_sar.sv scripts/synth_sar.sh scripts/sar_spice.py
 	bash scripts/synth_sar.sh build/sar
 
-# the drawn op-amp core from the kit's PCells (never committed); always redrawn, in about a second,
-# so that a planted layout fault's patched script draws its own GDS
+# the drawn blocks from the kit's PCells (never committed): the op-amp core and its output side;
+# always redrawn, in a few seconds, so that a planted layout fault's patched script draws its own GDS
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/wz_opamp_core.py build/gds/wz_opamp_core.gds
+	$(PYTHON) layout/wz_opamp_out.py build/gds/wz_opamp_out.gds
 
 cal: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0
