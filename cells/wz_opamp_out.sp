@@ -8,6 +8,11 @@
 * diode side, at FM's cascode), PC1/PC2 (the mirror's cascode sources), CZ (Cc to Rz).
 * Sign: FP current up -> X down -> OUT up (the parent's INP is non-inverting).
 * Operating points quoted at tt, 3.3 V, follower at 1.4 V (sizes from gmid/sg13_hv_*.csv).
+* Fingers (ng) as drawn, few and wide: an extracted finger is a device in every bench (98 MOS
+* with the 4 dummies, where the first cut's ng would have given 156). The sinks are drawn as four
+* pieces of two 33.75 um fingers a side, ABBAABBA, the mirror's sources as two pieces of two
+* 27.5 um fingers a side, ABBA; MPL as two pieces of 20 fingers of 32 um (LU.a: no P+ over 20 um
+* from a well tie). LVS merges the pieces back into these devices and drops the dummies.
 .subckt wz_opamp_out VDD VSS FP FM OUT VBP VBPC VBNC VBN
 * -- folding sinks: 9 VBN units, about 222 uA each = input 102 + trim 32 + half-step 32 + cascode
 *    branch 58 uA. L = 6 um: the hv NMOS flicker noise dominated at 10 kHz with L = 2 um (20 nV/rtHz
@@ -31,11 +36,16 @@ XMPC2 D1 VBPC PC2 VDD sg13_hv_pmos w=200u l=1u ng=8
 *    which covers 240 uA into 10 kOhm at 2.4 V (VDS 0.6 V at VDD 3.0 V, VDSAT ~ 0.4 V).
 XMO OUT X VSS VSS sg13_hv_nmos w=150u l=1u ng=6
 XMPL OUT VBP VDD VDD sg13_hv_pmos w=1280u l=4u ng=40
-* -- Miller compensation: Cc = 100 x 100 um cap_cmim (about 15 pF) for UGB = gm_in/(2 pi Cc)
-*    ~ 11 MHz; nulling resistor Rz = rppd 2 x 8 um (about 1.0 kOhm > 1/gm_o ~ 0.2 kOhm) puts the
-*    zero in the left half plane near 13 MHz, where it offsets the fold-node and output poles
-*    (Rz of 0.4 kOhm gave PM 54 deg; 1.0 kOhm gives 72-80 deg over the corners).
+* -- Miller compensation: Cc = two 66 x 66 um cap_cmim plates in parallel (about 13.1 pF; one MIM
+*    may hold at most 5625 um^2, MIM.g), UGB ~ gm_in/(2 pi Cc) lifted by Rz's zero: 12.6 MHz at
+*    ss_cold (15 pF gave 9.86 MHz there). The top plate (first terminal) is on CZ, the bottom
+*    plate (Metal5, with its wiring 89 fF to the substrate, extracted) on OUT, which its 20 pF
+*    load and the output stage hold; on CZ it would load X through Rz.
+*    Nulling resistor Rz = rppd 2 x 10 um (about 1.3 kOhm > 1/gm_o ~ 0.2 kOhm): the zero in the
+*    left half plane near 11 MHz, below the output pole gm_o/(CL + Cc) ~ 24 MHz, adds phase at the
+*    UGB and raises it (PM 69-78 deg over the corners, extracted; 2 x 8 um gave 66-75 deg and
+*    10.7 MHz at ss_cold; 0.4 kOhm once gave 54 deg).
 XCC1 CZ OUT cap_cmim w=66u l=66u
 XCC2 CZ OUT cap_cmim w=66u l=66u
-XRZ CZ X VSS rppd w=2u l=8u b=0
+XRZ CZ X VSS rppd w=2u l=10u b=0
 .ends wz_opamp_out

@@ -21,12 +21,13 @@ Floorplan, bottom to top; the left column is mirrored about the vertical axis x 
 Wiring: Metal1 in the devices; each device terminal is a Metal2 bar across its device; Metal3
 runs vertically from a bar to its net's Metal4 track. Every port is labelled on its Metal4 track.
 
-Cc's bottom plate is on OUT, not on the Rz side (CZ): the Metal5 plate of 2 x 66 x 66 um carries
-a few hundred fF to the substrate. On OUT that is a small share of the 20 pF load, and OUT is
-the low-impedance node that the output stage drives, so a substrate disturbance coupled through
-the plate is held by the loop. On CZ it would sit behind Rz on X, the high-impedance first-stage
-output: extra capacitance on X lowers the non-dominant pole, makes a pole with Rz near the
-nulling zero, and couples the substrate straight into the node that the whole gain follows.
+Cc's bottom plate is on OUT, not on the Rz side (CZ): the Metal5 plate under 2 x 66 x 66 um
+carries about 0.1 pF to the substrate (OUT to VSS 89 fF in the extraction, with OUT's wiring).
+On OUT that is half a percent of the 20 pF load, and OUT is the low-impedance node that the
+output stage drives, so a substrate disturbance coupled through the plate is held by the loop.
+On CZ it would sit behind Rz on X, the high-impedance first-stage output (73 fF of wiring in
+all): it would add to X's capacitance, make a pole with Rz near the nulling zero, and couple the
+substrate into the node that the whole gain follows.
 
 Usage: python layout/wz_opamp_out.py [OUT.gds]   (needs gdstk and klayout: build/venv/bin/python)
 """
@@ -249,8 +250,8 @@ MNC = dict(w=100, l=1, ng=4)
 MPC = dict(w=200, l=1, ng=8)
 MO = dict(w=150, l=1, ng=6)
 MPL = dict(w=1280, l=4, ng=40, pieces=2)
-CC_SIDE = 66.0      # each of the two cap_cmim plates, um (schematic XCC1, XCC2)
-RZ = dict(w=2, l=8)  # rppd, b = 0
+CC_SIDE = 66      # each of the two cap_cmim plates, um (schematic XCC1, XCC2)
+RZ = dict(w=2, l=10)  # rppd, b = 0
 
 
 def build():
