@@ -991,3 +991,79 @@ make cal with HOME unset: magic crashed in the core's extraction
     build/home; the Makefile did not.
     Fix: the Makefile makes an unset, missing or unwritable HOME build/home for every target.
     ``make cal`` and ``make test`` were then run again on a fresh clone with HOME unset.
+
+Output side in its own leaf, drawn (wz_opamp_out)
+-------------------------------------------------
+
+wz_opamp is now a parent of two leaves and nothing else (D28): wz_opamp_core (unchanged, drawn)
+and wz_opamp_out ``VDD VSS FP FM OUT VBP VBPC VBNC VBN`` (cells/wz_opamp_out.sp: the folding
+sinks, the NMOS cascodes, the PMOS cascoded mirror, the class-A output stage, Cc and Rz, with
+their sizing comments). Every deck that includes cells/wz_opamp.sp includes
+cells/wz_opamp_out.sp too (signoff drops the deck's copy of a listed cell; in the model decks the
+netlist of $SIGNOFF_NETLIST comes first and ngspice keeps a subcircuit's first definition), and
+weld_zero.toml lists it as a leaf, with its layout key. The split alone changed no figure: ac at
+tt, schematic leaves, core extracted, 109.49 dB, 11.65 MHz, 77.89 deg before and after (``signoff
+sim signoff/weld_zero.toml ac --corner tt --samples 0``, commits 22c9440 and 1462b00).
+
+layout/wz_opamp_out.py draws it in the core's manner (``make layout``, about 2 s; the GDS is never
+committed; picture doc/img/wz_opamp_out.png by layout/plot_layout.py). Floorplan, bottom to top,
+mirrored about x = 0: the folding sinks ABBAABBA (four pieces of two 33.75 um fingers a side,
+L = 6 um) between one-finger dummies on VSS, substrate ties below and above; the NMOS cascodes
+MNC1 | MNC2 mirrored about the same axis, the output device MO at the right end; one VDD well
+holding the mirror's sources ABBA (two pieces of two 27.5 um fingers a side) between one-finger
+dummies on VDD, flanked by the PMOS cascodes MPC1 | MPC2, and above them the PMOS load MPL in two
+pieces of 20 fingers of 32 um; at the right, beside MO and MPL, Cc as two 66 x 66 um cap_cmim
+plates and Rz (rppd 2 x 10 um) under them. Cc's bottom plate (Metal5) is on OUT and its top plate
+(TopMetal1) on the Rz side (CZ): the plate's 89 fF to the substrate (extracted, with OUT's
+wiring) is under 0.5 % of OUT's 20 pF load, where on CZ it would load X, the high-impedance node,
+through Rz. 200.9 x 223.7 um (44,946 um^2).
+
+The schematic's finger counts follow the drawing: few and wide fingers, since an extracted
+finger is a device in every bench. Sinks ng 18 -> 8, cascodes ng 8 -> 4 (NMOS) and 8 (PMOS),
+mirror sources 8 -> 4, MO 8 -> 6, MPL 64 -> 40: 98 extracted MOS with the 4 dummies, where the
+first schematic's counts would have given 156. W and L are unchanged.
+
+Results (``signoff run signoff/wz_opamp_out.toml``, 15 s, SIGNOFF PASS): DRC zero errors (main and
+extra rules), LVS 13 devices and 9 ports match, extracted wiring 1,686 fF (C only; VDD 842, VBP
+688, VSS 584, VBN 423, OUT 230, D1 172, X 73 fF, coupling counted on both nets), dc_gain 109.38 /
+109.08 / 106.22 dB at tt / ss_cold / ff_hot on the drawn block alone (the core schematic there).
+
+First drawing of the output side: MIM.g, LU.a and overlapping ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  Cc as the schematic's one 100 x 100 um cap_cmim would break MIM.g (at most 5,625 um^2 a MIM
+  device; the PCell's Cmax of 8 pF says the same). The first DRC of the drawing (``signoff run
+  signoff/wz_opamp_out.toml --only drc,lvs``) gave one LU.a marker in MPL; the first fix gave
+  260 Cnt.b, one Cnt.b1 and one M1.b markers. LVS matched from the start.
+Cause
+  MPL drawn as one PCell of 32 fingers of 40 um left the middle of its P+ 21 um from the n-taps
+  above and below (LU.a: 20 um). Split into two pieces of 20 fingers of 32 um, each piece drew an
+  n-tap row above and below, and the tie above the first piece overlapped the tie below the
+  second.
+Fix
+  Cc as two 66 x 66 um plates in parallel (XCC1, XCC2 in the schematic, no m=), their bottom
+  plates joined in Metal5 and their top plates in TopMetal1; MPL as two pieces of 20 fingers of
+  32 um (ng = 40 in the schematic), one n-tap row shared between them. Zero markers since.
+
+UGB at ss_cold (the stretch row; issue 13, item 7)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  UGB 9.86 MHz at ss_cold (stretch row of at least 10 MHz) with Cc = 15 pF and Rz = rppd 2 x 8 um.
+Cause
+  UGB ~ gm_in / (2 pi Cc); gm_in is lowest at ss_cold, -40 C (bias current 18 uA a unit).
+Attempts (ac bench, three corners; gain, UGB, PM at tt / ss_cold / ff_hot)
+  1. Cc two 66 x 66 um plates (13.1 pF), Rz 2 x 8 um, schematic: 12.63 / 10.73 / 14.39 MHz, PM
+     72.2 / 74.9 / 66.5 deg. Extracted (both blocks): 12.63 / 10.72 / 14.39 MHz, PM 72.1 / 74.7 /
+     66.4 deg: met with 7 % to spare at ss_cold.
+  2. Cc two 64 x 64 um plates, Rz 2 x 8 um, output side extracted: 13.01 / 11.07 / 14.79 MHz, PM
+     68.8 / 71.5 / 63.0 deg: the UGB bought with phase margin.
+  3. Rz 2 x 10 um (about 1.3 kOhm) with the 64 um plates: 15.09 / 12.96 / 16.82 MHz, PM 72.5 /
+     75.4 / 66.9 deg; with the 66 um plates: 14.73 / 12.64 / 16.42 MHz, PM 75.0 / 77.9 / 69.5 deg.
+     Rz 2 x 12 um: 17.69 / 15.39 / 19.27 MHz, PM 73.9 / 76.5 / 69.2 deg (the UGB then follows Rz
+     more than Cc: not taken).
+Fix
+  Cc two 66 x 66 um plates, Rz 2 x 10 um: the zero in the left half plane near 11 MHz, below the
+  output pole gm_o / (CL + Cc) (about 24 MHz), adds phase and magnitude at the UGB. The bias and
+  so the power are unchanged. With both blocks extracted (``signoff sim signoff/weld_zero.toml ac
+  --corner tt,ss_cold,ff_hot --samples 0``, commit 8a31024): dc_gain 109.38 / 109.08 / 106.22 dB,
+  UGB 14.83 / 12.71 / 16.55 MHz, PM 75.6 / 78.4 / 70.2 deg.

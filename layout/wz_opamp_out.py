@@ -15,9 +15,10 @@ Floorplan, bottom to top; the left column is mirrored about the vertical axis x 
          ABBA with an end dummy each side (on VDD), between the PMOS cascodes MPC1 | MPC2,
          mirrored about x = 0
   row L  in the same well: the output stage's PMOS load MPL, two pieces of 20 fingers
-  right  the compensation column beside the output device: Cc as two cap_cmim plates (MIM.g
-         allows 5625 um^2 a device) with their bottom plates (Metal5) joined on OUT, and Rz in rppd
-         below them, its top end on the plates' top (TopMetal1) through a via stack (node CZ)
+  right  the compensation column, the lower plate beside the output device MO: Cc as two
+         cap_cmim plates (MIM.g allows 5625 um^2 a device) with their bottom plates (Metal5)
+         joined on OUT, and Rz in rppd below them, its top end on the plates' top (TopMetal1)
+         through a via stack (node CZ)
 Wiring: Metal1 in the devices; each device terminal is a Metal2 bar across its device; Metal3
 runs vertically from a bar to its net's Metal4 track. Every port is labelled on its Metal4 track.
 
@@ -359,23 +360,24 @@ def build():
     for i, n in enumerate(["VDD", "VBP"]):
         k.tracks[n] = yD + i * 1.2
 
-    # ---- the compensation column: Rz below, the two Cc plates above ------------------------
-    xR = xl + 6.0
-    # Rz (rppd w = 2 um, l = 8 um, b = 0) with a substrate tie below it; bottom end X, top end CZ
-    xz = xR + CC_SIDE / 2 - RZ["w"] / 2
-    yz = yN + 2.0
+    # ---- the compensation column: Rz at the bottom, the two Cc plates above it, the lower one
+    #      beside the output device MO ------------------------------------------------------
+    xR = xl + 8.0       # the 8 um gap holds Rz's X stub and the OUT tab of the bottom plates
+    # Rz (rppd w = 2 um, b = 0) with a substrate tie below it; bottom end X, top end CZ
+    xz = xR + 1.0
+    yz = yS + 1.0
     rz = pcell("rppd", w=f"{RZ['w']}u", l=f"{RZ['l']}u", b="0")
     k.place(rz, xz, yz)
     # Metal1 pads of the PCell: (0.02..1.98, -0.43..-0.13) and (.., l + 0.13..l + 0.43)
     lo = (yz - 0.43, yz - 0.13)
     hi = (yz + RZ["l"] + 0.13, yz + RZ["l"] + 0.43)
     k.ptap(xz - 5.0, xz + RZ["w"] + 3.0, yz - 3.5, "VSS")
-    # X: a Metal2 bar over the bottom pad that runs 4 um to the left, so that its stub passes
-    # beside the resistor and clear of the CZ via stack on the top pad
+    # X: a Metal2 bar over the bottom pad that runs 4 um to the left, so that its stub rises in
+    # the gap left of the plates, clear of the CZ via stack on the top pad
     rect(k.top, M2, xz - 4.0, lo[0] - 0.1, xz + RZ["w"] - 0.02, lo[1] + 0.1)
     for dx in (0.79, 1.21):
         square(k.top, VIA1, xz + dx, (lo[0] + lo[1]) / 2, VIA)
-    k.terms.append(("X", xz - 4.0, xz - 0.5, (lo[0] + lo[1]) / 2))
+    k.terms.append(("X", xz - 4.0, xz - 1.4, (lo[0] + lo[1]) / 2))
     # CZ: the top pad up through Via1..Via4 and TopVia1 to a TopMetal1 strap into the plates
     yh = (hi[0] + hi[1]) / 2
     xs = xz + RZ["w"] / 2
@@ -390,21 +392,23 @@ def build():
     square(k.top, M5, xs, yh, 1.6)
     square(k.top, TOPVIA1, xs, yh, TV1)
     k.stubs.append(("CZ", xs, yh - 0.5, yh + 0.5))
-    # Cc: two cap_cmim plates stacked, 2 um apart (MIM.b 0.6)
-    yM = topB + 8.0
+    # Cc: two cap_cmim plates stacked, 2 um apart (MIM.b 0.6), the Metal5 of the stack 2 um
+    # above the via stack's Metal5 (M5.b 0.21)
+    yM = yh + 0.8 + 2.0 + 0.6
     cm = pcell("cmim", w=f"{CC_SIDE}u", l=f"{CC_SIDE}u")
     tm = shapes_on(cm, TM1)[0]
     ys = [yM, yM + CC_SIDE + 2.0]
     for y in ys:
         k.place(cm, xR, y)
     # the bottom plates (Metal5, 0.6 um around each MIM) joined into one OUT plate, with a tab
-    # down to the OUT track, where Via4s land it on Metal4
+    # out to the left at the OUT track, where Via4s land it on Metal4
     rect(k.top, M5, xR - 0.6, yM - 0.6, xR + CC_SIDE + 0.6, ys[1] + CC_SIDE + 0.6)
     yo = k.tracks["OUT"]
-    rect(k.top, M5, xR - 0.6, yo - 1.0, xR + 6.0, yM)
-    for i in range(5):
-        square(k.top, VIA4, xR + 0.4 + i * 1.0, yo, VIA)
-    k.ends["OUT"] = xR + 4.4
+    assert yM + 1.0 < yo < ys[0] + CC_SIDE - 1.0
+    rect(k.top, M5, xR - 6.5, yo - 0.8, xR, yo + 0.8)
+    for i in range(4):
+        square(k.top, VIA4, xR - 5.8 + i * 1.0, yo, VIA)
+    k.ends["OUT"] = xR - 2.8
     # the top plates (TopMetal1) strapped together across the gap and down to the via stack
     rect(k.top, TM1, xs - 1.5, yM + tm[1], xs + 1.5, ys[1] + tm[3])
     rect(k.top, TM1, xs - 1.0, yh - 1.0, xs + 1.0, yM + tm[1] + 1.0)
