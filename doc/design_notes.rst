@@ -1012,21 +1012,25 @@ L = 6 um) between one-finger dummies on VSS, substrate ties below and above; the
 MNC1 | MNC2 mirrored about the same axis, the output device MO at the right end; one VDD well
 holding the mirror's sources ABBA (two pieces of two 27.5 um fingers a side) between one-finger
 dummies on VDD, flanked by the PMOS cascodes MPC1 | MPC2, and above them the PMOS load MPL in two
-pieces of 20 fingers of 32 um; at the right, beside MO and MPL, Cc as two 66 x 66 um cap_cmim
-plates and Rz (rppd 2 x 10 um) under them. Cc's bottom plate (Metal5) is on OUT and its top plate
-(TopMetal1) on the Rz side (CZ): the plate's 89 fF to the substrate (extracted, with OUT's
-wiring) is under 0.5 % of OUT's 20 pF load, where on CZ it would load X, the high-impedance node,
-through Rz. 200.9 x 223.7 um (44,946 um^2).
+pieces of 20 fingers of 32 um; at the right, Cc as two 66 x 66 um cap_cmim plates stacked, the
+lower one beside MO, and Rz (rppd 2 x 10 um) under them, its top end on the plates' TopMetal1
+through a via stack. Cc's bottom plate (Metal5) is on OUT and its top plate (TopMetal1) on the Rz
+side (CZ): the plate's 90 fF to the substrate (extracted OUT to VSS, with OUT's wiring) is under
+0.5 % of OUT's 20 pF load, where on CZ it would load X, the high-impedance node (75 fF of wiring
+in all), through Rz. 202.9 x 198.0 um (40,178 um^2; the first cut, with the plates above Rz and
+MO, took 44,946 um^2).
 
 The schematic's finger counts follow the drawing: few and wide fingers, since an extracted
 finger is a device in every bench. Sinks ng 18 -> 8, cascodes ng 8 -> 4 (NMOS) and 8 (PMOS),
 mirror sources 8 -> 4, MO 8 -> 6, MPL 64 -> 40: 98 extracted MOS with the 4 dummies, where the
 first schematic's counts would have given 156. W and L are unchanged.
 
-Results (``signoff run signoff/wz_opamp_out.toml``, 15 s, SIGNOFF PASS): DRC zero errors (main and
-extra rules), LVS 13 devices and 9 ports match, extracted wiring 1,686 fF (C only; VDD 842, VBP
-688, VSS 584, VBN 423, OUT 230, D1 172, X 73 fF, coupling counted on both nets), dc_gain 109.38 /
-109.08 / 106.22 dB at tt / ss_cold / ff_hot on the drawn block alone (the core schematic there).
+Results (``signoff run signoff/wz_opamp_out.toml``, commit ae12fe4, 15 s, SIGNOFF PASS): DRC zero
+errors (main and extra rules), LVS 13 devices and 9 ports match, extracted wiring 1,686 fF (C
+only; VDD 842, VBP 687, VSS 584, VBN 423, OUT 231, D1 172, X 75, CZ 28 fF, coupling counted on
+both nets), dc_gain 109.38 / 109.08 / 106.22 dB at tt / ss_cold / ff_hot on the drawn block
+alone (its ac bench has the core and the rest schematic; UGB 14.73 / 12.64 / 16.42 MHz, PM 75.0 /
+77.9 / 69.5 deg there).
 
 First drawing of the output side: MIM.g, LU.a and overlapping ties
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1067,3 +1071,31 @@ Fix
   so the power are unchanged. With both blocks extracted (``signoff sim signoff/weld_zero.toml ac
   --corner tt,ss_cold,ff_hot --samples 0``, commit 8a31024): dc_gain 109.38 / 109.08 / 106.22 dB,
   UGB 14.83 / 12.71 / 16.55 MHz, PM 75.6 / 78.4 / 70.2 deg.
+
+Run cost of the whole amplifier extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The output side extracts to 98 MOS (the core to 124); every bench that holds an op-amp pays for
+them. Runs on this branch, ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0``,
+both blocks extracted, the machine shared with other work (load average 6 to 9 on 8 cores), so
+the absolute times are long; the comparison with 22c9440 ran beside it at the same time:
+
+=================================  ==================================  ===========================
+run                                this branch (ae12fe4)               22c9440 (core extracted)
+=================================  ==================================  ===========================
+cal, tt (``make cal``'s run)       5.9 min, 6,640 time points          5.4 min, 6,680 points (beside
+                                   (6.1 min in a later run)            it; 4.1 min in CI's run)
+ac, three corners                  0.75 min in all, no fallback        2.5 min in CI's run
+noise, three corners               0.37 min in all, no fallback        1.2 min in CI's run
+thd, three corners                 9.6 min (3.0 / 3.5 / 3.0)           7.7 min in CI's run
+=================================  ==================================  ===========================
+
+A calibration thus costs about 10 % more (355 s against 322 s side by side), at the same
+points; the 27 cal runs of CI would add about 15 core-minutes at CI's speed. The ac and noise
+benches got cheaper: with the output side extracted their operating points converge by DC at
+all three corners (no "Transient op started" in their logs), where 22c9440 needed the
+transient fallback at ss_cold and ff_hot, and so did the schematic output side with this
+branch's finger counts. The cause was not looked for here (D25 is another part of issue 13).
+Figures of these runs, tt / ss_cold / ff_hot: dc_gain 109.38 / 109.08 / 106.22 dB, UGB 14.83 /
+12.71 / 16.54 MHz, PM 75.6 / 78.4 / 70.1 deg, THD -118.09 / -118.62 / -110.99 dB (VDD 3.0 V),
+noise 15.39 / 13.31 / 18.36 nV/rtHz at 10 kHz; the cal run at tt: code 32, offset after trim
+0.119 mV, DONE at 76.01 us, power 4.627 mW (4.620 mW on 22c9440 beside it).

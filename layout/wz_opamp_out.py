@@ -292,6 +292,8 @@ def build():
     hN = MNC["w"] / MNC["ng"]
     wnc = act_width(N, MNC["w"], MNC["l"], MNC["ng"])
     wo = act_width(N, MO["w"], MO["l"], MO["ng"])
+    # an even finger count makes a device symmetric (S D S D S), so the copy placed across the
+    # axis is the mirror image of the other: the two sides see the same surroundings
     half = 6.0
     k.mos(N, -half - wnc, yN, MNC["w"], MNC["l"], MNC["ng"], "FP", "X", "VBNC", bars=(hN * 0.3, hN * 0.7))
     k.mos(N, half, yN, MNC["w"], MNC["l"], MNC["ng"], "FM", "D1", "VBNC", bars=(hN * 0.3, hN * 0.7))
