@@ -1087,10 +1087,16 @@ cal, tt (``make cal``'s run)       5.9 min, 6,640 time points          5.4 min, 
 ac, three corners                  0.75 min in all, no fallback        2.5 min in CI's run
 noise, three corners               0.37 min in all, no fallback        1.2 min in CI's run
 thd, three corners                 9.6 min (3.0 / 3.5 / 3.0)           7.7 min in CI's run
+thd, tt, side by side              2.75 min                            2.28 min
+model_blocks, tt                   4.5 min (op-amp draws 206 s)        3.0 min alone, later
+                                                                       (op-amp draws 108 s)
 =================================  ==================================  ===========================
 
 A calibration thus costs about 10 % more (355 s against 322 s side by side), at the same
-points; the 27 cal runs of CI would add about 15 core-minutes at CI's speed. The ac and noise
+points; the 27 cal runs of CI would add about 15 core-minutes at CI's speed. The thd bench costs
+20 % more; the model's op-amp draws (24 copies of the op-amp in one deck) twice as much, and
+they become the longest block run of model_blocks (its offset_3sigma_mv 0.401 against 0.394 mV,
+oa_sigma_mv 0.409 against 0.464 mV: the extracted fingers draw their mismatch one by one). The ac and noise
 benches got cheaper: with the output side extracted their operating points converge by DC at
 all three corners (no "Transient op started" in their logs), where 22c9440 needed the
 transient fallback at ss_cold and ff_hot, and so did the schematic output side with this
