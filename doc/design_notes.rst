@@ -1105,3 +1105,12 @@ Figures of these runs, tt / ss_cold / ff_hot: dc_gain 109.38 / 109.08 / 106.22 d
 12.71 / 16.54 MHz, PM 75.6 / 78.4 / 70.1 deg, THD -118.09 / -118.62 / -110.99 dB (VDD 3.0 V),
 noise 15.39 / 13.31 / 18.36 nV/rtHz at 10 kHz; the cal run at tt: code 32, offset after trim
 0.119 mV, DONE at 76.01 us, power 4.627 mW (4.620 mW on 22c9440 beside it).
+
+The new compensation at the crossings and in the step bench (both op-amp leaves extracted,
+commit a9fd3b6's circuit, outside CI): ``signoff sim bench/crossings.toml ac --corner
+ss_3v6_cold,ff_3v0_hot,ss_cold_rbcs,ff_hot_rwcs --samples 0`` gave UGB 13.06 / 16.23 / 14.97 /
+14.35 MHz and PM 79.6 / 68.9 / 76.4 / 73.0 deg (dc_gain 105.6 dB at least; 30 s for the four);
+``signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0`` gave slew 10.75
+/ 6.97 / 16.60 V/us (8.82 / 5.64 / 13.72 with Cc = 15 pF), settling to 0.1 % in 0.174 / 0.210 /
+0.185 us (0.208 / 0.228 / 0.179) and recovery from the overload in 0.539 / 0.715 / 0.408 us
+(0.567 / 0.791 / 0.467): the zero below the UGB leaves no slow doublet in the settling.
