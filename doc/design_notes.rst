@@ -991,3 +991,126 @@ make cal with HOME unset: magic crashed in the core's extraction
     build/home; the Makefile did not.
     Fix: the Makefile makes an unset, missing or unwritable HOME build/home for every target.
     ``make cal`` and ``make test`` were then run again on a fresh clone with HOME unset.
+
+Output side in its own leaf, drawn (wz_opamp_out)
+-------------------------------------------------
+
+wz_opamp is now a parent of two leaves and nothing else (D28): wz_opamp_core (unchanged, drawn)
+and wz_opamp_out ``VDD VSS FP FM OUT VBP VBPC VBNC VBN`` (cells/wz_opamp_out.sp: the folding
+sinks, the NMOS cascodes, the PMOS cascoded mirror, the class-A output stage, Cc and Rz, with
+their sizing comments). Every deck that includes cells/wz_opamp.sp includes
+cells/wz_opamp_out.sp too (signoff drops the deck's copy of a listed cell; in the model decks the
+netlist of $SIGNOFF_NETLIST comes first and ngspice keeps a subcircuit's first definition), and
+weld_zero.toml lists it as a leaf, with its layout key. The split alone changed no figure: ac at
+tt, schematic leaves, core extracted, 109.49 dB, 11.65 MHz, 77.89 deg before and after (``signoff
+sim signoff/weld_zero.toml ac --corner tt --samples 0``, commits 22c9440 and 1462b00).
+
+layout/wz_opamp_out.py draws it in the core's manner (``make layout``, about 2 s; the GDS is never
+committed; picture doc/img/wz_opamp_out.png by layout/plot_layout.py). Floorplan, bottom to top,
+mirrored about x = 0: the folding sinks ABBAABBA (four pieces of two 33.75 um fingers a side,
+L = 6 um) between one-finger dummies on VSS, substrate ties below and above; the NMOS cascodes
+MNC1 | MNC2 mirrored about the same axis, the output device MO at the right end; one VDD well
+holding the mirror's sources ABBA (two pieces of two 27.5 um fingers a side) between one-finger
+dummies on VDD, flanked by the PMOS cascodes MPC1 | MPC2, and above them the PMOS load MPL in two
+pieces of 20 fingers of 32 um; at the right, Cc as two 66 x 66 um cap_cmim plates stacked, the
+lower one beside MO, and Rz (rppd 2 x 10 um) under them, its top end on the plates' TopMetal1
+through a via stack. Cc's bottom plate (Metal5) is on OUT and its top plate (TopMetal1) on the Rz
+side (CZ): the plate's 90 fF to the substrate (extracted OUT to VSS, with OUT's wiring) is under
+0.5 % of OUT's 20 pF load, where on CZ it would load X, the high-impedance node (75 fF of wiring
+in all), through Rz. 202.9 x 198.0 um (40,178 um^2; the first cut, with the plates above Rz and
+MO, took 44,946 um^2).
+
+The schematic's finger counts follow the drawing: few and wide fingers, since an extracted
+finger is a device in every bench. Sinks ng 18 -> 8, cascodes ng 8 -> 4 (NMOS) and 8 (PMOS),
+mirror sources 8 -> 4, MO 8 -> 6, MPL 64 -> 40: 98 extracted MOS with the 4 dummies, where the
+first schematic's counts would have given 156. W and L are unchanged.
+
+Results (``signoff run signoff/wz_opamp_out.toml``, commit ae12fe4, 15 s, SIGNOFF PASS): DRC zero
+errors (main and extra rules), LVS 13 devices and 9 ports match, extracted wiring 1,686 fF (C
+only; VDD 842, VBP 687, VSS 584, VBN 423, OUT 231, D1 172, X 75, CZ 28 fF, coupling counted on
+both nets), dc_gain 109.38 / 109.08 / 106.22 dB at tt / ss_cold / ff_hot on the drawn block
+alone (its ac bench has the core and the rest schematic; UGB 14.73 / 12.64 / 16.42 MHz, PM 75.0 /
+77.9 / 69.5 deg there).
+
+First drawing of the output side: MIM.g, LU.a and overlapping ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  Cc as the schematic's one 100 x 100 um cap_cmim would break MIM.g (at most 5,625 um^2 a MIM
+  device; the PCell's Cmax of 8 pF says the same). The first DRC of the drawing (``signoff run
+  signoff/wz_opamp_out.toml --only drc,lvs``) gave one LU.a marker in MPL; the first fix gave
+  260 Cnt.b, one Cnt.b1 and one M1.b markers. LVS matched from the start.
+Cause
+  MPL drawn as one PCell of 32 fingers of 40 um left the middle of its P+ 21 um from the n-taps
+  above and below (LU.a: 20 um). Split into two pieces of 20 fingers of 32 um, each piece drew an
+  n-tap row above and below, and the tie above the first piece overlapped the tie below the
+  second.
+Fix
+  Cc as two 66 x 66 um plates in parallel (XCC1, XCC2 in the schematic, no m=), their bottom
+  plates joined in Metal5 and their top plates in TopMetal1; MPL as two pieces of 20 fingers of
+  32 um (ng = 40 in the schematic), one n-tap row shared between them. Zero markers since.
+
+UGB at ss_cold (the stretch row; issue 13, item 7)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Symptom
+  UGB 9.86 MHz at ss_cold (stretch row of at least 10 MHz) with Cc = 15 pF and Rz = rppd 2 x 8 um.
+Cause
+  UGB ~ gm_in / (2 pi Cc); gm_in is lowest at ss_cold, -40 C (bias current 18 uA a unit).
+Attempts (ac bench, three corners; gain, UGB, PM at tt / ss_cold / ff_hot)
+  1. Cc two 66 x 66 um plates (13.1 pF), Rz 2 x 8 um, schematic: 12.63 / 10.73 / 14.39 MHz, PM
+     72.2 / 74.9 / 66.5 deg. Extracted (both blocks): 12.63 / 10.72 / 14.39 MHz, PM 72.1 / 74.7 /
+     66.4 deg: met with 7 % to spare at ss_cold.
+  2. Cc two 64 x 64 um plates, Rz 2 x 8 um, output side extracted: 13.01 / 11.07 / 14.79 MHz, PM
+     68.8 / 71.5 / 63.0 deg: the UGB bought with phase margin.
+  3. Rz 2 x 10 um (about 1.3 kOhm) with the 64 um plates: 15.09 / 12.96 / 16.82 MHz, PM 72.5 /
+     75.4 / 66.9 deg; with the 66 um plates: 14.73 / 12.64 / 16.42 MHz, PM 75.0 / 77.9 / 69.5 deg.
+     Rz 2 x 12 um: 17.69 / 15.39 / 19.27 MHz, PM 73.9 / 76.5 / 69.2 deg (the UGB then follows Rz
+     more than Cc: not taken).
+Fix
+  Cc two 66 x 66 um plates, Rz 2 x 10 um: the zero in the left half plane near 11 MHz, below the
+  output pole gm_o / (CL + Cc) (about 24 MHz), adds phase and magnitude at the UGB. The bias and
+  so the power are unchanged. With both blocks extracted (``signoff sim signoff/weld_zero.toml ac
+  --corner tt,ss_cold,ff_hot --samples 0``, commit 8a31024): dc_gain 109.38 / 109.08 / 106.22 dB,
+  UGB 14.83 / 12.71 / 16.55 MHz, PM 75.6 / 78.4 / 70.2 deg.
+
+Run cost of the whole amplifier extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The output side extracts to 98 MOS (the core to 124); every bench that holds an op-amp pays for
+them. Runs on this branch, ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0``,
+both blocks extracted, the machine shared with other work (load average 6 to 9 on 8 cores), so
+the absolute times are long; the comparison with 22c9440 ran beside it at the same time:
+
+=================================  ==================================  ===========================
+run                                this branch (ae12fe4)               22c9440 (core extracted)
+=================================  ==================================  ===========================
+cal, tt (``make cal``'s run)       5.9 min, 6,640 time points          5.4 min, 6,680 points (beside
+                                   (6.1 min in a later run)            it; 4.1 min in CI's run)
+ac, three corners                  0.75 min in all, no fallback        2.5 min in CI's run
+noise, three corners               0.37 min in all, no fallback        1.2 min in CI's run
+thd, three corners                 9.6 min (3.0 / 3.5 / 3.0)           7.7 min in CI's run
+thd, tt, side by side              2.75 min                            2.28 min
+model_blocks, tt                   4.5 min (op-amp draws 206 s)        3.0 min alone, later
+                                                                       (op-amp draws 108 s)
+=================================  ==================================  ===========================
+
+A calibration thus costs about 10 % more (355 s against 322 s side by side), at the same
+points; the 27 cal runs of CI would add about 15 core-minutes at CI's speed. The thd bench costs
+20 % more; the model's op-amp draws (24 copies of the op-amp in one deck) twice as much, and
+they become the longest block run of model_blocks (its offset_3sigma_mv 0.401 against 0.394 mV,
+oa_sigma_mv 0.409 against 0.464 mV: the extracted fingers draw their mismatch one by one). The ac and noise
+benches got cheaper: with the output side extracted their operating points converge by DC at
+all three corners (no "Transient op started" in their logs), where 22c9440 needed the
+transient fallback at ss_cold and ff_hot, and so did the schematic output side with this
+branch's finger counts. The cause was not looked for here (D25 is another part of issue 13).
+Figures of these runs, tt / ss_cold / ff_hot: dc_gain 109.38 / 109.08 / 106.22 dB, UGB 14.83 /
+12.71 / 16.54 MHz, PM 75.6 / 78.4 / 70.1 deg, THD -118.09 / -118.62 / -110.99 dB (VDD 3.0 V),
+noise 15.39 / 13.31 / 18.36 nV/rtHz at 10 kHz; the cal run at tt: code 32, offset after trim
+0.119 mV, DONE at 76.01 us, power 4.627 mW (4.620 mW on 22c9440 beside it).
+
+The new compensation at the crossings and in the step bench (both op-amp leaves extracted,
+commit a9fd3b6's circuit, outside CI): ``signoff sim bench/crossings.toml ac --corner
+ss_3v6_cold,ff_3v0_hot,ss_cold_rbcs,ff_hot_rwcs --samples 0`` gave UGB 13.06 / 16.23 / 14.97 /
+14.35 MHz and PM 79.6 / 68.9 / 76.4 / 73.0 deg (dc_gain 105.6 dB at least; 30 s for the four);
+``signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0`` gave slew 10.75
+/ 6.97 / 16.60 V/us (8.82 / 5.64 / 13.72 with Cc = 15 pF), settling to 0.1 % in 0.174 / 0.210 /
+0.185 us (0.208 / 0.228 / 0.179) and recovery from the overload in 0.539 / 0.715 / 0.408 us
+(0.567 / 0.791 / 0.467): the zero below the UGB leaves no slow doublet in the settling.
