@@ -1114,3 +1114,9 @@ ss_3v6_cold,ff_3v0_hot,ss_cold_rbcs,ff_hot_rwcs --samples 0`` gave UGB 13.06 / 1
 / 6.97 / 16.60 V/us (8.82 / 5.64 / 13.72 with Cc = 15 pF), settling to 0.1 % in 0.174 / 0.210 /
 0.185 us (0.208 / 0.228 / 0.179) and recovery from the overload in 0.539 / 0.715 / 0.408 us
 (0.567 / 0.791 / 0.467): the zero below the UGB leaves no slow doublet in the settling.
+
+Whole calibrations at the other two corners on this drawing (``signoff sim signoff/weld_zero.toml
+cal --corner ss_cold,ff_hot --samples 0 -j 2``, nominal): ss_cold code 32, offset after trim
+0.125 mV, DONE at 76.01 us, 6,773 time points, 8.3 minutes; ff_hot code 32, 0.115 mV, 76.01 us,
+6,493 points, 4.8 minutes (power 7.78 mW there, at 3.6 V and 125 C; the power row is held at tt,
+where it is 4.627 mW). 22c9440 gave 0.1254 and 0.1151 mV.
