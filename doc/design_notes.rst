@@ -1088,6 +1088,7 @@ ac, three corners                  0.75 min in all, no fallback        2.5 min i
 noise, three corners               0.37 min in all, no fallback        1.2 min in CI's run
 thd, three corners                 9.6 min (3.0 / 3.5 / 3.0)           7.7 min in CI's run
 thd, tt, side by side              2.75 min                            2.28 min
+trim, tt, side by side             3.35 min (range 14.12 mV)           2.83 min (14.12 mV)
 model_blocks, tt                   4.5 min (op-amp draws 206 s)        3.0 min alone, later
                                                                        (op-amp draws 108 s)
 =================================  ==================================  ===========================
@@ -1096,7 +1097,11 @@ A calibration thus costs about 10 % more (355 s against 322 s side by side), at 
 points; the 27 cal runs of CI would add about 15 core-minutes at CI's speed. The thd bench costs
 20 % more; the model's op-amp draws (24 copies of the op-amp in one deck) twice as much, and
 they become the longest block run of model_blocks (its offset_3sigma_mv 0.401 against 0.394 mV,
-oa_sigma_mv 0.409 against 0.464 mV: the extracted fingers draw their mismatch one by one). The ac and noise
+oa_sigma_mv 0.409 against 0.464 mV: the extracted fingers draw their mismatch one by one).
+Scaled to the CI run of d2a31e7 (252 to 283 core-minutes), the whole amplifier extracted adds
+about 16 core-minutes in the calibrations, 1.5 in thd, 2 in trim, 4 in model_blocks and its
+fault, and some 5 in the model bench's op-amp draws (beside its calibration), and saves about
+2.5 in ac and noise: some 25 core-minutes more, to be paid from the savings of D27. The ac and noise
 benches got cheaper: with the output side extracted their operating points converge by DC at
 all three corners (no "Transient op started" in their logs), where 22c9440 needed the
 transient fallback at ss_cold and ff_hot, and so did the schematic output side with this
