@@ -22,7 +22,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p "$(CURDIR)/build/home")
 endif
 
-.PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
+.PHONY: drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
 .PHONY: model-hist model-offset
 
@@ -57,6 +57,25 @@ cal-late-vdd: sar layout
 # applied to copies; doc/design_notes.rst records the runs)
 cal-offset: sar
 	bash scripts/cal_offset.sh
+
+# D29, outside CI: the drift bench (a trim taken by the SAR's rule at tt, held from -40 to 125 C)
+# on the 8 fixed-seed mismatch samples at tt, and on the two large-offset test cases of
+# tests/cases/ (applied to copies by scripts/case_copy.sh, on the schematic as make cal-offset
+# does, one core each); doc/design_notes.rst records the figures
+drift-samples: sar layout
+	signoff sim signoff/weld_zero.toml drift --corner tt --samples 8 -j 2 --out build/signoff/drift_samples
+
+drift-offset: venv
+	@set -e; rm -rf build/drift_offset; pids=""; \
+	for c in tests/cases/offset_*.patch; do n=$$(basename $$c .patch); \
+	  bash scripts/case_copy.sh $$c build/drift_offset/$$n; \
+	  ( cd build/drift_offset/$$n && signoff sim signoff/weld_zero.toml drift --corner tt --samples 0 \
+	      --schematic --out build/signoff/drift > run.log 2>&1 ) & pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in tests/cases/offset_*.patch; do n=$$(basename $$c .patch); \
+	  f=build/drift_offset/$$n/build/signoff/drift/spec/drift/tt/run.log; echo "---- $$n ($$f)"; \
+	  grep -E '^(code|vos_trim_mv|vos_cold_mv|vos_hot_mv|drift_uv_c|drift_uv_c_0|drift_uv_c_63|trim_move_mv_0|trim_move_mv_63) = ' $$f \
+	    || { echo "drift-offset: $$n: no figures in $$f" >&2; rc=1; }; done; exit $$rc
 
 # the short benches at the specification's crossings, and the step response at the three corners,
 # once and outside CI (bench/crossings.toml; doc/design_notes.rst, "Crossings and step response"):

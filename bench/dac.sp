@@ -3,7 +3,8 @@ weld-zero dac bench: wz_fars_dac with its seven up-shifters, all 64 codes, and s
 * (1 ns edges in the transient) into one wz_upshift each, as in wz_top. The bench's code table
 * makes S = b5 and K_i = b_i XNOR b5 for code n = b[5:0].
 * Part 1, operating points over codes 0..63 with CAL = 0:
-*   Vd(n) = V(OUTP) - V(OUTM); u = (V(REFT) - V(REFB)) / 63 from the string's end taps.
+*   Vd(n) = V(OUTP) - V(OUTM); u = (V(REFT) - V(REFB)) / 63 from the string's end taps
+*   (T63, fed from the VCM pin through RT and from VDD through RX).
 * Part 2, operating points at code 32 with CAL = 1 and CAL = 0: V(HP) - V(HM).
 * Part 3, a transient: code 32 -> 0 -> 63 -> 32, 1 us each (every line flips at the first and
 *   last edge; S alone at the second, a full-scale swap of OUTP and OUTM).
@@ -13,7 +14,8 @@ weld-zero dac bench: wz_fars_dac with its seven up-shifters, all 64 codes, and s
 *   monotonic  1 when every step is positive, else 0
 *   inl_max_u  largest |Vd(n) - (2n - 63) u| in units of u (decode check; a wrong tap is >= 2)
 *   half_cal_u (V(HP) - V(HM)) / u in CAL (expect -1); half_idle_u the same after CAL (expect 0)
-*   i_ua       current of the divider and string from VDD (row of the brief: <= 50 at 3.6 V)
+*   i_ua       current of the divider and string from the VCM pin (README pin table)
+*   ivdd_ua    current of the DAC from its VDD pin (the TGs' bulks: leakage only)
 *   settle_ns  longest time after a code edge until Vd stays within 0.1 u of its final value
 *   logic_ok   1 when every up-shifter output sits within 5 % of a rail at every code, else 0
 
@@ -24,19 +26,25 @@ weld-zero dac bench: wz_fars_dac with its seven up-shifters, all 64 codes, and s
 .csparam vddlc = {vddl}
 
 Vdd  VDD  0 dc {vdd}
-* the DAC's own supply pin, to read the divider current alone
+* the DAC's own supply pin (the TGs' bulks), to show that it carries no DC current
 Vdda VDDA 0 dc {vdd}
+* VCM, the string's reference: 1.4 V through 1 kOhm with 1 nF (D4), as in every bench
+VCMS VCMS 0 dc 1.4
+RVCM VCMS VCM 1k
+CVCM VCM 0 1n
 Vddl VDDL 0 dc {vddl}
 
+* the lines' levels for the operating points (1 = high), set by alterparam and reset
+.param ps=0 pk0=1 pk1=1 pk2=1 pk3=1 pk4=1 pc=0
 * ---- code-line sources at VDDL through 1 kOhm; dc for the operating points, pwl for the
 *      transient (code 32 = S 1, K 00000; code 0 = S 0, K 11111; code 63 = S 1, K 11111) ----
-VS   S_D   0 dc 0 pwl(0 {vddl} 1u {vddl} 1.001u 0 2u 0 2.001u {vddl})
-VK0  K0_D  0 dc 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK1  K1_D  0 dc 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK2  K2_D  0 dc 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK3  K3_D  0 dc 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK4  K4_D  0 dc 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VCAL CAL_D 0 dc 0 pwl(0 0 4u 0)
+VS   S_D   0 dc {vddl*ps} pwl(0 {vddl} 1u {vddl} 1.001u 0 2u 0 2.001u {vddl})
+VK0  K0_D  0 dc {vddl*pk0} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+VK1  K1_D  0 dc {vddl*pk1} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+VK2  K2_D  0 dc {vddl*pk2} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+VK3  K3_D  0 dc {vddl*pk3} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+VK4  K4_D  0 dc {vddl*pk4} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+VCAL CAL_D 0 dc {vddl*pc} pwl(0 0 4u 0)
 RS   S_D   S_L   1k
 RK0  K0_D  K0_L  1k
 RK1  K1_D  K1_L  1k
@@ -55,7 +63,7 @@ XusK4  VDD 0 VDDL K4_L  K4H  K4H_B  wz_upshift
 XusCAL VDD 0 VDDL CAL_L CALH CALH_B wz_upshift
 
 * ---- the DAC ----
-Xdac VDDA 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac VDDA 0 VCM SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + OUTP OUTM HP HM wz_fars_dac
 
 * ---- loads: code-line wires as in wz_top (300 um, 30 fF); outputs: trim and half-step pair
@@ -79,6 +87,26 @@ XcOM OUTM 0 cap_cmim w=20u l=20u
 XcHP HP   0 cap_cmim w=20u l=20u
 XcHM HM   0 cap_cmim w=20u l=20u
 
+* ---- operating points: the up-shifters' latches are bistable, so each op is told the states
+*      of the code that it applies (.nodeset from the same parameters, re-read at each reset),
+*      latch and inner nodes alike (the lv input inverters, the power-up MIMs' inner terminals);
+*      with the states of one code for all 64 ops every op needed gmin stepping (2 minutes at
+*      ss_cold), and with none the ops at ss_cold took 8 minutes (D27)
+.nodeset v(xuss.a)={vdd*(1-ps)} v(xuss.ab)={vdd*ps} v(sh)={vdd*ps} v(sh_b)={vdd*(1-ps)}
++ v(xuss.inr)={vddl*ps} v(xuss.inb)={vddl*(1-ps)} v(xuss.xca.1)={vdd*(1-ps)} v(xuss.xcab.1)={vdd*ps}
+.nodeset v(xusk0.a)={vdd*(1-pk0)} v(xusk0.ab)={vdd*pk0} v(k0h)={vdd*pk0} v(k0h_b)={vdd*(1-pk0)}
++ v(xusk0.inr)={vddl*pk0} v(xusk0.inb)={vddl*(1-pk0)} v(xusk0.xca.1)={vdd*(1-pk0)} v(xusk0.xcab.1)={vdd*pk0}
+.nodeset v(xusk1.a)={vdd*(1-pk1)} v(xusk1.ab)={vdd*pk1} v(k1h)={vdd*pk1} v(k1h_b)={vdd*(1-pk1)}
++ v(xusk1.inr)={vddl*pk1} v(xusk1.inb)={vddl*(1-pk1)} v(xusk1.xca.1)={vdd*(1-pk1)} v(xusk1.xcab.1)={vdd*pk1}
+.nodeset v(xusk2.a)={vdd*(1-pk2)} v(xusk2.ab)={vdd*pk2} v(k2h)={vdd*pk2} v(k2h_b)={vdd*(1-pk2)}
++ v(xusk2.inr)={vddl*pk2} v(xusk2.inb)={vddl*(1-pk2)} v(xusk2.xca.1)={vdd*(1-pk2)} v(xusk2.xcab.1)={vdd*pk2}
+.nodeset v(xusk3.a)={vdd*(1-pk3)} v(xusk3.ab)={vdd*pk3} v(k3h)={vdd*pk3} v(k3h_b)={vdd*(1-pk3)}
++ v(xusk3.inr)={vddl*pk3} v(xusk3.inb)={vddl*(1-pk3)} v(xusk3.xca.1)={vdd*(1-pk3)} v(xusk3.xcab.1)={vdd*pk3}
+.nodeset v(xusk4.a)={vdd*(1-pk4)} v(xusk4.ab)={vdd*pk4} v(k4h)={vdd*pk4} v(k4h_b)={vdd*(1-pk4)}
++ v(xusk4.inr)={vddl*pk4} v(xusk4.inb)={vddl*(1-pk4)} v(xusk4.xca.1)={vdd*(1-pk4)} v(xusk4.xcab.1)={vdd*pk4}
+.nodeset v(xuscal.a)={vdd*(1-pc)} v(xuscal.ab)={vdd*pc} v(calh)={vdd*pc} v(calh_b)={vdd*(1-pc)}
++ v(xuscal.inr)={vddl*pc} v(xuscal.inb)={vddl*(1-pc)} v(xuscal.xca.1)={vdd*(1-pc)} v(xuscal.xcab.1)={vdd*pc}
+
 .control
 set num_threads=1
 let vl = vddlc
@@ -88,6 +116,7 @@ let reft = 0
 let logic_bad = 0
 * every scalar is made here, in the constants plot, so that it survives the analyses below
 let i_dac = 0
+let i_vdd = 0
 let lines = vector(14)
 let b5 = 0
 let i = 0
@@ -111,11 +140,11 @@ let settle = 0
 let tsv = vector(3)
 
 * ---- part 1: every code, CAL = 0 ----
-alter vcal dc = 0
+alterparam pc=0
 let n = 0
 while n < 64
   let b5 = floor(n/32)
-  alter vs dc = vl*b5
+  alterparam ps=$&b5
   let i = 0
   let p = 1
   while i < 5
@@ -123,29 +152,31 @@ while n < 64
     let ki = 1 - abs(bi - b5)
     let kv = vl*ki
     if i = 0
-      alter vk0 dc = kv
+      alterparam pk0=$&ki
     end
     if i = 1
-      alter vk1 dc = kv
+      alterparam pk1=$&ki
     end
     if i = 2
-      alter vk2 dc = kv
+      alterparam pk2=$&ki
     end
     if i = 3
-      alter vk3 dc = kv
+      alterparam pk3=$&ki
     end
     if i = 4
-      alter vk4 dc = kv
+      alterparam pk4=$&ki
     end
     let i = i + 1
     let p = 2*p
   end
+  reset
   op
   let vd[n] = v(outp) - v(outm)
   if n = 0
     let refb = v(xdac.t0)
     let reft = v(xdac.t63)
-    let i_dac = -i(vdda)
+    let i_dac = -i(vcms)
+    let i_vdd = -i(vdda)
   end
   * every VDD-level line at a rail (5 % of VDD)
   let lines[0] = v(sh)
@@ -188,16 +219,18 @@ let ideal = (2*vector(64) - 63)*u
 let inl = vecmax(abs(vd - ideal))/u
 
 * ---- part 2: half-step taps at code 32 (S 1, K 00000) ----
-alter vs dc = vl
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 0
-alter vcal dc = vl
+alterparam ps=1
+alterparam pk0=0
+alterparam pk1=0
+alterparam pk2=0
+alterparam pk3=0
+alterparam pk4=0
+alterparam pc=1
+reset
 op
 let half_cal = (v(hp) - v(hm))/u
-alter vcal dc = 0
+alterparam pc=0
+reset
 op
 let half_idle = (v(hp) - v(hm))/u
 
@@ -227,6 +260,7 @@ let u_mv = u*1e3
 let step_min_mv = vecmin(steps)*1e3
 let step_max_mv = vecmax(steps)*1e3
 let i_ua = i_dac*1e6
+let ivdd_ua = i_vdd*1e6
 let settle_ns = settle*1e9
 let logic_ok = 1
 if logic_bad > 0
@@ -242,6 +276,7 @@ echo "inl_max_u = $&inl"
 echo "half_cal_u = $&half_cal"
 echo "half_idle_u = $&half_idle"
 echo "i_ua = $&i_ua"
+echo "ivdd_ua = $&ivdd_ua"
 echo "settle_ns = $&settle_ns"
 echo "logic_ok = $&logic_ok"
 * ---- the levels for `make dac-linearity` (scripts/dac_linearity.py), written into the run

@@ -22,6 +22,10 @@
 .param tramp=10u
 VDDB vddb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 VDDA vdda 0 dc 0 pwl(0 0 {tramp} {vdd})
+* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4), ramping with VDDA
+VCMS vcms 0 dc 0 pwl(0 0 {tramp} 1.4)
+RVCM vcms vcm 1k
+CVCM vcm 0 1n
 XB vddb 0 vbp vbpc vbnc vbn wz_bias
 * the op-amp as load, in a follower; INP from 1.4 V through 1 kOhm
 VINS vins 0 1.4
@@ -61,7 +65,7 @@ XusK2  vdda 0 VDDL K2  K2H  K2H_B  wz_upshift
 XusK3  vdda 0 VDDL K3  K3H  K3H_B  wz_upshift
 XusK4  vdda 0 VDDL K4  K4H  K4H_B  wz_upshift
 XusCAL vdda 0 VDDL CAL CALH CALH_B wz_upshift
-Xdac vdda 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac vdda 0 vcm SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 * estimated wire loads, as in wz_top
 XcTRP TRP 0 cparasitic c=20f

@@ -69,7 +69,7 @@ XusK2  VDD 0 VDDL K2  K2H  K2H_B  wz_upshift
 XusK3  VDD 0 VDDL K3  K3H  K3H_B  wz_upshift
 XusK4  VDD 0 VDDL K4  K4H  K4H_B  wz_upshift
 XusCAL VDD 0 VDDL CAL CALH CALH_B wz_upshift
-Xdac VDD 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac VDD 0 VCM SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 
 * ---- bias, calibration switches (normal mode), op-amp ----

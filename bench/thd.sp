@@ -80,7 +80,7 @@ XusK2  vdd 0 VDDL K2  K2H  K2H_B  wz_upshift
 XusK3  vdd 0 VDDL K3  K3H  K3H_B  wz_upshift
 XusK4  vdd 0 VDDL K4  K4H  K4H_B  wz_upshift
 XusCAL vdd 0 VDDL CAL CALH CALH_B wz_upshift
-Xdac vdd 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac vdd 0 vcm SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 * estimated wire loads, as in wz_top
 XcTRP TRP 0 cparasitic c=20f

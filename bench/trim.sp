@@ -34,6 +34,10 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 * none; the codes start at t0 = 10 us, once the bias and the op-amp have settled
 Vdd  VDD  0 pwl(0 0 0.5u 0 2.5u {vdd})
 Vddl VDDL 0 pwl(0 0 0.4u 0 2.4u {vddl})
+* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4), ramping with VDD
+VCMS VCMS 0 pwl(0 0 0.5u 0 2.5u 1.4)
+RVCM VCMS VCM 1k
+CVCM VCM 0 1n
 
 * ---- the code: a 6-bit counter from pulse sources at VDDL through 1 kOhm (1 ns edges), code n
 *      held from t0 + n T to t0 + (n + 1) T; kit stdcells on VDDL make the lines as the SAR
@@ -79,7 +83,7 @@ XusK4  VDD 0 VDDL K4  K4H  K4H_B  wz_upshift
 XusCAL VDD 0 VDDL CAL CALH CALH_B wz_upshift
 
 * ---- DAC, bias, op-amp as a follower ----
-Xdac VDD 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac VDD 0 VCM SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 Xbias VDD 0 VBP VBPC VBNC VBN wz_bias
 VINS INS 0 dc 1.4

@@ -1,8 +1,10 @@
 * wz_fars_dac: 6-bit folded-alternated resistor-string DAC (FARS) for the trim pair, plus the
 * half-step taps.
-* Ports: VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM
+* Ports: VDD VSS VCM S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM
 * All control inputs are at VDD level (from wz_upshift); OUTP/OUTM go to the trim pair's gates
 * (TRP/TRM), HP/HM to the half-step pair's gates: MOS gates only, no DC current.
+* VCM is the product's 1.4 V reference pin: the string hangs from it (about 15 uA DC out of the
+* pin at tt, README pin table); VDD feeds the TGs' bulks and the small RX term below.
 *
 * Decode (doc/interfaces.rst): code b[5:0], S = b5, K_i = b_i XNOR b5 (made in the logic).
 *   U = T(33 + 2 floor(k/2))             odd taps 33..63, 16:1 tree on K4..K1
@@ -11,40 +13,176 @@
 *   code n gives V(OUTP) - V(OUTM) = (2n - 63) u, u = (REFT - REFB)/63.
 *   CAL = 1: HP = T32, HM = T33 (V(HP) - V(HM) = -u); CAL = 0: HP = HM = T33.
 *
-* Divider off VDD (rppd, w 2 um throughout so every piece has the same sheet and end resistance
-* per width): RB (VSS to REFB = T0), the string (T0..T63), RT (REFT = T63 to VDD).
-* Targets at 3.3 V: REFB 1.2425 V, REFT 1.5575 V (315 mV, centred on 1.400 V, u = 5.0 mV); all
-* ratios, so the span scales with VDD. Current: 3.3 V / 182 kOhm = 18 uA at tt, about 22 uA at
-* 3.6 V with the low sheet corner (limit 50 uA).
+* The span (D30): the input-referred trim is Vd x Gm_trim/gm_in. Before, REFT and REFB divided
+* VDD, so the trim moved 4.3 mV per volt of VDD at codes 0 and 63. Now the string hangs from the
+* VCM pin: RT (30 units) from VCM to REFT = T63, the string T63..T0, RB (80 units) to VSS, every
+* piece the same rppd unit (w 2 um, l 4 um, about 555 Ohm at tt: 2 squares plus two heads), so
+* neither the sheet corner nor temperature moves the ratio (the heads, tc1rc -950 ppm/K against
+* the sheet's +170 ppm/K, are the same share of every piece; an RB of long pieces beside a string
+* of short ones moved the span about 0.9 % over -40..125 C from the heads alone).
+* With Vd from VCM alone (RT = 0, RB 108 units) the trim still moved 232 uV/V at tt (-1.66 %/V;
+* 259 uV/V ss_cold, 203 ff_hot; bench/psrr.sp dtrim_vdd_uv_v_0/63) with Vd flat to 10 ppm/V:
+* the op-amp's own ratio Gm_trim/gm_in falls with VDD, because the main tail's current (XMTAIL,
+* VSD = VDD - 2.19 V) rises by channel-length modulation and gm_in with it, while the
+* degenerated trim pair's Gm barely moves. RX cancels it: four long rppd pieces from VDD to T63
+* (682 kOhm, 1228 units' worth) add +1.65 % of the span per volt of VDD:
+*   T63 = (VCM/RT + VDD/RX) / (1/RT + 1/RX + 1/(string + RB))
+* 1.145 V at tt, 3.3 V, VCM 1.4 V; span = T63 x 31.5/111.5 = 323 mV, u = 5.13 mV; REFB 0.821 V.
+* Residual, bench/psrr.sp: -18/+17 uV/V at codes 0/63 (tt), +13/-15 (ss_cold), -54/+53 (ff_hot),
+* against 100 uV/V. RX's pieces are long (no heads' share) but RX carries only 2.3 % of T63's
+* conductance, so its different TC moves the span under 0.05 % over -40..125 C.
+* Currents: about 15 uA out of VCM at tt, changing -1.1 uA per volt of VDD (the bench's 1 kOhm
+* turns that into 1.1 mV/V at the pin, 0.1 %/V of the span, inside the residual above), and
+* 3.2 uA from VDD through RX. The span follows VCM: about 10 uV of input-referred trim per mV of
+* VCM at the end codes (bench/psrr.sp dvos_vcm_uv_mv_0/63).
 *
 * String: only the taps that a tree reads exist (T0, T2 .. T32, T33, T35 .. T63); the merged
-* 2u steps are one rppd each (RS2: w 2 um, l 4 um, about 552 Ohm at tt), and the single u step
-* T32-T33 is two RS2 in parallel, so u is exactly half of 2u (ends included) and tracks it over
-* temperature. Mismatch of a step never reverses the output: each code step moves one tap by
-* one positive resistor.
+* 2u steps are one unit each, and the single u step T32-T33 is two units in parallel, so u is
+* exactly half of 2u (heads included) and tracks it over temperature. Mismatch of a step never
+* reverses the output: each code step moves one tap by one positive resistor.
+* Taps' common mode 0.98 V (0.82..1.15 V): the trim and half-step pairs' gates sit 0.42 V lower
+* than with the old 1.40 V centre, which only widens their tails' headroom (VSD of the tail
+* grows by the same 0.42 V; the pairs' drains at the folding nodes, 0.30..0.53 V, stay below the
+* gates, so the pairs stay saturated with VSD over 0.9 V).
 *
 * Switches: hv transmission gates, NMOS w 1 um l 0.45 um (bulk VSS) with PMOS w 1 um l 0.4 um
-* (bulk VDD), both minimum L. At a 1.4 V signal the pair measures about 2.7 kOhm (tt) to
-* 2.9 kOhm (ss_cold, ff_hot); NMOS at VGS 1.6 V sits at gm/ID 1.7 (gmid/sg13_hv_nmos.csv, L 0.45)
-* and PMOS at |VGS| 1.6 V at gm/ID 1.8 (gmid/sg13_hv_pmos.csv, L 0.4): strong inversion, so Ron is
-* flat over the 315 mV span. A path is at most 6 TGs (even tree 5, fold 1): under 18 kOhm, so
-* into 0.6 pF the output settles to 0.1 u within 110 ns after a full-scale code step at every
-* corner (bench/dac.sp); its thermal noise, 17 nV/rtHz per output, reaches the input multiplied
-* by the trim ratio 0.0444: sqrt(2) x 17 x 0.0444, about 1.1 nV/rtHz input-referred for the two. W 1 um keeps the injected charge and the junction
-* load of the 62 tree TGs and 4 fold TGs small (a K line sees at most 32 TGs' gates).
+* (bulk VDD), both minimum L. With the taps at 0.82..1.15 V and the gates at VDD 3.0 V (the
+* lowest), the NMOS has VGS 1.85..2.2 V (gm/ID under 1.5, gmid/sg13_hv_nmos.csv, L 0.45: strong
+* inversion) and carries the TG; the PMOS at |VGS| 0.82..1.15 V adds in parallel where it is on.
+* One TG measures 2.1 kOhm at 1.08 V (2.2 tt, 2.6 ff_hot) and less below it, where the NMOS
+* gains more than the PMOS loses (a scratch op of one TG with 1 mV across it, ss, -40 C, 3.0 V).
+* A path is at most 6 TGs (even tree 5, fold 1); the string's Thevenin resistance is at most
+* 13 kOhm (T0: 31.5 units and RT above, 80 below), a third of the old divider's 43 kOhm, so the
+* outputs settle into 0.6 pF to 0.1 u within 141 ns at ss_cold after a full-scale code step
+* (bench/dac.sp; 93..109 ns before, and 240 ns with units of l 8 um, whose long RB is a slower
+* distributed RC line on T0: doc/design_notes.rst), far inside a decision's 10 us. Thermal noise
+* of the path,
+* under 22 nV/rtHz per output, reaches the input multiplied by the trim ratio 0.0444: about
+* 1.5 nV/rtHz input-referred for the two at code 0, less at code 32. W 1 um keeps the injected
+* charge and the junction load of the 62 tree TGs and 4 fold TGs small (a K line sees at most
+* 32 TGs' gates).
 
-.subckt wz_fars_dac VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
+.subckt wz_fars_dac VDD VSS VCM S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
 + OUTP OUTM HP HM
 
-* ---- divider: RB = 4 x 17.1 kOhm, RT = 4 x 24.0 kOhm (w 2 um, same as the string) ----
-XRB1 VSS RB1 VSS rppd w=2u l=132u b=0
-XRB2 RB1 RB2 VSS rppd w=2u l=132u b=0
-XRB3 RB2 RB3 VSS rppd w=2u l=132u b=0
-XRB4 RB3 T0  VSS rppd w=2u l=132u b=0
-XRT1 T63 RT1 VSS rppd w=2u l=185.3u b=0
-XRT2 RT1 RT2 VSS rppd w=2u l=185.3u b=0
-XRT3 RT2 RT3 VSS rppd w=2u l=185.3u b=0
-XRT4 RT3 VDD VSS rppd w=2u l=185.3u b=0
+* ---- divider: RB = 80 units from VSS to T0 (REFB) ----
+XRB1 VSS RB1 VSS rppd w=2u l=4u b=0
+XRB2 RB1 RB2 VSS rppd w=2u l=4u b=0
+XRB3 RB2 RB3 VSS rppd w=2u l=4u b=0
+XRB4 RB3 RB4 VSS rppd w=2u l=4u b=0
+XRB5 RB4 RB5 VSS rppd w=2u l=4u b=0
+XRB6 RB5 RB6 VSS rppd w=2u l=4u b=0
+XRB7 RB6 RB7 VSS rppd w=2u l=4u b=0
+XRB8 RB7 RB8 VSS rppd w=2u l=4u b=0
+XRB9 RB8 RB9 VSS rppd w=2u l=4u b=0
+XRB10 RB9 RB10 VSS rppd w=2u l=4u b=0
+XRB11 RB10 RB11 VSS rppd w=2u l=4u b=0
+XRB12 RB11 RB12 VSS rppd w=2u l=4u b=0
+XRB13 RB12 RB13 VSS rppd w=2u l=4u b=0
+XRB14 RB13 RB14 VSS rppd w=2u l=4u b=0
+XRB15 RB14 RB15 VSS rppd w=2u l=4u b=0
+XRB16 RB15 RB16 VSS rppd w=2u l=4u b=0
+XRB17 RB16 RB17 VSS rppd w=2u l=4u b=0
+XRB18 RB17 RB18 VSS rppd w=2u l=4u b=0
+XRB19 RB18 RB19 VSS rppd w=2u l=4u b=0
+XRB20 RB19 RB20 VSS rppd w=2u l=4u b=0
+XRB21 RB20 RB21 VSS rppd w=2u l=4u b=0
+XRB22 RB21 RB22 VSS rppd w=2u l=4u b=0
+XRB23 RB22 RB23 VSS rppd w=2u l=4u b=0
+XRB24 RB23 RB24 VSS rppd w=2u l=4u b=0
+XRB25 RB24 RB25 VSS rppd w=2u l=4u b=0
+XRB26 RB25 RB26 VSS rppd w=2u l=4u b=0
+XRB27 RB26 RB27 VSS rppd w=2u l=4u b=0
+XRB28 RB27 RB28 VSS rppd w=2u l=4u b=0
+XRB29 RB28 RB29 VSS rppd w=2u l=4u b=0
+XRB30 RB29 RB30 VSS rppd w=2u l=4u b=0
+XRB31 RB30 RB31 VSS rppd w=2u l=4u b=0
+XRB32 RB31 RB32 VSS rppd w=2u l=4u b=0
+XRB33 RB32 RB33 VSS rppd w=2u l=4u b=0
+XRB34 RB33 RB34 VSS rppd w=2u l=4u b=0
+XRB35 RB34 RB35 VSS rppd w=2u l=4u b=0
+XRB36 RB35 RB36 VSS rppd w=2u l=4u b=0
+XRB37 RB36 RB37 VSS rppd w=2u l=4u b=0
+XRB38 RB37 RB38 VSS rppd w=2u l=4u b=0
+XRB39 RB38 RB39 VSS rppd w=2u l=4u b=0
+XRB40 RB39 RB40 VSS rppd w=2u l=4u b=0
+XRB41 RB40 RB41 VSS rppd w=2u l=4u b=0
+XRB42 RB41 RB42 VSS rppd w=2u l=4u b=0
+XRB43 RB42 RB43 VSS rppd w=2u l=4u b=0
+XRB44 RB43 RB44 VSS rppd w=2u l=4u b=0
+XRB45 RB44 RB45 VSS rppd w=2u l=4u b=0
+XRB46 RB45 RB46 VSS rppd w=2u l=4u b=0
+XRB47 RB46 RB47 VSS rppd w=2u l=4u b=0
+XRB48 RB47 RB48 VSS rppd w=2u l=4u b=0
+XRB49 RB48 RB49 VSS rppd w=2u l=4u b=0
+XRB50 RB49 RB50 VSS rppd w=2u l=4u b=0
+XRB51 RB50 RB51 VSS rppd w=2u l=4u b=0
+XRB52 RB51 RB52 VSS rppd w=2u l=4u b=0
+XRB53 RB52 RB53 VSS rppd w=2u l=4u b=0
+XRB54 RB53 RB54 VSS rppd w=2u l=4u b=0
+XRB55 RB54 RB55 VSS rppd w=2u l=4u b=0
+XRB56 RB55 RB56 VSS rppd w=2u l=4u b=0
+XRB57 RB56 RB57 VSS rppd w=2u l=4u b=0
+XRB58 RB57 RB58 VSS rppd w=2u l=4u b=0
+XRB59 RB58 RB59 VSS rppd w=2u l=4u b=0
+XRB60 RB59 RB60 VSS rppd w=2u l=4u b=0
+XRB61 RB60 RB61 VSS rppd w=2u l=4u b=0
+XRB62 RB61 RB62 VSS rppd w=2u l=4u b=0
+XRB63 RB62 RB63 VSS rppd w=2u l=4u b=0
+XRB64 RB63 RB64 VSS rppd w=2u l=4u b=0
+XRB65 RB64 RB65 VSS rppd w=2u l=4u b=0
+XRB66 RB65 RB66 VSS rppd w=2u l=4u b=0
+XRB67 RB66 RB67 VSS rppd w=2u l=4u b=0
+XRB68 RB67 RB68 VSS rppd w=2u l=4u b=0
+XRB69 RB68 RB69 VSS rppd w=2u l=4u b=0
+XRB70 RB69 RB70 VSS rppd w=2u l=4u b=0
+XRB71 RB70 RB71 VSS rppd w=2u l=4u b=0
+XRB72 RB71 RB72 VSS rppd w=2u l=4u b=0
+XRB73 RB72 RB73 VSS rppd w=2u l=4u b=0
+XRB74 RB73 RB74 VSS rppd w=2u l=4u b=0
+XRB75 RB74 RB75 VSS rppd w=2u l=4u b=0
+XRB76 RB75 RB76 VSS rppd w=2u l=4u b=0
+XRB77 RB76 RB77 VSS rppd w=2u l=4u b=0
+XRB78 RB77 RB78 VSS rppd w=2u l=4u b=0
+XRB79 RB78 RB79 VSS rppd w=2u l=4u b=0
+XRB80 RB79 T0 VSS rppd w=2u l=4u b=0
+* ---- top: RT = 30 units from the VCM pin to T63 (REFT); RX from VDD to T63, four long pieces
+*      of w 1 um (about 170 kOhm each, 682 kOhm = 1228 units): +1.65 % of the span per volt of
+*      VDD, the trim pair's Gm/gm_in moving -1.44 .. -1.86 %/V the other way (see the header) ----
+XRT1 VCM RT1 VSS rppd w=2u l=4u b=0
+XRT2 RT1 RT2 VSS rppd w=2u l=4u b=0
+XRT3 RT2 RT3 VSS rppd w=2u l=4u b=0
+XRT4 RT3 RT4 VSS rppd w=2u l=4u b=0
+XRT5 RT4 RT5 VSS rppd w=2u l=4u b=0
+XRT6 RT5 RT6 VSS rppd w=2u l=4u b=0
+XRT7 RT6 RT7 VSS rppd w=2u l=4u b=0
+XRT8 RT7 RT8 VSS rppd w=2u l=4u b=0
+XRT9 RT8 RT9 VSS rppd w=2u l=4u b=0
+XRT10 RT9 RT10 VSS rppd w=2u l=4u b=0
+XRT11 RT10 RT11 VSS rppd w=2u l=4u b=0
+XRT12 RT11 RT12 VSS rppd w=2u l=4u b=0
+XRT13 RT12 RT13 VSS rppd w=2u l=4u b=0
+XRT14 RT13 RT14 VSS rppd w=2u l=4u b=0
+XRT15 RT14 RT15 VSS rppd w=2u l=4u b=0
+XRT16 RT15 RT16 VSS rppd w=2u l=4u b=0
+XRT17 RT16 RT17 VSS rppd w=2u l=4u b=0
+XRT18 RT17 RT18 VSS rppd w=2u l=4u b=0
+XRT19 RT18 RT19 VSS rppd w=2u l=4u b=0
+XRT20 RT19 RT20 VSS rppd w=2u l=4u b=0
+XRT21 RT20 RT21 VSS rppd w=2u l=4u b=0
+XRT22 RT21 RT22 VSS rppd w=2u l=4u b=0
+XRT23 RT22 RT23 VSS rppd w=2u l=4u b=0
+XRT24 RT23 RT24 VSS rppd w=2u l=4u b=0
+XRT25 RT24 RT25 VSS rppd w=2u l=4u b=0
+XRT26 RT25 RT26 VSS rppd w=2u l=4u b=0
+XRT27 RT26 RT27 VSS rppd w=2u l=4u b=0
+XRT28 RT27 RT28 VSS rppd w=2u l=4u b=0
+XRT29 RT28 RT29 VSS rppd w=2u l=4u b=0
+XRT30 RT29 T63 VSS rppd w=2u l=4u b=0
+XRX1 VDD RX1 VSS rppd w=1u l=657u b=0
+XRX2 RX1 RX2 VSS rppd w=1u l=657u b=0
+XRX3 RX2 RX3 VSS rppd w=1u l=657u b=0
+XRX4 RX3 T63 VSS rppd w=1u l=657u b=0
 
 * ---- string: 2u steps T0..T32 (even taps), the u step T32-T33, 2u steps T33..T63 ----
 XS0 T0 T2 VSS rppd w=2u l=4u b=0

@@ -42,7 +42,7 @@ RK3B KH_D K3H_B 1k
 RK4B KH_D K4H_B 1k
 RC   KL_D CALH   1k
 RCB  KH_D CALH_B 1k
-Xdac vdd 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac vdd 0 vcm SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 XcTRP TRP 0 cparasitic c=20f
 XcTRM TRM 0 cparasitic c=20f

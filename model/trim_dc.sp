@@ -12,6 +12,10 @@ weld-zero model bench, block deck: the FARS-DAC's 64 levels as the trim pair app
 .include @@ROOT@@/cells/wz_opamp.sp
 
 VDD VDD 0 {vdd}
+* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4)
+VCMS VCMS 0 dc 1.4
+RVCM VCMS VCM 1k
+CVCM VCM 0 1n
 * control lines at VDD level, 1 kOhm each (values set per state by alter)
 VS   S_D   0 dc 0
 VSB  SB_D  0 dc 0
@@ -42,7 +46,7 @@ RK4B K4B_D K4H_B 1k
 RC   C_D   CALH   1k
 RCB  CB_D  CALH_B 1k
 
-Xdac VDD 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac VDD 0 VCM SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 Xbias VDD 0 VBP VBPC VBNC VBN wz_bias
 VINS INS 0 dc 1.4
