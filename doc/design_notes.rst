@@ -991,3 +991,78 @@ make cal with HOME unset: magic crashed in the core's extraction
     build/home; the Makefile did not.
     Fix: the Makefile makes an unset, missing or unwritable HOME build/home for every target.
     ``make cal`` and ``make test`` were then run again on a fresh clone with HOME unset.
+
+The trim's span against VDD and temperature; the psrr and drift benches (issue 13: D30, D29, D27)
+---------------------------------------------------------------------------------------------------
+
+All runs in this section: ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0``
+on branch i13-span, the op-amp core extracted (capacitance only), every other block schematic.
+
+The trim moved 4.3 mV per volt of VDD at codes 0 and 63 (D30)
+    Symptom: REFT and REFB divided VDD, so u and every trim level scaled with VDD.
+    Attempt 1, the span from VCM: the string hung from the VCM pin to VSS (REFT = VCM, RB 108
+    units, every piece one rppd unit of w 2 um, l 4 um, so that the heads' own TC is the same
+    share of every piece). Vd became flat (V(TRP) - V(TRM) at code 63: 312.366 mV at VDD 3.0 V,
+    312.369 mV at 3.6 V, tt), but bench/psrr.sp still gave the input-referred trim at codes 0/63
+    moving +232/-233 uV/V at tt, +258/-260 ss_cold, +203/-203 ff_hot (the trim's magnitude
+    falling 1.66, 1.86 and 1.44 %/V), and DC PSRR 70.1 / 69.4 / 71.4 dB at code 63.
+    Cause: the other factor of the trim, Gm_trim/gm_in, moves with VDD. The main tail XMTAIL
+    (L 4 um) has VSD = VDD - V(TAIL), V(TAIL) = 2.19 V fixed by the input common mode, so its
+    current, and gm_in with it, rises with VDD by channel-length modulation; the degenerated
+    trim pair's Gm (RD-set) barely moves. (The trim tails also see VDD - V(TS), but the
+    degeneration makes Gm nearly independent of their current.)
+    Attempt 2, kept: RT (30 units) from VCM to REFT = T63 and RX (682 kOhm, four long rppd
+    pieces) from VDD to T63, RB 80 units: the span gets +1.65 %/V of VDD, T63 = 1.145 V, u = 5.13
+    mV at tt. Residual, bench/psrr.sp: dtrim_vdd_uv_v_0/63 = -18/+17 (tt), +13/-15 (ss_cold),
+    -54/+53 uV/V (ff_hot), inside the 100 uV/V budget at every corner. RX's long pieces have no
+    heads' share, but RX carries 2.3 % of T63's conductance, so the different TC moves the span
+    under 0.05 % over -40..125 C (the bench/drift.sp figures below).
+    Left: DC PSRR (3.0 to 3.6 V, the worst of codes 0, 32 and 63) 80.30 dB tt, 80.40 ss_cold,
+    78.33 ff_hot (code 0). The op-amp's own offset moves about -67 uV/V at ff_hot (code 32 alone:
+    83.6 dB), and the trim's residual adds -54 uV/V at code 0; no single RX serves both ss_cold
+    (code 63, 0.4 dB margin, under-compensated) and ff_hot (code 0, over-compensated). The
+    op-amp's own supply rejection (the main tail's CLM, XMTAIL in wz_opamp_core, not in this
+    branch's files) is the lever: a main tail whose current does not follow VDD would take both
+    the own offset's share and the need for RX away.
+
+The span's units: 9 uA from VCM doubled the settling
+    Symptom: with units of l 8 um (RB 108 units, 9 uA from VCM) bench/dac.sp gave settle_ns
+    238.8 at ss_cold (the old divider: 93 to 109 ns).
+    Cause: T0 sits at the end of a 108-unit RB chain whose own capacitance makes it a
+    distributed RC line; the fold's charge kicked T0 by 66 mV, which decayed with tau about 44 ns.
+    Fix: units of l 4 um (2 squares); settle_ns 141 at ss_cold with attempt 1's divider.
+
+The psrr bench's operating points fell back to the transient op (D25)
+    Symptom: the first bench/psrr.sp (alterparam and reset per code and supply, .nodeset on the
+    up-shifters' latches and the bias) fell back to "Transient op started" 6 times at tt, and
+    code 32 read as code 63 (vos 13.86 mV at both) where a fallback left the latches wrong.
+    Cause: the follower with the DAC and seven up-shifters from scratch: with the latch nodes
+    alone set, dynamic and true gmin stepping failed and source stepping sometimes failed too.
+    Setting every node from a converged solution (450 .nodeset lines) converged directly; setting
+    the up-shifters' inner nodes (the lv inverters' outputs and the power-up MIMs' inner nodes)
+    from the code helped, but some codes still needed source stepping, and one in a few still
+    fell back.
+    Fix: the DC figures come from one DC sweep of a control voltage SW that walks every supply,
+    VCM and code line (tables of SW in B-sources, the code lines at b x V(VDDL)) from all zero
+    through 34 states, so every point continues from the one before: no operating point from
+    scratch. The AC points (codes 0, 32, 63) still start from scratch, with the up-shifters'
+    inner nodes set from the code: no fallback at tt, ss_cold or ff_hot (logs of psrr_tt4,
+    psrr_ss4, psrr_ff4 hold no "Transient op"). bench/drift.sp reaches each point the same way
+    (a sweep of SW from 0, nested in the temperature sweep).
+
+A search loop that repeated its decisions (drift bench)
+    Symptom: the first bench/drift.sp printed the same V(OUT) - V(VCM) for the decisions at
+    codes 16, 24, 28 and 30, and no "Reset re-loads circuit" before every second decision.
+    Cause: the loop read its trial bits from a vector while the current plot was the last DC
+    sweep's; the alterparam values did not change between some decisions, so no new circuit was
+    loaded. Fix: the code is one scalar, its bits are computed from it in each pass, and the pass
+    returns to the constants plot (setplot const) before the next alterparam and reset. The
+    decisions then ran 32, 16, 24, 28, 30, 31 at tt with V(OUT) - V(VCM) = +2.1, -368, -183,
+    -90, -44, -21 mV: code 31.
+
+The dac bench's time at ss_cold (D27)
+    Symptom: 8 minutes of gmin stepping for its 66 operating points at ss_cold (CI of 8a1f4bf).
+    Fix: each operating point is given the up-shifters' states of its own code (.nodeset from
+    parameters, alterparam and reset per code). With the states of code 0 for every op: 119 s
+    at ss_cold (every op still took dynamic gmin stepping); the final times per corner are in
+    the table below.

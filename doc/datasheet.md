@@ -230,6 +230,38 @@ capacitance (signoff/wz_opamp_core.toml, in run A's CI job). Top to bottom: the 
 VDD well, the input quad A1 B1 B2 A2 (common centroid) between dummies, the trim and half-step
 devices, the two degeneration strings of rppd.
 
+## Trim against supply, VCM and temperature; supply rejection and drift
+
+Runs S (branch i13-span, commit 9ce7ba4's circuit): `signoff sim signoff/weld_zero.toml psrr
+--corner C --samples 0` and the same for `drift`, at tt, ss_cold and ff_hot, nominal (no
+mismatch). Core extracted; the DAC, up-shifters, bias and switches schematic. These figures
+replace the rows "DAC span" and "DAC current" of the table above (run A, the old divider off
+VDD): the span now hangs from VCM (wz_fars_dac: RT 30 units from VCM to REFT, the string, RB 80
+units to VSS, and RX 682 kOhm from VDD to REFT, which adds +1.65 % of span per volt to cancel
+the op-amp's own Gm_trim/gm_in falling with VDD).
+
+The trim's sensitivity (bench/psrr.sp: the follower's offset vos(n) = V(OUT) - V(INP) at codes
+0, 31, 32 and 63 from one DC sweep that walks the supplies; trim(n) = vos(n) - (vos(31) +
+vos(32))/2):
+
+| figure | tt | ss_cold | ff_hot | budget | what it shows |
+|---|---|---|---|---|---|
+| trim at code 0 against VDD, 3.0 to 3.6 V | -18 | +13 | -54 | 100 uV/V | the full trim (-14 mV) moves under 0.4 % per volt of VDD: a code taken at power-up at 3.0 V still holds at 3.6 V (it moved 4.3 mV/V, 30 % per volt, with the divider off VDD) |
+| trim at code 63 against VDD | +17 | -15 | +53 | 100 uV/V | the same at +14 mV, with the opposite sign: the residual is a gain error of the trim, not an offset |
+| vos against VCM, code 0 / 32 / 63 | -9.64 / +0.15 / +9.64 | -9.62 / +0.15 / +9.62 | -9.72 / +0.16 / +9.73 | - (uV per mV) | the trim scales with V(VCM): a 1 % error of the reference at power-up is absorbed by the search, but a 1 % drift of VCM after it moves a full trim by 0.14 mV |
+
+Supply rejection of the trimmed follower, input-referred (bench/psrr.sp; DC from operating
+points at both ends of each supply's range, so it holds the trim's own shift; AC 1 V on one
+supply at a time at the corner's supplies):
+
+| figure | tt | ss_cold | ff_hot | row | what it shows |
+|---|---|---|---|---|---|
+| PSRR DC, VDD, code 0 / 32 / 63 | 80.3 / 82.1 / 84.2 | 83.4 / 81.8 / 80.4 | 78.3 / 83.6 / 97.2 | dB | the op-amp's own offset moves 66 to 81 uV/V with VDD (code 32); the trim's residual adds to it at one end code and takes from it at the other |
+| PSRR DC, worst code and supply (psrr_dc_db) | 80.30 | 80.40 | **78.33** | at least 80 (psrr_dc): **missed at ff_hot** | at ff_hot code 0 the over-compensated trim and the op-amp's own -67 uV/V add up; no single RX serves ss_cold and ff_hot both (doc/design_notes.rst) |
+| PSRR DC, VDDL, every code | > 160 | > 160 | > 160 | dB | VDDL reaches the analog side only through the up-shifters' rails: no change under the bench's 1 nV floor |
+| PSRR 1 kHz, worst code and supply / code 32 | 80.0 / 82.9 | 82.1 / 83.7 | 80.7 / 81.8 | dB | below the dominant pole the rejection is the DC one |
+| PSRR 100 kHz, worst code and supply / code 32 | 74.6 / 80.4 | 71.5 / 79.9 | 77.8 / 80.5 | dB | the end codes lose 3 to 8 dB against code 32 at 100 kHz, where the trim pair's supply coupling no longer cancels as at DC (not traced further here) |
+
 ## DAC linearity
 
 Run D (`make dac-linearity`, 2026-12-23, 17.9 minutes at two runs at a time): the 64 levels
