@@ -65,160 +65,53 @@
 .subckt wz_fars_dac VDD VSS VCM S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
 + OUTP OUTM HP HM
 
-* ---- divider: RB = 80 units from VSS to T0 (REFB) ----
-XRB1 VSS RB1 VSS rppd w=2u l=4u b=0
-XRB2 RB1 RB2 VSS rppd w=2u l=4u b=0
-XRB3 RB2 RB3 VSS rppd w=2u l=4u b=0
-XRB4 RB3 RB4 VSS rppd w=2u l=4u b=0
-XRB5 RB4 RB5 VSS rppd w=2u l=4u b=0
-XRB6 RB5 RB6 VSS rppd w=2u l=4u b=0
-XRB7 RB6 RB7 VSS rppd w=2u l=4u b=0
-XRB8 RB7 RB8 VSS rppd w=2u l=4u b=0
-XRB9 RB8 RB9 VSS rppd w=2u l=4u b=0
-XRB10 RB9 RB10 VSS rppd w=2u l=4u b=0
-XRB11 RB10 RB11 VSS rppd w=2u l=4u b=0
-XRB12 RB11 RB12 VSS rppd w=2u l=4u b=0
-XRB13 RB12 RB13 VSS rppd w=2u l=4u b=0
-XRB14 RB13 RB14 VSS rppd w=2u l=4u b=0
-XRB15 RB14 RB15 VSS rppd w=2u l=4u b=0
-XRB16 RB15 RB16 VSS rppd w=2u l=4u b=0
-XRB17 RB16 RB17 VSS rppd w=2u l=4u b=0
-XRB18 RB17 RB18 VSS rppd w=2u l=4u b=0
-XRB19 RB18 RB19 VSS rppd w=2u l=4u b=0
-XRB20 RB19 RB20 VSS rppd w=2u l=4u b=0
-XRB21 RB20 RB21 VSS rppd w=2u l=4u b=0
-XRB22 RB21 RB22 VSS rppd w=2u l=4u b=0
-XRB23 RB22 RB23 VSS rppd w=2u l=4u b=0
-XRB24 RB23 RB24 VSS rppd w=2u l=4u b=0
-XRB25 RB24 RB25 VSS rppd w=2u l=4u b=0
-XRB26 RB25 RB26 VSS rppd w=2u l=4u b=0
-XRB27 RB26 RB27 VSS rppd w=2u l=4u b=0
-XRB28 RB27 RB28 VSS rppd w=2u l=4u b=0
-XRB29 RB28 RB29 VSS rppd w=2u l=4u b=0
-XRB30 RB29 RB30 VSS rppd w=2u l=4u b=0
-XRB31 RB30 RB31 VSS rppd w=2u l=4u b=0
-XRB32 RB31 RB32 VSS rppd w=2u l=4u b=0
-XRB33 RB32 RB33 VSS rppd w=2u l=4u b=0
-XRB34 RB33 RB34 VSS rppd w=2u l=4u b=0
-XRB35 RB34 RB35 VSS rppd w=2u l=4u b=0
-XRB36 RB35 RB36 VSS rppd w=2u l=4u b=0
-XRB37 RB36 RB37 VSS rppd w=2u l=4u b=0
-XRB38 RB37 RB38 VSS rppd w=2u l=4u b=0
-XRB39 RB38 RB39 VSS rppd w=2u l=4u b=0
-XRB40 RB39 RB40 VSS rppd w=2u l=4u b=0
-XRB41 RB40 RB41 VSS rppd w=2u l=4u b=0
-XRB42 RB41 RB42 VSS rppd w=2u l=4u b=0
-XRB43 RB42 RB43 VSS rppd w=2u l=4u b=0
-XRB44 RB43 RB44 VSS rppd w=2u l=4u b=0
-XRB45 RB44 RB45 VSS rppd w=2u l=4u b=0
-XRB46 RB45 RB46 VSS rppd w=2u l=4u b=0
-XRB47 RB46 RB47 VSS rppd w=2u l=4u b=0
-XRB48 RB47 RB48 VSS rppd w=2u l=4u b=0
-XRB49 RB48 RB49 VSS rppd w=2u l=4u b=0
-XRB50 RB49 RB50 VSS rppd w=2u l=4u b=0
-XRB51 RB50 RB51 VSS rppd w=2u l=4u b=0
-XRB52 RB51 RB52 VSS rppd w=2u l=4u b=0
-XRB53 RB52 RB53 VSS rppd w=2u l=4u b=0
-XRB54 RB53 RB54 VSS rppd w=2u l=4u b=0
-XRB55 RB54 RB55 VSS rppd w=2u l=4u b=0
-XRB56 RB55 RB56 VSS rppd w=2u l=4u b=0
-XRB57 RB56 RB57 VSS rppd w=2u l=4u b=0
-XRB58 RB57 RB58 VSS rppd w=2u l=4u b=0
-XRB59 RB58 RB59 VSS rppd w=2u l=4u b=0
-XRB60 RB59 RB60 VSS rppd w=2u l=4u b=0
-XRB61 RB60 RB61 VSS rppd w=2u l=4u b=0
-XRB62 RB61 RB62 VSS rppd w=2u l=4u b=0
-XRB63 RB62 RB63 VSS rppd w=2u l=4u b=0
-XRB64 RB63 RB64 VSS rppd w=2u l=4u b=0
-XRB65 RB64 RB65 VSS rppd w=2u l=4u b=0
-XRB66 RB65 RB66 VSS rppd w=2u l=4u b=0
-XRB67 RB66 RB67 VSS rppd w=2u l=4u b=0
-XRB68 RB67 RB68 VSS rppd w=2u l=4u b=0
-XRB69 RB68 RB69 VSS rppd w=2u l=4u b=0
-XRB70 RB69 RB70 VSS rppd w=2u l=4u b=0
-XRB71 RB70 RB71 VSS rppd w=2u l=4u b=0
-XRB72 RB71 RB72 VSS rppd w=2u l=4u b=0
-XRB73 RB72 RB73 VSS rppd w=2u l=4u b=0
-XRB74 RB73 RB74 VSS rppd w=2u l=4u b=0
-XRB75 RB74 RB75 VSS rppd w=2u l=4u b=0
-XRB76 RB75 RB76 VSS rppd w=2u l=4u b=0
-XRB77 RB76 RB77 VSS rppd w=2u l=4u b=0
-XRB78 RB77 RB78 VSS rppd w=2u l=4u b=0
-XRB79 RB78 RB79 VSS rppd w=2u l=4u b=0
-XRB80 RB79 T0 VSS rppd w=2u l=4u b=0
-* ---- top: RT = 30 units from the VCM pin to T63 (REFT); RX from VDD to T63, four long pieces
-*      of w 1 um (about 170 kOhm each, 682 kOhm = 1228 units): +1.65 % of the span per volt of
-*      VDD, the trim pair's Gm/gm_in moving -1.44 .. -1.86 %/V the other way (see the header) ----
-XRT1 VCM RT1 VSS rppd w=2u l=4u b=0
-XRT2 RT1 RT2 VSS rppd w=2u l=4u b=0
-XRT3 RT2 RT3 VSS rppd w=2u l=4u b=0
-XRT4 RT3 RT4 VSS rppd w=2u l=4u b=0
-XRT5 RT4 RT5 VSS rppd w=2u l=4u b=0
-XRT6 RT5 RT6 VSS rppd w=2u l=4u b=0
-XRT7 RT6 RT7 VSS rppd w=2u l=4u b=0
-XRT8 RT7 RT8 VSS rppd w=2u l=4u b=0
-XRT9 RT8 RT9 VSS rppd w=2u l=4u b=0
-XRT10 RT9 RT10 VSS rppd w=2u l=4u b=0
-XRT11 RT10 RT11 VSS rppd w=2u l=4u b=0
-XRT12 RT11 RT12 VSS rppd w=2u l=4u b=0
-XRT13 RT12 RT13 VSS rppd w=2u l=4u b=0
-XRT14 RT13 RT14 VSS rppd w=2u l=4u b=0
-XRT15 RT14 RT15 VSS rppd w=2u l=4u b=0
-XRT16 RT15 RT16 VSS rppd w=2u l=4u b=0
-XRT17 RT16 RT17 VSS rppd w=2u l=4u b=0
-XRT18 RT17 RT18 VSS rppd w=2u l=4u b=0
-XRT19 RT18 RT19 VSS rppd w=2u l=4u b=0
-XRT20 RT19 RT20 VSS rppd w=2u l=4u b=0
-XRT21 RT20 RT21 VSS rppd w=2u l=4u b=0
-XRT22 RT21 RT22 VSS rppd w=2u l=4u b=0
-XRT23 RT22 RT23 VSS rppd w=2u l=4u b=0
-XRT24 RT23 RT24 VSS rppd w=2u l=4u b=0
-XRT25 RT24 RT25 VSS rppd w=2u l=4u b=0
-XRT26 RT25 RT26 VSS rppd w=2u l=4u b=0
-XRT27 RT26 RT27 VSS rppd w=2u l=4u b=0
-XRT28 RT27 RT28 VSS rppd w=2u l=4u b=0
-XRT29 RT28 RT29 VSS rppd w=2u l=4u b=0
-XRT30 RT29 T63 VSS rppd w=2u l=4u b=0
-XRX1 VDD RX1 VSS rppd w=1u l=657u b=0
-XRX2 RX1 RX2 VSS rppd w=1u l=657u b=0
-XRX3 RX2 RX3 VSS rppd w=1u l=657u b=0
-XRX4 RX3 T63 VSS rppd w=1u l=657u b=0
+* ---- divider: RB = two long pieces (w 1 um, l 110.4 um, about 28.7 kOhm each) from VSS to T0 ----
+XRB1 VSS RB1 VSS rppd w=1u l=110.4u b=0
+XRB2 RB1 T0 VSS rppd w=1u l=110.4u b=0
+* ---- top: RT one long piece (w 1 um, l 82.7 um, about 21.5 kOhm) from the VCM pin to T63 (REFT);
+*      RX from VDD to T63, four long pieces (w 1 um, about 220 kOhm each, 880 kOhm): +1.65 % of the
+*      span per volt of VDD, the trim pair's Gm/gm_in moving -1.44 .. -1.86 %/V the other way ----
+XRT1 VCM T63 VSS rppd w=1u l=82.7u b=0
+XRX1 VDD RX1 VSS rppd w=1u l=848.4u b=0
+XRX2 RX1 RX2 VSS rppd w=1u l=848.4u b=0
+XRX3 RX2 RX3 VSS rppd w=1u l=848.4u b=0
+XRX4 RX3 T63 VSS rppd w=1u l=848.4u b=0
 
 * ---- string: 2u steps T0..T32 (even taps), the u step T32-T33, 2u steps T33..T63 ----
-XS0 T0 T2 VSS rppd w=2u l=4u b=0
-XS2 T2 T4 VSS rppd w=2u l=4u b=0
-XS4 T4 T6 VSS rppd w=2u l=4u b=0
-XS6 T6 T8 VSS rppd w=2u l=4u b=0
-XS8 T8 T10 VSS rppd w=2u l=4u b=0
-XS10 T10 T12 VSS rppd w=2u l=4u b=0
-XS12 T12 T14 VSS rppd w=2u l=4u b=0
-XS14 T14 T16 VSS rppd w=2u l=4u b=0
-XS16 T16 T18 VSS rppd w=2u l=4u b=0
-XS18 T18 T20 VSS rppd w=2u l=4u b=0
-XS20 T20 T22 VSS rppd w=2u l=4u b=0
-XS22 T22 T24 VSS rppd w=2u l=4u b=0
-XS24 T24 T26 VSS rppd w=2u l=4u b=0
-XS26 T26 T28 VSS rppd w=2u l=4u b=0
-XS28 T28 T30 VSS rppd w=2u l=4u b=0
-XS30 T30 T32 VSS rppd w=2u l=4u b=0
+XS0 T0 T2 VSS rppd w=1u l=2.5u b=0
+XS2 T2 T4 VSS rppd w=1u l=2.5u b=0
+XS4 T4 T6 VSS rppd w=1u l=2.5u b=0
+XS6 T6 T8 VSS rppd w=1u l=2.5u b=0
+XS8 T8 T10 VSS rppd w=1u l=2.5u b=0
+XS10 T10 T12 VSS rppd w=1u l=2.5u b=0
+XS12 T12 T14 VSS rppd w=1u l=2.5u b=0
+XS14 T14 T16 VSS rppd w=1u l=2.5u b=0
+XS16 T16 T18 VSS rppd w=1u l=2.5u b=0
+XS18 T18 T20 VSS rppd w=1u l=2.5u b=0
+XS20 T20 T22 VSS rppd w=1u l=2.5u b=0
+XS22 T22 T24 VSS rppd w=1u l=2.5u b=0
+XS24 T24 T26 VSS rppd w=1u l=2.5u b=0
+XS26 T26 T28 VSS rppd w=1u l=2.5u b=0
+XS28 T28 T30 VSS rppd w=1u l=2.5u b=0
+XS30 T30 T32 VSS rppd w=1u l=2.5u b=0
 * the u step: two 2u resistors in parallel
-XS32a T32 T33 VSS rppd w=2u l=4u b=0
-XS32b T32 T33 VSS rppd w=2u l=4u b=0
-XS33 T33 T35 VSS rppd w=2u l=4u b=0
-XS35 T35 T37 VSS rppd w=2u l=4u b=0
-XS37 T37 T39 VSS rppd w=2u l=4u b=0
-XS39 T39 T41 VSS rppd w=2u l=4u b=0
-XS41 T41 T43 VSS rppd w=2u l=4u b=0
-XS43 T43 T45 VSS rppd w=2u l=4u b=0
-XS45 T45 T47 VSS rppd w=2u l=4u b=0
-XS47 T47 T49 VSS rppd w=2u l=4u b=0
-XS49 T49 T51 VSS rppd w=2u l=4u b=0
-XS51 T51 T53 VSS rppd w=2u l=4u b=0
-XS53 T53 T55 VSS rppd w=2u l=4u b=0
-XS55 T55 T57 VSS rppd w=2u l=4u b=0
-XS57 T57 T59 VSS rppd w=2u l=4u b=0
-XS59 T59 T61 VSS rppd w=2u l=4u b=0
-XS61 T61 T63 VSS rppd w=2u l=4u b=0
+XS32a T32 T33 VSS rppd w=1u l=2.5u b=0
+XS32b T32 T33 VSS rppd w=1u l=2.5u b=0
+XS33 T33 T35 VSS rppd w=1u l=2.5u b=0
+XS35 T35 T37 VSS rppd w=1u l=2.5u b=0
+XS37 T37 T39 VSS rppd w=1u l=2.5u b=0
+XS39 T39 T41 VSS rppd w=1u l=2.5u b=0
+XS41 T41 T43 VSS rppd w=1u l=2.5u b=0
+XS43 T43 T45 VSS rppd w=1u l=2.5u b=0
+XS45 T45 T47 VSS rppd w=1u l=2.5u b=0
+XS47 T47 T49 VSS rppd w=1u l=2.5u b=0
+XS49 T49 T51 VSS rppd w=1u l=2.5u b=0
+XS51 T51 T53 VSS rppd w=1u l=2.5u b=0
+XS53 T53 T55 VSS rppd w=1u l=2.5u b=0
+XS55 T55 T57 VSS rppd w=1u l=2.5u b=0
+XS57 T57 T59 VSS rppd w=1u l=2.5u b=0
+XS59 T59 T61 VSS rppd w=1u l=2.5u b=0
+XS61 T61 T63 VSS rppd w=1u l=2.5u b=0
 
 * ---- odd tree, 16:1 on K4..K1: U = T(33 + 2j), j = k[4:1] ----
 * level K1: O1_m = K1 ? T(35+4m) : T(33+4m)
