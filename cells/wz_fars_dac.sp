@@ -3,7 +3,7 @@
 * Ports: VDD VSS VCM S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM
 * All control inputs are at VDD level (from wz_upshift); OUTP/OUTM go to the trim pair's gates
 * (TRP/TRM), HP/HM to the half-step pair's gates: MOS gates only, no DC current.
-* VCM is the product's 1.4 V reference pin: the string hangs from it (about 15 uA DC out of the
+* VCM is the product's 1.4 V reference pin: the string hangs from it (about 12 uA DC out of the
 * pin at tt, README pin table); VDD feeds the TGs' bulks and the small RX term below.
 *
 * Decode (doc/interfaces.rst): code b[5:0], S = b5, K_i = b_i XNOR b5 (made in the logic).
@@ -15,30 +15,33 @@
 *
 * The span (D30): the input-referred trim is Vd x Gm_trim/gm_in. Before, REFT and REFB divided
 * VDD, so the trim moved 4.3 mV per volt of VDD at codes 0 and 63. Now the string hangs from the
-* VCM pin: RT (30 units) from VCM to REFT = T63, the string T63..T0, RB (80 units) to VSS, every
-* piece the same rppd unit (w 2 um, l 4 um, about 555 Ohm at tt: 2 squares plus two heads), so
-* neither the sheet corner nor temperature moves the ratio (the heads, tc1rc -950 ppm/K against
-* the sheet's +170 ppm/K, are the same share of every piece; an RB of long pieces beside a string
-* of short ones moved the span about 0.9 % over -40..125 C from the heads alone).
-* With Vd from VCM alone (RT = 0, RB 108 units) the trim still moved 232 uV/V at tt (-1.66 %/V;
-* 259 uV/V ss_cold, 203 ff_hot; bench/psrr.sp dtrim_vdd_uv_v_0/63) with Vd flat to 10 ppm/V:
-* the op-amp's own ratio Gm_trim/gm_in falls with VDD, because the main tail's current (XMTAIL,
-* VSD = VDD - 2.19 V) rises by channel-length modulation and gm_in with it, while the
-* degenerated trim pair's Gm barely moves. RX cancels it: four long rppd pieces from VDD to T63
-* (682 kOhm, 1228 units' worth) add +1.65 % of the span per volt of VDD:
-*   T63 = (VCM/RT + VDD/RX) / (1/RT + 1/RX + 1/(string + RB))
-* 1.145 V at tt, 3.3 V, VCM 1.4 V; span = T63 x 31.5/111.5 = 323 mV, u = 5.13 mV; REFB 0.821 V.
-* Residual, bench/psrr.sp: -18/+17 uV/V at codes 0/63 (tt), +13/-15 (ss_cold), -54/+53 (ff_hot),
-* against 100 uV/V. RX's pieces are long (no heads' share) but RX carries only 2.3 % of T63's
-* conductance, so its different TC moves the span under 0.05 % over -40..125 C.
-* Currents: about 15 uA out of VCM at tt, changing -1.1 uA per volt of VDD (the bench's 1 kOhm
-* turns that into 1.1 mV/V at the pin, 0.1 %/V of the span, inside the residual above), and
-* 3.2 uA from VDD through RX. The span follows VCM: about 10 uV of input-referred trim per mV of
-* VCM at the end codes (bench/psrr.sp dvos_vcm_uv_mv_0/63).
+* VCM pin: RT from VCM to REFT = T63, the string T63..T0, RB to VSS, all rppd.
+*   T63 = (VCM/RT + VDD/RX) / (1/RT + 1/RX + 1/(S + RB)),   span = T63 x S/(S + RB)
+* S = 31.5 string units (22.6 kOhm), RB 57.4 kOhm, RT 21.5 kOhm, RX 880 kOhm: T63 = 1.145 V at
+* tt, 3.3 V, VCM 1.4 V; span 323 mV, u = 5.13 mV; REFB 0.82 V.
+* Three things move the trim besides VCM, and each is cancelled here (doc/design_notes.rst):
+* - VDD, through the op-amp: Gm_trim/gm_in falls 1.44..1.86 %/V (ff_hot..ss_cold), because the
+*   main tail's current (XMTAIL, VSD = VDD - 2.19 V) rises with VDD by channel-length modulation
+*   and gm_in with it, while the degenerated trim pair's Gm barely moves. RX adds the span
+*   +1.65 %/V of VDD. With Vd from VCM alone the trim moved 232 uV/V at tt; with RX, -18/+17
+*   uV/V at codes 0/63 (bench/psrr.sp; ss_cold and ff_hot in the datasheet). RT and RX are both
+*   long pieces, so their ratio, and the compensation, holds over temperature.
+* - Temperature, through the op-amp: Gm_trim/gm_in rises about 80 ppm/K (the full trim grew
+*   194 uV from -40 to 125 C at tt with a span of equal units). The span takes the opposite TC
+*   from the rppd heads (tc1rc -950 ppm/K against the sheet's +170 ppm/K): the string's units
+*   (w 1 um, l 2.5 um, about 720 Ohm) are 10 % heads, so about +61 ppm/K, while RB, RT and RX
+*   are long pieces (heads under 0.3 %, +170 ppm/K), so S/(S + RB) falls about 79 ppm/K. The
+*   full trim then moves 8 uV over -40..125 C at tt (bench/drift.sp trim_move_mv_0/63).
+* - The sheet corner: S and RB share the sheet, and the heads' share shifts the ratio by under
+*   1 % between the bcs and wcs sheets (the trim bench's range at each corner).
+* Currents: about 12 uA out of VCM at tt (the string's 14 uA less RX's 2.4 uA from VDD), changing
+* -1.1 uA per volt of VDD (the benches' 1 kOhm turns that into 1.1 mV/V at the pin, inside the
+* residual above). The span follows VCM: about 10 uV of input-referred trim per mV of VCM at the
+* end codes (bench/psrr.sp dvos_vcm_uv_mv_0/63).
 *
 * String: only the taps that a tree reads exist (T0, T2 .. T32, T33, T35 .. T63); the merged
-* 2u steps are one unit each, and the single u step T32-T33 is two units in parallel, so u is
-* exactly half of 2u (heads included) and tracks it over temperature. Mismatch of a step never
+* 2u steps are one unit each (w 1 um, l 2.5 um), and the single u step T32-T33 is two units in
+* parallel, so u is exactly half of 2u (heads included) and tracks it over temperature. Mismatch of a step never
 * reverses the output: each code step moves one tap by one positive resistor.
 * Taps' common mode 0.98 V (0.82..1.15 V): the trim and half-step pairs' gates sit 0.42 V lower
 * than with the old 1.40 V centre, which only widens their tails' headroom (VSD of the tail
@@ -52,10 +55,10 @@
 * One TG measures 2.1 kOhm at 1.08 V (2.2 tt, 2.6 ff_hot) and less below it, where the NMOS
 * gains more than the PMOS loses (a scratch op of one TG with 1 mV across it, ss, -40 C, 3.0 V).
 * A path is at most 6 TGs (even tree 5, fold 1); the string's Thevenin resistance is at most
-* 13 kOhm (T0: 31.5 units and RT above, 80 below), a third of the old divider's 43 kOhm, so the
-* outputs settle into 0.6 pF to 0.1 u within 141 ns at ss_cold after a full-scale code step
-* (bench/dac.sp; 93..109 ns before, and 240 ns with units of l 8 um, whose long RB is a slower
-* distributed RC line on T0: doc/design_notes.rst), far inside a decision's 10 us. Thermal noise
+* 20 kOhm (T0: S and RT above, RB below), half the old divider's 43 kOhm, so the outputs settle
+* into 0.6 pF to 0.1 u within a few hundred ns after a full-scale code step (bench/dac.sp,
+* settle_ns; 93..109 ns with the old divider; a distributed RB of many short units was the slow
+* part in one attempt: doc/design_notes.rst), far inside a decision's 10 us. Thermal noise
 * of the path,
 * under 22 nV/rtHz per output, reaches the input multiplied by the trim ratio 0.0444: about
 * 1.5 nV/rtHz input-referred for the two at code 0, less at code 32. W 1 um keeps the injected
