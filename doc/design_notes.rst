@@ -1014,9 +1014,7 @@ The trim moved 4.3 mV per volt of VDD at codes 0 and 63 (D30)
     Attempt 2, kept: RT (30 units) from VCM to REFT = T63 and RX (682 kOhm, four long rppd
     pieces) from VDD to T63, RB 80 units: the span gets +1.65 %/V of VDD, T63 = 1.145 V, u = 5.13
     mV at tt. Residual, bench/psrr.sp: dtrim_vdd_uv_v_0/63 = -18/+17 (tt), +13/-15 (ss_cold),
-    -54/+53 uV/V (ff_hot), inside the 100 uV/V budget at every corner. RX's long pieces have no
-    heads' share, but RX carries 2.3 % of T63's conductance, so the different TC moves the span
-    under 0.05 % over -40..125 C (the bench/drift.sp figures below).
+    -54/+53 uV/V (ff_hot), inside the 100 uV/V budget at every corner.
     Left: DC PSRR (3.0 to 3.6 V, the worst of codes 0, 32 and 63) 80.30 dB tt, 80.40 ss_cold,
     78.33 ff_hot (code 0). The op-amp's own offset moves about -67 uV/V at ff_hot (code 32 alone:
     83.6 dB), and the trim's residual adds -54 uV/V at code 0; no single RX serves both ss_cold
@@ -1025,12 +1023,28 @@ The trim moved 4.3 mV per volt of VDD at codes 0 and 63 (D30)
     branch's files) is the lever: a main tail whose current does not follow VDD would take both
     the own offset's share and the need for RX away.
 
+The trim moved 0.19 mV over -40..125 C at the end codes (D30)
+    Symptom: with attempt 2's divider (every piece but RX the same unit, so a span flat in
+    temperature) bench/drift.sp at tt gave trim_move_mv_0/63 = 0.194/0.195 mV (budget 0.17) and
+    drift_uv_c_0/63 = 1.18 uV/C; the full trim grew from 14.24 to 14.43 mV (half-range) between
+    -40 and 125 C, +82 ppm/K.
+    Cause: Gm_trim/gm_in itself rises with temperature (Gm = 1/(RD/2 + 1/gm_t) leans on the
+    trim devices' gm_t, about 10 % of it, and gm_in on the bias's constant-gm loop).
+    Fix: the span takes the opposite TC from rppd's heads (tc1rc -950 ppm/K against the sheet's
+    +170 ppm/K): the string's units became w 1 um, l 2.5 um (heads 10 %, about +61 ppm/K),
+    RB (two pieces), RT (one) and RX (four) long pieces (+170 ppm/K), so S/(S + RB) falls about
+    79 ppm/K. Result, bench/drift.sp at tt: trim_move_mv_0/63 = 0.0084/0.0088 mV, drift_uv_c_0/63
+    = 0.045/0.059 uV/C; bench/psrr.sp at tt: dtrim_vdd_uv_v_0/63 = -14.5/+13.4 uV/V, psrr_dc_db
+    80.64 (RT and RX both long, so the VDD term keeps its TC). ss_cold and ff_hot: the datasheet's
+    section, runs g_*.
+
 The span's units: 9 uA from VCM doubled the settling
     Symptom: with units of l 8 um (RB 108 units, 9 uA from VCM) bench/dac.sp gave settle_ns
     238.8 at ss_cold (the old divider: 93 to 109 ns).
     Cause: T0 sits at the end of a 108-unit RB chain whose own capacitance makes it a
     distributed RC line; the fold's charge kicked T0 by 66 mV, which decayed with tau about 44 ns.
-    Fix: units of l 4 um (2 squares); settle_ns 141 at ss_cold with attempt 1's divider.
+    Fix: units of l 4 um (2 squares); settle_ns 141 at ss_cold with attempt 1's divider. The
+    final divider (RB two long pieces) has no such line.
 
 The psrr bench's operating points fell back to the transient op (D25)
     Symptom: the first bench/psrr.sp (alterparam and reset per code and supply, .nodeset on the
@@ -1053,10 +1067,11 @@ The psrr bench's operating points fell back to the transient op (D25)
 A search loop that repeated its decisions (drift bench)
     Symptom: the first bench/drift.sp printed the same V(OUT) - V(VCM) for the decisions at
     codes 16, 24, 28 and 30, and no "Reset re-loads circuit" before every second decision.
-    Cause: the loop read its trial bits from a vector while the current plot was the last DC
-    sweep's; the alterparam values did not change between some decisions, so no new circuit was
-    loaded. Fix: the code is one scalar, its bits are computed from it in each pass, and the pass
-    returns to the constants plot (setplot const) before the next alterparam and reset. The
+    Cause, as far as the log shows: the loop kept its trial bits in a vector and changed it while
+    the current plot was the last DC sweep's; at those decisions the alterparam values were the
+    previous ones, and no new circuit was loaded. Fix: the code is one scalar, its bits are
+    computed from it in each pass, and the pass returns to the constants plot (setplot const)
+    before the next alterparam and reset. The
     decisions then ran 32, 16, 24, 28, 30, 31 at tt with V(OUT) - V(VCM) = +2.1, -368, -183,
     -90, -44, -21 mV: code 31.
 
@@ -1064,5 +1079,62 @@ The dac bench's time at ss_cold (D27)
     Symptom: 8 minutes of gmin stepping for its 66 operating points at ss_cold (CI of 8a1f4bf).
     Fix: each operating point is given the up-shifters' states of its own code (.nodeset from
     parameters, alterparam and reset per code). With the states of code 0 for every op: 119 s
-    at ss_cold (every op still took dynamic gmin stepping); the final times per corner are in
-    the table below.
+    at ss_cold; with each code's own states 107 / 135 / 119 s at tt / ss_cold / ff_hot. Every op
+    still starts with dynamic gmin stepping (which completes; no true gmin or source stepping,
+    no transient op), so the nodesets alone do not make it converge directly; a DC sweep
+    through the 64 codes as in bench/psrr.sp is the next lever, not tried.
+
+The DAC's two planted faults on the new divider
+    tests/faults/dac_trees_swapped.patch is the same slip (the odd and even trees swapped at
+    their outputs), regenerated against the new file. tests/faults/dac_divider_short.patch
+    was "two of the four units of RB and RT" on the old divider off VDD, which no longer exists;
+    it is now both RB pieces typed with l = 11.04 um instead of 110.4 um (the decimal point one
+    place off, copied to the second line), which doubles u: the same kind of slip (the string
+    takes too large a share), caught by the same row (model_offset_3sigma_blocks), with
+    trim_range, trim_monotonic and dac_monotonic still met. Runs in copies made by
+    scripts/case_copy.sh, figures in the table below.
+
+DC PSRR at least 80 dB at every code (the project's row psrr_dc): three attempts, unmet at ff_hot
+    1. Span from VCM alone: psrr_dc_db 70.1 / 69.4 / 71.4 dB (tt / ss_cold / ff_hot), code 63.
+    2. RX from VDD cancelling the trim ratio's VDD slope: 80.30 / 80.40 / 78.33 dB.
+    3. With the string's TC from the heads (the final circuit): 80.64 / 80.12 / 78.61 dB.
+    The worst is ff_hot, code 0: the op-amp's own offset moves about -66 uV/V (code 32: 83.6 dB)
+    and the trim's residual there is -50 uV/V. A smaller RX would help ff_hot and hurt ss_cold
+    (code 63, 0.1 dB of margin), so no divider serves both. The lever is the op-amp: its main
+    tail's current follows VDD (XMTAIL, L 4 um, VSD = VDD - 2.19 V); a cascoded or longer main
+    tail would lower the own offset's slope and the trim ratio's together (then RX shrinks).
+    wz_opamp_core is not in this branch's files: pending row weld_zero:spec:psrr_dc.
+
+The drift bench's CAL point differs from the cal bench's (open)
+    Symptom: at tt bench/drift.sp's first decision (code 32 in CAL) reads V(OUT) - V(VCM) =
+    +2.1 mV, a CAL-mode offset of +0.041 mV, and the search ends at code 31; the cal bench on
+    the same circuit (``make cal``, wz_top) reads vos_before_mv = -0.105 mV at the same point
+    and ends at code 32 (+0.123 mV after trim). The follower's own offset (trim bench mid_mv,
+    -0.105 mV) agrees with the cal bench. Not found yet: the drift deck's CAL state (DC, no
+    comparator, the cal switches and DAC driven as in bench/psrr.sp) differs from the whole
+    circuit's by 0.146 mV. The drift figures (the change over temperature at a held code) do not
+    depend on which of the two codes is held; the residual offsets that the drift bench prints
+    are not the whole circuit's.
+
+Runs of this branch, final circuit (commit ffaa630 or the same netlist in d12b57d), minutes of one
+core, nominal, ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0`` (two runs at a
+time on a shared 8-core machine, load about 5):
+
+=============  ======================================  ========  ========  ========
+bench          rows / figures                          tt        ss_cold   ff_hot
+=============  ======================================  ========  ========  ========
+trim           trim_range 14.36 / 14.23 / 14.53 mV,    3.1       5.1       3.5
+               monotonic 1
+dac            dac_monotonic 1, span 321/319/322 mV    1.8       2.3       2.0
+psrr           psrr_dc 80.64 / 80.12 / 78.61 dB        1.3       2.9       0.3 (*)
+drift          trim_move_mv_0 0.008/0.012/0.020        about 6   8.8       6.8
+ac             dc_gain, PM, UGB as before (the D25     1.1       1.5       0.8
+               fallback at ss_cold and ff_hot as on
+               main)
+thd            -117.7 / -117.8 / -110.2 dB             2.5       2.6       2.1
+model_blocks   offset_3sigma_mv 0.401/0.401/0.405      2.6       2.4       2.6
+cal (make cal) function_tt 0.123 mV, code 32, power    4.9       -         -
+               4.57 mW
+=============  ======================================  ========  ========  ========
+
+(*) signoff returns 1 there because the row psrr_dc is missed; the figures are all printed.

@@ -232,35 +232,64 @@ devices, the two degeneration strings of rppd.
 
 ## Trim against supply, VCM and temperature; supply rejection and drift
 
-Runs S (branch i13-span, commit 9ce7ba4's circuit): `signoff sim signoff/weld_zero.toml psrr
---corner C --samples 0` and the same for `drift`, at tt, ss_cold and ff_hot, nominal (no
-mismatch). Core extracted; the DAC, up-shifters, bias and switches schematic. These figures
-replace the rows "DAC span" and "DAC current" of the table above (run A, the old divider off
-VDD): the span now hangs from VCM (wz_fars_dac: RT 30 units from VCM to REFT, the string, RB 80
-units to VSS, and RX 682 kOhm from VDD to REFT, which adds +1.65 % of span per volt to cancel
-the op-amp's own Gm_trim/gm_in falling with VDD).
+Runs S (branch i13-span, the circuit of commit ffaa630): `signoff sim signoff/weld_zero.toml
+BENCH --corner C --samples 0` for BENCH psrr, drift, dac and trim at tt, ss_cold and ff_hot,
+nominal (no mismatch); psrr and drift at tt from the same circuit in commit d12b57d. Core
+extracted; the DAC, up-shifters, bias and switches schematic. These figures replace the rows
+"DAC span" and "DAC current" of the table above (run A, the old divider off VDD). The span now
+hangs from VCM (wz_fars_dac: RT from VCM to REFT, the string, RB to VSS), with two deliberate
+terms that cancel the op-amp's own trim ratio Gm_trim/gm_in: RX from VDD to REFT (+1.65 % of
+span per volt against the ratio's -1.4..-1.9 %/V) and the rppd heads' share in the string's
+units (-79 ppm/K against the ratio's +80 ppm/K).
+
+The DAC (bench/dac.sp, schematic):
+
+| figure | tt | ss_cold | ff_hot | what it shows |
+|---|---|---|---|---|
+| span REFT - REFB (mV) | 321.3 | 319.3 | 322.5 | the span no longer follows VDD (286.7 / 315.8 / 344.2 mV before) |
+| taps' centre (V) | 0.975 | 0.971 | 0.980 | the trim and half-step pairs' gates sit lower, which only widens their tails' headroom |
+| current out of VCM / from VDD (uA) | 11.8 / 2.5 | 11.1 / 2.0 | 12.6 / 3.1 | the VCM pin carries DC current (pin table); the old divider drew 15-22 uA from VDD |
+| settling to 0.1 u after a full-scale step (ns) | 112.5 | 126.0 | 103.2 | far inside a decision's 10 us (93-109 ns before) |
+| monotonic, half-step in CAL (u) | 1, -1.000 | 1, -1.000 | 1, -1.000 | the decode and the half-step pair are unchanged |
 
 The trim's sensitivity (bench/psrr.sp: the follower's offset vos(n) = V(OUT) - V(INP) at codes
 0, 31, 32 and 63 from one DC sweep that walks the supplies; trim(n) = vos(n) - (vos(31) +
-vos(32))/2):
+vos(32))/2; bench/drift.sp: the same over temperature):
 
 | figure | tt | ss_cold | ff_hot | budget | what it shows |
 |---|---|---|---|---|---|
-| trim at code 0 against VDD, 3.0 to 3.6 V | -18 | +13 | -54 | 100 uV/V | the full trim (-14 mV) moves under 0.4 % per volt of VDD: a code taken at power-up at 3.0 V still holds at 3.6 V (it moved 4.3 mV/V, 30 % per volt, with the divider off VDD) |
-| trim at code 63 against VDD | +17 | -15 | +53 | 100 uV/V | the same at +14 mV, with the opposite sign: the residual is a gain error of the trim, not an offset |
-| vos against VCM, code 0 / 32 / 63 | -9.64 / +0.15 / +9.64 | -9.62 / +0.15 / +9.62 | -9.72 / +0.16 / +9.73 | - (uV per mV) | the trim scales with V(VCM): a 1 % error of the reference at power-up is absorbed by the search, but a 1 % drift of VCM after it moves a full trim by 0.14 mV |
+| trim at code 0 / 63 against VDD, 3.0 to 3.6 V (uV/V) | -14 / +13 | +16 / -18 | -50 / +50 | 100 | the full trim (about 14 mV) moves under 0.4 % per volt: a code taken at power-up at 3.0 V still holds at 3.6 V (4.3 mV/V, 30 %/V, with the divider off VDD) |
+| trim at code 0 / 63 over -40..125 C, max - min (uV) | 8.4 / 8.8 | 12.1 / 11.6 | 20.4 / 21.2 | 170 | the trim itself adds at most 0.13 uV/C at full scale: what drifts is the op-amp, not its correction (194 uV before the heads' TC was used) |
+| vos against VCM, code 0 / 32 / 63 (uV per mV) | -9.7 / +0.15 / +9.7 | -9.6 / +0.15 / +9.6 | -9.8 / +0.16 / +9.8 | - | the trim scales with V(VCM): a 1 % drift of the reference after power-up moves a full trim by 0.14 mV |
+| trim range (mV) | 14.36 | 14.23 | 14.53 | at least 10 | the range is now nearly the same at every corner (12.78 to 15.53 before) |
 
 Supply rejection of the trimmed follower, input-referred (bench/psrr.sp; DC from operating
 points at both ends of each supply's range, so it holds the trim's own shift; AC 1 V on one
 supply at a time at the corner's supplies):
 
-| figure | tt | ss_cold | ff_hot | row | what it shows |
+| figure (dB) | tt | ss_cold | ff_hot | row | what it shows |
 |---|---|---|---|---|---|
-| PSRR DC, VDD, code 0 / 32 / 63 | 80.3 / 82.1 / 84.2 | 83.4 / 81.8 / 80.4 | 78.3 / 83.6 / 97.2 | dB | the op-amp's own offset moves 66 to 81 uV/V with VDD (code 32); the trim's residual adds to it at one end code and takes from it at the other |
-| PSRR DC, worst code and supply (psrr_dc_db) | 80.30 | 80.40 | **78.33** | at least 80 (psrr_dc): **missed at ff_hot** | at ff_hot code 0 the over-compensated trim and the op-amp's own -67 uV/V add up; no single RX serves ss_cold and ff_hot both (doc/design_notes.rst) |
-| PSRR DC, VDDL, every code | > 160 | > 160 | > 160 | dB | VDDL reaches the analog side only through the up-shifters' rails: no change under the bench's 1 nV floor |
-| PSRR 1 kHz, worst code and supply / code 32 | 80.0 / 82.9 | 82.1 / 83.7 | 80.7 / 81.8 | dB | below the dominant pole the rejection is the DC one |
-| PSRR 100 kHz, worst code and supply / code 32 | 74.6 / 80.4 | 71.5 / 79.9 | 77.8 / 80.5 | dB | the end codes lose 3 to 8 dB against code 32 at 100 kHz, where the trim pair's supply coupling no longer cancels as at DC (not traced further here) |
+| PSRR DC from VDD, code 0 / 32 / 63 | 80.6 / 82.1 / 83.7 | 83.8 / 81.8 / 80.1 | 78.6 / 83.6 / 95.1 | - | the op-amp's own offset moves 66 to 81 uV/V with VDD (code 32); the trim's residual adds to it at one end code and takes from it at the other |
+| PSRR DC, worst code and supply (psrr_dc_db) | 80.64 | 80.12 | **78.61** | at least 80 (psrr_dc): **missed at ff_hot** | at ff_hot, code 0, the trim's residual (-50 uV/V) and the op-amp's own (about -66 uV/V) add up |
+| PSRR DC from VDDL, every code | > 160 | > 160 | > 160 | - | VDDL reaches the analog side only through the up-shifters' rails: no change above the bench's 1 nV floor |
+| PSRR 1 kHz, worst / code 32 | 80.3 / 82.9 | 81.8 / 83.7 | 81.1 / 81.8 | - | below the dominant pole the rejection is the DC one |
+| PSRR 100 kHz, worst / code 32 | 74.2 / 80.4 | 71.2 / 79.9 | 77.3 / 80.5 | - | the end codes lose 3 to 9 dB against code 32 at 100 kHz, where the trim path's supply coupling no longer cancels as at DC (not traced further here) |
+
+Offset drift after a trim taken at the corner's temperature (bench/drift.sp: six decisions by the
+SAR's rule over DC operating points in CAL, then the code held in the follower over -40..125 C in
+six steps; no comparator and no mismatch):
+
+| figure | tt | ss_cold | ff_hot | what it shows |
+|---|---|---|---|---|
+| code found | 31 | 31 | 31 | |
+| vos at the corner's temperature / at -40 C / at 125 C (mV) | -0.333 / -0.331 / -0.332 | -0.304 / -0.304 / -0.304 | -0.363 / -0.369 / -0.363 | the nominal part holds its offset within 6 uV over the whole range |
+| drift at the found code (uV/C) | 0.011 | 0.008 | 0.040 | without mismatch the design's own drift is negligible: the drift that the chopped version must remove is mismatch's (make drift-samples and make drift-offset, not run yet) |
+| drift at code 0 / 63 (uV/C) | 0.045 / 0.059 | 0.072 / 0.072 | 0.085 / 0.168 | a full trim of 14 mV adds at most 0.17 uV/C |
+
+The drift bench finds code 31 where the whole circuit's calibration (cal bench, tt) finds 32:
+its CAL-mode offset reads +0.041 mV where the cal bench reads vos_before -0.105 mV; the cause is
+not found yet (doc/design_notes.rst), so its residual offsets (-0.30 to -0.37 mV) are not the
+whole circuit's (+0.123 mV after trim at tt, same commit, `make cal`).
 
 ## DAC linearity
 
