@@ -9,7 +9,11 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 *    code 100000; six decisions from b5 down: with the trial bit set, one operating point (the
 *    end of a DC sweep of SW from 0); the
 *    bit is cleared when V(OUT) > V(VCM) (the comparator's CMP = 1), kept otherwise, and the next
-*    bit is set. The comparator's own offset is not in it (the cal bench holds the whole loop).
+*    bit is set. The deck reads that sign as V(AINM) > V(AINP): in CAL AINP is VCM and AINM the
+*    Rf/Ri tap, so OUT - VCM = 51 (V(AINM) - V(AINP)) and the signs are the same; OUT - VCM
+*    itself is off here by rshunt's 0.14 nA from each of the 51 nodes of the 510 kOhm network
+*    (it read +2.2 mV where 51 (V(AINM) - V(AINP)) is -5.3 mV, tt). The comparator's own offset
+*    is not in it (the cal bench holds the whole loop).
 * 2. CAL = 0 (the follower), that code held: a DC sweep of SW (steps of 0.1) nested in a sweep
 *    of the temperature, -40..125 C in steps of 33 C (6 points; each the end of its own sweep
 *    from 0; 12 points at 15 C took 2.5 times as long for the same figures within 1 uV/C):
@@ -148,9 +152,9 @@ while i >= 0
     echo "ERROR: the sweep to the decision's point stopped early"
     quit 1
   end
-  let vdec = v(out)[40] - v(vcm)[40]
+  let vdec = v(ainm)[40] - v(ainp)[40]
   setplot const
-  echo "decision at bit $&i: code $&code, V(OUT) - V(VCM) = $&vdec V"
+  echo "decision at bit $&i: code $&code, V(AINM) - V(AINP) = $&vdec V"
   if vdec > 0
     let code = code - p
   end

@@ -1105,16 +1105,17 @@ DC PSRR at least 80 dB at every code (the project's row psrr_dc): three attempts
     tail would lower the own offset's slope and the trim ratio's together (then RX shrinks).
     wz_opamp_core is not in this branch's files: pending row weld_zero:spec:psrr_dc.
 
-The drift bench's CAL point differs from the cal bench's (open)
-    Symptom: at tt bench/drift.sp's first decision (code 32 in CAL) reads V(OUT) - V(VCM) =
-    +2.1 mV, a CAL-mode offset of +0.041 mV, and the search ends at code 31; the cal bench on
-    the same circuit (``make cal``, wz_top) reads vos_before_mv = -0.105 mV at the same point
-    and ends at code 32 (+0.123 mV after trim). The follower's own offset (trim bench mid_mv,
-    -0.105 mV) agrees with the cal bench. Not found yet: the drift deck's CAL state (DC, no
-    comparator, the cal switches and DAC driven as in bench/psrr.sp) differs from the whole
-    circuit's by 0.146 mV. The drift figures (the change over temperature at a held code) do not
-    depend on which of the two codes is held; the residual offsets that the drift bench prints
-    are not the whole circuit's.
+The drift bench's CAL point differed from the cal bench's
+    Symptom: at tt bench/drift.sp's first decision (code 32 in CAL) read V(OUT) - V(VCM) =
+    +2.2 mV, as if the CAL-mode offset were +0.041 mV, and the search ended at code 31; the cal
+    bench on the same circuit (``make cal``, wz_top) reads vos_before_mv = -0.105 mV at that point
+    and ends at code 32 (+0.123 mV after trim).
+    Cause: the deck's ``.options rshunt=1e10`` (10 GOhm from every node to ground, for the
+    calibration network's island in normal mode) draws about 0.14 nA from each of the 51 nodes of
+    the 510 kOhm Rf/Ri network, which in CAL carries only about 10 nA: V(AINM) - V(AINP) read
+    -0.1046 mV, the cal bench's figure, while OUT - VCM was +2.2 mV instead of 51 times that.
+    Fix: the deck decides on V(AINM) - V(AINP), which has the sign of OUT - VCM wherever the
+    network is exact (OUT - VCM = 51 (V(AINM) - V(AINP))). Runs h_drift_* below.
 
 Runs of this branch, final circuit (commit ffaa630 or the same netlist in d12b57d), minutes of one
 core, nominal, ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0`` (two runs at a
@@ -1138,3 +1139,8 @@ cal (make cal) function_tt 0.123 mV, code 32, power    4.9       -         -
 =============  ======================================  ========  ========  ========
 
 (*) signoff returns 1 there because the row psrr_dc is missed; the figures are all printed.
+
+The planted faults in copies (scripts/case_copy.sh, this branch's ffaa630):
+dac_divider_short: model_blocks at tt, offset_3sigma_mv 0.804 (row model_offset_3sigma_blocks,
+at most 0.6: caught; 2.5 minutes). dac_trees_swapped: trim at tt, range_mv -14.36 and
+monotonic 0 (trim_monotonic_tt: caught; 2.7 minutes).
