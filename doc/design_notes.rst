@@ -1115,7 +1115,9 @@ The drift bench's CAL point differed from the cal bench's
     the 510 kOhm Rf/Ri network, which in CAL carries only about 10 nA: V(AINM) - V(AINP) read
     -0.1046 mV, the cal bench's figure, while OUT - VCM was +2.2 mV instead of 51 times that.
     Fix: the deck decides on V(AINM) - V(AINP), which has the sign of OUT - VCM wherever the
-    network is exact (OUT - VCM = 51 (V(AINM) - V(AINP))). Runs h_drift_* below.
+    network is exact (OUT - VCM = 51 (V(AINM) - V(AINP))). Result (commit 28e42a1): code 32
+    at tt, ss_cold and ff_hot, vos after trim +0.124 / +0.148 / +0.099 mV (the cal bench at tt:
+    code 32, +0.123 mV); the drift figures are unchanged to the printed digits at codes 0, 63.
 
 Runs of this branch, final circuit (commit ffaa630 or the same netlist in d12b57d), minutes of one
 core, nominal, ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0`` (two runs at a
@@ -1128,7 +1130,8 @@ trim           trim_range 14.36 / 14.23 / 14.53 mV,    3.1       5.1       3.5
                monotonic 1
 dac            dac_monotonic 1, span 321/319/322 mV    1.8       2.3       2.0
 psrr           psrr_dc 80.64 / 80.12 / 78.61 dB        1.3       2.9       0.3 (*)
-drift          trim_move_mv_0 0.008/0.012/0.020        about 6   8.8       6.8
+drift          trim_move_mv_0 0.008/0.012/0.020,       6.0       8.7       7.4
+               code 32 at every corner
 ac             dc_gain, PM, UGB as before (the D25     1.1       1.5       0.8
                fallback at ss_cold and ff_hot as on
                main)

@@ -234,7 +234,8 @@ devices, the two degeneration strings of rppd.
 
 Runs S (branch i13-span, the circuit of commit ffaa630): `signoff sim signoff/weld_zero.toml
 BENCH --corner C --samples 0` for BENCH psrr, drift, dac and trim at tt, ss_cold and ff_hot,
-nominal (no mismatch); psrr and drift at tt from the same circuit in commit d12b57d. Core
+nominal (no mismatch); psrr at tt from the same circuit in commit d12b57d; drift with the deck of
+commit 28e42a1. Core
 extracted; the DAC, up-shifters, bias and switches schematic. These figures replace the rows
 "DAC span" and "DAC current" of the table above (run A, the old divider off VDD). The span now
 hangs from VCM (wz_fars_dac: RT from VCM to REFT, the string, RB to VSS), with two deliberate
@@ -259,7 +260,7 @@ vos(32))/2; bench/drift.sp: the same over temperature):
 | figure | tt | ss_cold | ff_hot | budget | what it shows |
 |---|---|---|---|---|---|
 | trim at code 0 / 63 against VDD, 3.0 to 3.6 V (uV/V) | -14 / +13 | +16 / -18 | -50 / +50 | 100 | the full trim (about 14 mV) moves under 0.4 % per volt: a code taken at power-up at 3.0 V still holds at 3.6 V (4.3 mV/V, 30 %/V, with the divider off VDD) |
-| trim at code 0 / 63 over -40..125 C, max - min (uV) | 8.4 / 8.8 | 12.1 / 11.6 | 20.4 / 21.2 | 170 | the trim itself adds at most 0.13 uV/C at full scale: what drifts is the op-amp, not its correction (194 uV before the heads' TC was used) |
+| trim at code 0 / 63 over -40..125 C, max - min (uV; drift bench) | 8.4 / 8.8 | 12.1 / 11.6 | 20.4 / 21.2 | 170 | the trim itself adds at most 0.13 uV/C at full scale: what drifts is the op-amp, not its correction (194 uV before the heads' TC was used) |
 | vos against VCM, code 0 / 32 / 63 (uV per mV) | -9.7 / +0.15 / +9.7 | -9.6 / +0.15 / +9.6 | -9.8 / +0.16 / +9.8 | - | the trim scales with V(VCM): a 1 % drift of the reference after power-up moves a full trim by 0.14 mV |
 | trim range (mV) | 14.36 | 14.23 | 14.53 | at least 10 | the range is now nearly the same at every corner (12.78 to 15.53 before) |
 
@@ -275,21 +276,16 @@ supply at a time at the corner's supplies):
 | PSRR 1 kHz, worst / code 32 | 80.3 / 82.9 | 81.8 / 83.7 | 81.1 / 81.8 | - | below the dominant pole the rejection is the DC one |
 | PSRR 100 kHz, worst / code 32 | 74.2 / 80.4 | 71.2 / 79.9 | 77.3 / 80.5 | - | the end codes lose 3 to 9 dB against code 32 at 100 kHz, where the trim path's supply coupling no longer cancels as at DC (not traced further here) |
 
-Offset drift after a trim taken at the corner's temperature (bench/drift.sp: six decisions by the
-SAR's rule over DC operating points in CAL, then the code held in the follower over -40..125 C in
-six steps; no comparator and no mismatch):
+Offset drift after a trim taken at the corner's temperature (bench/drift.sp, runs of commit
+28e42a1: six decisions by the SAR's rule over DC operating points in CAL, then the code held in
+the follower over -40..125 C in six steps; no comparator and no mismatch):
 
 | figure | tt | ss_cold | ff_hot | what it shows |
 |---|---|---|---|---|
-| code found | 31 | 31 | 31 | |
-| vos at the corner's temperature / at -40 C / at 125 C (mV) | -0.333 / -0.331 / -0.332 | -0.304 / -0.304 / -0.304 | -0.363 / -0.369 / -0.363 | the nominal part holds its offset within 6 uV over the whole range |
-| drift at the found code (uV/C) | 0.011 | 0.008 | 0.040 | without mismatch the design's own drift is negligible: the drift that the chopped version must remove is mismatch's (make drift-samples and make drift-offset, not run yet) |
+| code found | 32 | 32 | 32 | the same code as the whole circuit's calibration (cal bench, tt: code 32, +0.123 mV after trim) |
+| vos at the corner's temperature / at -40 C / at 125 C (mV) | +0.124 / +0.125 / +0.124 | +0.148 / +0.148 / +0.148 | +0.099 / +0.092 / +0.099 | the nominal part holds its trimmed offset within 7 uV over the whole range |
+| drift at the found code (uV/C) | 0.011 | 0.010 | 0.043 | without mismatch the design's own drift is negligible: the drift that the chopped version must remove is mismatch's (make drift-samples and make drift-offset, not run yet) |
 | drift at code 0 / 63 (uV/C) | 0.045 / 0.059 | 0.072 / 0.072 | 0.085 / 0.168 | a full trim of 14 mV adds at most 0.17 uV/C |
-
-The drift bench finds code 31 where the whole circuit's calibration (cal bench, tt) finds 32:
-its CAL-mode offset reads +0.041 mV where the cal bench reads vos_before -0.105 mV; the cause is
-not found yet (doc/design_notes.rst), so its residual offsets (-0.30 to -0.37 mV) are not the
-whole circuit's (+0.123 mV after trim at tt, same commit, `make cal`).
 
 ## DAC linearity
 
