@@ -1,8 +1,10 @@
 * wz_fars_dac: 6-bit folded-alternated resistor-string DAC (FARS) for the trim pair, plus the
 * half-step taps.
-* Ports: VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM
+* Ports: VDD VSS VCM S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B OUTP OUTM HP HM
 * All control inputs are at VDD level (from wz_upshift); OUTP/OUTM go to the trim pair's gates
 * (TRP/TRM), HP/HM to the half-step pair's gates: MOS gates only, no DC current.
+* VCM is the product's 1.4 V reference pin: the string hangs from it (about 12 uA DC out of the
+* pin at tt, README pin table); VDD feeds the TGs' bulks and the small RX term below.
 *
 * Decode (doc/interfaces.rst): code b[5:0], S = b5, K_i = b_i XNOR b5 (made in the logic).
 *   U = T(33 + 2 floor(k/2))             odd taps 33..63, 16:1 tree on K4..K1
@@ -11,76 +13,108 @@
 *   code n gives V(OUTP) - V(OUTM) = (2n - 63) u, u = (REFT - REFB)/63.
 *   CAL = 1: HP = T32, HM = T33 (V(HP) - V(HM) = -u); CAL = 0: HP = HM = T33.
 *
-* Divider off VDD (rppd, w 2 um throughout so every piece has the same sheet and end resistance
-* per width): RB (VSS to REFB = T0), the string (T0..T63), RT (REFT = T63 to VDD).
-* Targets at 3.3 V: REFB 1.2425 V, REFT 1.5575 V (315 mV, centred on 1.400 V, u = 5.0 mV); all
-* ratios, so the span scales with VDD. Current: 3.3 V / 182 kOhm = 18 uA at tt, about 22 uA at
-* 3.6 V with the low sheet corner (limit 50 uA).
+* The span (D30): the input-referred trim is Vd x Gm_trim/gm_in. Before, REFT and REFB divided
+* VDD, so the trim moved 4.3 mV per volt of VDD at codes 0 and 63. Now the string hangs from the
+* VCM pin: RT from VCM to REFT = T63, the string T63..T0, RB to VSS, all rppd.
+*   T63 = (VCM/RT + VDD/RX) / (1/RT + 1/RX + 1/(S + RB)),   span = T63 x S/(S + RB)
+* S = 31.5 string units (22.6 kOhm), RB 57.4 kOhm, RT 21.5 kOhm, RX 880 kOhm: T63 = 1.145 V at
+* tt, 3.3 V, VCM 1.4 V; span 323 mV, u = 5.13 mV; REFB 0.82 V.
+* Three things move the trim besides VCM, and each is cancelled here (doc/design_notes.rst):
+* - VDD, through the op-amp: Gm_trim/gm_in falls 1.44..1.86 %/V (ff_hot..ss_cold), because the
+*   main tail's current (XMTAIL, VSD = VDD - 2.19 V) rises with VDD by channel-length modulation
+*   and gm_in with it, while the degenerated trim pair's Gm barely moves. RX adds the span
+*   +1.65 %/V of VDD. With Vd from VCM alone the trim moved 232 uV/V at tt; with RX, -18/+17
+*   uV/V at codes 0/63 (bench/psrr.sp; ss_cold and ff_hot in the datasheet). RT and RX are both
+*   long pieces, so their ratio, and the compensation, holds over temperature.
+* - Temperature, through the op-amp: Gm_trim/gm_in rises about 80 ppm/K (the full trim grew
+*   194 uV from -40 to 125 C at tt with a span of equal units). The span takes the opposite TC
+*   from the rppd heads (tc1rc -950 ppm/K against the sheet's +170 ppm/K): the string's units
+*   (w 1 um, l 2.5 um, about 720 Ohm) are 10 % heads, so about +61 ppm/K, while RB, RT and RX
+*   are long pieces (heads under 0.3 %, +170 ppm/K), so S/(S + RB) falls about 79 ppm/K. The
+*   full trim then moves 8 uV over -40..125 C at tt (bench/drift.sp trim_move_mv_0/63).
+* - The sheet corner: S and RB share the sheet, and the heads' share shifts the ratio by under
+*   1 % between the bcs and wcs sheets (the trim bench's range at each corner).
+* Currents: about 12 uA out of VCM at tt (the string's 14 uA less RX's 2.4 uA from VDD), changing
+* -1.1 uA per volt of VDD (the benches' 1 kOhm turns that into 1.1 mV/V at the pin, inside the
+* residual above). The span follows VCM: about 10 uV of input-referred trim per mV of VCM at the
+* end codes (bench/psrr.sp dvos_vcm_uv_mv_0/63).
 *
 * String: only the taps that a tree reads exist (T0, T2 .. T32, T33, T35 .. T63); the merged
-* 2u steps are one rppd each (RS2: w 2 um, l 4 um, about 552 Ohm at tt), and the single u step
-* T32-T33 is two RS2 in parallel, so u is exactly half of 2u (ends included) and tracks it over
-* temperature. Mismatch of a step never reverses the output: each code step moves one tap by
-* one positive resistor.
+* 2u steps are one unit each (w 1 um, l 2.5 um), and the single u step T32-T33 is two units in
+* parallel, so u is exactly half of 2u (heads included) and tracks it over temperature. Mismatch of a step never
+* reverses the output: each code step moves one tap by one positive resistor.
+* Taps' common mode 0.98 V (0.82..1.15 V): the trim and half-step pairs' gates sit 0.42 V lower
+* than with the old 1.40 V centre, which only widens their tails' headroom (VSD of the tail
+* grows by the same 0.42 V; the pairs' drains at the folding nodes, 0.30..0.53 V, stay below the
+* gates, so the pairs stay saturated with VSD over 0.9 V).
 *
 * Switches: hv transmission gates, NMOS w 1 um l 0.45 um (bulk VSS) with PMOS w 1 um l 0.4 um
-* (bulk VDD), both minimum L. At a 1.4 V signal the pair measures about 2.7 kOhm (tt) to
-* 2.9 kOhm (ss_cold, ff_hot); NMOS at VGS 1.6 V sits at gm/ID 1.7 (gmid/sg13_hv_nmos.csv, L 0.45)
-* and PMOS at |VGS| 1.6 V at gm/ID 1.8 (gmid/sg13_hv_pmos.csv, L 0.4): strong inversion, so Ron is
-* flat over the 315 mV span. A path is at most 6 TGs (even tree 5, fold 1): under 18 kOhm, so
-* into 0.6 pF the output settles to 0.1 u within 110 ns after a full-scale code step at every
-* corner (bench/dac.sp); its thermal noise, 17 nV/rtHz per output, reaches the input multiplied
-* by the trim ratio 0.0444: sqrt(2) x 17 x 0.0444, about 1.1 nV/rtHz input-referred for the two. W 1 um keeps the injected charge and the junction
-* load of the 62 tree TGs and 4 fold TGs small (a K line sees at most 32 TGs' gates).
+* (bulk VDD), both minimum L. With the taps at 0.82..1.15 V and the gates at VDD 3.0 V (the
+* lowest), the NMOS has VGS 1.85..2.2 V (gm/ID under 1.5, gmid/sg13_hv_nmos.csv, L 0.45: strong
+* inversion) and carries the TG; the PMOS at |VGS| 0.82..1.15 V adds in parallel where it is on.
+* One TG measures 2.1 kOhm at 1.08 V (2.2 tt, 2.6 ff_hot) and less below it, where the NMOS
+* gains more than the PMOS loses (a scratch op of one TG with 1 mV across it, ss, -40 C, 3.0 V).
+* A path is at most 6 TGs (even tree 5, fold 1); the string's Thevenin resistance is at most
+* 20 kOhm (T0: S and RT above, RB below), half the old divider's 43 kOhm, so the outputs settle
+* into 0.6 pF to 0.1 u within a few hundred ns after a full-scale code step (bench/dac.sp,
+* settle_ns; 93..109 ns with the old divider; a distributed RB of many short units was the slow
+* part in one attempt: doc/design_notes.rst), far inside a decision's 10 us. Thermal noise
+* of the path,
+* under 22 nV/rtHz per output, reaches the input multiplied by the trim ratio 0.0444: about
+* 1.5 nV/rtHz input-referred for the two at code 0, less at code 32. W 1 um keeps the injected
+* charge and the junction load of the 62 tree TGs and 4 fold TGs small (a K line sees at most
+* 32 TGs' gates).
 
-.subckt wz_fars_dac VDD VSS S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
+.subckt wz_fars_dac VDD VSS VCM S S_B K0 K1 K2 K3 K4 K0_B K1_B K2_B K3_B K4_B CAL CAL_B
 + OUTP OUTM HP HM
 
-* ---- divider: RB = 4 x 17.1 kOhm, RT = 4 x 24.0 kOhm (w 2 um, same as the string) ----
-XRB1 VSS RB1 VSS rppd w=2u l=132u b=0
-XRB2 RB1 RB2 VSS rppd w=2u l=132u b=0
-XRB3 RB2 RB3 VSS rppd w=2u l=132u b=0
-XRB4 RB3 T0  VSS rppd w=2u l=132u b=0
-XRT1 T63 RT1 VSS rppd w=2u l=185.3u b=0
-XRT2 RT1 RT2 VSS rppd w=2u l=185.3u b=0
-XRT3 RT2 RT3 VSS rppd w=2u l=185.3u b=0
-XRT4 RT3 VDD VSS rppd w=2u l=185.3u b=0
+* ---- divider: RB = two long pieces (w 1 um, l 110.4 um, about 28.7 kOhm each) from VSS to T0 ----
+XRB1 VSS RB1 VSS rppd w=1u l=110.4u b=0
+XRB2 RB1 T0 VSS rppd w=1u l=110.4u b=0
+* ---- top: RT one long piece (w 1 um, l 82.7 um, about 21.5 kOhm) from the VCM pin to T63 (REFT);
+*      RX from VDD to T63, four long pieces (w 1 um, about 220 kOhm each, 880 kOhm): +1.65 % of the
+*      span per volt of VDD, the trim pair's Gm/gm_in moving -1.44 .. -1.86 %/V the other way ----
+XRT1 VCM T63 VSS rppd w=1u l=82.7u b=0
+XRX1 VDD RX1 VSS rppd w=1u l=848.4u b=0
+XRX2 RX1 RX2 VSS rppd w=1u l=848.4u b=0
+XRX3 RX2 RX3 VSS rppd w=1u l=848.4u b=0
+XRX4 RX3 T63 VSS rppd w=1u l=848.4u b=0
 
 * ---- string: 2u steps T0..T32 (even taps), the u step T32-T33, 2u steps T33..T63 ----
-XS0 T0 T2 VSS rppd w=2u l=4u b=0
-XS2 T2 T4 VSS rppd w=2u l=4u b=0
-XS4 T4 T6 VSS rppd w=2u l=4u b=0
-XS6 T6 T8 VSS rppd w=2u l=4u b=0
-XS8 T8 T10 VSS rppd w=2u l=4u b=0
-XS10 T10 T12 VSS rppd w=2u l=4u b=0
-XS12 T12 T14 VSS rppd w=2u l=4u b=0
-XS14 T14 T16 VSS rppd w=2u l=4u b=0
-XS16 T16 T18 VSS rppd w=2u l=4u b=0
-XS18 T18 T20 VSS rppd w=2u l=4u b=0
-XS20 T20 T22 VSS rppd w=2u l=4u b=0
-XS22 T22 T24 VSS rppd w=2u l=4u b=0
-XS24 T24 T26 VSS rppd w=2u l=4u b=0
-XS26 T26 T28 VSS rppd w=2u l=4u b=0
-XS28 T28 T30 VSS rppd w=2u l=4u b=0
-XS30 T30 T32 VSS rppd w=2u l=4u b=0
+XS0 T0 T2 VSS rppd w=1u l=2.5u b=0
+XS2 T2 T4 VSS rppd w=1u l=2.5u b=0
+XS4 T4 T6 VSS rppd w=1u l=2.5u b=0
+XS6 T6 T8 VSS rppd w=1u l=2.5u b=0
+XS8 T8 T10 VSS rppd w=1u l=2.5u b=0
+XS10 T10 T12 VSS rppd w=1u l=2.5u b=0
+XS12 T12 T14 VSS rppd w=1u l=2.5u b=0
+XS14 T14 T16 VSS rppd w=1u l=2.5u b=0
+XS16 T16 T18 VSS rppd w=1u l=2.5u b=0
+XS18 T18 T20 VSS rppd w=1u l=2.5u b=0
+XS20 T20 T22 VSS rppd w=1u l=2.5u b=0
+XS22 T22 T24 VSS rppd w=1u l=2.5u b=0
+XS24 T24 T26 VSS rppd w=1u l=2.5u b=0
+XS26 T26 T28 VSS rppd w=1u l=2.5u b=0
+XS28 T28 T30 VSS rppd w=1u l=2.5u b=0
+XS30 T30 T32 VSS rppd w=1u l=2.5u b=0
 * the u step: two 2u resistors in parallel
-XS32a T32 T33 VSS rppd w=2u l=4u b=0
-XS32b T32 T33 VSS rppd w=2u l=4u b=0
-XS33 T33 T35 VSS rppd w=2u l=4u b=0
-XS35 T35 T37 VSS rppd w=2u l=4u b=0
-XS37 T37 T39 VSS rppd w=2u l=4u b=0
-XS39 T39 T41 VSS rppd w=2u l=4u b=0
-XS41 T41 T43 VSS rppd w=2u l=4u b=0
-XS43 T43 T45 VSS rppd w=2u l=4u b=0
-XS45 T45 T47 VSS rppd w=2u l=4u b=0
-XS47 T47 T49 VSS rppd w=2u l=4u b=0
-XS49 T49 T51 VSS rppd w=2u l=4u b=0
-XS51 T51 T53 VSS rppd w=2u l=4u b=0
-XS53 T53 T55 VSS rppd w=2u l=4u b=0
-XS55 T55 T57 VSS rppd w=2u l=4u b=0
-XS57 T57 T59 VSS rppd w=2u l=4u b=0
-XS59 T59 T61 VSS rppd w=2u l=4u b=0
-XS61 T61 T63 VSS rppd w=2u l=4u b=0
+XS32a T32 T33 VSS rppd w=1u l=2.5u b=0
+XS32b T32 T33 VSS rppd w=1u l=2.5u b=0
+XS33 T33 T35 VSS rppd w=1u l=2.5u b=0
+XS35 T35 T37 VSS rppd w=1u l=2.5u b=0
+XS37 T37 T39 VSS rppd w=1u l=2.5u b=0
+XS39 T39 T41 VSS rppd w=1u l=2.5u b=0
+XS41 T41 T43 VSS rppd w=1u l=2.5u b=0
+XS43 T43 T45 VSS rppd w=1u l=2.5u b=0
+XS45 T45 T47 VSS rppd w=1u l=2.5u b=0
+XS47 T47 T49 VSS rppd w=1u l=2.5u b=0
+XS49 T49 T51 VSS rppd w=1u l=2.5u b=0
+XS51 T51 T53 VSS rppd w=1u l=2.5u b=0
+XS53 T53 T55 VSS rppd w=1u l=2.5u b=0
+XS55 T55 T57 VSS rppd w=1u l=2.5u b=0
+XS57 T57 T59 VSS rppd w=1u l=2.5u b=0
+XS59 T59 T61 VSS rppd w=1u l=2.5u b=0
+XS61 T61 T63 VSS rppd w=1u l=2.5u b=0
 
 * ---- odd tree, 16:1 on K4..K1: U = T(33 + 2j), j = k[4:1] ----
 * level K1: O1_m = K1 ? T(35+4m) : T(33+4m)

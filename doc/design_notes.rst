@@ -1125,3 +1125,159 @@ cal --corner ss_cold,ff_hot --samples 0 -j 2``, nominal): ss_cold code 32, offse
 0.125 mV, DONE at 76.01 us, 6,773 time points, 8.3 minutes; ff_hot code 32, 0.115 mV, 76.01 us,
 6,493 points, 4.8 minutes (power 7.78 mW there, at 3.6 V and 125 C; the power row is held at tt,
 where it is 4.627 mW). 22c9440 gave 0.1254 and 0.1151 mV.
+
+The trim's span against VDD and temperature; the psrr and drift benches (issue 13: D30, D29, D27)
+---------------------------------------------------------------------------------------------------
+
+All runs in this section: ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0``
+on branch i13-span, the op-amp core extracted (capacitance only), every other block schematic.
+
+The trim moved 4.3 mV per volt of VDD at codes 0 and 63 (D30)
+    Symptom: REFT and REFB divided VDD, so u and every trim level scaled with VDD.
+    Attempt 1, the span from VCM: the string hung from the VCM pin to VSS (REFT = VCM, RB 108
+    units, every piece one rppd unit of w 2 um, l 4 um, so that the heads' own TC is the same
+    share of every piece). Vd became flat (V(TRP) - V(TRM) at code 63: 312.366 mV at VDD 3.0 V,
+    312.369 mV at 3.6 V, tt), but bench/psrr.sp still gave the input-referred trim at codes 0/63
+    moving +232/-233 uV/V at tt, +258/-260 ss_cold, +203/-203 ff_hot (the trim's magnitude
+    falling 1.66, 1.86 and 1.44 %/V), and DC PSRR 70.1 / 69.4 / 71.4 dB at code 63.
+    Cause: the other factor of the trim, Gm_trim/gm_in, moves with VDD. The main tail XMTAIL
+    (L 4 um) has VSD = VDD - V(TAIL), V(TAIL) = 2.19 V fixed by the input common mode, so its
+    current, and gm_in with it, rises with VDD by channel-length modulation; the degenerated
+    trim pair's Gm (RD-set) barely moves. (The trim tails also see VDD - V(TS), but the
+    degeneration makes Gm nearly independent of their current.)
+    Attempt 2, kept: RT (30 units) from VCM to REFT = T63 and RX (682 kOhm, four long rppd
+    pieces) from VDD to T63, RB 80 units: the span gets +1.65 %/V of VDD, T63 = 1.145 V, u = 5.13
+    mV at tt. Residual, bench/psrr.sp: dtrim_vdd_uv_v_0/63 = -18/+17 (tt), +13/-15 (ss_cold),
+    -54/+53 uV/V (ff_hot), inside the 100 uV/V budget at every corner.
+    Left: DC PSRR (3.0 to 3.6 V, the worst of codes 0, 32 and 63) 80.30 dB tt, 80.40 ss_cold,
+    78.33 ff_hot (code 0). The op-amp's own offset moves about -67 uV/V at ff_hot (code 32 alone:
+    83.6 dB), and the trim's residual adds -54 uV/V at code 0; no single RX serves both ss_cold
+    (code 63, 0.4 dB margin, under-compensated) and ff_hot (code 0, over-compensated). The
+    op-amp's own supply rejection (the main tail's CLM, XMTAIL in wz_opamp_core, not in this
+    branch's files) is the lever: a main tail whose current does not follow VDD would take both
+    the own offset's share and the need for RX away.
+
+The trim moved 0.19 mV over -40..125 C at the end codes (D30)
+    Symptom: with attempt 2's divider (every piece but RX the same unit, so a span flat in
+    temperature) bench/drift.sp at tt gave trim_move_mv_0/63 = 0.194/0.195 mV (budget 0.17) and
+    drift_uv_c_0/63 = 1.18 uV/C; the full trim grew from 14.24 to 14.43 mV (half-range) between
+    -40 and 125 C, +82 ppm/K.
+    Cause: Gm_trim/gm_in itself rises with temperature (Gm = 1/(RD/2 + 1/gm_t) leans on the
+    trim devices' gm_t, about 10 % of it, and gm_in on the bias's constant-gm loop).
+    Fix: the span takes the opposite TC from rppd's heads (tc1rc -950 ppm/K against the sheet's
+    +170 ppm/K): the string's units became w 1 um, l 2.5 um (heads 10 %, about +61 ppm/K),
+    RB (two pieces), RT (one) and RX (four) long pieces (+170 ppm/K), so S/(S + RB) falls about
+    79 ppm/K. Result, bench/drift.sp at tt: trim_move_mv_0/63 = 0.0084/0.0088 mV, drift_uv_c_0/63
+    = 0.045/0.059 uV/C; bench/psrr.sp at tt: dtrim_vdd_uv_v_0/63 = -14.5/+13.4 uV/V, psrr_dc_db
+    80.64 (RT and RX both long, so the VDD term keeps its TC). ss_cold and ff_hot: the datasheet's
+    section, runs g_*.
+
+The span's units: 9 uA from VCM doubled the settling
+    Symptom: with units of l 8 um (RB 108 units, 9 uA from VCM) bench/dac.sp gave settle_ns
+    238.8 at ss_cold (the old divider: 93 to 109 ns).
+    Cause: T0 sits at the end of a 108-unit RB chain whose own capacitance makes it a
+    distributed RC line; the fold's charge kicked T0 by 66 mV, which decayed with tau about 44 ns.
+    Fix: units of l 4 um (2 squares); settle_ns 141 at ss_cold with attempt 1's divider. The
+    final divider (RB two long pieces) has no such line.
+
+The psrr bench's operating points fell back to the transient op (D25)
+    Symptom: the first bench/psrr.sp (alterparam and reset per code and supply, .nodeset on the
+    up-shifters' latches and the bias) fell back to "Transient op started" 6 times at tt, and
+    code 32 read as code 63 (vos 13.86 mV at both) where a fallback left the latches wrong.
+    Cause: the follower with the DAC and seven up-shifters from scratch: with the latch nodes
+    alone set, dynamic and true gmin stepping failed and source stepping sometimes failed too.
+    Setting every node from a converged solution (450 .nodeset lines) converged directly; setting
+    the up-shifters' inner nodes (the lv inverters' outputs and the power-up MIMs' inner nodes)
+    from the code helped, but some codes still needed source stepping, and one in a few still
+    fell back.
+    Fix: the DC figures come from one DC sweep of a control voltage SW that walks every supply,
+    VCM and code line (tables of SW in B-sources, the code lines at b x V(VDDL)) from all zero
+    through 34 states, so every point continues from the one before: no operating point from
+    scratch. The AC points (codes 0, 32, 63) still start from scratch, with the up-shifters'
+    inner nodes set from the code: no fallback at tt, ss_cold or ff_hot (logs of psrr_tt4,
+    psrr_ss4, psrr_ff4 hold no "Transient op"). bench/drift.sp reaches each point the same way
+    (a sweep of SW from 0, nested in the temperature sweep).
+
+A search loop that repeated its decisions (drift bench)
+    Symptom: the first bench/drift.sp printed the same V(OUT) - V(VCM) for the decisions at
+    codes 16, 24, 28 and 30, and no "Reset re-loads circuit" before every second decision.
+    Cause, as far as the log shows: the loop kept its trial bits in a vector and changed it while
+    the current plot was the last DC sweep's; at those decisions the alterparam values were the
+    previous ones, and no new circuit was loaded. Fix: the code is one scalar, its bits are
+    computed from it in each pass, and the pass returns to the constants plot (setplot const)
+    before the next alterparam and reset. The
+    decisions then ran 32, 16, 24, 28, 30, 31 at tt with V(OUT) - V(VCM) = +2.1, -368, -183,
+    -90, -44, -21 mV: code 31.
+
+The dac bench's time at ss_cold (D27)
+    Symptom: 8 minutes of gmin stepping for its 66 operating points at ss_cold (CI of 8a1f4bf).
+    Fix: each operating point is given the up-shifters' states of its own code (.nodeset from
+    parameters, alterparam and reset per code). With the states of code 0 for every op: 119 s
+    at ss_cold; with each code's own states 107 / 135 / 119 s at tt / ss_cold / ff_hot. Every op
+    still starts with dynamic gmin stepping (which completes; no true gmin or source stepping,
+    no transient op), so the nodesets alone do not make it converge directly; a DC sweep
+    through the 64 codes as in bench/psrr.sp is the next lever, not tried.
+
+The DAC's two planted faults on the new divider
+    tests/faults/dac_trees_swapped.patch is the same slip (the odd and even trees swapped at
+    their outputs), regenerated against the new file. tests/faults/dac_divider_short.patch
+    was "two of the four units of RB and RT" on the old divider off VDD, which no longer exists;
+    it is now both RB pieces typed with l = 11.04 um instead of 110.4 um (the decimal point one
+    place off, copied to the second line), which doubles u: the same kind of slip (the string
+    takes too large a share), caught by the same row (model_offset_3sigma_blocks), with
+    trim_range, trim_monotonic and dac_monotonic still met. Runs in copies made by
+    scripts/case_copy.sh, figures in the table below.
+
+DC PSRR at least 80 dB at every code (the project's row psrr_dc): three attempts, unmet at ff_hot
+    1. Span from VCM alone: psrr_dc_db 70.1 / 69.4 / 71.4 dB (tt / ss_cold / ff_hot), code 63.
+    2. RX from VDD cancelling the trim ratio's VDD slope: 80.30 / 80.40 / 78.33 dB.
+    3. With the string's TC from the heads (the final circuit): 80.64 / 80.12 / 78.61 dB.
+    The worst is ff_hot, code 0: the op-amp's own offset moves about -66 uV/V (code 32: 83.6 dB)
+    and the trim's residual there is -50 uV/V. A smaller RX would help ff_hot and hurt ss_cold
+    (code 63, 0.1 dB of margin), so no divider serves both. The lever is the op-amp: its main
+    tail's current follows VDD (XMTAIL, L 4 um, VSD = VDD - 2.19 V); a cascoded or longer main
+    tail would lower the own offset's slope and the trim ratio's together (then RX shrinks).
+    wz_opamp_core is not in this branch's files: pending row weld_zero:spec:psrr_dc.
+
+The drift bench's CAL point differed from the cal bench's
+    Symptom: at tt bench/drift.sp's first decision (code 32 in CAL) read V(OUT) - V(VCM) =
+    +2.2 mV, as if the CAL-mode offset were +0.041 mV, and the search ended at code 31; the cal
+    bench on the same circuit (``make cal``, wz_top) reads vos_before_mv = -0.105 mV at that point
+    and ends at code 32 (+0.123 mV after trim).
+    Cause: the deck's ``.options rshunt=1e10`` (10 GOhm from every node to ground, for the
+    calibration network's island in normal mode) draws about 0.14 nA from each of the 51 nodes of
+    the 510 kOhm Rf/Ri network, which in CAL carries only about 10 nA: V(AINM) - V(AINP) read
+    -0.1046 mV, the cal bench's figure, while OUT - VCM was +2.2 mV instead of 51 times that.
+    Fix: the deck decides on V(AINM) - V(AINP), which has the sign of OUT - VCM wherever the
+    network is exact (OUT - VCM = 51 (V(AINM) - V(AINP))). Result (commit 28e42a1): code 32
+    at tt, ss_cold and ff_hot, vos after trim +0.124 / +0.148 / +0.099 mV (the cal bench at tt:
+    code 32, +0.123 mV); the drift figures are unchanged to the printed digits at codes 0, 63.
+
+Runs of this branch, final circuit (commit ffaa630 or the same netlist in d12b57d), minutes of one
+core, nominal, ``signoff sim signoff/weld_zero.toml BENCH --corner C --samples 0`` (two runs at a
+time on a shared 8-core machine, load about 5):
+
+=============  ======================================  ========  ========  ========
+bench          rows / figures                          tt        ss_cold   ff_hot
+=============  ======================================  ========  ========  ========
+trim           trim_range 14.36 / 14.23 / 14.53 mV,    3.1       5.1       3.5
+               monotonic 1
+dac            dac_monotonic 1, span 321/319/322 mV    1.8       2.3       2.0
+psrr           psrr_dc 80.64 / 80.12 / 78.61 dB        1.3       2.9       0.3 (*)
+drift          trim_move_mv_0 0.008/0.012/0.020,       6.0       8.7       7.4
+               code 32 at every corner
+ac             dc_gain, PM, UGB as before (the D25     1.1       1.5       0.8
+               fallback at ss_cold and ff_hot as on
+               main)
+thd            -117.7 / -117.8 / -110.2 dB             2.5       2.6       2.1
+model_blocks   offset_3sigma_mv 0.401/0.401/0.405      2.6       2.4       2.6
+cal (make cal) function_tt 0.123 mV, code 32, power    4.9       -         -
+               4.57 mW
+=============  ======================================  ========  ========  ========
+
+(*) signoff returns 1 there because the row psrr_dc is missed; the figures are all printed.
+
+The planted faults in copies (scripts/case_copy.sh, this branch's ffaa630):
+dac_divider_short: model_blocks at tt, offset_3sigma_mv 0.804 (row model_offset_3sigma_blocks,
+at most 0.6: caught; 2.5 minutes). dac_trees_swapped: trim at tt, range_mv -14.36 and
+monotonic 0 (trim_monotonic_tt: caught; 2.7 minutes).

@@ -65,7 +65,7 @@ code holds until RST_N falls. Ports and the sign chain: doc/interfaces.rst.
 |---|---|---|
 | VDD, VSS | 3.0-3.6 V, 0 | analog supply (sg13_hv MOS) |
 | VDDL | 1.08-1.32 V | logic supply (sg13g2_stdcell); in every bench VDDL is up before VDD |
-| VCM | 1.4 V | common-mode reference; no DC current in normal mode; in CAL at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges |
+| VCM | 1.4 V | common-mode reference and the trim DAC's reference: the DAC's string hangs from it, a DC current of about 15 uA out of the pin at tt, 3.3 V (14 to 17 uA over the corners, -1.1 uA per volt of VDD), in every mode; in CAL add at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges. Drive it from a reference that holds 1.4 V under that load: the trim scales with V(VCM) (about 10 uV input-referred per mV at the end codes) |
 | INP, INM, OUT | | the op-amp; OUT drives 10 kOhm \|\| 20 pF |
 | CLK | VDDL | 100 kHz calibration clock, 50 % duty |
 | RST_N | VDDL | low = calibrate from the start (CAL = 1, code 32, DONE = 0, the comparator strobing) |
@@ -229,6 +229,63 @@ main and extra KLayout rules), LVS match (49 devices, 11 ports), 1,105 fF of ext
 capacitance (signoff/wz_opamp_core.toml, in run A's CI job). Top to bottom: the five tails in one
 VDD well, the input quad A1 B1 B2 A2 (common centroid) between dummies, the trim and half-step
 devices, the two degeneration strings of rppd.
+
+## Trim against supply, VCM and temperature; supply rejection and drift
+
+Runs S (branch i13-span, the circuit of commit ffaa630): `signoff sim signoff/weld_zero.toml
+BENCH --corner C --samples 0` for BENCH psrr, drift, dac and trim at tt, ss_cold and ff_hot,
+nominal (no mismatch); psrr at tt from the same circuit in commit d12b57d; drift with the deck of
+commit 28e42a1. Core
+extracted; the DAC, up-shifters, bias and switches schematic. These figures replace the rows
+"DAC span" and "DAC current" of the table above (run A, the old divider off VDD). The span now
+hangs from VCM (wz_fars_dac: RT from VCM to REFT, the string, RB to VSS), with two deliberate
+terms that cancel the op-amp's own trim ratio Gm_trim/gm_in: RX from VDD to REFT (+1.65 % of
+span per volt against the ratio's -1.4..-1.9 %/V) and the rppd heads' share in the string's
+units (-79 ppm/K against the ratio's +80 ppm/K).
+
+The DAC (bench/dac.sp, schematic):
+
+| figure | tt | ss_cold | ff_hot | what it shows |
+|---|---|---|---|---|
+| span REFT - REFB (mV) | 321.3 | 319.3 | 322.5 | the span no longer follows VDD (286.7 / 315.8 / 344.2 mV before) |
+| taps' centre (V) | 0.975 | 0.971 | 0.980 | the trim and half-step pairs' gates sit lower, which only widens their tails' headroom |
+| current out of VCM / from VDD (uA) | 11.8 / 2.5 | 11.1 / 2.0 | 12.6 / 3.1 | the VCM pin carries DC current (pin table); the old divider drew 15-22 uA from VDD |
+| settling to 0.1 u after a full-scale step (ns) | 112.5 | 126.0 | 103.2 | far inside a decision's 10 us (93-109 ns before) |
+| monotonic, half-step in CAL (u) | 1, -1.000 | 1, -1.000 | 1, -1.000 | the decode and the half-step pair are unchanged |
+
+The trim's sensitivity (bench/psrr.sp: the follower's offset vos(n) = V(OUT) - V(INP) at codes
+0, 31, 32 and 63 from one DC sweep that walks the supplies; trim(n) = vos(n) - (vos(31) +
+vos(32))/2; bench/drift.sp: the same over temperature):
+
+| figure | tt | ss_cold | ff_hot | budget | what it shows |
+|---|---|---|---|---|---|
+| trim at code 0 / 63 against VDD, 3.0 to 3.6 V (uV/V) | -14 / +13 | +16 / -18 | -50 / +50 | 100 | the full trim (about 14 mV) moves under 0.4 % per volt: a code taken at power-up at 3.0 V still holds at 3.6 V (4.3 mV/V, 30 %/V, with the divider off VDD) |
+| trim at code 0 / 63 over -40..125 C, max - min (uV; drift bench) | 8.4 / 8.8 | 12.1 / 11.6 | 20.4 / 21.2 | 170 | the trim itself adds at most 0.13 uV/C at full scale: what drifts is the op-amp, not its correction (194 uV before the heads' TC was used) |
+| vos against VCM, code 0 / 32 / 63 (uV per mV) | -9.7 / +0.15 / +9.7 | -9.6 / +0.15 / +9.6 | -9.8 / +0.16 / +9.8 | - | the trim scales with V(VCM): a 1 % drift of the reference after power-up moves a full trim by 0.14 mV |
+| trim range (mV) | 14.36 | 14.23 | 14.53 | at least 10 | the range is now nearly the same at every corner (12.78 to 15.53 before) |
+
+Supply rejection of the trimmed follower, input-referred (bench/psrr.sp; DC from operating
+points at both ends of each supply's range, so it holds the trim's own shift; AC 1 V on one
+supply at a time at the corner's supplies):
+
+| figure (dB) | tt | ss_cold | ff_hot | row | what it shows |
+|---|---|---|---|---|---|
+| PSRR DC from VDD, code 0 / 32 / 63 | 80.6 / 82.1 / 83.7 | 83.8 / 81.8 / 80.1 | 78.6 / 83.6 / 95.1 | - | the op-amp's own offset moves 66 to 81 uV/V with VDD (code 32); the trim's residual adds to it at one end code and takes from it at the other |
+| PSRR DC, worst code and supply (psrr_dc_db) | 80.64 | 80.12 | **78.61** | at least 80 (psrr_dc): **missed at ff_hot** | at ff_hot, code 0, the trim's residual (-50 uV/V) and the op-amp's own (about -66 uV/V) add up |
+| PSRR DC from VDDL, every code | > 160 | > 160 | > 160 | - | VDDL reaches the analog side only through the up-shifters' rails: no change above the bench's 1 nV floor |
+| PSRR 1 kHz, worst / code 32 | 80.3 / 82.9 | 81.8 / 83.7 | 81.1 / 81.8 | - | below the dominant pole the rejection is the DC one |
+| PSRR 100 kHz, worst / code 32 | 74.2 / 80.4 | 71.2 / 79.9 | 77.3 / 80.5 | - | the end codes lose 3 to 9 dB against code 32 at 100 kHz, where the trim path's supply coupling no longer cancels as at DC (not traced further here) |
+
+Offset drift after a trim taken at the corner's temperature (bench/drift.sp, runs of commit
+28e42a1: six decisions by the SAR's rule over DC operating points in CAL, then the code held in
+the follower over -40..125 C in six steps; no comparator and no mismatch):
+
+| figure | tt | ss_cold | ff_hot | what it shows |
+|---|---|---|---|---|
+| code found | 32 | 32 | 32 | the same code as the whole circuit's calibration (cal bench, tt: code 32, +0.123 mV after trim) |
+| vos at the corner's temperature / at -40 C / at 125 C (mV) | +0.124 / +0.125 / +0.124 | +0.148 / +0.148 / +0.148 | +0.099 / +0.092 / +0.099 | the nominal part holds its trimmed offset within 7 uV over the whole range |
+| drift at the found code (uV/C) | 0.011 | 0.010 | 0.043 | without mismatch the design's own drift is negligible: the drift that the chopped version must remove is mismatch's (make drift-samples and make drift-offset, not run yet) |
+| drift at code 0 / 63 (uV/C) | 0.045 / 0.059 | 0.072 / 0.072 | 0.085 / 0.168 | a full trim of 14 mV adds at most 0.17 uV/C |
 
 ## DAC linearity
 
