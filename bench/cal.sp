@@ -45,23 +45,37 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 .csparam t_stop={t_stop}
 .csparam t_vdd_ok={t_vdd_ok}
 .csparam vddl_nom={vddl}
-* maximum time step: 1 us once the power-up is over (D27). Through the power-up, to 8 us (VDD and
-* VCM ramp over 0.5..2.5 us, the bias starts, VCM settles by t_ok = 7.5 us), the steps are held
-* at 100 ns at most, as 100 ns held the power-up at ss_cold (doc/design_notes.rst), by the
-* breakpoints of the pacer below: a bench-only source into its own resistor, tied to nothing
-* else, whose corners every 100 ns are time points that the solver must land on.
+* maximum time step: 1 us once the power-up is over (D27). Through the power-up the steps are held
+* short by the breakpoints of the pacer below (a bench-only source into its own resistor, tied to
+* nothing else, whose corners are time points that the solver must land on): every 20 ns from
+* 0.4 to 3.0 us, through the VDD and VCM ramp (0.5..2.5 us), then every 100 ns to 8 us (the bias
+* starts, VCM settles by t_ok = 7.5 us). At a 100 ns maximum step ngspice stopped in the ramp at
+* the cold fast-NMOS corners (D26: 'timestep too small' on vcm at 0.73..0.85 us, VDD about
+* 0.5 V, from the kit resistor model's contact nodes at the comparator's OUT-side input taken
+* over 35-64 ns steps while every node sits within millivolts of zero; 20 ns held there,
+* doc/design_notes.rst). The corners below follow that rule.
 .param tmax=1u
 .csparam tmax={tmax}
 Vpace pace 0 pwl(
-+ 0.0u 0 0.1u 1m 0.2u 0 0.3u 1m 0.4u 0 0.5u 1m 0.6u 0 0.7u 1m 0.8u 0
-+ 0.9u 1m 1.0u 0 1.1u 1m 1.2u 0 1.3u 1m 1.4u 0 1.5u 1m 1.6u 0 1.7u 1m
-+ 1.8u 0 1.9u 1m 2.0u 0 2.1u 1m 2.2u 0 2.3u 1m 2.4u 0 2.5u 1m 2.6u 0
-+ 2.7u 1m 2.8u 0 2.9u 1m 3.0u 0 3.1u 1m 3.2u 0 3.3u 1m 3.4u 0 3.5u 1m
-+ 3.6u 0 3.7u 1m 3.8u 0 3.9u 1m 4.0u 0 4.1u 1m 4.2u 0 4.3u 1m 4.4u 0
-+ 4.5u 1m 4.6u 0 4.7u 1m 4.8u 0 4.9u 1m 5.0u 0 5.1u 1m 5.2u 0 5.3u 1m
-+ 5.4u 0 5.5u 1m 5.6u 0 5.7u 1m 5.8u 0 5.9u 1m 6.0u 0 6.1u 1m 6.2u 0
-+ 6.3u 1m 6.4u 0 6.5u 1m 6.6u 0 6.7u 1m 6.8u 0 6.9u 1m 7.0u 0 7.1u 1m
-+ 7.2u 0 7.3u 1m 7.4u 0 7.5u 1m 7.6u 0 7.7u 1m 7.8u 0 7.9u 1m 8.0u 0)
++ 0u 0 0.4u 1m 0.42u 0 0.44u 1m 0.46u 0 0.48u 1m 0.5u 0 0.52u 1m 0.54u 0 0.56u 1m
++ 0.58u 0 0.6u 1m 0.62u 0 0.64u 1m 0.66u 0 0.68u 1m 0.7u 0 0.72u 1m 0.74u 0 0.76u 1m
++ 0.78u 0 0.8u 1m 0.82u 0 0.84u 1m 0.86u 0 0.88u 1m 0.9u 0 0.92u 1m 0.94u 0 0.96u 1m
++ 0.98u 0 1u 1m 1.02u 0 1.04u 1m 1.06u 0 1.08u 1m 1.1u 0 1.12u 1m 1.14u 0 1.16u 1m
++ 1.18u 0 1.2u 1m 1.22u 0 1.24u 1m 1.26u 0 1.28u 1m 1.3u 0 1.32u 1m 1.34u 0 1.36u 1m
++ 1.38u 0 1.4u 1m 1.42u 0 1.44u 1m 1.46u 0 1.48u 1m 1.5u 0 1.52u 1m 1.54u 0 1.56u 1m
++ 1.58u 0 1.6u 1m 1.62u 0 1.64u 1m 1.66u 0 1.68u 1m 1.7u 0 1.72u 1m 1.74u 0 1.76u 1m
++ 1.78u 0 1.8u 1m 1.82u 0 1.84u 1m 1.86u 0 1.88u 1m 1.9u 0 1.92u 1m 1.94u 0 1.96u 1m
++ 1.98u 0 2u 1m 2.02u 0 2.04u 1m 2.06u 0 2.08u 1m 2.1u 0 2.12u 1m 2.14u 0 2.16u 1m
++ 2.18u 0 2.2u 1m 2.22u 0 2.24u 1m 2.26u 0 2.28u 1m 2.3u 0 2.32u 1m 2.34u 0 2.36u 1m
++ 2.38u 0 2.4u 1m 2.42u 0 2.44u 1m 2.46u 0 2.48u 1m 2.5u 0 2.52u 1m 2.54u 0 2.56u 1m
++ 2.58u 0 2.6u 1m 2.62u 0 2.64u 1m 2.66u 0 2.68u 1m 2.7u 0 2.72u 1m 2.74u 0 2.76u 1m
++ 2.78u 0 2.8u 1m 2.82u 0 2.84u 1m 2.86u 0 2.88u 1m 2.9u 0 2.92u 1m 2.94u 0 2.96u 1m
++ 2.98u 0 3u 1m 3.1u 0 3.2u 1m 3.3u 0 3.4u 1m 3.5u 0 3.6u 1m 3.7u 0 3.8u 1m
++ 3.9u 0 4u 1m 4.1u 0 4.2u 1m 4.3u 0 4.4u 1m 4.5u 0 4.6u 1m 4.7u 0 4.8u 1m
++ 4.9u 0 5u 1m 5.1u 0 5.2u 1m 5.3u 0 5.4u 1m 5.5u 0 5.6u 1m 5.7u 0 5.8u 1m
++ 5.9u 0 6u 1m 6.1u 0 6.2u 1m 6.3u 0 6.4u 1m 6.5u 0 6.6u 1m 6.7u 0 6.8u 1m
++ 6.9u 0 7u 1m 7.1u 0 7.2u 1m 7.3u 0 7.4u 1m 7.5u 0 7.6u 1m 7.7u 0 7.8u 1m
++ 7.9u 0 8u 1m)
 Rpace pace 0 1k
 
 * ---- supplies, straight from the sources, from 0: VDDL rises in 1 ns from time 0, then VDD

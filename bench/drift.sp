@@ -28,6 +28,7 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 *                   trim(n) = vos(n) - (vos(31) + vos(32))/2 (D30 budget 0.17 mV)
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp

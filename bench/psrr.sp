@@ -28,6 +28,7 @@ weld-zero psrr bench: supply rejection of the trimmed follower at codes 0, 32 an
 *   vos_mv_c0, vos_mv_c32, vos_mv_c63     vos at the corner's own supplies
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp
@@ -146,8 +147,8 @@ CL out 0 20p
 .nodeset v(xusk4.inr)={vddl*xk} v(xusk4.inb)={vddl*(1-xk)} v(xusk4.xca.1)={vdd*(1-xk)} v(xusk4.xcab.1)={vdd*xk}
 .nodeset v(xuscal.inr)=0 v(xuscal.inb)={vddl} v(xuscal.xca.1)={vdd} v(xuscal.xcab.1)=0
 * the follower at 1.4 V (values of a converged op at tt, code 32)
-.nodeset v(out)=1.4 v(ainp)=1.4 v(ainm)=1.4 v(inp)=1.4 v(xoa.x)=0.91 v(xoa.cz)=0.91
-.nodeset v(xoa.fp)=0.40 v(xoa.fm)=0.41 v(xoa.d1)={vdd-1.05} v(xoa.pc1)={vdd-0.54} v(xoa.pc2)={vdd-0.54}
+.nodeset v(out)=1.4 v(ainp)=1.4 v(ainm)=1.4 v(inp)=1.4 v(xoa.xout.x)=0.91 v(xoa.xout.cz)=0.91
+.nodeset v(xoa.fp)=0.40 v(xoa.fm)=0.41 v(xoa.xout.d1)={vdd-1.05} v(xoa.xout.pc1)={vdd-0.54} v(xoa.xout.pc2)={vdd-0.54}
 .nodeset v(xoa.xcore.tail)={vdd-1.11} v(vbpc)={vdd-1.52} v(vbnc)=1.21 v(xb.sb)={vdd-0.11} v(xb.rb1)={vdd-0.05}
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 
