@@ -110,6 +110,16 @@ VINJ inmpin out dc 0 ac 1
 .nodeset v(xusk4.a)={vdd} v(xusk4.ab)=0 v(k4h)=0 v(k4h_b)={vdd} v(k4)=0
 .nodeset v(xuscal.a)={vdd} v(xuscal.ab)=0 v(calh)=0 v(calh_b)={vdd} v(cal)=0
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
+* the amplifier's own high-impedance nodes (D25): without these the DC solution failed direct
+* Newton, gmin and source stepping at ss_cold and ff_hot and came from ngspice's transient
+* fallback. Found node by node on the ss_cold deck (doc/design_notes.rst, "Operating points"):
+* the up-shifters, the bias and the island need nothing more than the lines above, but the folded
+* cascode's nodes (FP, FM, the mirror's D1, the fold X) and OUT must all be given near their
+* values, since the loop holds them at 110 dB. Values: OUT at the 1.4 V input, X about one VGS of
+* the output NMOS (0.92 V ss_cold), D1 one VSG of the mirror below VDD (VDD - 1.07 V ss_cold),
+* FP and FM the folding nodes set by VBNC (0.32 V ss_cold, 0.38 V tt, 0.53 V ff_hot).
+* (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it.)
+.nodeset v(out)=1.4 v(xoa.x)=0.9 v(xoa.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
 
 .control
 set num_threads=1
