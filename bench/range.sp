@@ -1,0 +1,272 @@
+* weld-zero range bench: input common-mode range, output range and output short-circuit current
+* wz_opamp with wz_cal_sw in normal mode (its series switches in both input paths), bias from
+* wz_bias, OUT loaded 10 kOhm || 20 pF (the 20 pF has no part in these DC figures), at codes 0, 32
+* and 63 (alterparam and reset in one deck, the code through kit stdcells and one wz_upshift a line
+* into wz_fars_dac as in the ac bench: code = 32 b5v + 31 blov).
+* One circuit, three set-ups (alter of the bench's own resistors; all DC sweeps or operating points):
+*   follower      RIN open (1 TOhm), RF 1 Ohm: the INM pin on OUT; INP swept 1.4 V -> 0 V and
+*                 1.4 V -> VDD. Input offset vos(Vin) = V(OUT) - V(INP).
+*                 Input common-mode range: the INP values, contiguous about 1.4 V, over which
+*                 vos stays within 0.1 mV of vos(1.4 V) (the trim's resolution is 0.22 mV, so a
+*                 trim taken at 1.4 V holds to half a step over this range).
+*   gain -1       RIN = RF = 100 kOhm from VSRC, INP at 1.4 V, so OUT = 2.8 V - VSRC with the
+*                 inputs held at 1.4 V; VSRC swept 1.4 V -> 3.0 V and 1.4 V -> -1.0 V (OUT down to
+*                 below VSS and up to above VDD, as far as the amplifier follows). Output range: the OUT values, contiguous about 1.4 V, over which the
+*                 amplifier's own input error V(AINP) - V(AINM) stays within 0.1 mV of its value at
+*                 OUT = 1.4 V; into 10 kOhm this is where the open-loop gain still holds OUT within
+*                 0.1 mV (input-referred) of its linear value, at least 80 dB incrementally
+*                 averaged over each volt of swing.
+*   short         gain -1 driven to the far rail (VSRC = 0 V for OUT high, 2.8 V for OUT low) with
+*                 OUT shorted to the other rail by RSH (1 Ohm) to VSH: isc_src_ma is the current
+*                 that OUT sources into a short to VSS, isc_snk_ma the current that it sinks from
+*                 a short to VDD (both positive, in mA).
+* Prints (range.NAME), volts and mA:
+*   icmr_lo_v_cN, icmr_hi_v_cN, out_lo_v_cN, out_hi_v_cN, isc_src_ma_cN, isc_snk_ma_cN  (N = 0, 32, 63)
+*   icmr_lo_v, icmr_hi_v, out_lo_v, out_hi_v   the worst code (highest low end, lowest high end)
+*   isc_src_ma, isc_snk_ma                     the smallest over the codes
+*   *_c32 beside them: code 32
+.include cells/wz_opamp.sp
+.include cells/wz_opamp_core.sp
+.include cells/wz_bias.sp
+.include cells/wz_cal_sw.sp
+.include cells/wz_fars_dac.sp
+.include cells/wz_upshift.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* the code (alterparam in the control section): b5 = b5v, b4..b0 = blov
+.param b5v=1 blov=0
+* K_i = b_i XNOR b5 as a number, for the up-shifters' nodesets
+.param kv={1 - abs(b5v - blov)}
+
+VDD vdd 0 {vdd}
+* bias
+XB vdd 0 vbp vbpc vbnc vbn wz_bias
+* VCM: 1.4 V through 1 kOhm with 1 nF (D4)
+VCMS vcms 0 1.4
+RVCM vcms vcm 1k
+CVCM vcm 0 1n
+* INP from VINP through 1 kOhm (swept for the input range, 1.4 V otherwise)
+VINP vins 0 dc 1.4
+RINS vins inp 1k
+* ---- trim and half-step gates from the shipped interface, as in wz_top: wz_fars_dac at code 32
+*      (b5 = 1, b4..b0 = 0) with CAL = 0. Sources at VDDL through 1 kOhm into kit stdcells on
+*      VDDL make the lines as the SAR would (D10, D14): S = b5 through sg13g2_buf_1, K_i = b_i
+*      XNOR b5 (sg13g2_xnor2_1, here 0) then sg13g2_buf_1, CAL = 0 through sg13g2_buf_1; one
+*      wz_upshift a line into wz_fars_dac (OUTP = TRP, OUTM = TRM, HP, HM; with CAL = 0,
+*      HP = HM = T33) ----
+VDDL VDDL 0 dc {vddl}
+VB5  B5_D 0 dc {b5v*vddl}
+VBLO BLO_D 0 dc {blov*vddl}
+RB5  B5_D B5 1k
+RB0  BLO_D B0 1k
+RB1  BLO_D B1 1k
+RB2  BLO_D B2 1k
+RB3  BLO_D B3 1k
+RB4  BLO_D B4 1k
+* CAL = 0 from its own source, apart from the code's
+VCAL CAL_D 0 dc 0
+RBC  CAL_D CAL_A 1k
+XxK0 K0_A B0 B5 VDDL 0 sg13g2_xnor2_1
+XxK1 K1_A B1 B5 VDDL 0 sg13g2_xnor2_1
+XxK2 K2_A B2 B5 VDDL 0 sg13g2_xnor2_1
+XxK3 K3_A B3 B5 VDDL 0 sg13g2_xnor2_1
+XxK4 K4_A B4 B5 VDDL 0 sg13g2_xnor2_1
+XbS   S   B5    VDDL 0 sg13g2_buf_1
+XbK0  K0  K0_A  VDDL 0 sg13g2_buf_1
+XbK1  K1  K1_A  VDDL 0 sg13g2_buf_1
+XbK2  K2  K2_A  VDDL 0 sg13g2_buf_1
+XbK3  K3  K3_A  VDDL 0 sg13g2_buf_1
+XbK4  K4  K4_A  VDDL 0 sg13g2_buf_1
+XbCAL CAL CAL_A VDDL 0 sg13g2_buf_1
+XusS   vdd 0 VDDL S   SH   SH_B   wz_upshift
+XusK0  vdd 0 VDDL K0  K0H  K0H_B  wz_upshift
+XusK1  vdd 0 VDDL K1  K1H  K1H_B  wz_upshift
+XusK2  vdd 0 VDDL K2  K2H  K2H_B  wz_upshift
+XusK3  vdd 0 VDDL K3  K3H  K3H_B  wz_upshift
+XusK4  vdd 0 VDDL K4  K4H  K4H_B  wz_upshift
+XusCAL vdd 0 VDDL CAL CALH CALH_B wz_upshift
+Xdac vdd 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
++ TRP TRM HP HM wz_fars_dac
+* estimated wire loads, as in wz_top
+XcTRP TRP 0 cparasitic c=20f
+XcTRM TRM 0 cparasitic c=20f
+XcHP  HP  0 cparasitic c=20f
+XcHM  HM  0 cparasitic c=20f
+XcSH   SH    0 cparasitic c=30f
+XcSHB  SH_B  0 cparasitic c=30f
+XcK0   K0H   0 cparasitic c=30f
+XcK0B  K0H_B 0 cparasitic c=30f
+XcK1   K1H   0 cparasitic c=30f
+XcK1B  K1H_B 0 cparasitic c=30f
+XcK2   K2H   0 cparasitic c=30f
+XcK2B  K2H_B 0 cparasitic c=30f
+XcK3   K3H   0 cparasitic c=30f
+XcK3B  K3H_B 0 cparasitic c=30f
+XcK4   K4H   0 cparasitic c=30f
+XcK4B  K4H_B 0 cparasitic c=30f
+XcCAL  CALH  0 cparasitic c=30f
+XcCALB CALH_B 0 cparasitic c=30f
+* calibration switches and network
+XSW vdd 0 CALH CALH_B inp inm vcm out ainp ainm wz_cal_sw
+* estimated wire loads on the op-amp inputs
+XCWP ainp 0 cparasitic c=100f
+XCWM ainm 0 cparasitic c=100f
+* the op-amp
+XOA vdd 0 ainp ainm out TRP TRM HP HM vbp vbpc vbnc vbn wz_opamp
+* load
+RL out 0 10k
+CL out 0 20p
+* ---- the bench's set-ups: feedback RF from OUT to the INM pin (1 Ohm in the follower), RIN from
+*      VSRC (open in the follower), the short RSH from OUT to VSH (open unless measuring the short) ----
+RF   out inm 1
+RIN  vsrc inm 1e12
+VSRC vsrc 0 dc 1.4
+RSH  out vsh 1e12
+VSH  vsh 0 dc 0
+
+* rshunt: as in the ac bench (the calibration network's island needs a DC path in normal mode)
+.options rshunt=1e10
+* operating point (D25): as in the cmrr bench; the up-shifters' latches at the code, the started
+* bias, and the amplifier's own nodes (the loop holds them at 110 dB)
+.nodeset v(xuss.a)={vdd*(1-b5v)} v(xuss.ab)={vdd*b5v} v(sh)={vdd*b5v} v(sh_b)={vdd*(1-b5v)}
+.nodeset v(xusk0.a)={vdd*(1-kv)} v(xusk0.ab)={vdd*kv} v(k0h)={vdd*kv} v(k0h_b)={vdd*(1-kv)}
+.nodeset v(xusk1.a)={vdd*(1-kv)} v(xusk1.ab)={vdd*kv} v(k1h)={vdd*kv} v(k1h_b)={vdd*(1-kv)}
+.nodeset v(xusk2.a)={vdd*(1-kv)} v(xusk2.ab)={vdd*kv} v(k2h)={vdd*kv} v(k2h_b)={vdd*(1-kv)}
+.nodeset v(xusk3.a)={vdd*(1-kv)} v(xusk3.ab)={vdd*kv} v(k3h)={vdd*kv} v(k3h_b)={vdd*(1-kv)}
+.nodeset v(xusk4.a)={vdd*(1-kv)} v(xusk4.ab)={vdd*kv} v(k4h)={vdd*kv} v(k4h_b)={vdd*(1-kv)}
+.nodeset v(xuscal.a)={vdd} v(xuscal.ab)=0 v(calh)=0 v(calh_b)={vdd}
+.nodeset v(s)={vddl*b5v} v(k0)={vddl*kv} v(k1)={vddl*kv} v(k2)={vddl*kv} v(k3)={vddl*kv} v(k4)={vddl*kv} v(cal)=0
+.nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
+* (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it)
+.nodeset v(out)=1.4 v(xoa.x)=0.9 v(xoa.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+
+.csparam vddc={vdd}
+
+.control
+set num_threads=1
+* the worst code's figures as shell variables (each analysis makes a plot of its own, so every
+* figure is compared in the plot where it is made)
+set wilo = -1e9
+set wihi = 1e9
+set wolo = -1e9
+set wohi = 1e9
+set wsrc = 1e9
+set wsnk = 1e9
+let vmax = vddc
+set vtop = "$&vmax"
+* VSRC's low end: OUT = 2.8 V - VSRC reaches VDD + 0.1 V
+let vsl = 2.7 - vmax
+set vsrclo = "$&vsl"
+foreach code 0 32 63
+  if $code = 0
+    alterparam b5v=0
+    alterparam blov=0
+  end
+  if $code = 32
+    alterparam b5v=1
+    alterparam blov=0
+  end
+  if $code = 63
+    alterparam b5v=1
+    alterparam blov=1
+  end
+
+  * ---- gain -1 (RIN = RF = 100 kOhm): the operating point at OUT = 1.4 V, then the output
+  *      range, OUT down (VSRC up from 1.4 V) and OUT up (VSRC down). Each sweep is
+  *      continued from the point before; a range is contiguous about 1.4 V: below (above) the
+  *      nearest point that leaves the band, nothing counts ----
+  reset
+  alter rin 100k
+  alter rf 100k
+  dc vsrc 1.4 2.9 0.02
+  let ov = v(out)
+  let ee = v(ainp) - v(ainm)
+  let e0 = ee[0]
+  set e0s = "$&e0"
+  let vcheck = ov[0]
+  echo "info: code $code: gain -1 at VSRC = 1.4 V, V(OUT) = $&vcheck V, V(AINP) - V(AINM) = $&e0 V"
+  let bad = abs(ee - ($e0s)) gt 1e-4
+  let edge = vecmax(bad*ov - (1 - bad)*1e9)
+  let vlo = vecmin((ov gt edge)*ov + (ov le edge)*1e9)
+  echo "out_lo_v_c$code = $&vlo"
+  let prev = $wolo
+  if vlo gt prev
+    set wolo = "$&vlo"
+  end
+  reset
+  alter rin 100k
+  alter rf 100k
+  dc vsrc 1.4 $vsrclo -0.02
+  let ov = v(out)
+  let bad = abs((v(ainp) - v(ainm)) - ($e0s)) gt 1e-4
+  let edge = vecmin(bad*ov + (1 - bad)*1e9)
+  let vhi = vecmax((ov lt edge)*ov - (ov ge edge)*1e9)
+  echo "out_hi_v_c$code = $&vhi"
+  let prev = $wohi
+  if vhi lt prev
+    set wohi = "$&vhi"
+  end
+
+  * ---- short: OUT driven high into a short to VSS, then low against a short to VDD ----
+  reset
+  alter rin 100k
+  alter rf 100k
+  alter rsh 1
+  alter vsrc dc = 0
+  alter vsh dc = 0
+  op
+  let isrc = i(vsh)*1000
+  echo "isc_src_ma_c$code = $&isrc"
+  let prev = $wsrc
+  if isrc lt prev
+    set wsrc = "$&isrc"
+  end
+  alter vsrc dc = 2.8
+  alter vsh dc = $vtop
+  op
+  let isnk = -i(vsh)*1000
+  echo "isc_snk_ma_c$code = $&isnk"
+  let prev = $wsnk
+  if isnk lt prev
+    set wsnk = "$&isnk"
+  end
+
+  * ---- follower (the netlist's RIN and RF): input common-mode range, down from 1.4 V, then up ----
+  reset
+  dc vinp 1.4 0 -0.02
+  let sw = v(vins)
+  let vos = v(out) - v(inp)
+  let vos0 = vos[0]
+  set vos0s = "$&vos0"
+  let vos0_mv = vos0*1000
+  let ovm = v(out) - v(inm)
+  let vinm_uv = ovm[0]*1e6
+  echo "info: code $code: follower at 1.4 V, V(OUT) - V(INP) = $&vos0_mv mV, V(OUT) - V(INM) = $&vinm_uv uV"
+  let bad = abs(vos - ($vos0s)) gt 1e-4
+  let edge = vecmax(bad*sw - (1 - bad)*1e9)
+  let vlo = vecmin((sw gt edge)*sw + (sw le edge)*1e9)
+  echo "icmr_lo_v_c$code = $&vlo"
+  let prev = $wilo
+  if vlo gt prev
+    set wilo = "$&vlo"
+  end
+  reset
+  dc vinp 1.4 $vtop 0.02
+  let sw = v(vins)
+  let bad = abs((v(out) - v(inp)) - ($vos0s)) gt 1e-4
+  let edge = vecmin(bad*sw + (1 - bad)*1e9)
+  let vhi = vecmax((sw lt edge)*sw - (sw ge edge)*1e9)
+  echo "icmr_hi_v_c$code = $&vhi"
+  let prev = $wihi
+  if vhi lt prev
+    set wihi = "$&vhi"
+  end
+end
+echo "icmr_lo_v = $wilo"
+echo "icmr_hi_v = $wihi"
+echo "out_lo_v = $wolo"
+echo "out_hi_v = $wohi"
+echo "isc_src_ma = $wsrc"
+echo "isc_snk_ma = $wsnk"
+.endc
+.end
