@@ -24,7 +24,7 @@ endif
 
 .PHONY: all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
-.PHONY: model-hist model-offset
+.PHONY: model-hist model-offset powerup-corners
 
 all: sar
 
@@ -68,6 +68,16 @@ crossings: venv
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
+
+# D26, D32, outside CI: the whole calibration at the kit's five MOS corners, cold (-40 C: VDD 3.6 and
+# 3.0 V with VDDL 1.08 V) and hot (125 C: VDD 3.0 and 3.6 V with VDDL 1.32 V), 20 conditions, the
+# nominal and two fixed seeds each (bench/powerup.toml), POWERUP_JOBS conditions at a time (about
+# 6 minutes of a core a run, 60 runs); the record is build/signoff/powerup.rst
+# (doc/design_notes.rst, "Power-up over the kit's process corners")
+POWERUP_JOBS ?= 3
+powerup-corners: sar layout
+	POWERUP_JOBS=$(POWERUP_JOBS) bash scripts/powerup_corners.sh
+	$(PYTHON) scripts/powerup_table.py build/signoff/powerup | tee build/signoff/powerup.rst
 
 # the SAR through the kit's stock OpenROAD flow to a routed GDS (flow/, about 2.5 minutes of two
 # cores): routing, antenna and KLayout DRC violations, slack at the slow and fast corners, and the
