@@ -3,7 +3,11 @@
 * wz_bias, OUT loaded 10 kOhm || 20 pF (the 20 pF has no part in these DC figures), at codes 0, 32
 * and 63 (alterparam and reset in one deck, the code through kit stdcells and one wz_upshift a line
 * into wz_fars_dac as in the ac bench: code = 32 b5v + 31 blov).
-* One circuit, three set-ups (alter of the bench's own resistors; all DC sweeps or operating points):
+* One circuit, three set-ups (the bench's own resistors by alterparam and alter; DC sweeps and
+* operating points). A sweep away from 1.4 V towards VDD runs in one sweep to well inside the
+* range, then in segments of 0.2 V, each from a reset whose nodesets follow the segment's start,
+* and stops at the first segment that leaves the band: a single sweep on into the saturated loop fell back to ngspice's transient operating
+* point (doc/design_notes.rst).
 *   follower      RIN open (1 TOhm), RF 1 Ohm: the INM pin on OUT; INP swept 1.4 V -> 0 V and
 *                 1.4 V -> VDD. Input offset vos(Vin) = V(OUT) - V(INP).
 *                 Input common-mode range: the INP values, contiguous about 1.4 V, over which
@@ -35,6 +39,9 @@
 
 * the code (alterparam in the control section): b5 = b5v, b4..b0 = blov
 .param b5v=1 blov=0
+* the set-up (alterparam): gneg = 0 follower, 1 gain -1; vin0 and vs0 the start of a sweep's
+* segment (VINP's and VSRC's values), which the nodeset of OUT follows
+.param gneg=0 vin0=1.4 vs0=1.4
 * K_i = b_i XNOR b5 as a number, for the up-shifters' nodesets
 .param kv={1 - abs(b5v - blov)}
 
@@ -46,7 +53,7 @@ VCMS vcms 0 1.4
 RVCM vcms vcm 1k
 CVCM vcm 0 1n
 * INP from VINP through 1 kOhm (swept for the input range, 1.4 V otherwise)
-VINP vins 0 dc 1.4
+VINP vins 0 dc {vin0}
 RINS vins inp 1k
 * ---- trim and half-step gates from the shipped interface, as in wz_top: wz_fars_dac at code 32
 *      (b5 = 1, b4..b0 = 0) with CAL = 0. Sources at VDDL through 1 kOhm into kit stdcells on
@@ -118,9 +125,9 @@ RL out 0 10k
 CL out 0 20p
 * ---- the bench's set-ups: feedback RF from OUT to the INM pin (1 Ohm in the follower), RIN from
 *      VSRC (open in the follower), the short RSH from OUT to VSH (open unless measuring the short) ----
-RF   out inm 1
-RIN  vsrc inm 1e12
-VSRC vsrc 0 dc 1.4
+RF   out inm {gneg > 0.5 ? 1e5 : 1}
+RIN  vsrc inm {gneg > 0.5 ? 1e5 : 1e12}
+VSRC vsrc 0 dc {vs0}
 RSH  out vsh 1e12
 VSH  vsh 0 dc 0
 
@@ -138,7 +145,7 @@ VSH  vsh 0 dc 0
 .nodeset v(s)={vddl*b5v} v(k0)={vddl*kv} v(k1)={vddl*kv} v(k2)={vddl*kv} v(k3)={vddl*kv} v(k4)={vddl*kv} v(cal)=0
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 * (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it)
-.nodeset v(out)=1.4 v(xoa.x)=0.9 v(xoa.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+.nodeset v(out)={gneg > 0.5 ? 2.8 - vs0 : vin0} v(xoa.x)=0.9 v(xoa.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
 
 .csparam vddc={vdd}
 
@@ -157,6 +164,11 @@ set vtop = "$&vmax"
 * VSRC's low end: OUT = 2.8 V - VSRC reaches VDD + 0.1 V
 let vsl = 2.7 - vmax
 set vsrclo = "$&vsl"
+* the first sweep of OUT up ends at OUT = VDD - 0.4 V, that of the input at VDD - 1.2 V
+let vsm = 3.2 - vmax
+set vsrcmid = "$&vsm"
+let vim = vmax - 1.2
+set vinmid = "$&vim"
 foreach code 0 32 63
   if $code = 0
     alterparam b5v=0
@@ -175,9 +187,9 @@ foreach code 0 32 63
   *      range, OUT down (VSRC up from 1.4 V) and OUT up (VSRC down). Each sweep is
   *      continued from the point before; a range is contiguous about 1.4 V: below (above) the
   *      nearest point that leaves the band, nothing counts ----
+  alterparam gneg=1
+  alterparam vs0=1.4
   reset
-  alter rin 100k
-  alter rf 100k
   dc vsrc 1.4 2.9 0.02
   let ov = v(out)
   let ee = v(ainp) - v(ainm)
@@ -193,24 +205,46 @@ foreach code 0 32 63
   if vlo gt prev
     set wolo = "$&vlo"
   end
+  * OUT up: VSRC down from 1.4 V in one sweep to OUT = VDD - 0.4 V (inside every corner's range),
+  * then on in segments of 0.2 V
+  alterparam vs0=1.4
   reset
-  alter rin 100k
-  alter rf 100k
-  dc vsrc 1.4 $vsrclo -0.02
+  dc vsrc 1.4 $vsrcmid -0.02
   let ov = v(out)
   let bad = abs((v(ainp) - v(ainm)) - ($e0s)) gt 1e-4
   let edge = vecmin(bad*ov + (1 - bad)*1e9)
-  let vhi = vecmax((ov lt edge)*ov - (ov ge edge)*1e9)
+  let vh = vecmax((ov lt edge)*ov - (ov ge edge)*1e9)
+  set vhis = "$&vh"
+  set seg = $vsrcmid
+  let more = vecmax(bad) eq 0
+  while more
+    alterparam vs0=$seg
+    reset
+    let a = $seg
+    let b = a - 0.2
+    set segend = "$&b"
+    dc vsrc $seg $segend -0.02
+    let b = $segend
+    let ov = v(out)
+    let bad = abs((v(ainp) - v(ainm)) - ($e0s)) gt 1e-4
+    let edge = vecmin(bad*ov + (1 - bad)*1e9)
+    let vh = vecmax((ov lt edge)*ov - (ov ge edge)*1e9)
+    if vh gt -1e8
+      set vhis = "$&vh"
+    end
+    let more = (vecmax(bad) eq 0) * (b gt $vsrclo)
+    set seg = "$&b"
+  end
+  let vhi = $vhis
   echo "out_hi_v_c$code = $&vhi"
   let prev = $wohi
   if vhi lt prev
     set wohi = "$&vhi"
   end
+  alterparam vs0=1.4
 
   * ---- short: OUT driven high into a short to VSS, then low against a short to VDD ----
   reset
-  alter rin 100k
-  alter rf 100k
   alter rsh 1
   alter vsrc dc = 0
   alter vsh dc = 0
@@ -232,6 +266,8 @@ foreach code 0 32 63
   end
 
   * ---- follower (the netlist's RIN and RF): input common-mode range, down from 1.4 V, then up ----
+  alterparam gneg=0
+  alterparam vin0=1.4
   reset
   dc vinp 1.4 0 -0.02
   let sw = v(vins)
@@ -250,17 +286,42 @@ foreach code 0 32 63
   if vlo gt prev
     set wilo = "$&vlo"
   end
+  * up from 1.4 V in one sweep to VDD - 1.2 V, then on in segments of 0.2 V
+  alterparam vin0=1.4
   reset
-  dc vinp 1.4 $vtop 0.02
+  dc vinp 1.4 $vinmid 0.02
   let sw = v(vins)
   let bad = abs((v(out) - v(inp)) - ($vos0s)) gt 1e-4
   let edge = vecmin(bad*sw + (1 - bad)*1e9)
-  let vhi = vecmax((sw lt edge)*sw - (sw ge edge)*1e9)
+  let vh = vecmax((sw lt edge)*sw - (sw ge edge)*1e9)
+  set vhis = "$&vh"
+  set seg = $vinmid
+  let more = vecmax(bad) eq 0
+  while more
+    alterparam vin0=$seg
+    reset
+    let a = $seg
+    let b = a + 0.2
+    set segend = "$&b"
+    dc vinp $seg $segend 0.02
+    let b = $segend
+    let sw = v(vins)
+    let bad = abs((v(out) - v(inp)) - ($vos0s)) gt 1e-4
+    let edge = vecmin(bad*sw + (1 - bad)*1e9)
+    let vh = vecmax((sw lt edge)*sw - (sw ge edge)*1e9)
+    if vh gt -1e8
+      set vhis = "$&vh"
+    end
+    let more = (vecmax(bad) eq 0) * (b lt $vtop - 0.1)
+    set seg = "$&b"
+  end
+  let vhi = $vhis
   echo "icmr_hi_v_c$code = $&vhi"
   let prev = $wihi
   if vhi lt prev
     set wihi = "$&vhi"
   end
+  alterparam vin0=1.4
 end
 echo "icmr_lo_v = $wilo"
 echo "icmr_hi_v = $wihi"
