@@ -991,3 +991,100 @@ make cal with HOME unset: magic crashed in the core's extraction
     build/home; the Makefile did not.
     Fix: the Makefile makes an unset, missing or unwritable HOME build/home for every target.
     ``make cal`` and ``make test`` were then run again on a fresh clone with HOME unset.
+
+Operating points, the process-corner power-up, cmrr and range (issue 13)
+------------------------------------------------------------------------
+Notes of the helper branch i13-op (from 22c9440): D25, D26 and D32, and the new cmrr and range
+benches. Runs are ``signoff sim`` on the configured netlists (the drawn core extracted, every
+other block schematic), unless named otherwise.
+
+D25: the ac and noise benches' operating point came from the transient fallback
+    Symptom: at ss_cold and ff_hot the ac bench's ``op`` and its ``ac`` each failed direct Newton,
+    dynamic gmin, true gmin and source stepping, then "Transient op started" (77 s a run at
+    ss_cold, the fallback twice); signoff noted it for ac and noise.
+    Cause: found node by node on a copy of the ss_cold deck: every node of the settled point
+    (the fallback's, 351 circuit nodes) given as a nodeset converged by Newton in 1.5 s; dropping
+    one group of nodesets at a time, the up-shifters' latches, the bias core, the calibration
+    network's island (which sits at 0.60 V on rshunt and leakage at ss_cold) and the DAC each
+    made no difference, while dropping the op-amp's own nodes brought the fallback back. Within
+    them, OUT, X, D1, FP and FM are all needed (any three or four of them: gmin stepping or the
+    fallback again): the two-stage loop holds the folded cascode's high-impedance nodes at
+    110 dB, and Newton from the nodesets of the bias and the latches alone leaves the mirror's
+    D1 and the fold X far from their basin. Not the latches, not the island, not the bias loop.
+    Fix: the ac and noise benches give those five nodes near their values, in one line, from
+    the circuit (OUT 1.4 V, X 0.9 V, D1 VDD - 1.1 V, FP = FM = 0.38 V); no block changed. Run:
+    ac and noise at tt, ss_cold and ff_hot in both configurations (weld_zero.toml,
+    wz_opamp_core.toml): direct Newton everywhere, no fallback; 4 s a run (ac at ss_cold was
+    77 s); ac at ss_cold as from the fallback's point (109.21 dB, 9.863 MHz, 80.55 deg, both
+    ways), noise 13.331 / 15.416 / 18.374 nV/rtHz at 10 kHz (ss_cold / tt / ff_hot; tt as the
+    datasheet's 15.42; ss_cold and ff_hot were not rerun the old way to compare).
+    Every bench's log at tt, ss_cold and ff_hot, searched for "Transient op started" (runs of
+    this branch, build/signoff/fb_* and fb2_*): ac, noise (both configurations), startup, step
+    (bench/crossings.toml), thd (at 3.0 V, as its rows), trim, cmrr and range: none. The cal
+    runs of the record below: none. dac: see the branch's report.
+
+cmrr bench: the code's low bits also drove CAL
+    Symptom: the first cmrr deck read 179 dB at code 63 with OUT at 2.11 V.
+    Cause: the deck was made from the ac bench, where CAL's stdcell buffer is fed from the same
+    0 V source as b4..b0; driving b4..b0 high for code 63 set CAL, so the calibration switches
+    closed around the network. A bench slip, not a circuit fault.
+    Fix: CAL has its own 0 V source in the cmrr and range benches, and each deck prints CALH
+    beside the code's V(OUT) - V(INP) (about -14, 0.12 and +14 mV at codes 0, 32 and 63).
+
+range bench: the transient fallback after a sweep's end, and inside a sweep
+    Symptom: first, an ``op`` after a DC sweep that had driven OUT to a rail fell back to the
+    transient operating point (tt, codes 32 and 63); then, with each sweep started from a reset,
+    the sweeps towards VDD still fell back at ss_cold (five times, codes 32 and 63), at points
+    0.3 V and more beyond the range's edge, where the loop has saturated; a finer step (5 mV) and
+    higher iteration limits (itl1, itl2 = 500) did not help.
+    Cause: ngspice starts the next operating point from the last solution, a saturated loop; and
+    a DC sweep continued deep into saturation loses Newton's basin at some point.
+    Fix: every sweep starts from a ``reset`` (the nodesets then apply) and takes its centre point
+    from its own first point; a sweep towards VDD runs to well inside the range (input to
+    VDD - 1.2 V, OUT to VDD - 0.4 V), then on in segments of 0.2 V, each from a reset whose OUT
+    nodeset follows the segment's start, and stops after the first segment that leaves the band.
+    Run: range at tt, ss_cold and ff_hot at 3.0 V: no fallback, the same figures as the single
+    sweeps; 1.3 to 5.4 minutes a corner (tt the longest: its segment starts need gmin stepping).
+
+D26: the power-up stopped ngspice in the supply ramp at cold fast-NMOS corners
+    Symptom: the process-corner record (below), at 22c9440's cal bench (maximum step 100 ns):
+    every run at fs_cold_3v6, fs_cold_3v0 and ff_cold_3v6 (nominal and both seeds) and the
+    nominal at ff_cold_3v0 stopped with "Timestep too small ... trouble with node vcm" at
+    0.73 to 0.85 us, in the supply ramp (VDD about 0.5 V); the seeds at ff_cold_3v0 went through.
+    No slow-NMOS or hot condition stopped. The same as D26's report (0.75 us, vcm, skew, cold).
+    Cause: searched on a copy of the fs_cold_3v6 nominal deck, run to 0.9 us (30 s each):
+    - not the devices on vcm: without the network-end switches XENI/XEPI, or without the CAL
+      gate switches XCNP/XCPP, or with the comparator's VCM-side rppd (XRIM) as an ideal
+      resistor, it still stopped at 0.789 us on vcm;
+    - the comparator's OUT-side input resistor XRIP (rppd w 0.5 l 38, 20 kOhm, r3_cmc model,
+      between OUT and the gate node GP) as an ideal 20 kOhm: no stop; the same rppd with its
+      contact resistance rc set to 0 (no internal contact nodes): no stop; with its ca and cp set
+      to 0 but rc kept: stops. OUT and GP sit at 5 to 7 mV then, the body at 0 V;
+    - its DC I-V near zero bias at -40 C is linear and smooth (19.26 kOhm, a sweep of -20 to
+      +30 mV);
+    - a 1 ns or a 20 ns maximum step: no stop (to 3 us); 100 ns: the step grows to 35-64 ns in
+      the quiet ramp, the point at 0.789 us is accepted, and no step from it converges (method
+      trap, KLU and gmin 1e-11 alike).
+    So the stop is numerical: the kit resistor model's internal contact nodes on OUT's side of
+    the comparator, taken over long steps while every node sits within millivolts of zero. No
+    circuit fault was found there (the resistor carries no current, its value is right).
+    Fix: the calibration bench's maximum step at 20 ns at least through the supply ramp. The
+    cal deck's maximum-step lines belong to the lead's change (the step after the power-up), so
+    this branch does not edit them: the four stopped conditions were run again with a 20 ns
+    maximum step for the whole run (``signoff sim bench/powerup.toml powerup --corner COND
+    --samples 0 --at tmax=2e-8``, scripts/powerup_rerun.sh): every one calibrates, code 32,
+    +0.110 to +0.120 mV, DONE at 76.01 us, 10,927 time points against about 6,900 at 100 ns and
+    about the same minutes (6 to 7 a run). Proposed for bench/cal.sp: at most 20 ns until t_ok
+    (7.5 us), then the larger step. The pin table's supply order stands (no change).
+
+Power-up over the kit's process corners (D26, D32)
+    Run: ``make powerup-corners`` (bench/powerup.toml: the cal deck at the kit's five MOS corners,
+    cold -40 C with VDD 3.6 and 3.0 V and VDDL 1.08 V, hot 125 C with VDD 3.0 and 3.6 V and VDDL
+    1.32 V; passives wcs at ss, bcs at ff, typ at tt, sf and fs), the nominal and two fixed
+    seeds (1 and 2: signoff draws two or more) a condition, on this branch's circuits (those of
+    22c9440: the DAC's span still divides VDD, the op-amp core extracted, the rest schematic);
+    two or three runs at a time beside the other helpers' work. Then the stopped conditions again
+    at a 20 ns maximum step (above). Table: ``python3 scripts/powerup_table.py
+    build/signoff/powerup build/signoff/powerup_20n``; minutes are wall time (the 30 minutes of
+    fs_cold_3v0 at 20 ns include two stops of that process while other runs were timed).
+

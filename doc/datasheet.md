@@ -342,6 +342,53 @@ technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_
 The published 1.5 mV is a measurement of silicon; weld-zero's 0.242 mV (worst of 27 runs, run A)
 is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
+## Common-mode rejection, input and output ranges, output current (issue 13)
+
+Runs of the helper branch i13-op, on the circuits of 22c9440 (the DAC's span still divides VDD,
+D30; the op-amp core extracted, every other block schematic: "core extracted"), nominal, at codes
+0, 32 and 63 in one deck each (alterparam and reset; the code from kit stdcells through the
+up-shifters into the real DAC). Not yet from a clean-clone CI run.
+
+**CMRR** (bench/cmrr.sp; `signoff sim signoff/weld_zero.toml cmrr --corner C --samples 0`, each
+corner at its own VDD; 0.1 to 0.5 minutes a corner). Both inputs move by the same 1 V AC source
+while the loop holds OUT, so V(OUT) is the input-referred common-mode error and CMRR = |vc/V(OUT)|;
+DC is the 1 Hz point of the small-signal loop.
+
+| corner | DC, code 0 | DC, code 32 | DC, code 63 | 1 kHz, code 0 | 1 kHz, code 32 | 1 kHz, code 63 | worst DC / 1 kHz |
+|---|---|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 93.7 | 113.5 | 95.7 | 93.7 | 111.5 | 95.7 | 93.7 / 93.7 dB |
+| ss_cold (3.0 V, -40 C) | 88.3 | 111.4 | 89.6 | 88.3 | 110.1 | 89.6 | 88.3 / 88.3 dB |
+| ff_hot (3.6 V, 125 C) | 105.3 | 135.3 | 104.2 | 104.9 | 116.0 | 104.0 | 104.2 / 104.0 dB |
+
+At the trim's centre the amplifier rejects the common mode by 111 to 135 dB; at the end codes the
+trim pair's own common-mode sensitivity sets it, 88.3 dB at ss_cold, under the architecture's
+90 dB budget (the stretch row cmrr_dc): the part of the trim that D30 also traces to the supply.
+
+**Ranges and output current** (bench/range.sp; `signoff sim signoff/weld_zero.toml range
+--samples 0`, each corner at VDD 3.0 V as the rows state, D33; 1.3 to 5.4 minutes a corner).
+Input common-mode range: the follower's input over which its offset stays within 0.1 mV of its
+value at 1.4 V (half a trim step). Output range: gain -1 into 10 kOhm (inputs held at 1.4 V), the
+OUT values over which the amplifier's own input error stays within 0.1 mV of its value at
+OUT = 1.4 V. Short-circuit current: OUT driven to one rail while shorted (1 Ohm) to the other.
+Worst of the three codes, code 32 in brackets; sweep step 20 mV.
+
+| corner at 3.0 V | input range | output range | sources into a short to VSS | sinks from a short to VDD |
+|---|---|---|---|---|
+| tt, 27 C | 0.04 to 1.88 (0.04 to 2.32) V | 0.041 to 2.921 (0.041 to 2.921) V | 0.81 mA | 40.2 mA |
+| ss_cold, -40 C | 0.04 to 1.88 (0.02 to 2.18) V | 0.026 to 2.915 (0.021 to 2.921) V | 0.56 mA | 46.0 mA |
+| ff_hot, 125 C | 0.20 to 1.86 (0.14 to 2.52) V | 0.067 to 2.854 (0.061 to 2.861) V | 1.24 mA | 32.7 mA |
+
+The output swings to within 0.15 V of either rail into 10 kOhm at 3.0 V, well over the 0.4 to
+2.4 V that the THD row uses (rows output_range_low and output_range_high, met at every corner).
+The input range's top is set at the end codes by the trim pair, 0.3 to 0.7 V below code 32's: a
+trimmed part should be specified for inputs up to about VDD - 1.1 V. The output sources only its
+class-A load current (0.56 to 1.24 mA) and sinks 33 to 46 mA: a load to VDD or a capacitive
+fall is driven hard, while a 10 kOhm load to VSS at 2.4 V takes 19 to 43 % of the source current.
+
+## The power-up over the kit's process corners (D26, D32)
+
+RECORD_PLACEHOLDER
+
 ## Not run, or open
 
 What this page does not show, and why:
@@ -359,8 +406,7 @@ What this page does not show, and why:
   nothing.
 - **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
   3.3 V, where it is met.
-- **No run** for: common-mode and supply rejection, input and output voltage ranges, output
-  current, offset drift after trim over temperature (the trim is taken at power-up at the
+- **No run** for: supply rejection, offset drift after trim over temperature (the trim is taken at power-up at the
   operating temperature; a chopped version that holds it is later work), and the noise of the
   clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
   amplifier in normal mode, with calibration idle).
