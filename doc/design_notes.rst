@@ -1020,8 +1020,9 @@ D25: the ac and noise benches' operating point came from the transient fallback
     datasheet's 15.42; ss_cold and ff_hot were not rerun the old way to compare).
     Every bench's log at tt, ss_cold and ff_hot, searched for "Transient op started" (runs of
     this branch, build/signoff/fb_* and fb2_*): ac, noise (both configurations), startup, step
-    (bench/crossings.toml), thd (at 3.0 V, as its rows), trim, cmrr and range: none. The cal
-    runs of the record below: none. dac: see the branch's report.
+    (bench/crossings.toml), thd (at 3.0 V, as its rows), trim, dac, cmrr and range: none. The
+    cal runs of the record below: none. (dac took 11 minutes for the three corners, most of it
+    gmin stepping at ss_cold: D27's lever, not a fallback.)
 
 cmrr bench: the code's low bits also drove CAL
     Symptom: the first cmrr deck read 179 dB at code 63 with OUT at 2.11 V.

@@ -349,8 +349,8 @@ D30; the op-amp core extracted, every other block schematic: "core extracted"), 
 0, 32 and 63 in one deck each (alterparam and reset; the code from kit stdcells through the
 up-shifters into the real DAC). Not yet from a clean-clone CI run.
 
-**CMRR** (bench/cmrr.sp; `signoff sim signoff/weld_zero.toml cmrr --corner C --samples 0`, each
-corner at its own VDD; 0.1 to 0.5 minutes a corner). Both inputs move by the same 1 V AC source
+**CMRR** (bench/cmrr.sp as of commit 50bbf6b; `signoff sim signoff/weld_zero.toml cmrr --corner C
+--samples 0`, each corner at its own VDD; 0.1 to 0.5 minutes a corner). Both inputs move by the same 1 V AC source
 while the loop holds OUT, so V(OUT) is the input-referred common-mode error and CMRR = |vc/V(OUT)|;
 DC is the 1 Hz point of the small-signal loop.
 
@@ -364,8 +364,10 @@ At the trim's centre the amplifier rejects the common mode by 111 to 135 dB; at 
 trim pair's own common-mode sensitivity sets it, 88.3 dB at ss_cold, under the architecture's
 90 dB budget (the stretch row cmrr_dc): the part of the trim that D30 also traces to the supply.
 
-**Ranges and output current** (bench/range.sp; `signoff sim signoff/weld_zero.toml range
---samples 0`, each corner at VDD 3.0 V as the rows state, D33; 1.3 to 5.4 minutes a corner).
+**Ranges and output current** (bench/range.sp as of commit 28faf2c; `signoff sim
+signoff/weld_zero.toml range --corner C --at vdd=3.0 --samples 0`, each corner at VDD 3.0 V as the
+rows state, D33; 1.0 minute at ff_hot, 1.3 at ss_cold, 5.4 at tt, where each segment's start needs
+gmin stepping).
 Input common-mode range: the follower's input over which its offset stays within 0.1 mV of its
 value at 1.4 V (half a trim step). Output range: gain -1 into 10 kOhm (inputs held at 1.4 V), the
 OUT values over which the amplifier's own input error stays within 0.1 mV of its value at
