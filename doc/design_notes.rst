@@ -1089,3 +1089,78 @@ Power-up over the kit's process corners (D26, D32)
     build/signoff/powerup build/signoff/powerup_20n``; minutes are wall time (the 30 minutes of
     fs_cold_3v0 at 20 ns include two stops of that process while other runs were timed).
 
+    ===========  =======  ========  ====  =============  ============  =======  ============================  =======
+    condition    run      max step  code  vos_before mV  vos_after mV  done us  result                        minutes
+    ===========  =======  ========  ====  =============  ============  =======  ============================  =======
+    ff_cold_3v6  1        100 ns    -     -              -             -        stopped at 0.74 us, node vcm  0.3
+    ff_cold_3v6  2        100 ns    -     -              -             -        stopped at 0.73 us, node vcm  0.5
+    ff_cold_3v6  nominal  100 ns    -     -              -             -        stopped at 0.73 us, node vcm  0.4
+    ff_cold_3v6  nominal  20 ns     32    -0.138         0.107         76.01    pass                          6.9
+    fs_cold_3v6  1        100 ns    -     -              -             -        stopped at 0.78 us, node vcm  0.5
+    fs_cold_3v6  2        100 ns    -     -              -             -        stopped at 0.79 us, node vcm  0.5
+    fs_cold_3v6  nominal  100 ns    -     -              -             -        stopped at 0.79 us, node vcm  0.5
+    fs_cold_3v6  nominal  20 ns     32    -0.134         0.110         76.01    pass                          6.9
+    sf_cold_3v6  1        100 ns    32    -0.192         0.053         76.01    pass                          7.1
+    sf_cold_3v6  2        100 ns    31    0.139          -0.102        76.01    pass                          6.0
+    sf_cold_3v6  nominal  100 ns    32    -0.132         0.111         76.01    pass                          6.6
+    ss_cold_3v6  1        100 ns    32    -0.190         0.053         76.01    pass                          9.2
+    ss_cold_3v6  2        100 ns    31    0.154          -0.086        76.01    pass                          7.6
+    ss_cold_3v6  nominal  100 ns    32    -0.126         0.115         76.01    pass                          9.9
+    tt_cold_3v6  1        100 ns    32    -0.197         0.048         76.01    pass                          8.2
+    tt_cold_3v6  2        100 ns    31    0.149          -0.093        76.01    pass                          6.2
+    tt_cold_3v6  nominal  100 ns    32    -0.132         0.110         76.01    pass                          7.0
+    ff_cold_3v0  1        100 ns    32    -0.153         0.056         76.01    pass                          5.2
+    ff_cold_3v0  2        100 ns    31    0.202          -0.005        76.01    pass                          5.2
+    ff_cold_3v0  nominal  100 ns    -     -              -             -        stopped at 0.80 us, node vcm  0.4
+    ff_cold_3v0  nominal  20 ns     32    -0.087         0.120         76.01    pass                          6.1
+    fs_cold_3v0  1        100 ns    -     -              -             -        stopped at 0.84 us, node vcm  0.5
+    fs_cold_3v0  2        100 ns    -     -              -             -        stopped at 0.84 us, node vcm  0.4
+    fs_cold_3v0  nominal  100 ns    -     -              -             -        stopped at 0.85 us, node vcm  0.4
+    fs_cold_3v0  nominal  20 ns     32    -0.085         0.120         76.01    pass                          30.0
+    sf_cold_3v0  1        100 ns    32    -0.141         0.065         76.01    pass                          6.8
+    sf_cold_3v0  2        100 ns    31    0.196          -0.008        76.01    pass                          5.7
+    sf_cold_3v0  nominal  100 ns    32    -0.080         0.124         76.01    pass                          6.2
+    ss_cold_3v0  1        100 ns    32    -0.142         0.063         76.01    pass                          7.6
+    ss_cold_3v0  2        100 ns    31    0.208          0.005         76.01    pass                          7.4
+    ss_cold_3v0  nominal  100 ns    32    -0.078         0.125         76.01    pass                          7.7
+    tt_cold_3v0  1        100 ns    32    -0.147         0.059         76.01    pass                          6.0
+    tt_cold_3v0  2        100 ns    31    0.204          -0.000        76.01    pass                          5.9
+    tt_cold_3v0  nominal  100 ns    32    -0.082         0.122         76.01    pass                          5.4
+    ff_hot_3v0   1        100 ns    32    -0.060         0.149         76.01    pass                          4.8
+    ff_hot_3v0   2        100 ns    31    0.274          0.068         76.01    pass                          4.7
+    ff_hot_3v0   nominal  100 ns    32    -0.091         0.116         76.01    pass                          5.7
+    fs_hot_3v0   1        100 ns    32    -0.063         0.144         76.01    pass                          4.5
+    fs_hot_3v0   2        100 ns    31    0.288          0.084         76.01    pass                          5.2
+    fs_hot_3v0   nominal  100 ns    32    -0.088         0.118         76.01    pass                          5.1
+    sf_hot_3v0   1        100 ns    32    -0.050         0.156         76.01    pass                          4.6
+    sf_hot_3v0   2        100 ns    31    0.271          0.067         76.01    pass                          4.7
+    sf_hot_3v0   nominal  100 ns    32    -0.081         0.123         76.01    pass                          5.0
+    ss_hot_3v0   1        100 ns    32    -0.052         0.152         76.01    pass                          5.7
+    ss_hot_3v0   2        100 ns    31    0.285          0.083         76.01    pass                          5.4
+    ss_hot_3v0   nominal  100 ns    32    -0.078         0.126         76.01    pass                          5.3
+    tt_hot_3v0   1        100 ns    32    -0.057         0.151         76.01    pass                          4.9
+    tt_hot_3v0   2        100 ns    31    0.279          0.075         76.01    pass                          4.4
+    tt_hot_3v0   nominal  100 ns    32    -0.084         0.121         76.01    pass                          4.7
+    ff_hot_3v6   1        100 ns    32    -0.099         0.150         76.01    pass                          5.8
+    ff_hot_3v6   2        100 ns    31    0.231          -0.016        76.01    pass                          4.7
+    ff_hot_3v6   nominal  100 ns    32    -0.131         0.115         76.01    pass                          5.4
+    fs_hot_3v6   1        100 ns    32    -0.103         0.143         76.01    pass                          4.4
+    fs_hot_3v6   2        100 ns    31    0.243          -0.001        76.01    pass                          5.8
+    fs_hot_3v6   nominal  100 ns    32    -0.128         0.117         76.01    pass                          4.2
+    sf_hot_3v6   1        100 ns    32    -0.090         0.156         76.01    pass                          4.3
+    sf_hot_3v6   2        100 ns    31    0.227          -0.016        76.01    pass                          4.2
+    sf_hot_3v6   nominal  100 ns    32    -0.121         0.122         76.01    pass                          4.5
+    ss_hot_3v6   1        100 ns    32    -0.093         0.151         76.01    pass                          5.6
+    ss_hot_3v6   2        100 ns    31    0.240          -0.001        76.01    pass                          5.7
+    ss_hot_3v6   nominal  100 ns    32    -0.118         0.124         76.01    pass                          5.7
+    tt_hot_3v6   1        100 ns    32    -0.096         0.150         76.01    pass                          5.0
+    tt_hot_3v6   2        100 ns    31    0.235          -0.008        76.01    pass                          4.5
+    tt_hot_3v6   nominal  100 ns    32    -0.124         0.120         76.01    pass                          4.7
+    ===========  =======  ========  ====  =============  ============  =======  ============================  =======
+
+    54 of 64 runs passed
+
+    Result: 54 of 64 runs calibrate; every run that ngspice finished holds |vos_after| at most
+    0.156 mV (code 31 or 32, DONE 76.01 us); the 10 that stopped are D26's (above), at the cold
+    fast-NMOS corners, and each stopped condition's nominal calibrates at a 20 ns step. Not run:
+    the seeds of fs_cold_3v6, fs_cold_3v0 and ff_cold_3v6 at 20 ns (signoff/pending).

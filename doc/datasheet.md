@@ -389,7 +389,47 @@ fall is driven hard, while a 10 kOhm load to VSS at 2.4 V takes 19 to 43 % of th
 
 ## The power-up over the kit's process corners (D26, D32)
 
-RECORD_PLACEHOLDER
+Run: `make powerup-corners` (bench/powerup.toml, scripts/powerup_corners.sh) on the helper branch
+i13-op, circuits of 22c9440 (the DAC's span still divides VDD; the op-amp core extracted, every
+other block schematic), cal deck with its 100 ns maximum step; the nominal and two fixed-seed
+mismatch draws (seeds 1 and 2) at each of 20 conditions: the kit's five MOS corners, cold with
+VDD 3.6 and 3.0 V against VDDL 1.08 V, hot with VDD 3.0 and 3.6 V against VDDL 1.32 V; passives
+wcs at ss, bcs at ff, typ otherwise. Then the conditions that stopped ngspice, nominal, at a 20 ns
+maximum step (`scripts/powerup_rerun.sh 0 ...`, `--at tmax=2e-8`). Every run's row:
+`python3 scripts/powerup_table.py build/signoff/powerup build/signoff/powerup_20n`
+(doc/design_notes.rst, "Power-up over the kit's process corners"). Minutes are wall time with two
+or three runs of this record beside other work on the machine.
+
+| condition | VDD, VDDL, temp | runs at 100 ns | codes | vos_after (mV) | vos_before (mV) | minutes a run |
+|---|---|---|---|---|---|---|
+| tt_cold_3v6 | 3.6 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.093 to +0.110 | -0.197 to +0.149 | 6.2-8.2 |
+| ss_cold_3v6 | 3.6 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.086 to +0.115 | -0.190 to +0.154 | 7.6-9.9 |
+| ff_cold_3v6 | 3.6 V, 1.08 V, -40 C | 0 of 3 pass, 3 stopped (0.73 us, 0.74 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.107 mV) | - | - | - | - |
+| sf_cold_3v6 | 3.6 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.102 to +0.111 | -0.192 to +0.139 | 6.0-7.1 |
+| fs_cold_3v6 | 3.6 V, 1.08 V, -40 C | 0 of 3 pass, 3 stopped (0.78 us, 0.79 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.110 mV) | - | - | - | - |
+| tt_cold_3v0 | 3.0 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.000 to +0.122 | -0.147 to +0.204 | 5.4-6.0 |
+| ss_cold_3v0 | 3.0 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | +0.005 to +0.125 | -0.142 to +0.208 | 7.4-7.7 |
+| ff_cold_3v0 | 3.0 V, 1.08 V, -40 C | 2 of 3 pass, 1 stopped (0.80 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.120 mV) | 31, 32 | -0.005 to +0.056 | -0.153 to +0.202 | 5.2-5.2 |
+| sf_cold_3v0 | 3.0 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.008 to +0.124 | -0.141 to +0.196 | 5.7-6.8 |
+| fs_cold_3v0 | 3.0 V, 1.08 V, -40 C | 0 of 3 pass, 3 stopped (0.84 us, 0.85 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.120 mV) | - | - | - | - |
+| tt_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.075 to +0.151 | -0.084 to +0.279 | 4.4-4.9 |
+| ss_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.083 to +0.152 | -0.078 to +0.285 | 5.3-5.7 |
+| ff_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.068 to +0.149 | -0.091 to +0.274 | 4.7-5.7 |
+| sf_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.067 to +0.156 | -0.081 to +0.271 | 4.6-5.0 |
+| fs_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.084 to +0.144 | -0.088 to +0.288 | 4.5-5.2 |
+| tt_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.008 to +0.150 | -0.124 to +0.235 | 4.5-5.0 |
+| ss_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.001 to +0.151 | -0.118 to +0.240 | 5.6-5.7 |
+| ff_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.016 to +0.150 | -0.131 to +0.231 | 4.7-5.8 |
+| sf_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.016 to +0.156 | -0.121 to +0.227 | 4.2-4.5 |
+| fs_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.001 to +0.143 | -0.128 to +0.243 | 4.2-5.8 |
+
+Wherever ngspice went through, the calibration holds: DONE 76.01 us after the release, code 31
+or 32, |vos_after| at most 0.156 mV against 0.6 mV. At the cold fast-NMOS corners (fs at both
+supplies, ff at 3.6 V, ff's nominal at 3.0 V) the 100 ns step stopped ngspice at 0.73 to 0.85 us
+in the supply ramp on node vcm (D26); the cause is numerical, in the kit resistor model's
+contact nodes of the comparator's input resistor on OUT while every node sits near 0 V, and a
+20 ns step through the ramp removes it: each stopped condition's nominal then calibrates (code
+32, +0.107 to +0.120 mV). The 20 ns reruns of the seeds there were not run in this branch's time.
 
 ## Not run, or open
 
