@@ -399,6 +399,95 @@ technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_
 The published 1.5 mV is a measurement of silicon; weld-zero's 0.242 mV (worst of 27 runs, run A)
 is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
+## Common-mode rejection, input and output ranges, output current (issue 13)
+
+Runs of the helper branch i13-op, on the circuits of 22c9440 (the DAC's span still divides VDD,
+D30; the op-amp core extracted, every other block schematic: "core extracted"), nominal, at codes
+0, 32 and 63 in one deck each (alterparam and reset; the code from kit stdcells through the
+up-shifters into the real DAC). Not yet from a clean-clone CI run.
+
+**CMRR** (bench/cmrr.sp as of commit 50bbf6b; `signoff sim signoff/weld_zero.toml cmrr --corner C
+--samples 0`, each corner at its own VDD; 0.1 to 0.5 minutes a corner). Both inputs move by the same 1 V AC source
+while the loop holds OUT, so V(OUT) is the input-referred common-mode error and CMRR = |vc/V(OUT)|;
+DC is the 1 Hz point of the small-signal loop.
+
+| corner | DC, code 0 | DC, code 32 | DC, code 63 | 1 kHz, code 0 | 1 kHz, code 32 | 1 kHz, code 63 | worst DC / 1 kHz |
+|---|---|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 93.7 | 113.5 | 95.7 | 93.7 | 111.5 | 95.7 | 93.7 / 93.7 dB |
+| ss_cold (3.0 V, -40 C) | 88.3 | 111.4 | 89.6 | 88.3 | 110.1 | 89.6 | 88.3 / 88.3 dB |
+| ff_hot (3.6 V, 125 C) | 105.3 | 135.3 | 104.2 | 104.9 | 116.0 | 104.0 | 104.2 / 104.0 dB |
+
+At the trim's centre the amplifier rejects the common mode by 111 to 135 dB; at the end codes the
+trim pair's own common-mode sensitivity sets it, 88.3 dB at ss_cold, under the architecture's
+90 dB budget (the stretch row cmrr_dc): the part of the trim that D30 also traces to the supply.
+
+**Ranges and output current** (bench/range.sp as of commit 28faf2c; `signoff sim
+signoff/weld_zero.toml range --corner C --at vdd=3.0 --samples 0`, each corner at VDD 3.0 V as the
+rows state, D33; 1.0 minute at ff_hot, 1.3 at ss_cold, 5.4 at tt, where each segment's start needs
+gmin stepping).
+Input common-mode range: the follower's input over which its offset stays within 0.1 mV of its
+value at 1.4 V (half a trim step). Output range: gain -1 into 10 kOhm (inputs held at 1.4 V), the
+OUT values over which the amplifier's own input error stays within 0.1 mV of its value at
+OUT = 1.4 V. Short-circuit current: OUT driven to one rail while shorted (1 Ohm) to the other.
+Worst of the three codes, code 32 in brackets; sweep step 20 mV.
+
+| corner at 3.0 V | input range | output range | sources into a short to VSS | sinks from a short to VDD |
+|---|---|---|---|---|
+| tt, 27 C | 0.04 to 1.88 (0.04 to 2.32) V | 0.041 to 2.921 (0.041 to 2.921) V | 0.81 mA | 40.2 mA |
+| ss_cold, -40 C | 0.04 to 1.88 (0.02 to 2.18) V | 0.026 to 2.915 (0.021 to 2.921) V | 0.56 mA | 46.0 mA |
+| ff_hot, 125 C | 0.20 to 1.86 (0.14 to 2.52) V | 0.067 to 2.854 (0.061 to 2.861) V | 1.24 mA | 32.7 mA |
+
+The output swings to within 0.15 V of either rail into 10 kOhm at 3.0 V, well over the 0.4 to
+2.4 V that the THD row uses (rows output_range_low and output_range_high, met at every corner).
+The input range's top is set at the end codes by the trim pair, 0.3 to 0.7 V below code 32's: a
+trimmed part should be specified for inputs up to about VDD - 1.1 V. The output sources only its
+class-A load current (0.56 to 1.24 mA) and sinks 33 to 46 mA: a load to VDD or a capacitive
+fall is driven hard, while a 10 kOhm load to VSS at 2.4 V takes 19 to 43 % of the source current.
+
+## The power-up over the kit's process corners (D26, D32)
+
+Run: `make powerup-corners` (bench/powerup.toml, scripts/powerup_corners.sh) on the helper branch
+i13-op, circuits of 22c9440 (the DAC's span still divides VDD; the op-amp core extracted, every
+other block schematic), cal deck with its 100 ns maximum step; the nominal and two fixed-seed
+mismatch draws (seeds 1 and 2) at each of 20 conditions: the kit's five MOS corners, cold with
+VDD 3.6 and 3.0 V against VDDL 1.08 V, hot with VDD 3.0 and 3.6 V against VDDL 1.32 V; passives
+wcs at ss, bcs at ff, typ otherwise. Then the conditions that stopped ngspice, nominal, at a 20 ns
+maximum step (`scripts/powerup_rerun.sh 0 ...`, `--at tmax=2e-8`). Every run's row:
+`python3 scripts/powerup_table.py build/signoff/powerup build/signoff/powerup_20n`
+(doc/design_notes.rst, "Power-up over the kit's process corners"). Minutes are wall time with two
+or three runs of this record beside other work on the machine.
+
+| condition | VDD, VDDL, temp | runs at 100 ns | codes | vos_after (mV) | vos_before (mV) | minutes a run |
+|---|---|---|---|---|---|---|
+| tt_cold_3v6 | 3.6 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.093 to +0.110 | -0.197 to +0.149 | 6.2-8.2 |
+| ss_cold_3v6 | 3.6 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.086 to +0.115 | -0.190 to +0.154 | 7.6-9.9 |
+| ff_cold_3v6 | 3.6 V, 1.08 V, -40 C | 0 of 3 pass, 3 stopped (0.73 us, 0.74 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.107 mV) | - | - | - | - |
+| sf_cold_3v6 | 3.6 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.102 to +0.111 | -0.192 to +0.139 | 6.0-7.1 |
+| fs_cold_3v6 | 3.6 V, 1.08 V, -40 C | 0 of 3 pass, 3 stopped (0.78 us, 0.79 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.110 mV) | - | - | - | - |
+| tt_cold_3v0 | 3.0 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.000 to +0.122 | -0.147 to +0.204 | 5.4-6.0 |
+| ss_cold_3v0 | 3.0 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | +0.005 to +0.125 | -0.142 to +0.208 | 7.4-7.7 |
+| ff_cold_3v0 | 3.0 V, 1.08 V, -40 C | 2 of 3 pass, 1 stopped (0.80 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.120 mV) | 31, 32 | -0.005 to +0.056 | -0.153 to +0.202 | 5.2-5.2 |
+| sf_cold_3v0 | 3.0 V, 1.08 V, -40 C | 3 of 3 pass | 31, 32 | -0.008 to +0.124 | -0.141 to +0.196 | 5.7-6.8 |
+| fs_cold_3v0 | 3.0 V, 1.08 V, -40 C | 0 of 3 pass, 3 stopped (0.84 us, 0.85 us, node vcm); at 20 ns: 1 of 1 pass (nominal code 32, +0.120 mV) | - | - | - | - |
+| tt_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.075 to +0.151 | -0.084 to +0.279 | 4.4-4.9 |
+| ss_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.083 to +0.152 | -0.078 to +0.285 | 5.3-5.7 |
+| ff_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.068 to +0.149 | -0.091 to +0.274 | 4.7-5.7 |
+| sf_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.067 to +0.156 | -0.081 to +0.271 | 4.6-5.0 |
+| fs_hot_3v0 | 3.0 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | +0.084 to +0.144 | -0.088 to +0.288 | 4.5-5.2 |
+| tt_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.008 to +0.150 | -0.124 to +0.235 | 4.5-5.0 |
+| ss_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.001 to +0.151 | -0.118 to +0.240 | 5.6-5.7 |
+| ff_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.016 to +0.150 | -0.131 to +0.231 | 4.7-5.8 |
+| sf_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.016 to +0.156 | -0.121 to +0.227 | 4.2-4.5 |
+| fs_hot_3v6 | 3.6 V, 1.32 V, 125 C | 3 of 3 pass | 31, 32 | -0.001 to +0.143 | -0.128 to +0.243 | 4.2-5.8 |
+
+Wherever ngspice went through, the calibration holds: DONE 76.01 us after the release, code 31
+or 32, |vos_after| at most 0.156 mV against 0.6 mV. At the cold fast-NMOS corners (fs at both
+supplies, ff at 3.6 V, ff's nominal at 3.0 V) the 100 ns step stopped ngspice at 0.73 to 0.85 us
+in the supply ramp on node vcm (D26); the cause is numerical, in the kit resistor model's
+contact nodes of the comparator's input resistor on OUT while every node sits near 0 V, and a
+20 ns step through the ramp removes it: each stopped condition's nominal then calibrates (code
+32, +0.107 to +0.120 mV). The 20 ns reruns of the seeds there were not run in this branch's time.
+
 ## Not run, or open
 
 What this page does not show, and why:
@@ -416,8 +505,7 @@ What this page does not show, and why:
   nothing.
 - **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
   3.3 V, where it is met.
-- **No run** for: common-mode and supply rejection, input and output voltage ranges, output
-  current, offset drift after trim over temperature (the trim is taken at power-up at the
+- **No run** for: supply rejection, offset drift after trim over temperature (the trim is taken at power-up at the
   operating temperature; a chopped version that holds it is later work), and the noise of the
   clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
   amplifier in normal mode, with calibration idle).
