@@ -120,7 +120,7 @@ VINJ inmpin out dc 0 ac 1
 * the output NMOS (0.92 V ss_cold), D1 one VSG of the mirror below VDD (VDD - 1.07 V ss_cold),
 * FP and FM the folding nodes set by VBNC (0.32 V ss_cold, 0.38 V tt, 0.53 V ff_hot).
 * (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it.)
-.nodeset v(out)=1.4 v(xoa.x)=0.9 v(xoa.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+.nodeset v(out)=1.4 v(xoa.xout.x)=0.9 v(xoa.xout.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
 
 .control
 set num_threads=1

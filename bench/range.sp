@@ -31,6 +31,7 @@
 *   *_c32 beside them: code 32
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
+.include cells/wz_opamp_out.sp
 .include cells/wz_bias.sp
 .include cells/wz_cal_sw.sp
 .include cells/wz_fars_dac.sp
@@ -92,7 +93,7 @@ XusK2  vdd 0 VDDL K2  K2H  K2H_B  wz_upshift
 XusK3  vdd 0 VDDL K3  K3H  K3H_B  wz_upshift
 XusK4  vdd 0 VDDL K4  K4H  K4H_B  wz_upshift
 XusCAL vdd 0 VDDL CAL CALH CALH_B wz_upshift
-Xdac vdd 0 SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
+Xdac vdd 0 vcm SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 * estimated wire loads, as in wz_top
 XcTRP TRP 0 cparasitic c=20f
@@ -145,7 +146,7 @@ VSH  vsh 0 dc 0
 .nodeset v(s)={vddl*b5v} v(k0)={vddl*kv} v(k1)={vddl*kv} v(k2)={vddl*kv} v(k3)={vddl*kv} v(k4)={vddl*kv} v(cal)=0
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 * (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it)
-.nodeset v(out)={gneg > 0.5 ? 2.8 - vs0 : vin0} v(xoa.x)=0.9 v(xoa.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+.nodeset v(out)={gneg > 0.5 ? 2.8 - vs0 : vin0} v(xoa.xout.x)=0.9 v(xoa.xout.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
 
 .csparam vddc={vdd}
 
