@@ -37,8 +37,8 @@ $(VENV)/.ok: requirements.txt
 
 # the SAR's stdcell netlist, generated from rtl/wz_sar.sv (never committed)
 sar: build/sar/wz_sar.sp
-build/sar/wz_sar.sp: rtl/wz_sar.sv scripts/synth_sar.sh scripts/sar_spice.py
-	bash scripts/synth_sar.sh build/sar
+build/sar/wz_sar.sp: rtl/wz_sar.sv rtl/synth_sar.sh rtl/sar_spice.py
+	bash rtl/synth_sar.sh build/sar
 
 # the drawn blocks from the kit's PCells (never committed): the op-amp core and its output side;
 # always redrawn, in a few seconds, so that a planted layout fault's patched script draws its own GDS
@@ -57,11 +57,11 @@ cal-late-vdd: sar layout
 # D18, outside CI: whole calibrations at about +8 and -8 mV untrimmed (test cases in tests/cases/,
 # applied to copies; doc/design_notes.rst records the runs)
 cal-offset: sar
-	bash scripts/cal_offset.sh
+	bash tests/cal_offset.sh
 
 # D29, outside CI: the drift bench (a trim taken by the SAR's rule at tt, held from -40 to 125 C)
 # on the 8 fixed-seed mismatch samples at tt, and on the two large-offset test cases of
-# tests/cases/ (applied to copies by scripts/case_copy.sh, on the schematic as make cal-offset
+# tests/cases/ (applied to copies by tests/case_copy.sh, on the schematic as make cal-offset
 # does, one core each); doc/design_notes.rst records the figures
 drift-samples: sar layout
 	signoff sim signoff/weld_zero.toml drift --corner tt --samples 8 -j 2 --out build/signoff/drift_samples
@@ -69,7 +69,7 @@ drift-samples: sar layout
 drift-offset: venv
 	@set -e; rm -rf build/drift_offset; pids=""; \
 	for c in tests/cases/offset_*.patch; do n=$$(basename $$c .patch); \
-	  bash scripts/case_copy.sh $$c build/drift_offset/$$n; \
+	  bash tests/case_copy.sh $$c build/drift_offset/$$n; \
 	  ( cd build/drift_offset/$$n && signoff sim signoff/weld_zero.toml drift --corner tt --samples 0 \
 	      --schematic --out build/signoff/drift > run.log 2>&1 ) & pids="$$pids $$!"; done; \
 	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
@@ -87,7 +87,7 @@ CROSS_JOBS ?= 2
 crossings: venv
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
-	$(PYTHON) scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
+	$(PYTHON) doc/gen/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
 
 # D26, D32, outside CI: the whole calibration at the kit's five MOS corners, cold (-40 C: VDD 3.6 and
 # 3.0 V with VDDL 1.08 V) and hot (125 C: VDD 3.0 and 3.6 V with VDDL 1.32 V), 20 conditions, the
@@ -96,14 +96,14 @@ crossings: venv
 # (doc/design_notes.rst, "Power-up over the kit's process corners")
 POWERUP_JOBS ?= 3
 powerup-corners: sar layout
-	POWERUP_JOBS=$(POWERUP_JOBS) bash scripts/powerup_corners.sh
-	$(PYTHON) scripts/powerup_table.py build/signoff/powerup | tee build/signoff/powerup.rst
+	POWERUP_JOBS=$(POWERUP_JOBS) bash tests/powerup_corners.sh
+	$(PYTHON) doc/gen/powerup_table.py build/signoff/powerup | tee build/signoff/powerup.rst
 
 # the SAR through the kit's stock OpenROAD flow to a routed GDS (flow/, about 2.5 minutes of two
 # cores): routing, antenna and KLayout DRC violations, slack at the slow and fast corners, and the
-# proof that the routed netlist is the simulated one's logic (scripts/flow_bench.sh; build/flow)
+# proof that the routed netlist is the simulated one's logic (flow/flow_bench.sh; build/flow)
 flow: venv
-	bash scripts/flow_bench.sh
+	bash flow/flow_bench.sh
 
 # the DAC's full linearity, once and outside CI (doc/datasheet.md, doc/design_notes.rst "DAC
 # linearity"): the trim and dac benches over all 64 codes at the three corners and the four
@@ -112,7 +112,7 @@ flow: venv
 LIN_CORNERS := tt,ss_cold,ff_hot,$(CROSS_CORNERS)
 dac-linearity: venv layout
 	signoff sim bench/crossings.toml trim dac --corner $(LIN_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/dac_linearity
-	$(PYTHON) scripts/dac_linearity.py build/signoff/dac_linearity $(LIN_CORNERS) build/signoff/dac_linearity
+	$(PYTHON) doc/gen/dac_linearity.py build/signoff/dac_linearity $(LIN_CORNERS) build/signoff/dac_linearity
 
 # the datasheet's curves (doc/datasheet.md): the ac, noise and thd benches at the three corners
 # write their curves into build/signoff/datasheet; datasheet-plots makes doc/img/*.png from that
@@ -133,7 +133,7 @@ datasheet-crossings: venv sar layout
 	signoff sim bench/crossings.toml cal noise thd --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/datasheet_crossings
 
 datasheet-plots: venv
-	$(PYTHON) scripts/datasheet_plots.py --curves $(DS_CURVES) --curves-label "$(DS_CURVES_LABEL)" --linearity build/signoff/dac_linearity --linearity-label "$(DS_LIN_LABEL)" --cal $(DS_CAL) --cal-label "$(DS_CAL_LABEL)" --out doc/img
+	$(PYTHON) doc/gen/datasheet_plots.py --curves $(DS_CURVES) --curves-label "$(DS_CURVES_LABEL)" --linearity build/signoff/dac_linearity --linearity-label "$(DS_LIN_LABEL)" --cal $(DS_CAL) --cal-label "$(DS_CAL_LABEL)" --out doc/img
 
 # ---- the model of errors and noise, outside CI (model/, doc/design_notes.rst "Model bench") ----
 # the model's post-trim offset over its 2000 draws at each corner, as histograms in build/model/
@@ -147,16 +147,16 @@ HIST_LABEL ?=
 MODEL_RUNS ?=
 model-hist: venv layout
 	$(if $(MODEL_RUNS),,signoff sim signoff/weld_zero.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/model_hist)
-	$(PYTHON) scripts/model_hist.py $(or $(MODEL_RUNS),build/signoff/model_hist/spec/model_blocks) build/model \
+	$(PYTHON) doc/gen/model_hist.py $(or $(MODEL_RUNS),build/signoff/model_hist/spec/model_blocks) build/model \
 	  $(if $(CAL_RUNS),--cal $(CAL_RUNS) --doc doc/img/offset_trim.png) $(if $(HIST_LABEL),--label "$(HIST_LABEL)")
 
 # D22: the model against the two large-offset calibrations (the cases of make cal-offset)
 model-offset: venv
-	bash scripts/model_offset.sh
+	bash tests/model_offset.sh
 
 test: sar venv
 	$(PYTHON) -m pytest -q tests
-	bash scripts/sar_bench.sh
+	bash tests/sar/sar_bench.sh
 
 signoff: sar venv layout
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc

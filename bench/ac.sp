@@ -140,7 +140,7 @@ let pm_deg = 180 + phu
 echo "gain_db = $&gain_db"
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
-* ---- the open-loop curve for the datasheet (scripts/datasheet_plots.py), written into the run
+* ---- the open-loop curve for the datasheet (doc/gen/datasheet_plots.py), written into the run
 *      folder after every figure is printed: frequency, loop gain in dB and its phase in degrees ----
 set wr_singlescale
 set wr_vecnames

@@ -122,7 +122,7 @@ save v(xtop.k0) v(xtop.k1) v(xtop.k2) v(xtop.k3) v(xtop.k4) v(xtop.rdy) v(xtop.x
 tran 5n $&t_stop 0 $&tmax
 let npts = length(time)
 echo "timepoints = $&npts"
-* the waveforms that scripts/calwave.py reads (in the run's own folder, never committed): one
+* the waveforms that doc/gen/calwave.py reads (in the run's own folder, never committed): one
 * time column, then the vectors in its COLUMNS order
 set wr_singlescale
 wrdata cal_wave.txt v(out) v(vcm) v(done) v(rst_n) v(xtop.cmp) v(xtop.cal) v(xtop.s) v(xtop.k4) v(xtop.k3) v(xtop.k2) v(xtop.k1) v(xtop.k0)

@@ -279,7 +279,7 @@ echo "i_ua = $&i_ua"
 echo "ivdd_ua = $&ivdd_ua"
 echo "settle_ns = $&settle_ns"
 echo "logic_ok = $&logic_ok"
-* ---- the levels for `make dac-linearity` (scripts/dac_linearity.py), written into the run
+* ---- the levels for `make dac-linearity` (doc/gen/dac_linearity.py), written into the run
 *      folder after every figure is printed: code n and Vd(n) = V(OUTP) - V(OUTM) in V, with the
 *      string's end taps REFB and REFT ----
 setplot new

@@ -129,7 +129,7 @@ if abs(f10k - 1e4) > 1
 end
 echo "en_1k_nv = $&en_1k_nv"
 echo "en_10k_nv = $&en_10k_nv"
-* ---- the spectrum for the datasheet (scripts/datasheet_plots.py), written into the run folder
+* ---- the spectrum for the datasheet (doc/gen/datasheet_plots.py), written into the run folder
 *      after every figure is printed: frequency, input-referred and output density in V/rtHz ----
 set wr_singlescale
 set wr_vecnames

@@ -149,7 +149,7 @@ while k < 10
 end
 let thd_db = 10*log10(ph/p1)
 echo "thd_db = $&thd_db"
-* ---- the record for the datasheet's spectrum (scripts/datasheet_plots.py), written into the run
+* ---- the record for the datasheet's spectrum (doc/gen/datasheet_plots.py), written into the run
 *      folder after every figure is printed: the linearized OUT and source, 0.5 us a point from
 *      2 ms to 6 ms (the last point is the first of the next period, as above) ----
 set wr_singlescale

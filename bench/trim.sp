@@ -235,8 +235,8 @@ echo "mid_mv = $&mid_mv"
 echo "gm_ratio = $&gm_ratio"
 echo "settle_uv = $&settle_uv"
 echo "logic_ok = $&logic_ok"
-* ---- the curve for the datasheet and `make dac-linearity` (scripts/datasheet_plots.py,
-*      scripts/dac_linearity.py), written into the run folder after every figure is printed:
+* ---- the curve for the datasheet and `make dac-linearity` (doc/gen/datasheet_plots.py,
+*      doc/gen/dac_linearity.py), written into the run folder after every figure is printed:
 *      code n, t(n) (end of window), t at mid-window and Vd(n), in V, one line a code ----
 setplot new
 let code = vector(64)

@@ -98,7 +98,7 @@ Cause: the 20 ns maximum step over 112 us (5,600 points at least), and each CLK 
 period) walking through the 32-cell chain and the logic on fine steps.
 Fix: the SAR of the note above; the maximum step 100 ns once VDDL's edge is fast; the run ends
 88 us after the release (DONE at 76 us, the follower read 6..10 us after DONE), not 95; the
-waveform file has one time column and the 12 vectors that scripts/calwave.py plots (1.6 MB, was
+waveform file has one time column and the 12 vectors that doc/gen/calwave.py plots (1.6 MB, was
 about 10 MB). Each CLK edge still costs about 220 time points (about 320 where the code moves):
 most of the remaining points.
 Runs (``signoff sim signoff/weld_zero.toml cal --corner C --samples 8 -j 2``, schematic, commit
@@ -135,7 +135,7 @@ The cal bench's waveforms at tt, as read (D9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Not a failure; the record that the issue asks for. Run: ``make cal`` (the cal bench at tt,
 nominal; blocks schematic, the op-amp core extracted from its drawing) on the merged tree of this
-landing (commit faa20f8), 2026-12-23, plotted by scripts/calwave.py from that run's
+landing (commit faa20f8), 2026-12-23, plotted by doc/gen/calwave.py from that run's
 cal_wave.txt (doc/img/cal_tt.png now shows the same bench in CI's run of ecbd60a, by ``make
 datasheet-plots``: the same code 32, +0.120 mV and DONE 76.0 us after the release).
 Read: VDDL is up from the start, VDD and VCM ramp by 2.5 us; OUT - VCM swings to about -300 mV
@@ -504,7 +504,7 @@ ff_hot_rwcs   ff       3.6       125        1.32     wcs, bcs (ff MOS against th
 
 The short benches (startup, trim, ac, cmp, dac, upshift, step) ran at the four crossings
 (build/signoff/crossings), and the step bench at tt, ss_cold and ff_hot
-(build/signoff/crossings_step). The table is ``scripts/crossings_table.py``'s, from those runs'
+(build/signoff/crossings_step). The table is ``doc/gen/crossings_table.py``'s, from those runs'
 logs; a limit is the row named beside it (or the block's own stated figure), "reported" has none:
 
 =================  =========================================  ======  =======  ======  ===========  ==========  ============  ===========
@@ -651,7 +651,7 @@ and the step response goes to the datasheet from it.
 Large offsets on transistors (D18), run once outside CI
 -------------------------------------------------------
 
-Run: ``make cal-offset`` (scripts/cal_offset.sh) on the merged tree of this landing (commit
+Run: ``make cal-offset`` (tests/cal_offset.sh) on the merged tree of this landing (commit
 faa20f8), 2026-12-23: two copies of the project, each with one test case of tests/cases/
 applied (one device of the input quad widened from 280 to 328 um), the cal bench at tt, nominal,
 on the schematic (``--schematic``: the test case patches the schematic, so the drawn core's
@@ -673,7 +673,7 @@ stands.
 
 The SAR through the kit's stock OpenROAD flow
 ---------------------------------------------
-``make flow`` (scripts/flow_bench.sh, the flow bench): flow/config.mk and flow/wz_sar.sdc on
+``make flow`` (flow/flow_bench.sh, the flow bench): flow/config.mk and flow/wz_sar.sdc on
 $FLOW_HOME's Makefile, work in build/flow (or $SIGNOFF_DIR). Failures met while building it:
 
 The delay cells lost their supplies
@@ -701,7 +701,7 @@ Symptom: a miter of the synthesised and the routed netlists (clocks and latches 
 with clk2fflogic) under k-induction failed at every length up to 40 (7 minutes).
 Cause: with its registers unpaired the induction starts from states that no reset reaches: a
 pointer that differs while RDY stays low never shows at the outputs within any bounded length.
-Fix: scripts/flow_equiv.sh pairs registers by name (the flow keeps them: b[i], ptr[i], sync1,
+Fix: flow/flow_equiv.sh pairs registers by name (the flow keeps them: b[i], ptr[i], sync1,
 run, and DONE through its output buffer), hides the names that each tool gives freely, and
 proves every pair with equiv_simple and equiv_induct in under a second. A copy with one gate
 swapped (o21ai for a21oi) is not proven (tests/test_flow_equiv.py).
@@ -715,7 +715,7 @@ Fix: ABC_CLOCK_PERIOD_IN_PS = 10000000 in flow/config.mk; the mapped netlist cam
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
-Run: scripts/flow_bench.sh on commit 7d1272c, routed layout with the flow's OpenRCX parasitics;
+Run: flow/flow_bench.sh on commit 7d1272c, routed layout with the flow's OpenRCX parasitics;
 2.1 to 2.6 minutes of at most two cores on a shared machine (2.4 on a clean clone with
 SIGNOFF_DIR set, same figures), of which the flow about 1 and the kit's KLayout DRC 1.2 to 1.4. violations = 0 (routing DRC 0,
 antenna nets 0, the kit's run_drc.py with every rule and its antenna rules 0; its density rules,
@@ -734,7 +734,7 @@ DAC linearity (issue 9), run once outside CI
 Run: ``make dac-linearity`` on the benches of commit c440b05 (the circuits of ecbd60a; the trim
 and dac benches only gained their ``wrdata`` lines), 2026-12-23, 17.9 minutes at two runs at a
 time: ``signoff sim bench/crossings.toml trim dac`` at tt, ss_cold, ff_hot and the four crossings,
-nominal, then scripts/dac_linearity.py (endpoint-fit INL and DNL in LSB of each reading;
+nominal, then doc/gen/dac_linearity.py (endpoint-fit INL and DNL in LSB of each reading;
 build/signoff/dac_linearity.rst). The trim reading is t(n), the input-referred trim in the
 op-amp (core extracted); the dac reading is Vd(n) of wz_fars_dac alone (schematic). The printed
 figures of both benches at tt, ss_cold and ff_hot equal CI's run of ecbd60a digit for digit.
@@ -920,7 +920,7 @@ The model's circuit fault (D23): the comparator pair ten times too small is not 
     figure should land near 0.65 and 0.79 mV there (not run).
 
 The model against the large offsets (D22), run once outside CI
-    Run: ``make model-offset`` (scripts/model_offset.sh) on this branch, 2026-12-23: the two test
+    Run: ``make model-offset`` (tests/model_offset.sh) on this branch, 2026-12-23: the two test
     cases of tests/cases/ each applied to a copy, bench model_blocks at tt on the schematic, the
     two side by side, 3.9 minutes. The model reads the patched op-amp's offset and levels (its
     LSB falls to 0.4416 mV: the wider input device raises gm_in against the trim pair's Gm).
@@ -935,11 +935,11 @@ The model against the large offsets (D22), run once outside CI
     Read: the same codes, the signed residues within 2 uV. An ideal 0.448 mV LSB would have ended
     the +7.56 mV case at code 15 (+0.16 mV): the model follows the measured levels, not ideal ones.
 
-Histograms of the model's 2000 draws (make model-hist): the generator scripts/model_hist.py run
+Histograms of the model's 2000 draws (make model-hist): the generator doc/gen/model_hist.py run
 on the model bench's run folders above (the same parameters and draws as model_blocks) gave
 mean +0.0009 / -0.0005 / -0.0003 mV, sigma 0.131 / 0.119 / 0.145 mV, largest |offset| 0.274 /
 0.266 / 0.323 mV at tt / ss_cold / ff_hot, yield 100 % (build/model/offset_trim_CORNER.png, not
-committed). doc/img/offset_trim.png (generated, by scripts/model_hist.py --doc, named in the
+committed). doc/img/offset_trim.png (generated, by doc/gen/model_hist.py --doc, named in the
 image) draws the whole circuit's offsets before and after trim at tt (the cal bench on the
 extracted core, nominal and its 8 fixed-seed samples: ``signoff sim signoff/weld_zero.toml cal
 --corner tt --samples 8 -j 2``, this branch, 24 minutes on two cores) over the model's 2000 draws
@@ -1226,7 +1226,7 @@ The DAC's two planted faults on the new divider
     place off, copied to the second line), which doubles u: the same kind of slip (the string
     takes too large a share), caught by the same row (model_offset_3sigma_blocks), with
     trim_range, trim_monotonic and dac_monotonic still met. Runs in copies made by
-    scripts/case_copy.sh, figures in the table below.
+    tests/case_copy.sh, figures in the table below.
 
 DC PSRR at least 80 dB at every code (the project's row psrr_dc): three attempts, unmet at ff_hot
     1. Span from VCM alone: psrr_dc_db 70.1 / 69.4 / 71.4 dB (tt / ss_cold / ff_hot), code 63.
@@ -1277,7 +1277,7 @@ cal (make cal) function_tt 0.123 mV, code 32, power    4.9       -         -
 
 (*) signoff returns 1 there because the row psrr_dc is missed; the figures are all printed.
 
-The planted faults in copies (scripts/case_copy.sh, this branch's ffaa630):
+The planted faults in copies (tests/case_copy.sh, this branch's ffaa630):
 dac_divider_short: model_blocks at tt, offset_3sigma_mv 0.804 (row model_offset_3sigma_blocks,
 at most 0.6: caught; 2.5 minutes). dac_trees_swapped: trim at tt, range_mv -14.36 and
 monotonic 0 (trim_monotonic_tt: caught; 2.7 minutes).
@@ -1363,7 +1363,7 @@ D26: the power-up stopped ngspice in the supply ramp at cold fast-NMOS corners
     cal deck's maximum-step lines belong to the lead's change (the step after the power-up), so
     this branch does not edit them: the four stopped conditions were run again with a 20 ns
     maximum step for the whole run (``signoff sim bench/powerup.toml powerup --corner COND
-    --samples 0 --at tmax=2e-8``, scripts/powerup_rerun.sh): every one calibrates, code 32,
+    --samples 0 --at tmax=2e-8``, tests/powerup_rerun.sh): every one calibrates, code 32,
     +0.110 to +0.120 mV, DONE at 76.01 us, 10,927 time points against about 6,900 at 100 ns and
     about the same minutes (6 to 7 a run). Proposed for bench/cal.sp: at most 20 ns until t_ok
     (7.5 us), then the larger step. The pin table's supply order stands (no change).
@@ -1375,7 +1375,7 @@ Power-up over the kit's process corners (D26, D32)
     seeds (1 and 2: signoff draws two or more) a condition, on this branch's circuits (those of
     22c9440: the DAC's span still divides VDD, the op-amp core extracted, the rest schematic);
     two or three runs at a time beside the other helpers' work. Then the stopped conditions again
-    at a 20 ns maximum step (above). Table: ``python3 scripts/powerup_table.py
+    at a 20 ns maximum step (above). Table: ``python3 doc/gen/powerup_table.py
     build/signoff/powerup build/signoff/powerup_20n``; minutes are wall time (the 30 minutes of
     fs_cold_3v0 at 20 ns include two stops of that process while other runs were timed).
 

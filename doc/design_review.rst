@@ -3,7 +3,7 @@ weld-zero design review table
 
 Each finding of the plan's design review, in the project's words: what was done and the test or
 run that shows it, or the pending row that holds it. "cal", "trim", ... are the benches of
-signoff/weld_zero.toml; "sar" is scripts/sar_bench.sh. Figures are schematic simulations from
+signoff/weld_zero.toml; "sar" is tests/sar/sar_bench.sh. Figures are schematic simulations from
 ``signoff sim`` of the bench named, run while the blocks were built; the README's table holds the
 figures of the whole ``signoff run``.
 
@@ -147,7 +147,7 @@ figures of the whole ``signoff run``.
    * - D20
      - CI time after the model bench
      - one nominal tt calibration 3.9 minutes of a core (was 12 to 16); CI's time split by
-       bench by scripts/ci_times.py in every .ci/run; the model bench runs its whole
+       bench by .ci/ci_times.py in every .ci/run; the model bench runs its whole
        calibration beside its block runs (two ngspice runs at a time), the cmp bench's ramp at a
        10 ns maximum step, the faults aimed at rows held at tt alone (trim_monotonic_tt,
        model_offset_3sigma_blocks), since signoff starts runs in the rows' order and gives each

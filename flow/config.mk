@@ -1,11 +1,11 @@
 # ORFS configuration of wz_sar (the SAR of weld-zero) on the kit's stock flow, ihp-sg13g2.
-# Read by $FLOW_HOME/Makefile through scripts/flow_bench.sh, which sets WZ_ROOT (the project's
+# Read by $FLOW_HOME/Makefile through flow/flow_bench.sh, which sets WZ_ROOT (the project's
 # root) and WORK_HOME (its build folder); nothing is written into $FLOW_HOME.
 export DESIGN_NAME     = wz_sar
 export DESIGN_NICKNAME = wz_sar
 export PLATFORM        = ihp-sg13g2
 
-# the RTL as it is; slang reads its SystemVerilog (as scripts/synth_sar.sh does). The two kit
+# the RTL as it is; slang reads its SystemVerilog (as rtl/synth_sar.sh does). The two kit
 # cells that it instantiates (4 delay cells, the clock gate) come from the Liberty as black boxes.
 export VERILOG_FILES      = $(WZ_ROOT)/rtl/wz_sar.sv
 export SYNTH_HDL_FRONTEND = slang

@@ -1,4 +1,4 @@
-# OpenSTA on wz_sar's routed design at one corner (run by scripts/flow_bench.sh): reads the kit's
+# OpenSTA on wz_sar's routed design at one corner (run by flow/flow_bench.sh): reads the kit's
 # Liberty of that corner alone, the flow's 6_final.odb and its parasitics 6_final.spef (OpenRCX
 # with the platform's rules, written by the flow's final step) and flow/wz_sar.sdc, with clocks
 # propagated, and writes into WZ_OUT

@@ -1,5 +1,5 @@
 # wz_sar: timing constraints for the kit's stock flow (flow/config.mk) and for the slack figures
-# of scripts/flow_bench.sh (flow/sta_corner.tcl reads this file again on the routed design).
+# of flow/flow_bench.sh (flow/sta_corner.tcl reads this file again on the routed design).
 # Units are the kit Liberty's: ns and pF. Ports and timing: rtl/wz_sar.sv, doc/interfaces.rst.
 
 set period 10000.0   ;# CLK: 100 kHz, 50 % duty (doc/interfaces.rst, Calibration timing)

@@ -1,11 +1,11 @@
-"""Tests of scripts/calwave.py: the code decode and the wrdata reader."""
+"""Tests of doc/gen/calwave.py: the code decode and the wrdata reader."""
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "gen"))
 import calwave  # noqa: E402
 
 

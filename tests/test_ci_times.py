@@ -1,4 +1,4 @@
-"""scripts/ci_times.py: known answers on run folders made here, both orders, and bad input."""
+""".ci/ci_times.py: known answers on run folders made here, both orders, and bad input."""
 import json
 import os
 import subprocess
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / ".ci"))
 import ci_times  # noqa: E402
 
 T0 = 1_800_000_000.0
@@ -51,7 +51,7 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_empty_root_fails_from_the_command_line(tmp_path):
-    script = Path(__file__).resolve().parents[1] / "scripts" / "ci_times.py"
+    script = Path(__file__).resolve().parents[1] / ".ci" / "ci_times.py"
     r = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
     assert r.returncode == 1 and "no run.sp" in r.stderr
 

@@ -1,9 +1,9 @@
-"""scripts/crossings_table.py: known answers on run logs made here, limits on both sides, bad input."""
+"""doc/gen/crossings_table.py: known answers on run logs made here, limits on both sides, bad input."""
 import subprocess
 import sys
 from pathlib import Path
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "crossings_table.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "gen" / "crossings_table.py"
 
 
 def write_log(root, bench, corner, text):

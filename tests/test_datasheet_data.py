@@ -1,4 +1,4 @@
-"""Tests of scripts/datasheet_data.py: the wrdata reader, the THD spectrum, INL/DNL and worst-of."""
+"""Tests of doc/gen/datasheet_data.py: the wrdata reader, the THD spectrum, INL/DNL and worst-of."""
 import math
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "gen"))
 import datasheet_data as dd  # noqa: E402
 
 

@@ -1,11 +1,11 @@
-"""Tests of scripts/dac_linearity.py on run folders made here (the files the trim and dac benches
+"""Tests of doc/gen/dac_linearity.py on run folders made here (the files the trim and dac benches
 write with wrdata)."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "gen"))
 import dac_linearity  # noqa: E402
 
 

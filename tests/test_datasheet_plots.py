@@ -1,4 +1,4 @@
-"""Tests of scripts/datasheet_plots.py's reading: the thd bench's record as wrdata writes it, and
+"""Tests of doc/gen/datasheet_plots.py's reading: the thd bench's record as wrdata writes it, and
 run folders with a file missing or garbled."""
 import math
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "gen"))
 import datasheet_plots as dp  # noqa: E402
 
 

@@ -1,5 +1,5 @@
-"""Tests of scripts/flow_equiv.sh, the proof that the flow's routed netlist is the same logic as the
-netlist of scripts/synth_sar.sh: the netlist against itself and against a copy with a buffer put
+"""Tests of flow/flow_equiv.sh, the proof that the flow's routed netlist is the same logic as the
+netlist of rtl/synth_sar.sh: the netlist against itself and against a copy with a buffer put
 in (as the flow does) is proven; a copy with one gate swapped is not; a missing file can't run."""
 import os
 import pathlib
@@ -17,7 +17,7 @@ needs_tools = pytest.mark.skipif(not (shutil.which("yosys") and os.environ.get("
 @pytest.fixture(scope="module")
 def gold(tmp_path_factory):
     out = tmp_path_factory.mktemp("sar")
-    subprocess.run(["bash", str(ROOT / "scripts/synth_sar.sh"), str(out)], check=True,
+    subprocess.run(["bash", str(ROOT / "rtl/synth_sar.sh"), str(out)], check=True,
                    capture_output=True)
     return (out / "wz_sar_synth.v").read_text()
 
@@ -27,7 +27,7 @@ def prove(tmp_path, gold_text, gate_text):
     h = tmp_path / "gate.v"
     g.write_text(gold_text)
     h.write_text(gate_text)
-    r = subprocess.run(["bash", str(ROOT / "scripts/flow_equiv.sh"), str(g), str(h),
+    r = subprocess.run(["bash", str(ROOT / "flow/flow_equiv.sh"), str(g), str(h),
                         str(tmp_path / "eq")], capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 
@@ -64,7 +64,7 @@ def test_swapped_gate_is_not_proven(tmp_path, gold):
 def test_missing_netlist_cannot_run(tmp_path, gold):
     g = tmp_path / "gold.v"
     g.write_text(gold)
-    r = subprocess.run(["bash", str(ROOT / "scripts/flow_equiv.sh"), str(g),
+    r = subprocess.run(["bash", str(ROOT / "flow/flow_equiv.sh"), str(g),
                         str(tmp_path / "none.v"), str(tmp_path / "eq")],
                        capture_output=True, text=True)
     assert r.returncode == 2

@@ -1,4 +1,4 @@
-"""Tests of scripts/flow_figures.py: known answers, the worst of unequal slacks in both orders,
+"""Tests of flow/flow_figures.py: known answers, the worst of unequal slacks in both orders,
 signs, and missing or garbled reports that must fail."""
 import json
 import pathlib
@@ -8,7 +8,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "flow"))
 import flow_figures as ff  # noqa: E402
 
 DRC_ENTRY = """violation type: Short
@@ -167,7 +167,7 @@ def bench_inputs(tmp_path, slow, fast, drc_entries=0, ant=0, kl=()):
 
 
 def run_main(args):
-    r = subprocess.run([sys.executable, str(ROOT / "scripts/flow_figures.py"), *args],
+    r = subprocess.run([sys.executable, str(ROOT / "flow/flow_figures.py"), *args],
                        capture_output=True, text=True)
     figs = dict(line.split(" = ") for line in r.stdout.strip().splitlines()) if r.stdout else {}
     return r.returncode, figs, r.stderr

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "doc", "gen"))
 import model_bench as mb  # noqa: E402
 
 HEADER = """* tt

@@ -1,10 +1,10 @@
-"""scripts/powerup_table.py: known answers on run logs made here, the 0.6 mV limit on both signs,
+"""doc/gen/powerup_table.py: known answers on run logs made here, the 0.6 mV limit on both signs,
 a stopped run, a garbled figure and an empty record."""
 import subprocess
 import sys
 from pathlib import Path
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "powerup_table.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "gen" / "powerup_table.py"
 
 
 def write_run(root, cond, run, text):

@@ -1,10 +1,10 @@
-"""Tests of scripts/results_table.py: worst value per corner, limits, a garbled file."""
+"""Tests of doc/gen/results_table.py: worst value per corner, limits, a garbled file."""
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "gen"))
 import results_table  # noqa: E402
 
 

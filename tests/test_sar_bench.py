@@ -1,4 +1,4 @@
-"""Tests of scripts/sar_bench.sh: a clean run, the planted polarity fault, and broken inputs."""
+"""Tests of tests/sar/sar_bench.sh: a clean run, the planted polarity fault, and broken inputs."""
 import os
 import pathlib
 import shutil
@@ -15,7 +15,7 @@ def run(tmp_path, sources=None, root=ROOT):
     env = dict(os.environ, SAR_BENCH_DIR=str(tmp_path / "out"))
     if sources:
         env["SAR_SOURCES"] = sources
-    return subprocess.run([str(root / "scripts" / "sar_bench.sh")], cwd=root, env=env,
+    return subprocess.run([str(root / "tests" / "sar" / "sar_bench.sh")], cwd=root, env=env,
                           capture_output=True, text=True)
 
 
@@ -33,7 +33,7 @@ def test_clean_rtl_passes(tmp_path):
 @needs_tools
 def test_polarity_fault_is_caught(tmp_path):
     copy = tmp_path / "copy"
-    for d in ("rtl", "scripts", "tests"):
+    for d in ("rtl", "tests"):
         shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/sar_cmp_polarity.patch")],
                    cwd=copy, check=True, capture_output=True)

@@ -1,7 +1,7 @@
 """Makes the datasheet's plots (doc/img/*.png, committed; this script is their generator) from the
 run folders that it is given. Run by `make datasheet-plots`:
 
-    python3 scripts/datasheet_plots.py --curves RUN [--curves-label TEXT]
+    python3 doc/gen/datasheet_plots.py --curves RUN [--curves-label TEXT]
         --linearity RUN [--linearity-label TEXT] --cal RUN [--cal-label TEXT] [--out doc/img]
 
   --curves     a `signoff sim --out` folder of signoff/weld_zero.toml with the benches ac, noise

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # flow bench (command bench, no corners): runs the kit's stock OpenROAD flow ($FLOW_HOME, ORFS)
 # on wz_sar from rtl/wz_sar.sv to a routed GDS with the project's configuration (flow/config.mk,
-# flow/wz_sar.sdc), then reads its reports and prints (scripts/flow_figures.py)
+# flow/wz_sar.sdc), then reads its reports and prints (flow/flow_figures.py)
 #   violations = N       routing DRC (5_route_drc.rpt, with the router's last count), antenna
 #                        nets (check_antennas after routing) and the markers of the kit's own
 #                        KLayout DRC (run_drc.py: every rule and the antenna rules, the chip-level
@@ -11,9 +11,9 @@
 #                        parasitics (6_final.spef), one corner's Liberty loaded (flow/sta_corner.tcl)
 # and more figures: the parts of each, electrical_slow and electrical_fast (slew, capacitance
 # and fanout violations at each corner), cells, area_um2, die_area_um2, and netlist_equal (1 when
-# yosys proves the routed netlist 6_final.v the same logic as the netlist of scripts/synth_sar.sh,
-# which the whole-circuit benches simulate: scripts/flow_equiv.sh), gates_failures and
-# gates_reset_unknowns (the SAR's logic bench and reset test, scripts/sar_bench.sh, on 6_final.v).
+# yosys proves the routed netlist 6_final.v the same logic as the netlist of rtl/synth_sar.sh,
+# which the whole-circuit benches simulate: flow/flow_equiv.sh), gates_failures and
+# gates_reset_unknowns (the SAR's logic bench and reset test, tests/sar/sar_bench.sh, on 6_final.v).
 # Works in $SIGNOFF_DIR if set, else build/flow; everything there is made afresh. Exits non-zero
 # if a flow step, an STA run or a proof run fails or a report is missing or unread.
 set -euo pipefail
@@ -83,10 +83,10 @@ for c in slow fast; do
 done
 
 # the netlist that the whole-circuit benches simulate, made afresh from the same RTL, and the proof
-bash scripts/synth_sar.sh "$OUT/sar" >"$OUT/synth_sar.log" 2>&1 || { cat "$OUT/synth_sar.log" >&2; exit 2; }
+bash rtl/synth_sar.sh "$OUT/sar" >"$OUT/synth_sar.log" 2>&1 || { cat "$OUT/synth_sar.log" >&2; exit 2; }
 mkdir -p "$OUT/equiv"
 set +e
-bash scripts/flow_equiv.sh "$OUT/sar/wz_sar_synth.v" "$RES/6_final.v" "$OUT/equiv" >"$OUT/equiv/run.log" 2>&1
+bash flow/flow_equiv.sh "$OUT/sar/wz_sar_synth.v" "$RES/6_final.v" "$OUT/equiv" >"$OUT/equiv/run.log" 2>&1
 eq_rc=$?
 set -e
 case $eq_rc in
@@ -96,10 +96,10 @@ case $eq_rc in
 esac
 
 # the SAR's logic bench and reset test (Icarus, kit cell models) on the routed netlist
-SAR_SOURCES=$RES/6_final.v SAR_BENCH_DIR=$OUT/gates bash scripts/sar_bench.sh >"$OUT/gates.txt" 2>"$OUT/gates.err" \
+SAR_SOURCES=$RES/6_final.v SAR_BENCH_DIR=$OUT/gates bash tests/sar/sar_bench.sh >"$OUT/gates.txt" 2>"$OUT/gates.err" \
     || { cat "$OUT/gates.err" >&2; echo "error: the logic bench on 6_final.v did not run" >&2; exit 2; }
 
-"$PY" scripts/flow_figures.py \
+"$PY" flow/flow_figures.py \
     --route-drc "$REP/5_route_drc.rpt" --route-log "$LOG/5_2_route.log" \
     --antenna-report "$REP/drt_antennas.log" \
     --klayout-drc "${LYRDB[0]}" \

@@ -9,7 +9,7 @@
 # netlist build/sar_synth/wz_sar_synth.v) to run the same benches on gates.
 set -euo pipefail
 
-ROOT=$(cd "$(dirname "$0")/.." && pwd)
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$ROOT"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 KITV=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Proves two gate-level netlists of wz_sar on sg13g2_stdcell the same logic with yosys:
-#   GOLD  the netlist of scripts/synth_sar.sh (what the whole-circuit benches simulate)
+#   GOLD  the netlist of rtl/synth_sar.sh (what the whole-circuit benches simulate)
 #   GATE  the flow's routed netlist 6_final.v (buffers, resized cells, clock tree; no fillers)
 # Cells take their functions from the kit's Liberty (flops with their asynchronous clear, as
 # async2sync models them, on one clock), the clock gate from flow/lgcp_model.v. Registers and
@@ -8,7 +8,7 @@
 # freely (_NN_, and cell-internal names after flattening) is left unpaired; equiv_simple and
 # equiv_induct then prove every pair. Log: OUTDIR/equiv.log.
 # Exit 0: proven; 1: the proof ran and some pair is not proven; 2: it could not run.
-# Usage: scripts/flow_equiv.sh GOLD.v GATE.v OUTDIR
+# Usage: flow/flow_equiv.sh GOLD.v GATE.v OUTDIR
 set -uo pipefail
 [ $# -eq 3 ] || { echo "usage: $0 GOLD.v GATE.v OUTDIR" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$0")/.." && pwd)

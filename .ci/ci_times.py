@@ -1,6 +1,6 @@
 """Splits a signoff run's time by bench, from the run folders that it leaves.
 
-    python3 scripts/ci_times.py build/signoff/weld_zero [build/signoff/wz_opamp_core ...]
+    python3 .ci/ci_times.py build/signoff/weld_zero [build/signoff/wz_opamp_core ...]
 
 signoff writes each simulation's deck (run.sp) just before it starts ngspice and the log
 (run.log) as ngspice runs, so a run lasts from run.sp's modification time to run.log's. Runs are

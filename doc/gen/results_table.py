@@ -1,6 +1,6 @@
 """Writes the README's table of results from a signoff run's spec/values.csv.
 
-    python3 scripts/results_table.py build/signoff/weld_zero/spec/values.csv > build/results.md
+    python3 doc/gen/results_table.py build/signoff/weld_zero/spec/values.csv > build/results.md
 
 For each row of the configuration (locked and own, in their order) it gives the limit and, at
 each corner, the worst value over that corner's runs (mismatch samples and conditions

@@ -6,7 +6,7 @@
 # drawn core's extraction must not stand in for it). The two runs go side by side, one core each.
 # Prints each case's figures and fails if a run fails, if a patch does not apply, or if the offset
 # before trim is not at least 4 mV in magnitude (the case then did not do what it is for).
-# Usage: scripts/cal_offset.sh [CASE ...]   (default: every tests/cases/offset_*.patch)
+# Usage: tests/cal_offset.sh [CASE ...]   (default: every tests/cases/offset_*.patch)
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 cd "$ROOT"
@@ -18,7 +18,7 @@ pids=()
 for c in "${cases[@]}"; do
   name=$(basename "$c" .patch)
   dir=$out/$name
-  bash scripts/case_copy.sh "$c" "$dir"
+  bash tests/case_copy.sh "$c" "$dir"
   mkdir -p "$dir/build/sar"
   cp build/sar/wz_sar.sp "$dir/build/sar/"
   ( cd "$dir" && signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --schematic \

@@ -3,8 +3,8 @@
 # condition of bench/powerup.toml, the nominal and two fixed-seed mismatch draws each, one
 # `signoff sim` a condition (its three runs one after another), POWERUP_JOBS conditions at a time
 # (GNU xargs: SIGUSR1 to its pid adds one, SIGUSR2 takes one away). Each condition's folder is
-# build/signoff/powerup/COND; scripts/powerup_table.py writes the record from them.
-# Usage: bash scripts/powerup_corners.sh [COND ...]   (default: every condition, in the file's order)
+# build/signoff/powerup/COND; doc/gen/powerup_table.py writes the record from them.
+# Usage: bash tests/powerup_corners.sh [COND ...]   (default: every condition, in the file's order)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${POWERUP_JOBS:-3}

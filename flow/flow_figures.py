@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the flow bench (scripts/flow_bench.sh) from the reports of the kit's ORFS flow.
+"""Figures of the flow bench (flow/flow_bench.sh) from the reports of the kit's ORFS flow.
 
 Prints, as "name = value" lines:
   violations           routing DRC + antenna nets + counted KLayout DRC markers
@@ -12,7 +12,7 @@ Prints, as "name = value" lines:
                        SDC's limits; not part of violations, which the row names)
   cells, area_um2, die_area_um2     standard cells (fillers and taps aside), their area, the die
   netlist_equal        as passed in (1: the routed netlist is proven the synthesised one's logic)
-  gates_failures, gates_reset_unknowns   scripts/sar_bench.sh's two figures on the routed netlist
+  gates_failures, gates_reset_unknowns   tests/sar/sar_bench.sh's two figures on the routed netlist
 A missing, empty-where-it-must-not-be or unreadable report is an error (exit 2), never a zero.
 """
 import argparse
@@ -125,7 +125,7 @@ def design_metrics(report_json):
 
 
 def gate_bench(path):
-    """(failures, reset_unknowns) from scripts/sar_bench.sh's output: one line of each."""
+    """(failures, reset_unknowns) from tests/sar/sar_bench.sh's output: one line of each."""
     text = _read(path)
     out = []
     for name in ("failures", "reset_unknowns"):
@@ -173,7 +173,7 @@ def main(argv=None):
     ap.add_argument("--metrics", required=True)
     ap.add_argument("--sta", action="append", default=[], help="CORNER=FOLDER")
     ap.add_argument("--netlist-equal", required=True)
-    ap.add_argument("--gates", required=True, help="scripts/sar_bench.sh's output on 6_final.v")
+    ap.add_argument("--gates", required=True, help="tests/sar/sar_bench.sh's output on 6_final.v")
     args = ap.parse_args(argv)
     try:
         out = figures(args)

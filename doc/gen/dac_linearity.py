@@ -1,7 +1,7 @@
 """Writes the DAC's full linearity (endpoint-fit INL and DNL of the 64 levels, in LSB) at each
 corner from the run folder of `make dac-linearity`.
 
-    python3 scripts/dac_linearity.py RUN_FOLDER CORNER[,CORNER...] OUT_PREFIX
+    python3 doc/gen/dac_linearity.py RUN_FOLDER CORNER[,CORNER...] OUT_PREFIX
 
 RUN_FOLDER is a `signoff sim --out` folder of bench/crossings.toml with the benches trim and dac;
 each run wrote trim_curve.txt (t(n), the input-referred trim as the trim pair applies it, code n

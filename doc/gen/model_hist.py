@@ -1,6 +1,6 @@
 """Histograms of the model's post-trim offset over its 2000 draws (make model-hist, outside CI).
 
-  python3 scripts/model_hist.py RUNS OUTDIR [--cal CAL_RUNS] [--doc PNG] [--label TEXT]
+  python3 doc/gen/model_hist.py RUNS OUTDIR [--cal CAL_RUNS] [--doc PNG] [--label TEXT]
 
 RUNS: the spec folder of a model_blocks run (signoff sim ... model_blocks), holding CORNER/ with
 the bench's model_params.json and model_residues_mv.txt (written by model/model_bench.py).
@@ -23,7 +23,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "model"))
 import weld_zero_model as wzm  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -129,7 +129,7 @@ def main(argv):
         axs[0].set_xlabel("offset before trim (mV)")
         axs[1].set_xlabel("offset after trim (mV)")
         fig.suptitle("weld-zero at tt: model (block runs) and whole circuit (extracted core); "
-                     "scripts/model_hist.py" + (f"\n{label}" if label else ""), fontsize=7)
+                     "doc/gen/model_hist.py" + (f"\n{label}" if label else ""), fontsize=7)
         fig.tight_layout()
         fig.savefig(doc, dpi=70)
         plt.close(fig)

@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # D22, outside CI (make model-offset): the model against the two large-offset calibrations.
 # Each test case in tests/cases/offset_*.patch widens one device of the input quad in a copy of the
-# project (as scripts/cal_offset.sh does for the whole calibration, make cal-offset); the model's
+# project (as tests/cal_offset.sh does for the whole calibration, make cal-offset); the model's
 # block runs (bench model_blocks) then run on the copy at tt on the schematic (--schematic: the
 # patch is to the schematic), so the model reads the patched op-amp's offset and levels. The two
 # runs go side by side, one core each. Prints each case's model figures (final code and signed
 # post-trim offset, from the bench's run log) beside the whole calibration's, when make cal-offset
 # has left them in build/cal_offset; fails if a run fails or a figure is missing.
-# Usage: scripts/model_offset.sh [CASE ...]   (default: every tests/cases/offset_*.patch)
+# Usage: tests/model_offset.sh [CASE ...]   (default: every tests/cases/offset_*.patch)
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 cd "$ROOT"
@@ -18,7 +18,7 @@ pids=()
 for c in "${cases[@]}"; do
   name=$(basename "$c" .patch)
   dir=$out/$name
-  bash scripts/case_copy.sh "$c" "$dir"
+  bash tests/case_copy.sh "$c" "$dir"
   ln -s "$ROOT/build/venv" "$dir/build/venv"
   ( cd "$dir" && signoff sim signoff/weld_zero.toml model_blocks --corner tt --samples 0 --schematic \
       > run.log 2>&1 ) &

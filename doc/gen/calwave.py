@@ -1,6 +1,6 @@
 """Reads the cal bench's waveforms (ngspice wrdata) and plots the power-up calibration.
 
-    python3 scripts/calwave.py RUN_FOLDER/cal_wave.txt doc/img/cal_tt.png [--vddl 1.2]
+    python3 doc/gen/calwave.py RUN_FOLDER/cal_wave.txt doc/img/cal_tt.png [--vddl 1.2]
 
 The file holds one time column and then one column a vector, in the order that bench/cal.sp
 writes them (wrdata with wr_singlescale). The trim code is decoded from the SAR's lines as the FARS-DAC sees

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # D26's fix shown on the conditions where the power-up stopped ngspice in the supply ramp: the same
 # calibration with a 20 ns maximum step (the cal deck's tmax, through signoff's --at), one
-# condition after another; folders build/signoff/powerup_20n/COND (scripts/powerup_corners.sh's
-# layout). Usage: bash scripts/powerup_rerun.sh SAMPLES COND ...  (SAMPLES 0: nominal only; 2: also
+# condition after another; folders build/signoff/powerup_20n/COND (tests/powerup_corners.sh's
+# layout). Usage: bash tests/powerup_rerun.sh SAMPLES COND ...  (SAMPLES 0: nominal only; 2: also
 # the two seeds)
 set -u
 cd "$(dirname "$0")/.."

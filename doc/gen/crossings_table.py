@@ -1,6 +1,6 @@
 """Writes the crossings record's table (reStructuredText) from the run logs of `make crossings`.
 
-    python3 scripts/crossings_table.py build/signoff/crossings build/signoff/crossings_step
+    python3 doc/gen/crossings_table.py build/signoff/crossings build/signoff/crossings_step
 
 Each folder is a `signoff sim --out` folder of bench/crossings.toml; its runs are
 spec/BENCH/CORNER/run.log. A figure is the last line 'NAME = number' of a run's log (what signoff

@@ -1,8 +1,8 @@
 """Writes the process-corner power-up record (D26, D32) as a reStructuredText table from the run
-folders of `make powerup-corners` (scripts/powerup_corners.sh) and, when given, of the reruns at a
-20 ns maximum step (scripts/powerup_rerun.sh).
+folders of `make powerup-corners` (tests/powerup_corners.sh) and, when given, of the reruns at a
+20 ns maximum step (tests/powerup_rerun.sh).
 
-    python3 scripts/powerup_table.py build/signoff/powerup [build/signoff/powerup_20n]
+    python3 doc/gen/powerup_table.py build/signoff/powerup [build/signoff/powerup_20n]
 
 Each folder holds one `signoff sim --out` folder a condition (or condition_sN for the reruns);
 each run is spec/powerup/RUN/run.log, RUN being COND (nominal) or COND_sample_N. A figure is the

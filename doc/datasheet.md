@@ -175,7 +175,7 @@ resistors noiseless), run C, tt / ss_cold / ff_hot, core extracted. The row read
 
 OUT of the thd bench (inverting gain -2.000 with rppd Ri and Rf, the source's impedance counted,
 2 Vpp at OUT about 1.4 V, 1 kHz, VDD 3.0 V), run C, tt / ss_cold / ff_hot, core extracted. The
-spectrum is an FFT in scripts/datasheet_data.py of the bench's linearized record: 4 whole periods
+spectrum is an FFT in doc/gen/datasheet_data.py of the bench's linearized record: 4 whole periods
 from 2 ms, 8000 points of 0.5 us, rectangular window (coherent: the fundamental and its
 harmonics fall on bins of 250 Hz), amplitudes relative to the 1 kHz line. THD is harmonics 2 to
 9, as the bench: the FFT gives -117.67 / -117.83 / -110.24 dB, the bench's own DFT -117.675 /
@@ -200,7 +200,7 @@ The cal bench at tt, nominal (no mismatch): the whole IP on transistors, powered
 released 10 us after the supplies and VCM are within range. OUT - VCM (51 times the residual
 offset plus trim during CAL), the code decoded from S and K[4:0], CMP and CAL, RST_N and DONE.
 Run A (CI on ecbd60a), core extracted: DONE 76.0 us after the release, code 32, +0.120 mV after
-trim. The plot is scripts/calwave.py's, called from scripts/datasheet_plots.py.
+trim. The plot is doc/gen/calwave.py's, called from doc/gen/datasheet_plots.py.
 
 ### Offset before and after trim
 
@@ -210,7 +210,7 @@ At tt: the model's 2000 draws (histograms; run G, the model bench in CI) and the
 nominal run and 8 fixed-seed mismatch samples (red lines; run A's cal bench, core extracted),
 before trim (left: the op-amp's own input difference at the reset code; the model draws it from
 the nominal untrimmed offset and the spread of its 24 op-amp draws) and after trim (right). Made
-by scripts/model_hist.py (`make model-hist MODEL_RUNS=... CAL_RUNS=...`), which names the runs in
+by doc/gen/model_hist.py (`make model-hist MODEL_RUNS=... CAL_RUNS=...`), which names the runs in
 the plot.
 
 The transistor samples alone (run A, core extracted, 8 fixed-seed mismatch samples and the
@@ -293,7 +293,7 @@ Run D (`make dac-linearity`, 2026-12-23, 17.9 minutes at two runs at a time): th
 of the trim bench (t(n), input-referred, as the trim pair applies them in the op-amp) and of the
 dac bench (Vd(n) = V(OUTP) - V(OUTM) of wz_fars_dac with its up-shifters, operating points), at
 the three corners and the four crossings, nominal (no mismatch). INL and DNL are endpoint-fit, in
-LSB of each reading (scripts/dac_linearity.py; the table is build/signoff/dac_linearity.rst, every
+LSB of each reading (doc/gen/dac_linearity.py; the table is build/signoff/dac_linearity.rst, every
 code in build/signoff/dac_linearity.csv). The trim reading is core extracted; the dac reading is
 schematic (the DAC alone).
 
@@ -351,7 +351,7 @@ calibrations of `make cal-offset` (schematic, tt), `make model-offset` gives cod
 
 ## The SAR logic through the kit's stock OpenROAD flow
 
-`make flow` (scripts/flow_bench.sh, the `flow` bench of signoff/weld_zero.toml, run once with no
+`make flow` (flow/flow_bench.sh, the `flow` bench of signoff/weld_zero.toml, run once with no
 analog corner) takes rtl/wz_sar.sv through the kit's stock OpenROAD flow with flow/config.mk and
 flow/wz_sar.sdc (CLK at 100 kHz, RDY a clock of the same period that rises after CLK, 5 % derate
 early and late) to a routed GDS, then times it with OpenSTA on the routed design and the flow's
@@ -369,8 +369,8 @@ on commit ac0169e, 2026-12-23 (run G's flow bench gave the same violations and s
 | cells, area | 78 cells, 1,393 um^2 on a 100 x 100 um die | - |
 
 The whole-circuit benches simulate build/sar/wz_sar.sp, made from the synthesised netlist of
-scripts/synth_sar.sh; the flow's routed netlist (with its clock buffers and resized cells) is
-proven the same logic by scripts/flow_equiv.sh in every flow run.
+rtl/synth_sar.sh; the flow's routed netlist (with its clock buffers and resized cells) is
+proven the same logic by flow/flow_equiv.sh in every flow run.
 
 ## Changes from the published design
 
@@ -446,14 +446,14 @@ fall is driven hard, while a 10 kOhm load to VSS at 2.4 V takes 19 to 43 % of th
 
 ## The power-up over the kit's process corners (D26, D32)
 
-Run: `make powerup-corners` (bench/powerup.toml, scripts/powerup_corners.sh) on the helper branch
+Run: `make powerup-corners` (bench/powerup.toml, tests/powerup_corners.sh) on the helper branch
 i13-op, circuits of 22c9440 (the DAC's span still divides VDD; the op-amp core extracted, every
 other block schematic), cal deck with its 100 ns maximum step; the nominal and two fixed-seed
 mismatch draws (seeds 1 and 2) at each of 20 conditions: the kit's five MOS corners, cold with
 VDD 3.6 and 3.0 V against VDDL 1.08 V, hot with VDD 3.0 and 3.6 V against VDDL 1.32 V; passives
 wcs at ss, bcs at ff, typ otherwise. Then the conditions that stopped ngspice, nominal, at a 20 ns
-maximum step (`scripts/powerup_rerun.sh 0 ...`, `--at tmax=2e-8`). Every run's row:
-`python3 scripts/powerup_table.py build/signoff/powerup build/signoff/powerup_20n`
+maximum step (`tests/powerup_rerun.sh 0 ...`, `--at tmax=2e-8`). Every run's row:
+`python3 doc/gen/powerup_table.py build/signoff/powerup build/signoff/powerup_20n`
 (doc/design_notes.rst, "Power-up over the kit's process corners"). Minutes are wall time with two
 or three runs of this record beside other work on the machine.
 
