@@ -22,7 +22,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p "$(CURDIR)/build/home")
 endif
 
-.PHONY: drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
+.PHONY: drift drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
 .PHONY: model-hist model-offset powerup-corners
 
@@ -59,18 +59,22 @@ cal-late-vdd: sar layout
 cal-offset: sar
 	bash tests/cal_offset.sh
 
-# D29, outside CI: the drift bench (a trim taken by the SAR's rule at tt, held from -40 to 125 C)
-# on the 8 fixed-seed mismatch samples at tt, and on the two large-offset test cases of
+# D29, outside CI: the drift bench (a trim taken by the SAR's rule, held from -40 to 125 C;
+# bench/crossings.toml) at the three corners (make drift), on the 8 fixed-seed mismatch samples at
+# tt (make drift-samples), and on the two large-offset test cases of
 # tests/cases/ (applied to copies by tests/case_copy.sh, on the schematic as make cal-offset
 # does, one core each); doc/design_notes.rst records the figures
-drift-samples: sar layout
-	signoff sim signoff/weld_zero.toml drift --corner tt --samples 8 -j 2 --out build/signoff/drift_samples
+drift: venv layout
+	signoff sim bench/crossings.toml drift --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/drift
+
+drift-samples: venv layout
+	signoff sim bench/crossings.toml drift --corner tt --samples 8 -j 2 --out build/signoff/drift_samples
 
 drift-offset: venv
 	@set -e; rm -rf build/drift_offset; pids=""; \
 	for c in tests/cases/offset_*.patch; do n=$$(basename $$c .patch); \
 	  bash tests/case_copy.sh $$c build/drift_offset/$$n; \
-	  ( cd build/drift_offset/$$n && signoff sim signoff/weld_zero.toml drift --corner tt --samples 0 \
+	  ( cd build/drift_offset/$$n && signoff sim bench/crossings.toml drift --corner tt --samples 0 \
 	      --schematic --out build/signoff/drift > run.log 2>&1 ) & pids="$$pids $$!"; done; \
 	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	for c in tests/cases/offset_*.patch; do n=$$(basename $$c .patch); \
