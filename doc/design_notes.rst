@@ -1454,3 +1454,65 @@ Power-up over the kit's process corners (D26, D32)
     0.156 mV (code 31 or 32, DONE 76.01 us); the 10 that stopped are D26's (above), at the cold
     fast-NMOS corners, and each stopped condition's nominal calibrates at a 20 ns step. Not run:
     the seeds of fs_cold_3v6, fs_cold_3v0 and ff_cold_3v6 at 20 ns (signoff/pending).
+
+Lead's notes of issue 13: CI cost, the cal bench's steps, the structure
+-----------------------------------------------------------------------
+
+The comparator's offset by a search over strobes (D27, D31)
+    Symptom: the cmp bench took about 3 minutes a run (157 s at tt, alone on a core) for its
+    200 us ramp at 0.1 mV a strobe; with 8 samples at tt and the three corners it was 36
+    core-minutes of CI.
+    Fix: a binary search over strobes, from each side: each trial is a 1 us transient of two
+    strobes, the first at -10 mV (from below) or +10 mV (from above) so that the latch, its SR
+    stage and the VCM pin's kick-back come from the opposite decision as on a slow ramp, the
+    second at the trial level; eleven trials a side leave a bracket of 0.01 mV. The trip is the
+    mean of the bracket's two V(INP) - V(INM), read at the trial strobes.
+    Runs (``signoff sim signoff/weld_zero.toml cmp --samples 0``, schematic, commit 890f06b): tt
+    36 s (the ramp: 157 s); offset -0.135 mV, hysteresis 0.10 mV (trips -0.085 and -0.185 mV),
+    where the ramp printed -0.093 and 0.091 mV: the ramp read each trip at the first strobe past
+    it, so its hysteresis held up to one 0.1 mV step of quantisation. ss_cold -0.185 mV and
+    0.22 mV, ff_hot -0.080 mV and 0.03 mV. 8 samples at tt: 3-sigma 3.42 mV (the ramp: 3.33),
+    2.7 minutes for the 9 runs at two at a time.
+
+The cal bench's maximum step, KLU, and the power-up's stops (D26, D27)
+    Symptom: 6,680 time points for one tt calibration at a 100 ns maximum step, of which about
+    1,000 come from the step limit alone over the 105 us; and the helper's process-corner record
+    showed the supply ramp stopping ngspice at the cold fast-NMOS corners at 100 ns (D26).
+    Fix: the maximum step is 1 us; through the power-up, a bench-only pacer (a PWL source into its
+    own 1 kOhm, tied to nothing else) puts breakpoints every 20 ns from 0.4 to 3.0 us (the VDD
+    and VCM ramp) and every 100 ns to 8 us, which the solver must land on. ngspice's sparse
+    solver KLU (``.options klu`` in the cal deck) computes the same points faster.
+    Runs (``signoff sim signoff/weld_zero.toml cal --samples 0``, nominal): at 100 ns pacing
+    through 8 us, tt 6,201 points (was 6,680), ss_cold 6,315 (was about 6,850), the same code
+    32, vos_after_mv 0.1197 / 0.1254 and DONE 76.0065 us as before; KLU against the default
+    solver side by side at tt: 3.9 against 4.6 minutes, the same 6,201 points and figures; ss_cold
+    with KLU, nominal and 2 samples: 4.6 minutes a run (three at a time), the same points as
+    without. With the 20 ns pacing and the whole amplifier extracted: bench/powerup.toml's
+    fs_cold_3v6 and ff_cold_3v6 nominal calibrate (code 32, +0.109 and +0.106 mV, 6,762 and 6,674
+    points), where the 100 ns step stopped them. A 1 us step after the power-up moves no printed
+    figure: settle_bound_uv reads 0.69-0.75 uV at tt (0.61-0.84 before), from the coarser
+    points.
+
+CI's time split beside the checks (D27)
+    .ci/ci_times.py now prints, beside the split of the ngspice runs and outside its totals, each
+    check's seconds from the run's report.json (drc, lvs, pex, spec, faults) and each command
+    bench that runs no ngspice of its own (the flow, the logic bench). On the drawn blocks' own
+    configurations (make layout, then ``signoff run``): wz_opamp_core drc 11 s, lvs 3 s, pex 3 s;
+    wz_opamp_out drc 9 s, lvs 3 s, pex 3 s.
+
+scripts/ split by subject (issue 13, item 9)
+    The 17 files of scripts/ (and the three the power-up record added) now stand with their
+    subject: the SAR's synthesis and netlist in rtl/ (synth_sar.sh, sar_spice.py), its logic
+    bench runner in tests/sar/ (sar_bench.sh), the flow's bench, figures and proof in flow/, the
+    docs' generators in doc/gen/ (the cal plot, the datasheet's plots, the DAC's linearity, the
+    model's histograms, the results, crossings and power-up tables), the test-case and power-up
+    runners in tests/, CI's time split in .ci/. ``make test`` passed (164 tests, the SAR bench 0
+    failures); every make target names the new paths.
+
+The drift bench left CI
+    Symptom: on the merged tree (the whole amplifier extracted) bench/drift.sp at ss_cold fell
+    back to ngspice's transient operating point at 7 of its points in its first 10 minutes
+    (the helper's runs, with the output side schematic, had none) and costs 6-9 minutes a corner.
+    Fix: not found in this issue's time. The bench stands in bench/crossings.toml with ``make
+    drift`` (three corners), ``make drift-samples`` and ``make drift-offset``, outside CI, and
+    pending drift_op holds its operating points.

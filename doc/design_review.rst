@@ -189,3 +189,81 @@ figures of the whole ``signoff run``.
        fails = "lvs"
      - signoff run signoff/wz_opamp_core.toml: the fault is caught by lvs (12 PMOS in the
        layout against 11 in the schematic, an extra gate on AINP)
+   * - D25
+     - the ac and noise benches reached their operating point only through ngspice's transient
+       fallback
+     - cause found node by node on the ss_cold ac deck: the amplifier's own high-gain loop (OUT,
+       X, D1, FP and FM all needed), not the up-shifters' latches, the calibration network's
+       island or the bias loop; the ac, noise, cmrr and range benches set those nodes by
+       .nodeset (bench only); the psrr bench reaches its DC points by one DC sweep through the
+       supplies' states from 0 V; range sweeps towards VDD in 0.2 V segments from a reset
+     - logs of ac, noise, startup, thd, trim, dac, psrr, cmrr, range and cal at tt, ss_cold and
+       ff_hot hold no "Transient op started" (helper runs and the clean-clone CI run named in
+       the README); signoff's fallback note is gone from every configuration's output. Open:
+       the drift bench (outside CI) at ss_cold with the output side extracted, pending drift_op
+   * - D26
+     - the power-up stopped the simulator at a skew corner, cold, inside the specification
+     - the stop is numerical: the kit rppd model's contact nodes at the comparator's OUT-side
+       input resistor (XRIP), taken over 35-64 ns steps in the supply ramp while every node sits
+       within millivolts of zero (ideal resistor, or rc = 0: no stop; a 1 ns or 20 ns step: no
+       stop); no circuit fault. The cal bench holds its steps at 20 ns through the ramp
+       (0.4-3.0 us) by a bench-only pacer's breakpoints, 100 ns to 8 us, then 1 us
+     - make powerup-corners (60 runs at 100 ns on 22c9440's circuits: 50 calibrate, |vos_after|
+       at most 0.156 mV; 10 stopped at fs_cold_3v6, fs_cold_3v0, ff_cold_3v6 and the nominal of
+       ff_cold_3v0); with the pacer on the merged circuits the stopped conditions calibrate
+       (doc/design_notes.rst, "Power-up over the kit's process corners")
+   * - D27
+     - CI's cost leaves no room for a smaller machine
+     - cmp bench: the trip point by a binary search over strobes from both sides (36 s a run
+       against 157 s for the 200 us ramp, hysteresis still printed); cal bench: KLU and a 1 us
+       maximum step after the power-up (tt 3.9 minutes and 6,162 points with the whole
+       amplifier extracted, against 4.6 minutes and 6,680 points with the core alone); dac
+       bench: each code's operating point from its own up-shifter states (ss_cold 2.3 minutes,
+       was 8); the drift bench (6-9 minutes a corner) outside CI; .ci/ci_times.py prints the
+       checks' seconds (DRC, LVS, extraction) and the command benches (flow, logic) beside the
+       split
+     - the clean-clone CI run named in the README, split by bench there
+   * - D28
+     - "extracted" held for one leaf of seven
+     - wz_opamp is a parent of two drawn leaves: wz_opamp_core and wz_opamp_out (folding sinks
+       ABBAABBA and mirror sources ABBA with end dummies, cascodes mirrored about one axis, Cc as
+       two 66 um cap_cmim plates with the bottom plate on OUT, Rz in rppd), each with its own
+       configuration of kind analog; weld_zero.toml gives both their layout keys, so every bench
+       simulates the whole amplifier extracted; planted layout fault sink_order_slip. The
+       comparator's drawing is step 5
+     - signoff run signoff/wz_opamp_out.toml: DRC clean, LVS match (13 devices, 9 ports),
+       dc_gain 109.38 / 109.08 / 106.22 dB, the fault caught by lvs; every weld_zero bench on
+       both extractions
+   * - D29
+     - the datasheet lacked drift, supply and common-mode rejection, ranges and output current
+     - benches psrr, cmrr and range in CI at the three corners (codes 0, 32 and 63 in one deck,
+       the worst code judged and code 32 beside it), drift outside CI (make drift,
+       drift-samples, drift-offset); doc/datasheet.md's sections with their runs
+     - psrr_dc 80.6 / 79.9 / 78.6 dB (tt / ss_cold / ff_hot, pending psrr_dc); cmrr worst code
+       87-104 dB, code 32 111-135 dB; output range 0.03-2.91 V at 3.0 V; drift after trim at tt
+       0.011 uV/C, no mismatch (helper runs; the README's run for the CI figures)
+   * - D30
+     - the trim was a fraction of VDD, so a trimmed part rejected its supply poorly
+     - wz_fars_dac: the string hung from the VCM pin (about 12 uA, pin table) with RX from VDD
+       cancelling Gm_trim/gm_in's slope with VDD, and the string units' heads giving the span a
+       -79 ppm/K slope that cancels the ratio's temperature slope
+     - psrr bench: the trim at codes 0 and 63 moves -14/+13, +16/-18, -50/+50 uV/V of VDD (budget
+       100); drift bench: the full trim moves 8-21 uV over -40..125 C (budget 170); trim range
+       14.2-14.5 mV, monotonic. DC PSRR at least 80 dB at every code is met at tt only:
+       pending weld_zero:spec:psrr_dc after three recorded attempts
+   * - D31
+     - neither comparator row can see a drawing's systematic offset
+     - step 5 (the comparator drawn); in this step the cmp bench's search approaches the trip
+       point from both sides and still prints the hysteresis
+     - cmp bench at tt: trips -0.085 mV from below and -0.185 mV from above (offset -0.135 mV,
+       hysteresis 0.10 mV), 3-sigma 3.42 mV over 8 samples
+   * - D32
+     - the process-corner power-up, as first planned, never ran the worst switching cases
+     - bench/powerup.toml: the five MOS corners, cold with VDD 3.6 and 3.0 V against VDDL 1.08 V,
+       hot with VDD 3.0 and 3.6 V against VDDL 1.32 V (20 conditions), nominal and seeds 1 and 2
+     - make powerup-corners (doc/design_notes.rst, the record's table; doc/datasheet.md)
+   * - D33
+     - the output-range row would be judged at another supply than the THD row it serves
+     - rows output_range_low (at most 0.4 V) and output_range_high (at least 2.4 V), each with
+       at = {vdd = 3.0}
+     - range bench at 3.0 V at every corner: 0.026-0.067 V to 2.854-2.921 V (helper runs)
