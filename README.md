@@ -11,14 +11,14 @@ class-A output stage, for 10 kOhm || 20 pF.
 
 ```
             VDD ──► wz_bias ──► VBP VBPC VBNC VBN (to the op-amp)
- INP ─┐                                           ┌──────────► OUT (10k||20p)
- INM ─┤ wz_cal_sw ─ AINP/AINM ─► wz_opamp ────────┤
- VCM ─┘  (Rf/Ri=50, hv TGs)   │  (wz_opamp_core,  │
-                              │   drawn: input    └─► wz_comparator (OUT vs VCM, StrongARM, ↓VDDL)
-                TRP/TRM HP/HM ┘   quad, trim and              │ CMP, RDY (decided)
-                                  half-step pairs)            ▼
-                  wz_fars_dac ◄── wz_upshift x8 ◄── wz_sar (SystemVerilog → sg13g2_stdcell) ◄─ CLK, RST_N
-                                  (S, K[4:0], CAL, CMPCLK)         └─► DONE
+ INP ─┐                                  wz_opamp (two drawn leaves)      ┌──────► OUT (10k||20p)
+ INM ─┤ wz_cal_sw ─ AINP/AINM ─► wz_opamp_core ─ FP/FM ─► wz_opamp_out ──┤
+ VCM ─┤  (Rf/Ri=50, hv TGs)   │  (input quad, trim     (sinks, cascodes, └─► wz_comparator (OUT vs VCM,
+      │                       │   and half-step pairs)  mirror, class A,        StrongARM, ↓VDDL)
+      │         TRP/TRM HP/HM ┘                         Cc, Rz)                  │ CMP, RDY (decided)
+      │                                                                          ▼
+      └─► wz_fars_dac ◄── wz_upshift x8 ◄── wz_sar (SystemVerilog → sg13g2_stdcell) ◄─ CLK, RST_N
+   (string from VCM)      (S, K[4:0], CAL, CMPCLK)         └─► DONE
 ```
 
 ## Results
@@ -132,13 +132,14 @@ The tests (measurement scripts and the SAR logic benches):
 
 Both set up what they use on a fresh clone, with an empty HOME: the Python packages in a venv
 in `build/venv` (`make venv`, from `$PYTHON_EXE`, which has KLayout's module), the SAR's stdcell
-netlist (`make sar`) and, for `make cal`, the drawn core's GDS (`make layout`, about a second).
+netlist (`make sar`) and, for `make cal`, the two drawn leaves' GDS (`make layout`, a few seconds).
 
-CI (`.ci/run`) installs what it uses, runs `make test`, draws the core (`make layout`), then runs
-`signoff run` whole on each configuration in `signoff/` (`weld_zero.toml`, the whole IP, kind
-models, with the model bench and the SAR's flow bench; `wz_opamp_core.toml`, the drawn core, kind
-analog: DRC, LVS and the phase margin on its extraction), prints each run's time split by bench,
-and prints `signoff/pending`.
+CI (`.ci/run`) installs what it uses, runs `make test`, draws the op-amp's two leaves (`make
+layout`), then runs `signoff run` whole on each configuration in `signoff/` (`weld_zero.toml`, the
+whole IP, kind models, with the model bench and the SAR's flow bench; `wz_opamp_core.toml` and
+`wz_opamp_out.toml`, the drawn leaves, kind analog: DRC, LVS and the phase margin or the DC gain
+on each one's extraction), prints each run's time split by bench with the checks' and the
+command benches' times beside it (`.ci/ci_times.py`), and prints `signoff/pending`.
 
 The SAR through the kit's stock OpenROAD flow, from `rtl/wz_sar.sv` to a routed GDS with
 `flow/config.mk` and `flow/wz_sar.sdc`, in `build/flow` (about 2.5 minutes of two cores; CI runs
@@ -156,6 +157,8 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 |---|---|
 | `make crossings` | the short benches at the crossings (ss 3.6 V -40 C VDDL 1.08 V; ff 3.0 V 125 C VDDL 1.32 V; each MOS corner against the opposite resistor corner) and the step response (bench/crossings.toml) |
 | `make cal-offset` | two whole calibrations at about +8 and -8 mV untrimmed, from the test cases in `tests/cases/` (D18) |
+| `make powerup-corners` | the whole calibration at the kit's five MOS corners, both temperature ends, VDD 3.6 and 3.0 V with VDDL 1.08 V cold, 3.0 and 3.6 V with 1.32 V hot, nominal and two seeds each (bench/powerup.toml, D26, D32; about 60 runs of 4-8 minutes): the table in build/signoff/powerup.rst |
+| `make drift`, `make drift-samples`, `make drift-offset` | the drift bench (the trim found at the corner's own temperature, held from -40 to 125 C) at the three corners, with the 8 mismatch samples at tt, and on the two large-offset cases (bench/crossings.toml, D29) |
 | `make cal-late-vdd` | the calibration with VDD 150 us late, after RST_N's release (D11) |
 | `make dac-linearity` | the DAC's 64 levels (trim and dac benches) at the three corners and the four crossings: endpoint-fit INL and DNL in build/signoff/dac_linearity.rst |
 | `make datasheet-curves datasheet-plots` | the ac, noise and thd benches' curves at the three corners, then doc/img's plots (doc/gen/datasheet_plots.py) from the runs named in doc/datasheet.md |
@@ -168,14 +171,14 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 | path | what |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block (`wz_*.sp`); `wz_top.sp` is the whole IP |
-| `layout/` | `wz_opamp_core.py`, the gdstk script that draws the op-amp core from the kit's PCells into `build/gds/`; `plot_layout.py` makes `doc/img/wz_opamp_core.png` |
+| `layout/` | `wz_opamp_core.py` and `wz_opamp_out.py`, the gdstk scripts that draw the op-amp's two leaves from the kit's PCells into `build/gds/`; `plot_layout.py` makes `doc/img/wz_opamp_core.png` and `doc/img/wz_opamp_out.png` |
 | `rtl/wz_sar.sv` | the SAR logic; `rtl/synth_sar.sh` makes its sg13g2_stdcell SPICE netlist in `build/sar/` |
 | `flow/` | the ORFS configuration of the SAR: config, SDC, routing tracks, the one-corner STA script, the clock gate's model for the equivalence proof; `flow/flow_bench.sh` runs it |
 | `model/` | the model of errors and noise (`weld_zero_model.py`), its bench driver (`model_bench.py`, benches `model` and `model_blocks`) and its block decks |
-| `bench/` | plain ngspice decks, one a bench of `signoff/weld_zero.toml`; `crossings.toml`, the crossing corners (outside `signoff/`, so CI does not run it) |
+| `bench/` | plain ngspice decks, one a bench of `signoff/weld_zero.toml`; `crossings.toml` (the crossing corners and the drift bench) and `powerup.toml` (the process-corner power-up), outside `signoff/`, so CI does not run them |
 | `gmid/` | the gm/ID tables (generated by `gmid/make_tables.py` from `gmid/gmid_sweep.sp`) |
-| `signoff/` | the two configurations, the unchanged copies of the locked limits, and `pending` |
-| `tests/` | pytest tests, the Icarus benches (`tests/sar/`), planted faults (`tests/faults/`), own test cases (`tests/cases/`) |
+| `signoff/` | the three configurations, the unchanged copies of the locked limits, and `pending` |
+| `tests/` | pytest tests, the Icarus benches and their runner (`tests/sar/`), planted faults (`tests/faults/`), own test cases (`tests/cases/`) and the runners of the records outside CI (`cal_offset.sh`, `model_offset.sh`, `powerup_corners.sh`, ...) |
 | `doc/gen/` | the generators of the docs' figures and tables: the cal plot, the datasheet's plots and the DAC's linearity, the model's histograms, the results table, the crossings table and the power-up record's table |
 | `.ci/` | `run`, CI's script, and `ci_times.py`, its time split by bench |
 | `doc/` | the datasheet, interfaces, design notes, the design review table, `img/` (the datasheet's plots, each made by a committed generator named in its title) |
@@ -190,7 +193,7 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
   bench's waveforms at tt, and the power-up case of D11.
 - `doc/design_review.rst`: each finding of the design review (D1-D24), what was done and the
   test or run that shows it, or the pending key that holds it.
-- `doc/img/wz_opamp_core.png`: the drawn core (layout/plot_layout.py from `make layout`'s GDS).
+- `doc/img/wz_opamp_core.png`, `doc/img/wz_opamp_out.png`: the drawn leaves (layout/plot_layout.py from `make layout`'s GDS).
 
 ## CI time
 
