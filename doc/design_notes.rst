@@ -1516,3 +1516,13 @@ The drift bench left CI
     Fix: not found in this issue's time. The bench stands in bench/crossings.toml with ``make
     drift`` (three corners), ``make drift-samples`` and ``make drift-offset``, outside CI, and
     pending drift_op holds its operating points.
+
+The stopped power-up conditions again, with the pacer and the merged circuits (D26)
+    Run: ``signoff sim bench/powerup.toml powerup --corner fs_cold_3v6,fs_cold_3v0,ff_cold_3v6
+    --samples 2 -j 4`` on the merged tree (commit c8ad1c1's circuits: the DAC's string from VCM,
+    the whole amplifier extracted, the cal deck with KLU and the 20 ns pacer through the ramp),
+    the nominal and seeds 1 and 2 of the three conditions whose every run had stopped at 100 ns.
+    All nine calibrate, none stops: fs_cold_3v6 code 32 / 31 / 31, vos_after_mv +0.094 / +0.194
+    / -0.153; fs_cold_3v0 32 / 30 / 31, +0.144 / -0.205 / -0.101; ff_cold_3v6 32 / 31 / 31,
+    +0.091 / +0.180 / -0.170; 6,584 to 6,772 time points; DONE 76.01 us. The other 17
+    conditions were run at 100 ns on 22c9440's circuits only (the table above).
