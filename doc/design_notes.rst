@@ -1519,7 +1519,7 @@ The drift bench left CI
 
 The stopped power-up conditions again, with the pacer and the merged circuits (D26)
     Run: ``signoff sim bench/powerup.toml powerup --corner fs_cold_3v6,fs_cold_3v0,ff_cold_3v6
-    --samples 2 -j 4`` on the merged tree (commit c8ad1c1's circuits: the DAC's string from VCM,
+    --samples 2 -j 4`` on the merged tree (the cells and cal deck of commit ab175d1: the DAC's string from VCM,
     the whole amplifier extracted, the cal deck with KLU and the 20 ns pacer through the ramp),
     the nominal and seeds 1 and 2 of the three conditions whose every run had stopped at 100 ns.
     All nine calibrate, none stops: fs_cold_3v6 code 32 / 31 / 31, vos_after_mv +0.094 / +0.194
