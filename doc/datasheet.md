@@ -9,10 +9,14 @@ output stage and Miller compensation, for a load of 10 kOhm || 20 pF.
 Every figure on this page is a simulation (ngspice 45, the kit's PSP models), never a
 measurement. Its source is one of:
 
-- **core extracted**: the op-amp core (input quad, tails, trim and half-step pairs) simulated from
-  its drawing's extraction (capacitance only, layout/wz_opamp_core.py), every other block as
-  schematic transistors, the SAR as kit stdcell SPICE. Every bench of signoff/weld_zero.toml runs
-  so; signoff's own tables call it "schematic" because the other blocks are.
+- **amplifier extracted**: both leaves of the op-amp, wz_opamp_core (input quad, tails, trim and
+  half-step pairs, layout/wz_opamp_core.py) and wz_opamp_out (folding sinks, cascodes, mirror,
+  class-A output, Cc and Rz, layout/wz_opamp_out.py), simulated from their drawings'
+  extractions (capacitance only), every other block as schematic transistors, the SAR as kit
+  stdcell SPICE. Every bench of signoff/weld_zero.toml runs so from run H on; signoff's own
+  tables call it "schematic" because the other blocks are.
+- **core extracted**: the same with only wz_opamp_core drawn (runs A to G, before issue 13's
+  drawing of the output side; those runs are also on the DAC whose span divided VDD).
 - **schematic**: every block as schematic transistors (the comparator's and the DAC's own benches,
   which do not contain the op-amp core).
 - **model**: the Python model of errors and noise (model/weld_zero_model.py), whose parameters
@@ -41,14 +45,14 @@ record in doc/design_notes.rst (commit 931f8fa).
 
 ```
             VDD ──► wz_bias ──► VBP VBPC VBNC VBN (to the op-amp)
- INP ─┐                                           ┌──────────► OUT (10k||20p)
- INM ─┤ wz_cal_sw ─ AINP/AINM ─► wz_opamp ────────┤
- VCM ─┘  (Rf/Ri=50, hv TGs)   │  (wz_opamp_core,  │
-                              │   drawn: input    └─► wz_comparator (OUT vs VCM, StrongARM, ↓VDDL)
-                TRP/TRM HP/HM ┘   quad, trim and              │ CMP, RDY (decided)
-                                  half-step pairs)            ▼
-                  wz_fars_dac ◄── wz_upshift x8 ◄── wz_sar (SystemVerilog → sg13g2_stdcell) ◄─ CLK, RST_N
-                                  (S, K[4:0], CAL, CMPCLK)         └─► DONE
+ INP ─┐                                  wz_opamp (two drawn leaves)      ┌──────► OUT (10k||20p)
+ INM ─┤ wz_cal_sw ─ AINP/AINM ─► wz_opamp_core ─ FP/FM ─► wz_opamp_out ──┤
+ VCM ─┤  (Rf/Ri=50, hv TGs)   │  (input quad, trim     (sinks, cascodes, └─► wz_comparator (OUT vs VCM,
+      │                       │   and half-step pairs)  mirror, class A,        StrongARM, ↓VDDL)
+      │         TRP/TRM HP/HM ┘                         Cc, Rz)                  │ CMP, RDY (decided)
+      │                                                                          ▼
+      └─► wz_fars_dac ◄── wz_upshift x8 ◄── wz_sar (SystemVerilog → sg13g2_stdcell) ◄─ CLK, RST_N
+   (string from VCM)      (S, K[4:0], CAL, CMPCLK)         └─► DONE
 ```
 
 In calibration (CAL = 1) the switches open INP and INM, tie AINP to VCM and close the amplifier
@@ -229,6 +233,21 @@ main and extra KLayout rules), LVS match (49 devices, 11 ports), 1,105 fF of ext
 capacitance (signoff/wz_opamp_core.toml, in run A's CI job). Top to bottom: the five tails in one
 VDD well, the input quad A1 B1 B2 A2 (common centroid) between dummies, the trim and half-step
 devices, the two degeneration strings of rppd.
+
+### The drawn output side
+
+![wz_opamp_out](img/wz_opamp_out.png)
+
+wz_opamp_out as drawn by layout/wz_opamp_out.py (`make layout`, build/gds/wz_opamp_out.gds),
+pictured by layout/plot_layout.py: 202.9 x 198.0 um (40,178 um^2), zero DRC errors (the kit's
+main and extra KLayout rules), LVS match (13 devices, 9 ports), 1,686 fF of extracted wiring
+capacitance (signoff/wz_opamp_out.toml, in run H's CI job). Bottom to top: the folding sinks
+interdigitated ABBAABBA between dummies, the NMOS cascodes mirrored about the axis with the
+output device at the right, the mirror's sources ABBA between dummies flanked by the PMOS
+cascodes, the PMOS load in two pieces; at the right Cc as two 66 x 66 um MIM plates (bottom plate
+on OUT, where its 90 fF to the substrate is under 0.5 % of the 20 pF load) and Rz in rppd under
+them. The interdigitation keeps the sinks' share of the offset (about 0.2 mV input-referred)
+free of gradients.
 
 ## Trim against supply, VCM and temperature; supply rejection and drift
 
@@ -501,13 +520,20 @@ What this page does not show, and why:
   trim has 8 fixed-seed samples at tt, ss_cold and ff_hot (run A); at the crossings it is nominal
   (run E). The trim, dac and ac benches are nominal everywhere, so the DAC's linearity above has
   no mismatch in it.
-- **UGB (stretch) is missed at ss_cold**: 9.86 MHz against 10 MHz; a stretch row, it gates
-  nothing.
+- **DC PSRR at the end codes misses 80 dB at ss_cold and ff_hot** (the project's row psrr_dc,
+  pending after three recorded attempts on the DAC's span): the op-amp's own offset moves 66-81
+  uV per volt of VDD, and the trim's residual adds to it at one end code; the lever is the
+  core's main tail, whose current follows VDD.
+- **CMRR at the end codes at ss_cold is under the 90 dB budget** (a reported row): the trim pair
+  sets the common-mode rejection there.
+- **The drift bench runs outside CI** (bench/crossings.toml, `make drift`): with the output side
+  extracted some of its DC points at ss_cold need ngspice's transient fallback (pending
+  drift_op); the mismatch samples' drift (`make drift-samples`, `make drift-offset`) has not been
+  run.
+- **The comparator is not drawn yet** (D31, the next step): its rows are on its schematic.
 - **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
   3.3 V, where it is met.
-- **No run** for: supply rejection, offset drift after trim over temperature (the trim is taken at power-up at the
-  operating temperature; a chopped version that holds it is later work), and the noise of the
-  clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
+- **No run** for the noise of the clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
   amplifier in normal mode, with calibration idle).
 - **The SAR's layout is not part of this IP's drawing yet**: the flow below routes wz_sar alone
   (a 100 x 100 um block); placing it beside the drawn core is later work.
