@@ -113,13 +113,18 @@ Xtop vdd 0 vddl vcm inp inm out clk rst_n done wz_top
 * KLU, ngspice's other sparse solver: the same 6,201 time points and figures at tt in about 16 %
 * less time than the default solver (D27; not used in .noise, where it fails)
 .options klu
+* The run starts from the all-zero state (tran ... uic, no operating point): every source is 0 V at
+* t = 0 and the blocks hold none of their own, so that state is the circuit's exact DC point. With
+* KLU the operating point at zero supplies found 'singular matrix' on an up-shifter's floating
+* latch node at ss_cold with mismatch samples and came from ngspice's transient fallback (CI's
+* clean-clone run of 5678f05, doc/design_notes.rst).
 
 .control
 set num_threads=1
 save v(out) v(inp) v(vcm) v(done) v(clk) v(rst_n) v(vdd) v(vddl) i(vvdd) i(vvddl)
 save v(xtop.ainp) v(xtop.ainm) v(xtop.cmp) v(xtop.cal) v(xtop.s)
 save v(xtop.k0) v(xtop.k1) v(xtop.k2) v(xtop.k3) v(xtop.k4) v(xtop.rdy) v(xtop.xsar.clkd)
-tran 5n $&t_stop 0 $&tmax
+tran 5n $&t_stop 0 $&tmax uic
 let npts = length(time)
 echo "timepoints = $&npts"
 * the waveforms that doc/gen/calwave.py reads (in the run's own folder, never committed): one

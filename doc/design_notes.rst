@@ -1526,3 +1526,19 @@ The stopped power-up conditions again, with the pacer and the merged circuits (D
     / -0.153; fs_cold_3v0 32 / 30 / 31, +0.144 / -0.205 / -0.101; ff_cold_3v6 32 / 31 / 31,
     +0.091 / +0.180 / -0.170; 6,584 to 6,772 time points; DONE 76.01 us. The other 17
     conditions were run at 100 ns on 22c9440's circuits only (the table above).
+
+The cal bench's operating point with KLU at ss_cold with mismatch (D25, D27)
+    Symptom: CI's clean-clone run of 5678f05 (.ci/run, empty HOME) ended green (weld_zero SIGNOFF
+    OPEN on psrr_dc alone, both drawn leaves SIGNOFF PASS) but signoff noted "bench cal: an
+    operating point converged only by ngspice's transient fallback": 7 of the 8 ss_cold samples
+    logged "singular matrix: check node xtop.xusk2.a", gmin and source stepping failed, then
+    "Transient op started". The same samples had converged with the default solver.
+    Cause: the operating point at t = 0 is taken with every supply at 0 V, where an
+    up-shifter's latch node floats between off devices; KLU, which the cal deck now uses, finds the
+    matrix singular there where the default solver's pivoting did not.
+    Fix: the run starts from the all-zero state (``tran ... uic``): every source of the deck is
+    0 V at t = 0 and no block holds a source, so that state is the exact DC point and no
+    operating point is solved. Runs (``signoff sim signoff/weld_zero.toml cal``): ss_cold nominal
+    and samples 1 and 2, tt nominal: no "Transient op" in any log; the same figures as CI's run
+    (tt +0.123 mV, code 32, 6,533 points; ss_cold +0.148 / -0.201 / -0.103 mV, codes 32 / 30 /
+    31).
