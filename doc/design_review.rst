@@ -199,7 +199,8 @@ figures of the whole ``signoff run``.
        supplies' states from 0 V; range sweeps towards VDD in 0.2 V segments from a reset
      - logs of ac, noise, startup, thd, trim, dac, psrr, cmrr, range and cal at tt, ss_cold and
        ff_hot hold no "Transient op started" (helper runs and the clean-clone CI run named in
-       the README); signoff's fallback note is gone from every configuration's output. Open:
+       the README: 4976d22, after the cal bench's start from the all-zero state); signoff's
+       fallback note is gone from every configuration's output. Open:
        the drift bench (outside CI) at ss_cold with the output side extracted, pending drift_op
    * - D26
      - the power-up stopped the simulator at a skew corner, cold, inside the specification
@@ -222,7 +223,9 @@ figures of the whole ``signoff run``.
        was 8); the drift bench (6-9 minutes a corner) outside CI; .ci/ci_times.py prints the
        checks' seconds (DRC, LVS, extraction) and the command benches (flow, logic) beside the
        split
-     - the clean-clone CI run named in the README, split by bench there
+     - CI on a clean clone of 4976d22: 35.9 minutes (bound 40), 267.9 core-minutes (bound 252:
+       missed, pending ci_core_minutes); cal 125.1 (was 156.4), cmp 9.3 (was 36.4), split in the
+       README
    * - D28
      - "extracted" held for one leaf of seven
      - wz_opamp is a parent of two drawn leaves: wz_opamp_core and wz_opamp_out (folding sinks
@@ -239,9 +242,10 @@ figures of the whole ``signoff run``.
      - benches psrr, cmrr and range in CI at the three corners (codes 0, 32 and 63 in one deck,
        the worst code judged and code 32 beside it), drift outside CI (make drift,
        drift-samples, drift-offset); doc/datasheet.md's sections with their runs
-     - psrr_dc 80.6 / 79.9 / 78.6 dB (tt / ss_cold / ff_hot, pending psrr_dc); cmrr worst code
-       87-104 dB, code 32 111-135 dB; output range 0.03-2.91 V at 3.0 V; drift after trim at tt
-       0.011 uV/C, no mismatch (helper runs; the README's run for the CI figures)
+     - CI of 4976d22: psrr_dc 80.65 / 79.87 / 78.60 dB (tt / ss_cold / ff_hot, pending
+       psrr_dc); cmrr worst code 93.6 / 87.4 / 104.8 dB, code 32 113.4 / 111.6 / 140.3 dB;
+       output range 0.041-2.921 / 0.032-2.909 / 0.071-2.851 V at 3.0 V; drift after trim at tt
+       0.011 uV/C, no mismatch (the span's branch, output side schematic)
    * - D30
      - the trim was a fraction of VDD, so a trimmed part rejected its supply poorly
      - wz_fars_dac: the string hung from the VCM pin (about 12 uA, pin table) with RX from VDD

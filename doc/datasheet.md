@@ -34,7 +34,10 @@ measurement. Its source is one of:
 | D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | 2026-12-23, benches of c440b05; 17.9 minutes at two runs at a time | trim transfer, INL and DNL |
 | G, CI of the model and flow | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit 8a1f4bf, empty HOME (SIGNOFF PASS); every figure of run A again, the same to every printed digit but the comparator's (its ramp now runs at a 10 ns maximum step) | 2026-12-23 | the model, the SAR's flow, the comparator's offset; the offset plot with the model's draws |
 | E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | 2026-12-23, benches of c440b05; 21.4 minutes at two runs at a time | the crossings' offset, power, calibration time, noise and THD |
+| H, CI of issue 13 | `signoff run` of signoff/weld_zero.toml, wz_opamp_core.toml and wz_opamp_out.toml in CI (`.ci/run`) on a clean clone of commit 4976d22, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere; the whole amplifier extracted | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot (below, first); psrr, cmrr, ranges; the drawn output side |
 
+Runs A to G are on the circuits before issue 13 (only the core drawn, the DAC's span a fraction
+of VDD, Cc 15 pF and Rz 2 x 8 um); run H and the sections of issue 13 below are on today's.
 Runs B to E are on the same circuits as run A: the commits between ecbd60a and them change
 docs, tests and the benches' `wrdata` lines only. Run C's and run D's printed figures at tt,
 ss_cold and ff_hot equal run A's to every printed digit (gain, UGB, PM, noise at 1 and 10 kHz,
@@ -69,7 +72,7 @@ code holds until RST_N falls. Ports and the sign chain: doc/interfaces.rst.
 |---|---|---|
 | VDD, VSS | 3.0-3.6 V, 0 | analog supply (sg13_hv MOS) |
 | VDDL | 1.08-1.32 V | logic supply (sg13g2_stdcell); in every bench VDDL is up before VDD |
-| VCM | 1.4 V | common-mode reference and the trim DAC's reference: the DAC's string hangs from it, a DC current of about 15 uA out of the pin at tt, 3.3 V (14 to 17 uA over the corners, -1.1 uA per volt of VDD), in every mode; in CAL add at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges. Drive it from a reference that holds 1.4 V under that load: the trim scales with V(VCM) (about 10 uV input-referred per mV at the end codes) |
+| VCM | 1.4 V | common-mode reference and the trim DAC's reference: the DAC's string hangs from it, a DC current of about 11.8 uA out of the pin at tt, 3.3 V (11.1 to 12.6 uA over the three corners, the dac bench of CI's run in the Results; -1.1 uA per volt of VDD), in every mode; in CAL add at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges. Drive it from a reference that holds 1.4 V under that load: the trim scales with V(VCM) (about 10 uV input-referred per mV at the end codes) |
 | INP, INM, OUT | | the op-amp; OUT drives 10 kOhm \|\| 20 pF |
 | CLK | VDDL | 100 kHz calibration clock, 50 % duty |
 | RST_N | VDDL | low = calibrate from the start (CAL = 1, code 32, DONE = 0, the comparator strobing) |
@@ -101,6 +104,70 @@ bcs), ss_cold_rbcs (ss, 3.0 V, -40 C, VDDL 1.08 V, rppd bcs against MIM wcs), ff
 3.6 V, 125 C, VDDL 1.32 V, rppd wcs against MIM bcs).
 
 ## Electrical characteristics
+
+### Run H: every row at the three corners (the whole amplifier extracted)
+
+Made by doc/gen/results_table.py from run H's spec/values.csv: the worst value at each corner
+over that corner's runs (the cal rows: nominal and 8 samples; elsewhere nominal). The rows of
+the comparator and the DAC alone are schematic (their benches hold no op-amp); "configured"
+rows are the logic's (RTL in Icarus, the routed SAR). Stretch and reported rows gate nothing.
+
+| row | limit | unit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|---|
+| function_tt | <= 0.6 | mV | 0.123 | - | - | amplifier extracted |
+| function_corners | <= 100 | us | 76.01 | 76.01 | 76.01 | amplifier extracted |
+| offset_after_trim | <= 0.6 | mV | 0.2117 | 0.2083 | 0.1972 | amplifier extracted |
+| offset_before_trim | reported (stretch) | mV | 0.102 .. 0.587 | 0.123 .. 0.592 | 0.052 .. 0.611 | amplifier extracted |
+| power | <= 7 | mW | 4.576 | - | - | amplifier extracted |
+| trim_range | >= 10 | mV | 14.36 | 14.23 | 14.53 | amplifier extracted |
+| trim_monotonic | >= 1 |  | 1 | 1 | 1 | amplifier extracted |
+| dc_gain | >= 85 | dB | 109.4 | 109.1 | 106.2 | amplifier extracted |
+| phase_margin | >= 55 | deg | 75.58 | 78.4 | 70.15 | amplifier extracted |
+| ugb | >= 10 (stretch) | MHz | 14.82 | 12.71 | 16.54 | amplifier extracted |
+| thd | <= -80 | dB | -118.1 | -118.6 | -111 | amplifier extracted |
+| thd_stretch | <= -90 (stretch) | dB | -118.1 | -118.6 | -111 | amplifier extracted |
+| noise | <= 25 | nV/rtHz | 15.39 | 13.3 | 18.35 | amplifier extracted |
+| bias_startup | <= 10 | us | 0 | 0 | 0 | amplifier extracted |
+| model_agreement | <= 0.2 | mV | 0.00056 | 0.00034 | 0.00069 | amplifier extracted |
+| model_yield | reported (stretch) | % | 100 | 100 | 100 | amplifier extracted |
+| model_dynamic_range | reported (stretch) | dB | 97.55 | 98.91 | 95.76 | amplifier extracted |
+| logic_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| logic_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_violations | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_slack_slow | >= 0 | ns | 0.286 | - | - | RTL or routed SAR |
+| flow_slack_fast | >= 0 | ns | 0.1201 | - | - | RTL or routed SAR |
+| startup_current | >= 0.5 and <= 2 |  | 1 | 1 | 1 | amplifier extracted |
+| comparator_offset | <= 5 (3-sigma) | mV | 3.417 (-3.242 .. +3.417 about the mean, 8 samples) | *samples at tt only* | *samples at tt only* | schematic (the comparator alone) |
+| comparator_ready_order | >= 0.1 | ns | 0.3255 | 0.3971 | 0.301 | schematic (the block alone) |
+| code_apply_time | <= 100 | ns | 6.974 | 8.452 | 6.985 | amplifier extracted |
+| trim_monotonic_tt | >= 1 |  | 1 | - | - | amplifier extracted |
+| dac_monotonic | >= 1 |  | 1 | 1 | 1 | schematic (the block alone) |
+| flow_netlist_equal | >= 1 |  | 1 | - | - | RTL or routed SAR |
+| flow_gates_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_gates_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_electrical_slow | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_electrical_fast | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| model_code | >= 0 and <= 0 |  | 0 | 0 | 0 | amplifier extracted |
+| model_offset_3sigma | <= 0.6 | mV | 0.4087 | 0.4076 | 0.4107 | amplifier extracted |
+| model_offset_3sigma_blocks | <= 0.6 | mV | 0.4087 | - | - | amplifier extracted |
+| psrr_dc | >= 80 | dB | 80.65 | 79.87 | 78.6 | amplifier extracted |
+| cmrr_dc | >= 90 (stretch) | dB | 93.58 | 87.43 | 104.8 | amplifier extracted |
+| cmrr_1k | reported (stretch) | dB | 93.55 | 87.42 | 104.5 | amplifier extracted |
+| cmrr_dc_c32 | reported (stretch) | dB | 113.4 | 111.6 | 140.3 | amplifier extracted |
+| cmrr_1k_c32 | reported (stretch) | dB | 111.4 | 110.2 | 116 | amplifier extracted |
+| output_range_low | <= 0.4 | V | 0.04086 | 0.03191 | 0.07138 | amplifier extracted |
+| output_range_high | >= 2.4 | V | 2.921 | 2.909 | 2.851 | amplifier extracted |
+| input_range_low | reported (stretch) | V | 0.04 | 0.04 | 0.2 | amplifier extracted |
+| input_range_high | reported (stretch) | V | 1.88 | 1.86 | 1.86 | amplifier extracted |
+| input_range_high_c32 | reported (stretch) | V | 2.28 | 2.16 | 2.44 | amplifier extracted |
+| short_current_source | reported (stretch) | mA | 0.8053 | 0.5639 | 1.235 | amplifier extracted |
+| short_current_sink | reported (stretch) | mA | 40.29 | 46.04 | 32.72 | amplifier extracted |
+
+### Runs A to E: the table before issue 13, with the crossings
+
+The table below is on the circuits before issue 13 (core extracted, the DAC's span from VDD, the
+old compensation); at tt, ss_cold and ff_hot run H above supersedes it. Its crossings' columns
+(runs B and E) have not been run again on today's circuits.
 
 Min and max are over the nominal runs and mismatch samples at tt, ss_cold and ff_hot and over
 the four crossings where a run exists there; typ is tt, nominal. "where" names the corner (and
