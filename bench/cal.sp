@@ -24,8 +24,9 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ---- timing of the bench ----
-* VDDL is up at 1 ns; VDD and the VCM source ramp 0.5..2.5 us; VCM's pin (1 kOhm, 1 nF) is within 0.7 % of
-* 1.4 V 5 us later, so everything is within range at t_ok = 7.5 us
+* VDDL is up at 1 ns; VDD and the VCM source ramp 0.5..2.5 us; VCM's pin (1 kOhm, 1 nF) has settled 5 us
+* later, so everything is within range at t_ok = 7.5 us (the pin then sits about 12 mV under the
+* source's 1.4 V: the DAC's string draws about 12 uA from it through the bench's 1 kOhm)
 .param t_ok=7.5u
 * t_rst: the minimum RST_N hold after t_ok that the design states (README, pin table)
 .param t_rst=10u
