@@ -82,3 +82,24 @@ Calibration timing
 - t_rst: RST_N stays low until VDD, VDDL and VCM are within range, and for t_rst after that
   (D11); the value comes from the start-up bench at its slowest corner and is stated in the
   README.
+
+Assembly grid (step 5b)
+-----------------------
+Every drawn leaf (layout/wz_*.py) keeps the same rules at its boundary, so that layout/wz_top.py
+can strap the leaves together with straight metal on fixed tracks and no router:
+
+- Origin and outline: each leaf's cell has the lower-left corner of its outline at (0, 0). The
+  outline is the bounding box of everything drawn, rounded up to whole multiples of 2.0 um in x
+  and y; the script prints it, and the leaf's table below states it.
+- Port tracks: every port is a horizontal Metal4 track, 0.6 um wide (supplies VDD, VSS and
+  VDDL 2.0 um wide), centred on y = 1.0 + 2.0 k um (k a whole number; pitch 2.0 um), that runs
+  to the outline's left edge x = 0. Its pin shape (Metal4 pin, 50/2) covers the track's first
+  2.0 um from that edge and its label (50/25) sits on it, in the leaf's top cell. A port may also
+  reach the right edge; nothing else of the leaf's on Metal4 comes within 1.0 um of the left
+  edge.
+- Straps: the assembly runs vertical Metal5 straps (2.0 um wide for supplies, 0.6 um for
+  signals) in the channel left of each leaf and lands each on its track's pin with Via4; no leaf
+  draws Metal5 or above within 2.0 um of its left edge (the op-amp's Cc plates stand well
+  inside).
+- Supplies: VDD and VSS (and VDDL where the leaf has it) are port tracks like any other; the
+  leaf ties its wells and substrate to them inside.
