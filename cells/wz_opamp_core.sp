@@ -17,8 +17,13 @@ XMA1 FP AINP TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
 XMB1 FM AINM TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
 XMB2 FM AINM TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
 XMA2 FP AINP TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
-* -- main tail: 8 VBP units (L = 4 um, gm/ID ~ 5), about 200 uA; VDS 0.5 V at ss_cold, 3.0 V
-XMTAIL TAIL VBP VDD VDD sg13_hv_pmos w=320u l=4u ng=16
+* -- main tail: 8 VBP units of W/L, about 200 uA, at L = 8 um (D34): twice the bias unit's L, so
+*    that its current follows the input common mode (its VSD = VDD - VCM - VSG, 0.5 V at ss_cold,
+*    3.0 V, 1.4 V) and VDD half as much as at L = 4 um. The DC sensitivity run (bench/sens.sp,
+*    doc/design_notes.rst "D34: the terms of the supply and common-mode rejection") gave at
+*    code 63, 1.4..1.5 V: 33..41 uV/V at L = 4 um, 20..26 uV/V at L = 8 um. The same gm/ID and
+*    VDSAT as before (W/L kept), so no headroom is spent.
+XMTAIL TAIL VBP VDD VDD sg13_hv_pmos w=640u l=8u ng=32
 * -- trim pair: two tails of 1.25 VBP units (about 32 uA) and one degeneration resistor RD between
 *    the sources (no DC current in it, so no headroom is lost). Differential
 *    Gm = 1/(RD/2 + 1/gm_t): gm_t = 0.55 mS (W = 200 um, L = 0.5 um, gm/ID ~ 17, weak inversion),

@@ -20,10 +20,15 @@
 *    VDSAT >= 0.07 V at every corner. Offset share: 7 mV*um/sqrt(1620 um^2) x gm_s/gm_in ~ 0.2 mV.
 XMS1 FP VBN VSS VSS sg13_hv_nmos w=270u l=6u ng=8
 XMS2 FM VBN VSS VSS sg13_hv_nmos w=270u l=6u ng=8
-* -- NMOS cascodes, about 58 uA at gm/ID ~ 12 (L = 1 um): wide so that X (about 0.91 V, set by
-*    the output device) keeps >= 0.2 V over VDSAT at ff_hot
-XMNC1 X VBNC FP VSS sg13_hv_nmos w=100u l=1u ng=4
-XMNC2 D1 VBNC FM VSS sg13_hv_nmos w=100u l=1u ng=4
+* -- NMOS cascodes, about 58 uA at gm/ID ~ 12: wide so that X (about 0.91 V, set by the output
+*    device) keeps >= 0.2 V over VDSAT at ff_hot. L = 2 um (D34): D1 follows VDD (VDD - 1.05 V)
+*    while X does not, so MNC2's VDS moves 1 V per volt of VDD and FM with it by 1/(gm ro); FM
+*    against FP then unbalances the sinks and the input pair. At L = 1 um FM moved 3.7 mV more
+*    than FP from 3.0 to 3.6 V and the follower's own offset 79 uV/V at code 32 (tt); at L = 2 um
+*    (W/L kept) 1.7 mV and 42 uV/V (bench/sens.sp, schematic). What stays is mostly MNC2's
+*    drain-to-bulk current, which grows with its VDS (11 nA at 3.6 V, tt).
+XMNC1 X VBNC FP VSS sg13_hv_nmos w=200u l=2u ng=8
+XMNC2 D1 VBNC FM VSS sg13_hv_nmos w=200u l=2u ng=8
 * -- PMOS cascoded load, self-biased (wide-swing) mirror, the sources' gates on D1:
 *    sources L = 4 um gm/ID ~ 6 (flicker: 2.4 nV/rtHz each); cascodes L = 1 um, wide (low VDSAT)
 *    because VSG(source) - VDS(source) must cover the cascode's VDSAT (tightest at ff_hot)

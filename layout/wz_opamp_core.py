@@ -299,17 +299,20 @@ def build():
 
     # ---- row T: the five tails in one VDD well -----------------------------------------------
     yT = topQ + 12.0
-    wt, ws = 70.38, 9.06
-    tails = [("TT1", 50, 2, "TS1", ws), ("HT1", 50, 2, "HS1", ws), ("TAIL", 320, 16, "TAIL", wt), ("HT2", 50, 2, "HS2", ws), ("TT2", 50, 2, "TS2", ws)]
-    total_t = sum(t[4] for t in tails) + 2 * gap * (len(tails) - 1)
+    # (name, W, L, fingers, drain): the main tail at L = 8 um (D34), the trim and half-step
+    # tails at L = 4 um; the row is as high as the widest finger (25 um; the main tail in 32 fingers of 20 um, so that every point of its active lies within 20 um of a tie, LU.a)
+    tails = [("TT1", 50, 4, 2, "TS1"), ("HT1", 50, 4, 2, "HS1"), ("TAIL", 640, 8, 32, "TAIL"), ("HT2", 50, 4, 2, "HS2"), ("TT2", 50, 4, 2, "TS2")]
+    wdts = [max(b[2] for b in shapes_on(pcell("pmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng)), ACTIV)) for _, w, l, ng, _ in tails]
+    hT = max(w / ng for _, w, l, ng, _ in tails)
+    total_t = sum(wdts) + 2 * gap * (len(tails) - 1)
     x = -total_t / 2
-    for name, w, ng, d, wdt in tails:
-        k.mos(x, yT, w, 4, ng, "VDD", d, "VBP", bars=(6.0, 12.0))
+    for (name, w, l, ng, d), wdt in zip(tails, wdts):
+        k.mos(x, yT, w, l, ng, "VDD", d, "VBP", bars=(6.0, 12.0))
         x += wdt + 2 * gap
     k.ntap(-total_t / 2, total_t / 2, yT - 2.0, "VDD")
-    k.ntap(-total_t / 2, total_t / 2, yT + 25.0 + 1.6, "VDD")
-    k.well(-total_t / 2 - WM, yT - 2.0 - WM, total_t / 2 + WM, yT + 25.0 + 2.6 + WM)
-    topT = yT + 25.0 + 2.6 + WM
+    k.ntap(-total_t / 2, total_t / 2, yT + hT + 1.6, "VDD")
+    k.well(-total_t / 2 - WM, yT - 2.0 - WM, total_t / 2 + WM, yT + hT + 2.6 + WM)
+    topT = yT + hT + 2.6 + WM
 
     # ---- Metal4 tracks ---------------------------------------------------------------------
     def band(y0, nets):
@@ -319,8 +322,8 @@ def build():
     band(topP + 2.0, ["FP", "FM", "TRP", "TRM", "HP", "HM"])
     band(topQ + 2.0, ["TAIL", "AINP", "AINM"])
     band(topT + 1.0, ["VDD", "VBP"])
-    xmin = -total / 2 - 1.0
-    xmax = total / 2 + 1.0
+    xmin = -max(total, total_t) / 2 - 1.0
+    xmax = max(total, total_t) / 2 + 1.0
     k.route(xmin, xmax)
     return k
 

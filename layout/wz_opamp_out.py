@@ -247,7 +247,7 @@ GAP = 1.0           # active to active between pieces in one row
 # is drawn as pieces of two fingers, which LVS merges back into the schematic's one device
 SINK = dict(w=270, l=6, ng=8, pieces=4)
 MPS = dict(w=110, l=4, ng=4, pieces=2)
-MNC = dict(w=100, l=1, ng=4)
+MNC = dict(w=200, l=2, ng=8)   # L = 2 um (D34): the cascodes hold FM against D1, which follows VDD
 MPC = dict(w=200, l=1, ng=8)
 MO = dict(w=150, l=1, ng=6)
 MPL = dict(w=1280, l=4, ng=40, pieces=2)
