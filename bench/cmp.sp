@@ -104,7 +104,9 @@ while side < 2
     set vm_s = $&vm
     destroy all
     setplot const
-    if ($vo_s < 0) or ($vp_s < 0) or ($vm_s < 0)
+    * -1 is the sentinel of a failed measure; a settled OUTL low reads a few tens of nV either
+    * side of 0 V on the extracted comparator (tt, 26 nV below it), so the test sits at -0.5 V
+    if ($vo_s < -0.5) or ($vp_s < -0.5) or ($vm_s < -0.5)
       echo "error: a trial strobe gave no reading"
       let ok = 0
     end
