@@ -1542,3 +1542,52 @@ The cal bench's operating point with KLU at ss_cold with mismatch (D25, D27)
     and samples 1 and 2, tt nominal: no "Transient op" in any log; the same figures as CI's run
     (tt +0.123 mV, code 32, 6,533 points; ss_cold +0.148 / -0.201 / -0.103 mV, codes 32 / 30 /
     31).
+
+wz_comparator drawn
+-------------------
+
+The drawing (layout/wz_comparator.py, ``make layout``): the input quad dummy A1 B1 | B2 A2
+dummy (each input device in two halves of 2 x 12 um fingers), the tail switch under it on the
+axis, the cross-coupled pairs, precharge switches and buffers mirrored about the quad's axis,
+RIP/CIP and RIM/CIM mirrored at the two sides, the SR latch, AOI, down-shifters and the latch's
+two small MIMs beside at the right; 200.0 x 78.0 um. The extraction holds 44 MOS devices (the
+schematic's 38, with the input pair as 8 fingers; the dummies are not in it). The schematic is unchanged: LVS merges the halves and fingers into XM1 and XM2.
+Figures below are from ``signoff sim signoff/wz_comparator.toml cmp`` on the extraction (C
+only) unless they say schematic; the schematic gives -0.135 mV nominal offset at tt.
+
+A drain-to-gate coupling of a fF is over a mV of offset (D31)
+    Symptom: the first cut, LVS-clean, gave -2.35 mV nominal offset at tt, against -0.135 mV on
+    the schematic (the new row comparator_offset_nominal, at most 2 mV, missed it). Moving each
+    quad half's gate and drain stubs to opposite ends of the half turned it into +2.87 mV.
+    Cause: the gate tracks ran beside the drain tracks (NP GP GM NQ, 1 um pitch) and the quad's
+    drain and gate stubs stood side by side over lengths that follow the tracks' heights, which
+    differ between the sides. The extraction had 6.3 fF NP-GP against 7.3 fF NQ-GM (first cut),
+    then 6.8 against 6.2 fF (both drains counted). At each strobe the drains NP and NQ fall by up
+    to VDD together, and what reaches a gate through wiring kicks its 2 pF: about 1.5 mV per fF
+    of imbalance, 2.6 mV per fF measured between the two cuts. The tail switch between B1 and
+    B2, with the CLKH riser on the axis, also put 0.3 fF of CLKH on GM against 0.1 fF on GP.
+    Fix: band 2 reads VSS, GP, GM, VSS, NP, NQ, VSS, so no drain track runs beside a gate track,
+    each of a pair has the same neighbours, and every quad drain stub crosses both gate tracks;
+    the shields run from the left riser past the GM via stack. In each half the gate and drain
+    stubs stand about 4 um apart, the drains of A and B facing each other, GP at the dummies and
+    GM at the axis; the tail switch moved under the quad and CLKH climbs to its second track at
+    the left edge. Extraction: GP to both drains 3.00 fF, GM 3.05 fF; NP 16.92 / NQ 16.88 fF;
+    GP 39.26 / GM 39.00 fF; OM 29.24 / OP 28.85 fF; CLKH-GP 0.14 fF, CLKH-GM 0.01 fF. Nominal
+    offset (``signoff run signoff/wz_comparator.toml``): +0.305 mV tt, +0.25 mV ss_cold,
+    +0.39 mV ff_hot; hysteresis 0.10 / 0.23 / 0.03 mV. What is left (about +0.4 mV against the
+    schematic) is not traced: the OM/OP difference (0.4 fF, OM's stubs from row P are longer by
+    the 2 um between the OM and OP tracks) and the 0.1 fF CLKH-GP are the candidates.
+
+A settled OUTL read as a failed measure (bench/cmp.sp)
+    Symptom: on the extraction the cmp bench printed "a trial strobe gave no reading" at 9 of
+    its 22 trials and gave no figures. Cause: the search took any reading below 0 V as the
+    measure's -1 sentinel; a settled OUTL low read -27 nV. Fix: the test sits at -0.5 V.
+
+Mismatch and timing on the drawing
+    ``signoff run signoff/wz_comparator.toml`` (SIGNOFF PASS, 4.4 minutes, 8.1 CPU-minutes with
+    -j 2): 3-sigma offset 3.59 mV about a mean of +0.35 mV over the 8 fixed-seed samples (the rows
+    judge mean + 3 sigma, 3.93 mV, against 5 and 10 mV; CI's schematic run of f18a46a: 3.30 mV),
+    samples from -1.84 to +2.47 mV; decision time (1 mV) 6.1 ns at tt against 4.4 ns on the
+    schematic, 6.6 ns ss_cold, 6.8 ns ff_hot; ready order 0.61 / 0.75 / 0.56 ns; kick-back on
+    the VCM pin 0.28 mV peak-to-peak at tt. The planted slip cmp_half_on_other_input (A2's gate
+    on GM) fails lvs as it should.

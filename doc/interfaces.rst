@@ -103,3 +103,10 @@ can strap the leaves together with straight metal on fixed tracks and no router:
   inside).
 - Supplies: VDD and VSS (and VDDL where the leaf has it) are port tracks like any other; the
   leaf ties its wells and substrate to them inside.
+
+Leaves on the grid (outline from (0, 0); port tracks by y in um):
+
+- wz_comparator (layout/wz_comparator.py): outline 200.0 x 78.0 um. VSS 5 (2 um), CLKH 7,
+  OUTL 63, VDDL 65 (2 um), RDYL 67, VDD 71 (2 um), INP 75, INM 77; each track runs from x = 0
+  to its last landing (INP and INM both to x = 86.7). Metal5 and TopMetal1 (the input MIMs) start
+  at x = 4.0.
