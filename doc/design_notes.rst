@@ -1551,7 +1551,8 @@ dummy (each input device in two halves of 2 x 12 um fingers), the tail switch un
 axis, the cross-coupled pairs, precharge switches and buffers mirrored about the quad's axis,
 RIP/CIP and RIM/CIM mirrored at the two sides, the SR latch, AOI, down-shifters and the latch's
 two small MIMs beside at the right; 200.0 x 78.0 um. The extraction holds 44 MOS devices (the
-schematic's 38, with the input pair as 8 fingers; the dummies are not in it). The schematic is unchanged: LVS merges the halves and fingers into XM1 and XM2.
+schematic's 38, with the input pair as 8 fingers; the dummies are not in it). The schematic is
+unchanged: LVS merges the halves and fingers into XM1 and XM2.
 Figures below are from ``signoff sim signoff/wz_comparator.toml cmp`` on the extraction (C
 only) unless they say schematic; the schematic gives -0.135 mV nominal offset at tt.
 
