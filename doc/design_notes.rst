@@ -1592,3 +1592,16 @@ Mismatch and timing on the drawing
     schematic, 6.6 ns ss_cold, 6.8 ns ff_hot; ready order 0.61 / 0.75 / 0.56 ns; kick-back on
     the VCM pin 0.28 mV peak-to-peak at tt. The planted slip cmp_half_on_other_input (A2's gate
     on GM) fails lvs as it should.
+
+The whole circuit with the comparator extracted (D43)
+    Nodesets and probes that reach into the comparator: bench/cmp.sp's .ic on xdut.lq and
+    xdut.lqb, the model's .ic on x<k>.xdut.lq/lqb (model/model_bench.py) and its noise probe
+    v(xcmp.gp, xcmp.gm) (model/loop.sp); LQ, LQB, GP and GM keep their names in the extraction
+    (lq, lqb, gp, gm). bench/cal.sp and the other weld_zero benches probe only the comparator's
+    ports (xtop.cmp, xtop.rdy). Runs, nominal, tt: ``signoff sim signoff/weld_zero.toml cal
+    --corner tt --samples 0`` with the comparator's layout key: 4.2 minutes, 6,449 time points,
+    code 32, vos_after_mv +0.1230, DONE 76.008 us, apply_ns_max 8.60 ns, cmp_to_clkd_ns 2.11,
+    4.576 mW; the same run on 3f7c58c (comparator schematic), beside it on the same machine:
+    4.0 minutes, 6,533 points, code 32, +0.1230 mV, 76.007 us, 6.97 ns, 1.73 ns, 4.576 mW.
+    ``signoff sim signoff/weld_zero.toml model_blocks --corner tt --samples 0``: 3.4 minutes,
+    offset_3sigma_mv 0.416, cmp_sigma_mv 1.09, no error.
