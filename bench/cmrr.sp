@@ -12,7 +12,11 @@
 * Prints, in dB (cmrr.NAME):
 *   cmrr_dc_db_cN, cmrr_1k_db_cN   at 1 Hz (the DC limit of the small-signal loop) and 1 kHz,
 *                                  for N = 0, 32, 63
-*   cmrr_dc_db, cmrr_1k_db         the worst (smallest) over the three codes
+*   cmrr_dc_hi_db_cN, cmrr_dc_lo_db_cN  DC (the slope of DC sweeps) at the ends of the stated
+*                                  input range, 1.8 and 0.2 V (D41)
+*   cmrr_dc_14_db, cmrr_dc_hi_db, cmrr_dc_lo_db   the worst code at 1.4, 1.8 and 0.2 V
+*   cmrr_dc_db                     the worst of those three: the row (D34)
+*   cmrr_1k_db                     the worst (smallest) over the three codes at 1 kHz, 1.4 V
 *   cmrr_dc_db_c32, cmrr_1k_db_c32 beside them: code 32, the trim's centre
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
@@ -132,6 +136,8 @@ set num_threads=1
 * the worst code's figures, kept as shell variables (each analysis makes a plot of its own)
 set wdc = 1e9
 set w1k = 1e9
+set whi = 1e9
+set wlo = 1e9
 foreach code 0 32 63
   if $code = 0
     alterparam b5v=0
@@ -162,12 +168,50 @@ foreach code 0 32 63
   if cmdc lt prev
     set wdc = "$&cmdc"
   end
+  * DC rejection at both ends of the stated input range, 0.2 and 1.8 V (D41, doc/datasheet.md):
+  * the follower's vos = V(OUT) - V(INP) from DC sweeps of VINS that start at 1.4 V and walk
+  * out by continuation, the slope over +/-50 mV about each end
+  dc vins 1.4 1.85 0.05
+  let vq = v(out) - v(inp)
+  if length(vq) <> 10
+    echo "ERROR: the upward DC sweep stopped early"
+    quit 1
+  end
+  let shi = abs(vq[9] - vq[7])/0.1
+  let cmhi = -20*log10(shi + 1e-12)
+  echo "cmrr_dc_hi_db_c$code = $&cmhi"
+  dc vins 1.4 0.15 -0.05
+  let vq = v(out) - v(inp)
+  if length(vq) <> 26
+    echo "ERROR: the downward DC sweep stopped early"
+    quit 1
+  end
+  let slo = abs(vq[23] - vq[25])/0.1
+  let cmlo = -20*log10(slo + 1e-12)
+  echo "cmrr_dc_lo_db_c$code = $&cmlo"
+  let prev = $whi
+  if cmhi lt prev
+    set whi = "$&cmhi"
+  end
+  let prev = $wlo
+  if cmlo lt prev
+    set wlo = "$&cmlo"
+  end
   let prev = $w1k
   if cm1k lt prev
     set w1k = "$&cm1k"
   end
 end
-echo "cmrr_dc_db = $wdc"
+echo "cmrr_dc_14_db = $wdc"
+echo "cmrr_dc_hi_db = $whi"
+echo "cmrr_dc_lo_db = $wlo"
+* the row's figure: the worst code at 1.4 V and at both ends of the range
+let w3 = vector(3)
+let w3[0] = $wdc
+let w3[1] = $whi
+let w3[2] = $wlo
+let cmrr_dc_db = vecmin(w3)
+echo "cmrr_dc_db = $&cmrr_dc_db"
 echo "cmrr_1k_db = $w1k"
 .endc
 .end
