@@ -47,6 +47,7 @@ layout: venv
 	$(PYTHON) layout/wz_opamp_core.py build/gds/wz_opamp_core.gds
 	$(PYTHON) layout/wz_opamp_out.py build/gds/wz_opamp_out.gds
 	$(PYTHON) layout/wz_upshift.py build/gds/wz_upshift.gds
+	$(PYTHON) layout/wz_bias.py build/gds/wz_bias.gds
 
 cal: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0

@@ -16,11 +16,13 @@
 *    Keeping the diodes on the unresistored PMOS and on the NMOS of the resistor branch leaves
 *    no high-current state (a first cut with the diode on MPB had one, with MNA in triode at
 *    VBN = 3.1 V): RB limits MPB's current and MNA's drain (pg) stays above VBN - Vth.
-XMPA pg pg VDD VDD sg13_hv_pmos w=140u l=2u ng=8
-XMPB1 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=8
-XMPB2 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=8
-XMPB3 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=8
-XMPB4 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=8
+*    Drawn (layout/wz_bias.py) as B B A B B with 4 fingers of 35 um a device: the fewest that
+*    keep every P+ point within 17.5 um of a tie, since each extracted finger is a device.
+XMPA pg pg VDD VDD sg13_hv_pmos w=140u l=2u ng=4
+XMPB1 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=4
+XMPB2 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=4
+XMPB3 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=4
+XMPB4 VBN pg sb sb sg13_hv_pmos w=140u l=2u ng=4
 * RB: 2 units of the op-amp's resistor unit (rppd w = 1 um, l = 8 um, 2.1 kOhm each), so the
 * trim degeneration RD (18 units) tracks it
 XRB1 VDD rb1 VSS rppd w=1u l=8u b=0
