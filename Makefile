@@ -48,6 +48,7 @@ layout: venv
 	$(PYTHON) layout/wz_opamp_out.py build/gds/wz_opamp_out.gds
 	$(PYTHON) layout/wz_upshift.py build/gds/wz_upshift.gds
 	$(PYTHON) layout/wz_bias.py build/gds/wz_bias.gds
+	$(PYTHON) layout/wz_cal_sw.py build/gds/wz_cal_sw.gds
 
 cal: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0

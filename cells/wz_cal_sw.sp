@@ -6,7 +6,8 @@
 *   Calibrate (CAL = 1): INP/INM open, AINP to VCM, AINM to the tap T (Ri to VCM, Rf to OUT),
 *   so OUT - VCM = 51 (Vos + trim).
 * Ri = one rppd unit w = 1 um l = 38 um (about 10 kOhm); Rf = 50 identical units in series, so
-* the ratio is 50 by construction. CAL current into VCM: |OUT - VCM| / 510 kOhm, under 3 uA.
+* the ratio is 50 by construction. Drawn (layout/wz_cal_sw.py) as one row of 51 units with a dummy
+* at each end, Ri the middle unit, at the centroid of Rf's 50. CAL current into VCM: |OUT - VCM| / 510 kOhm, under 3 uA.
 .subckt wz_cal_sw VDD VSS CAL CAL_B INP INM VCM OUT AINP AINM
 * -- series input switches (signal path, normal mode): Ron about 0.4 kOhm at 1.4 V, VDD 3.0 V
 *    (hv NMOS L = 0.45 um W = 12 um in triode at VGS 1.6 V, plus PMOS W = 24 um): 2.6 nV/rtHz
@@ -25,9 +26,12 @@ XCNM T CAL AINM VSS sg13_hv_nmos w=2u l=0.45u
 XCPM T CAL_B AINM VDD sg13_hv_pmos w=4u l=0.4u
 * -- network-end switches: carry the network current, Ron <= 1 % of Ri (D5): about 60 Ohm
 *    (NMOS W = 80 um, PMOS W = 160 um)
-XENI VCM CAL RI0 VSS sg13_hv_nmos w=80u l=0.45u ng=8
+*    NMOS drawn as 4 fingers of 20 um, the PMOS's finger height (8 x 20 um): each extracted
+*    finger is a device in every whole-circuit bench. CAL gain on the extraction 50.81-50.84
+*    (bench/calgain.sp, signoff/wz_cal_sw.toml): the 60 Ohm in series with Ri costs 0.3-0.4 %.
+XENI VCM CAL RI0 VSS sg13_hv_nmos w=80u l=0.45u ng=4
 XEPI VCM CAL_B RI0 VDD sg13_hv_pmos w=160u l=0.4u ng=8
-XENF OUT CAL RF50 VSS sg13_hv_nmos w=80u l=0.45u ng=8
+XENF OUT CAL RF50 VSS sg13_hv_nmos w=80u l=0.45u ng=4
 XEPF OUT CAL_B RF50 VDD sg13_hv_pmos w=160u l=0.4u ng=8
 * -- Ri: one unit from RI0 to the tap T
 XRI RI0 T VSS rppd w=1u l=38u b=0
