@@ -2,7 +2,7 @@
 #   make cal       the main job: power-up calibration of the whole circuit at typical (tt, 3.3 V, 27 C)
 #   make test      the project's tests (measurement scripts, SAR logic benches)
 #   make signoff   the whole sign-off run on every configuration in signoff/
-#   make layout    the drawn op-amp core and output side, build/gds/wz_opamp_{core,out}.gds (before sign-off)
+#   make layout    the drawn leaves, build/gds/wz_*.gds (before sign-off)
 SHELL := /bin/bash
 # The project's Python: a venv in build/ made from the EDA Python ($PYTHON_EXE, which has the
 # klayout module) with the packages of requirements.txt; every target that runs Python sets it up
@@ -40,7 +40,8 @@ sar: build/sar/wz_sar.sp
 build/sar/wz_sar.sp: rtl/wz_sar.sv rtl/synth_sar.sh rtl/sar_spice.py
 	bash rtl/synth_sar.sh build/sar
 
-# the drawn blocks from the kit's PCells (never committed): the op-amp core and its output side;
+# the drawn blocks from the kit's PCells (never committed): the op-amp core and its output side,
+# the up-shifter, the bias and the calibration switches;
 # always redrawn, in a few seconds, so that a planted layout fault's patched script draws its own GDS
 layout: venv
 	mkdir -p build/gds

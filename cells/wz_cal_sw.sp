@@ -7,7 +7,8 @@
 *   so OUT - VCM = 51 (Vos + trim).
 * Ri = one rppd unit w = 1 um l = 38 um (about 10 kOhm); Rf = 50 identical units in series, so
 * the ratio is 50 by construction. Drawn (layout/wz_cal_sw.py) as one row of 51 units with a dummy
-* at each end, Ri the middle unit, at the centroid of Rf's 50. CAL current into VCM: |OUT - VCM| / 510 kOhm, under 3 uA.
+* at each end, Ri the middle unit, at the centroid of Rf's 50.
+* CAL current into VCM: |OUT - VCM| / 510 kOhm, under 3 uA.
 .subckt wz_cal_sw VDD VSS CAL CAL_B INP INM VCM OUT AINP AINM
 * -- series input switches (signal path, normal mode): Ron about 0.4 kOhm at 1.4 V, VDD 3.0 V
 *    (hv NMOS L = 0.45 um W = 12 um in triode at VGS 1.6 V, plus PMOS W = 24 um): 2.6 nV/rtHz

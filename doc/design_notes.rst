@@ -1542,3 +1542,58 @@ The cal bench's operating point with KLU at ss_cold with mismatch (D25, D27)
     and samples 1 and 2, tt nominal: no "Transient op" in any log; the same figures as CI's run
     (tt +0.123 mV, code 32, 6,533 points; ss_cold +0.148 / -0.201 / -0.103 mV, codes 32 / 30 /
     31).
+
+wz_cal_sw, wz_bias, wz_upshift drawn
+------------------------------------
+
+The three leaves are drawn by layout/wz_upshift.py, layout/wz_bias.py and layout/wz_cal_sw.py
+on the assembly grid (doc/interfaces.rst), each with its own configuration of kind analog that
+states the three corners of signoff/wz_fars_dac.limits.toml. Figures below are from
+``signoff run signoff/NAME.toml`` on the extracted leaf (capacitance only) unless named otherwise.
+
+Narrow devices had no room for two bars across them
+    Symptom: kit.Block.mos draws the source and drain bars across the device at 0.3 and 0.7 of
+    its height; on the up-shifter's 0.5 um latch PMOS and 0.74 um inverter NMOS the two 0.5 um
+    Metal2 bars overlap.
+    Fix: each of the three scripts draws its MOS with dev(): the source bar 0.6 um and the drain
+    bar 1.5 um below the active area, reached by the Metal1 strips run down past its edge, and
+    the gate head widened to 0.3 um of poly round each contact; every bar at least 4 um (5 um in
+    wz_cal_sw) long so that the stubs of a column fit beside each other.
+
+Stubs of the up-shifter's columns met in the track band
+    Symptom: ``no room for a Metal3 stub of OUT`` at the first drawing: the NMOS drain and gate
+    stubs rise and the PMOS ones fall through the same band at each column, four stubs in 2.4 um.
+    Fix: columns 6 um apart and bars 4 um long (3.4 um of stub positions, 0.7 um a stub).
+
+RB's VDD bar did not reach its second via (wz_bias)
+    Symptom: DRC M2.c1 (Via1 endcap) at the resistor's top pad and LVS "port VDD lacks 1 rppd
+    end".
+    Cause: the bar that runs 3 um to the left of unit 1 was drawn from the pad's centre - 0.5 um
+    outwards, so the right one of the pad's two Via1 stood outside it.
+    Fix: the bar spans the whole pad and then runs outwards.
+
+The switches' 160 um PMOS columns too close (wz_cal_sw)
+    Symptom: DRC pSD.b (pSD notch 0.31 um) between the end switches EPI and EPF, 0.4 um apart at
+    a 7 um column pitch.
+    Fix: each column is as wide as its wider device plus 3 um.
+
+Two stubs on one unit of the network (wz_cal_sw)
+    Symptom: ``no room for a Metal3 stub of T``: Ri's top (RI0) and bottom (T) bars on the same
+    1 um unit put two stubs on one x across the same tracks.
+    Fix: T is taken from Rf1's end of the T joint (the next unit), 2 um to the right.
+
+RB's joint rb1 has no name in the extraction (D43)
+    Symptom: the extracted wz_bias names the joint between RB's two units net_100_26_6_07.
+    Cause: the match merges series resistors, so rb1 is no net of the matched schematic and
+    keeps Magic's name. pg, sb and sx keep theirs; in the up-shifter A, AB, INB and INR keep
+    theirs, and the two cap_cmim become unnamed devices (X3, X7).
+    Fix: none in the leaf: bench/psrr.sp's .nodeset on v(xb.rb1), and bench/dac.sp's and
+    bench/psrr.sp's on v(xus*.xca.1) and v(xus*.xcab.1), must go (v(xus*.a), v(xus*.ab),
+    v(xus*.inr), v(xus*.inb) and v(xb.sb) stay); those benches are not this branch's.
+
+The planted start-up fault at ff_hot (D39)
+    Run: tests/faults/bias_startup_open.patch applied to a copy (schematic and layout script),
+    ``make layout``, ``signoff run signoff/wz_bias.toml``: LVS matches, startup_current fails
+    with i_ratio 2.9e-5 at ss_cold and 2.9e-3 at tt; at ff_hot it is 0.99999, since leakage at
+    125 C starts the beta multiplier without MNSU. The row fails at two corners of three, so
+    the fault is caught; no design change was made for it.

@@ -103,3 +103,21 @@ can strap the leaves together with straight metal on fixed tracks and no router:
   inside).
 - Supplies: VDD and VSS (and VDDL where the leaf has it) are port tracks like any other; the
   leaf ties its wells and substrate to them inside.
+
+Drawn leaves on the grid: wz_upshift, wz_bias, wz_cal_sw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Outlines as the scripts print them (``make layout``); k is the track number (y = 1 + 2 k um).
+Each port track runs from x = 0 across the whole leaf; supplies 2.0 um wide.
+
+============  ===============  ==================================================================
+leaf          outline (um)     port tracks (k)
+============  ===============  ==================================================================
+wz_upshift    58.0 x 44.0      VSS 0, IN 6, OUT 11, OUT_B 12, VDDL 19, VDD 21 (inner tracks INB
+                               7, INR 8, A 9, AB 10); Metal5 only in the two MIM columns from
+                               x = 44 um
+wz_bias       154.0 x 86.0     VSS 0, VBN 12, VBP 13, VBPC 14, VBNC 15, VDD 42 (inner tracks pg
+                               16, sb 17, sx 18); no Metal5
+wz_cal_sw     162.0 x 86.0     VSS 0, CAL 15, CAL_B 16, INP 17, INM 18, AINP 19, AINM 20, VCM 21,
+                               OUT 22, VDD 42 (inner tracks T 23, RI0 24, RF50 25, RF25 26); no
+                               Metal5
+============  ===============  ==================================================================
