@@ -1587,9 +1587,16 @@ RB's joint rb1 has no name in the extraction (D43)
     Cause: the match merges series resistors, so rb1 is no net of the matched schematic and
     keeps Magic's name. pg, sb and sx keep theirs; in the up-shifter A, AB, INB and INR keep
     theirs, and the two cap_cmim become unnamed devices (X3, X7).
+    Effect: with wz_upshift's key in weld_zero.toml, ``signoff sim signoff/weld_zero.toml dac``
+    and ``psrr --corner ss_cold`` stop at once with ".nodeset syntax error" (the names become
+    v(xuss.xca_1), which no node has, and the whole continued .nodeset line is refused).
     Fix: none in the leaf: bench/psrr.sp's .nodeset on v(xb.rb1), and bench/dac.sp's and
     bench/psrr.sp's on v(xus*.xca.1) and v(xus*.xcab.1), must go (v(xus*.a), v(xus*.ab),
-    v(xus*.inr), v(xus*.inb) and v(xb.sb) stay); those benches are not this branch's.
+    v(xus*.inr), v(xus*.inb) and v(xb.sb) stay); those benches are not this branch's. Run on a
+    scratch copy with those terms removed and all three keys in (ss_cold, nominal): dac 2.1
+    minutes, monotonic 1, no "Transient op"; psrr 1.5 minutes, psrr_dc 80.09 dB, no "Transient
+    op". ac (8 s) and cmrr (15 s) at ss_cold, whose nodesets name only kept nets, ran unchanged
+    with no "Transient op".
 
 The planted start-up fault at ff_hot (D39)
     Run: tests/faults/bias_startup_open.patch applied to a copy (schematic and layout script),
@@ -1597,3 +1604,11 @@ The planted start-up fault at ff_hot (D39)
     with i_ratio 2.9e-5 at ss_cold and 2.9e-3 at tt; at ff_hot it is 0.99999, since leakage at
     125 C starts the beta multiplier without MNSU. The row fails at two corners of three, so
     the fault is caught; no design change was made for it.
+
+The whole calibration with the three leaves extracted
+    Run: ``signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 -j 1``, the two runs
+    side by side on this machine: before the three keys (commit 3f7c58c) 4 min 25 s, 6,533 time
+    points, vos after trim +0.1230 mV, code 32, 4.576 mW, code apply 6.97 ns; with them 4 min
+    45 s, 6,540 points, +0.1229 mV, code 32, 4.583 mW, 7.42 ns; no "Transient op" (the run
+    starts from the all-zero state). ``signoff sim signoff/weld_zero.toml startup --corner
+    tt,ss_cold,ff_hot``: i_ratio 1.000 / 1.000 / 0.99999, settle_us 0 at all three.
