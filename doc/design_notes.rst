@@ -1603,7 +1603,12 @@ The planted start-up fault at ff_hot (D39)
     ``make layout``, ``signoff run signoff/wz_bias.toml``: LVS matches, startup_current fails
     with i_ratio 2.9e-5 at ss_cold and 2.9e-3 at tt; at ff_hot it is 0.99999, since leakage at
     125 C starts the beta multiplier without MNSU. The row fails at two corners of three, so
-    the fault is caught; no design change was made for it.
+    the fault is caught; no design change was made for it. The same copy with all three keys,
+    ``signoff sim signoff/weld_zero.toml startup --corner tt,ss_cold,ff_hot``: the extracted
+    wz_bias carries MNSU's drain on su_open, i_ratio 7.4e-4 (tt), 1.8e-5 (ss_cold), 0.99999
+    (ff_hot): startup_current missed at two corners. Not run: weld_zero's own fault stage
+    (``signoff run ... --only faults`` first reruns every spec row of the clean copy, a whole
+    sign-off's simulations); it was started and stopped after 3 minutes.
 
 The whole calibration with the three leaves extracted
     Run: ``signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 -j 1``, the two runs
