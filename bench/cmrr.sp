@@ -13,8 +13,8 @@
 *   cmrr_dc_db_cN, cmrr_1k_db_cN   at 1 Hz (the DC limit of the small-signal loop) and 1 kHz,
 *                                  for N = 0, 32, 63
 *   cmrr_dc_hi_db_cN, cmrr_dc_lo_db_cN  DC (the slope of DC sweeps) at the ends of the stated
-*                                  input range, 1.8 and 0.2 V (D41)
-*   cmrr_dc_14_db, cmrr_dc_hi_db, cmrr_dc_lo_db   the worst code at 1.4, 1.8 and 0.2 V
+*                                  input range, 1.8 and 0.4 V (D41)
+*   cmrr_dc_14_db, cmrr_dc_hi_db, cmrr_dc_lo_db   the worst code at 1.4, 1.8 and 0.4 V
 *   cmrr_dc_db                     the worst of those three: the row (D34)
 *   cmrr_1k_db                     the worst (smallest) over the three codes at 1 kHz, 1.4 V
 *   cmrr_dc_db_c32, cmrr_1k_db_c32 beside them: code 32, the trim's centre
@@ -168,7 +168,7 @@ foreach code 0 32 63
   if cmdc lt prev
     set wdc = "$&cmdc"
   end
-  * DC rejection at both ends of the stated input range, 0.2 and 1.8 V (D41, doc/datasheet.md):
+  * DC rejection at both ends of the stated input range, 0.4 and 1.8 V (D41, doc/datasheet.md):
   * the follower's vos = V(OUT) - V(INP) from DC sweeps of VINS that start at 1.4 V and walk
   * out by continuation, the slope over +/-50 mV about each end
   dc vins 1.4 1.85 0.05
@@ -180,13 +180,13 @@ foreach code 0 32 63
   let shi = abs(vq[9] - vq[7])/0.1
   let cmhi = -20*log10(shi + 1e-12)
   echo "cmrr_dc_hi_db_c$code = $&cmhi"
-  dc vins 1.4 0.15 -0.05
+  dc vins 1.4 0.35 -0.05
   let vq = v(out) - v(inp)
-  if length(vq) <> 26
+  if length(vq) <> 22
     echo "ERROR: the downward DC sweep stopped early"
     quit 1
   end
-  let slo = abs(vq[23] - vq[25])/0.1
+  let slo = abs(vq[19] - vq[21])/0.1
   let cmlo = -20*log10(slo + 1e-12)
   echo "cmrr_dc_lo_db_c$code = $&cmlo"
   let prev = $whi

@@ -136,20 +136,22 @@ CL out 0 20p
 .nodeset v(xusk3.a)={vdd*(1-xk)} v(xusk3.ab)={vdd*xk} v(k3h)={vdd*xk} v(k3h_b)={vdd*(1-xk)}
 .nodeset v(xusk4.a)={vdd*(1-xk)} v(xusk4.ab)={vdd*xk} v(k4h)={vdd*xk} v(k4h_b)={vdd*(1-xk)}
 .nodeset v(xuscal.a)={vdd} v(xuscal.ab)=0 v(calh)=0 v(calh_b)={vdd}
-* and their inner nodes: the lv input inverters and the power-up MIMs' inner terminals. Without
-* these the op of the follower with the DAC failed every gmin and source stepping at tt, code 0,
-* and fell back to the transient op (D25; doc/design_notes.rst)
-.nodeset v(xuss.inr)={vddl*xs} v(xuss.inb)={vddl*(1-xs)} v(xuss.xca.1)={vdd*(1-xs)} v(xuss.xcab.1)={vdd*xs}
-.nodeset v(xusk0.inr)={vddl*xk} v(xusk0.inb)={vddl*(1-xk)} v(xusk0.xca.1)={vdd*(1-xk)} v(xusk0.xcab.1)={vdd*xk}
-.nodeset v(xusk1.inr)={vddl*xk} v(xusk1.inb)={vddl*(1-xk)} v(xusk1.xca.1)={vdd*(1-xk)} v(xusk1.xcab.1)={vdd*xk}
-.nodeset v(xusk2.inr)={vddl*xk} v(xusk2.inb)={vddl*(1-xk)} v(xusk2.xca.1)={vdd*(1-xk)} v(xusk2.xcab.1)={vdd*xk}
-.nodeset v(xusk3.inr)={vddl*xk} v(xusk3.inb)={vddl*(1-xk)} v(xusk3.xca.1)={vdd*(1-xk)} v(xusk3.xcab.1)={vdd*xk}
-.nodeset v(xusk4.inr)={vddl*xk} v(xusk4.inb)={vddl*(1-xk)} v(xusk4.xca.1)={vdd*(1-xk)} v(xusk4.xcab.1)={vdd*xk}
-.nodeset v(xuscal.inr)=0 v(xuscal.inb)={vddl} v(xuscal.xca.1)={vdd} v(xuscal.xcab.1)=0
+* and their inner nodes: the lv input inverters. Without these (and, before the up-shifter was
+* drawn, the power-up MIMs' inner terminals) the op of the follower with the DAC failed every gmin
+* and source stepping at tt, code 0, and fell back to the transient op (D25; doc/design_notes.rst).
+* Every node named here is a net of the schematic that keeps its name through extraction (D43):
+* nodes inside a kit device (xca.1) and RB's joint xb.rb1 (merged away) are not named
+.nodeset v(xuss.inr)={vddl*xs} v(xuss.inb)={vddl*(1-xs)}
+.nodeset v(xusk0.inr)={vddl*xk} v(xusk0.inb)={vddl*(1-xk)}
+.nodeset v(xusk1.inr)={vddl*xk} v(xusk1.inb)={vddl*(1-xk)}
+.nodeset v(xusk2.inr)={vddl*xk} v(xusk2.inb)={vddl*(1-xk)}
+.nodeset v(xusk3.inr)={vddl*xk} v(xusk3.inb)={vddl*(1-xk)}
+.nodeset v(xusk4.inr)={vddl*xk} v(xusk4.inb)={vddl*(1-xk)}
+.nodeset v(xuscal.inr)=0 v(xuscal.inb)={vddl}
 * the follower at 1.4 V (values of a converged op at tt, code 32)
 .nodeset v(out)=1.4 v(ainp)=1.4 v(ainm)=1.4 v(inp)=1.4 v(xoa.xout.x)=0.91 v(xoa.xout.cz)=0.91
 .nodeset v(xoa.fp)=0.40 v(xoa.fm)=0.41 v(xoa.xout.d1)={vdd-1.05} v(xoa.xout.pc1)={vdd-0.54} v(xoa.xout.pc2)={vdd-0.54}
-.nodeset v(xoa.xcore.tail)={vdd-1.11} v(vbpc)={vdd-1.52} v(vbnc)=1.21 v(xb.sb)={vdd-0.11} v(xb.rb1)={vdd-0.05}
+.nodeset v(xoa.xcore.tail)={vdd-1.11} v(vbpc)={vdd-1.52} v(vbnc)=1.21 v(xb.sb)={vdd-0.11}
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 
 .control
