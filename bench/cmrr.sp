@@ -168,6 +168,10 @@ foreach code 0 32 63
   if cmdc lt prev
     set wdc = "$&cmdc"
   end
+  let prev = $w1k
+  if cm1k lt prev
+    set w1k = "$&cm1k"
+  end
   * DC rejection at both ends of the stated input range, 0.4 and 1.8 V (D41, doc/datasheet.md):
   * the follower's vos = V(OUT) - V(INP) from DC sweeps of VINS that start at 1.4 V and walk
   * out by continuation, the slope over +/-50 mV about each end
@@ -180,6 +184,7 @@ foreach code 0 32 63
   let shi = abs(vq[9] - vq[7])/0.1
   let cmhi = -20*log10(shi + 1e-12)
   echo "cmrr_dc_hi_db_c$code = $&cmhi"
+  set vhi = "$&cmhi"
   dc vins 1.4 0.35 -0.05
   let vq = v(out) - v(inp)
   if length(vq) <> 22
@@ -189,17 +194,16 @@ foreach code 0 32 63
   let slo = abs(vq[19] - vq[21])/0.1
   let cmlo = -20*log10(slo + 1e-12)
   echo "cmrr_dc_lo_db_c$code = $&cmlo"
+  set vlo = "$&cmlo"
   let prev = $whi
-  if cmhi lt prev
-    set whi = "$&cmhi"
+  let cur = $vhi
+  if cur lt prev
+    set whi = "$vhi"
   end
   let prev = $wlo
-  if cmlo lt prev
-    set wlo = "$&cmlo"
-  end
-  let prev = $w1k
-  if cm1k lt prev
-    set w1k = "$&cm1k"
+  let cur = $vlo
+  if cur lt prev
+    set wlo = "$vlo"
   end
 end
 echo "cmrr_dc_14_db = $wdc"
