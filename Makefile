@@ -22,7 +22,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p "$(CURDIR)/build/home")
 endif
 
-.PHONY: drift drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
+.PHONY: sens drift drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
 .PHONY: model-hist model-offset powerup-corners
 
@@ -69,6 +69,11 @@ cal-offset: sar
 # tt (make drift-samples), and on the two large-offset test cases of
 # tests/cases/ (applied to copies by tests/case_copy.sh, on the schematic as make cal-offset
 # does, one core each); doc/design_notes.rst records the figures
+# D34, outside CI: the follower's offset against VDD and the input level at codes 32, 63 and 0,
+# with every branch's current, at the three corners (bench/sens.sp, schematic; build/sens/)
+sens:
+	bash tests/sens_run.sh tt ss_cold ff_hot
+
 drift: venv layout
 	signoff sim bench/crossings.toml drift --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/drift
 

@@ -138,6 +138,7 @@ let b5 = 0
 let lo = 0
 let bad = 0
 let vq = 0
+let mg = 0
 let codes = vector(3)
 let codes[0] = 32
 let codes[1] = 63
@@ -151,54 +152,61 @@ while k < 3
   alterparam plo=$&lo
   foreach vd 3.0 3.6
     foreach vi 1.4 1.0 1.5 1.8
-      if ($vd = 3.6) and ($vi <> 1.4)
-        continue
-      end
-      alterparam vdd=$vd
-      alterparam vin=$vi
-      reset
-      op
-      let vq = (v(out) - v(inp))*1e6
-      * the point must be the follower's: OUT within 30 mV of INP, the folding nodes in 0.2..0.8 V
-      if (abs(vq) gt 30000) or (v(xoa.fp) lt 0.2) or (v(xoa.fp) gt 0.8)
-        echo "ERROR: code $&cc, VDD $vd, INP $vi: the operating point is not the follower's"
-        quit 1
-      end
-      let it = @n.xoa.xcore.xmtail.nsg13_hv_pmos[ids]*1e6
-      let ia = (@n.xoa.xcore.xma1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xma2.nsg13_hv_pmos[ids])*1e6
-      let ib = (@n.xoa.xcore.xmb1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xmb2.nsg13_hv_pmos[ids])*1e6
-      let itr = (@n.xoa.xcore.xmtt1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xmtt2.nsg13_hv_pmos[ids])*1e6
-      let ihs = (@n.xoa.xcore.xmht1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xmht2.nsg13_hv_pmos[ids])*1e6
-      let is1 = @n.xoa.xout.xms1.nsg13_hv_nmos[ids]*1e6
-      let is2 = @n.xoa.xout.xms2.nsg13_hv_nmos[ids]*1e6
-      let ic1 = @n.xoa.xout.xmnc1.nsg13_hv_nmos[ids]*1e6
-      let ic2 = @n.xoa.xout.xmnc2.nsg13_hv_nmos[ids]*1e6
-      let ip1 = @n.xoa.xout.xmps1.nsg13_hv_pmos[ids]*1e6
-      let ip2 = @n.xoa.xout.xmps2.nsg13_hv_pmos[ids]*1e6
-      let io = @n.xoa.xout.xmo.nsg13_hv_nmos[ids]*1e6
-      let ibias = @n.xb.xmpa.nsg13_hv_pmos[ids]*1e6
-      let mg = @n.xoa.xcore.xmtail.nsg13_hv_pmos[vds] - @n.xoa.xcore.xmtail.nsg13_hv_pmos[vdss]
-      let fpm = (v(xoa.fm) - v(xoa.fp))*1e3
-      echo "point code $&cc vdd $vd inp $vi vos_uv $&vq tail_margin_v $&mg fm_fp_mv $&fpm"
-      echo "  currents_ua tail $&it inA $&ia inB $&ib trim_tails $&itr half_tails $&ihs sink1 $&is1 sink2 $&is2 casc1 $&ic1 casc2 $&ic2 mirror1 $&ip1 mirror2 $&ip2 out $&io bias $&ibias"
-      if ($vd = 3.0) and ($vi = 1.4)
-        let va = vq
-      end
-      if ($vd = 3.6)
-        let vb = vq
-      end
-      if ($vd = 3.0) and ($vi = 1.0)
-        let c1 = vq
-      end
-      if ($vd = 3.0) and ($vi = 1.5)
-        let c4 = vq
-      end
-      if ($vd = 3.0) and ($vi = 1.8)
-        let c3 = vq
-        let m3 = mg
+      * at VDD 3.6 V only INP 1.4 V (ngspice's 'continue' here would restart the outer loop)
+      if ($vd = 3.0) or ($vi = 1.4)
+        alterparam vdd=$vd
+        alterparam vin=$vi
+        reset
+        op
+        let vq = (v(out) - v(inp))*1e6
+        * the point must be the follower's: OUT within 30 mV of INP, the folding nodes in 0.2..0.8 V
+        if (abs(vq) gt 30000) or (v(xoa.fp) lt 0.2) or (v(xoa.fp) gt 0.8)
+          echo "ERROR: code $&cc, VDD $vd, INP $vi: the operating point is not the follower's"
+          quit 1
+        end
+        let it = @n.xoa.xcore.xmtail.nsg13_hv_pmos[ids]*1e6
+        let ia = (@n.xoa.xcore.xma1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xma2.nsg13_hv_pmos[ids])*1e6
+        let ib = (@n.xoa.xcore.xmb1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xmb2.nsg13_hv_pmos[ids])*1e6
+        let itr = (@n.xoa.xcore.xmtt1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xmtt2.nsg13_hv_pmos[ids])*1e6
+        let ihs = (@n.xoa.xcore.xmht1.nsg13_hv_pmos[ids] + @n.xoa.xcore.xmht2.nsg13_hv_pmos[ids])*1e6
+        let is1 = @n.xoa.xout.xms1.nsg13_hv_nmos[ids]*1e6
+        let is2 = @n.xoa.xout.xms2.nsg13_hv_nmos[ids]*1e6
+        let ic1 = @n.xoa.xout.xmnc1.nsg13_hv_nmos[ids]*1e6
+        let ic2 = @n.xoa.xout.xmnc2.nsg13_hv_nmos[ids]*1e6
+        let ip1 = @n.xoa.xout.xmps1.nsg13_hv_pmos[ids]*1e6
+        let ip2 = @n.xoa.xout.xmps2.nsg13_hv_pmos[ids]*1e6
+        let io = @n.xoa.xout.xmo.nsg13_hv_nmos[ids]*1e6
+        let ibias = @n.xb.xmpa.nsg13_hv_pmos[ids]*1e6
+        let mg = @n.xoa.xcore.xmtail.nsg13_hv_pmos[vds] - @n.xoa.xcore.xmtail.nsg13_hv_pmos[vdss]
+        let fpm = (v(xoa.fm) - v(xoa.fp))*1e3
+        echo "point code $&cc vdd $vd inp $vi vos_uv $&vq tail_margin_v $&mg fm_fp_mv $&fpm"
+        echo "  currents_ua tail $&it inA $&ia inB $&ib trim_tails $&itr half_tails $&ihs sink1 $&is1 sink2 $&is2 casc1 $&ic1 casc2 $&ic2 mirror1 $&ip1 mirror2 $&ip2 out $&io bias $&ibias"
+        set vqs = "$&vq"
+        set mgs = "$&mg"
+        * back to the constants plot, where the results live (each op makes a plot of its own)
+        setplot const
+        let vq = $vqs
+        let mg = $mgs
+        if ($vd = 3.0) and ($vi = 1.4)
+          let va = vq
+        end
+        if ($vd = 3.6)
+          let vb = vq
+        end
+        if ($vd = 3.0) and ($vi = 1.0)
+          let c1 = vq
+        end
+        if ($vd = 3.0) and ($vi = 1.5)
+          let c4 = vq
+        end
+        if ($vd = 3.0) and ($vi = 1.8)
+          let c3 = vq
+          let m3 = mg
+        end
       end
     end
   end
+  setplot const
   let sv = (vb - va)/0.6
   let s_lo = (va - c1)/0.4
   let s_14 = (c4 - va)/0.1

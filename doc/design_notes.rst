@@ -1679,3 +1679,80 @@ The whole calibration with the three leaves extracted
     45 s, 6,540 points, +0.1229 mV, code 32, 4.583 mW, 7.42 ns; no "Transient op" (the run
     starts from the all-zero state). ``signoff sim signoff/weld_zero.toml startup --corner
     tt,ss_cold,ff_hot``: i_ratio 1.000 / 1.000 / 0.99999, settle_us 0 at all three.
+
+D34: the terms of the supply and common-mode rejection
+------------------------------------------------------
+
+The record: ``make sens`` (bench/sens.sp through tests/sens_run.sh, outside CI): the trimmed
+follower of bench/psrr.sp, every block as its schematic so that each branch's current can be
+read from its device (the extractions are capacitance only, so the DC points are the same), at
+codes 32, 63 and 0 at the three corners; operating points from scratch with nodesets that follow
+the code, the supply and the input level, each checked to be the follower's. Figures below are
+from its runs on commit c328fbd's circuits unless they say otherwise; the "before" figures are
+the same deck on 53a2a01's circuits (scratch copies, not committed).
+
+**Symptom.** DC PSRR 78.6 dB at ff_hot code 0 and 79.9 dB at ss_cold code 63; CMRR 87.4 dB at
+ss_cold at an end code (CI of 53a2a01).
+
+**The terms, found.** The follower's offset against VDD (3.0 to 3.6 V, input 1.4 V), before:
+
+- *The op-amp's own term*, at code 32: -79 (tt), -82 (ss_cold), -67 (ff_hot) uV/V. Its cause is
+  the folded cascode's asymmetry: D1, the mirror's diode side, sits at VDD - 1.05 V and follows
+  VDD, while X, the other side, is held at the output device's VGS (0.91 V). So the NMOS cascode
+  MNC2 sees its VDS move 1 V per volt of VDD and MNC1 does not; through MNC2's finite gm ro, FM
+  rose 3.7 mV more than FP from 3.0 to 3.6 V (tt), and FM against FP unbalances the sinks
+  (38 nA) and the input pair. MNC2's drain-to-bulk current, which grows with its VDS, adds
+  11 nA at 3.6 V that the mirror does not see. The loop takes the sum back out of the input
+  pair: 48 nA of ia - ib, 47 uV.
+- *The trim's term*, at the end codes: the trim ratio Gm_trim/gm_in follows gm_in, and gm_in
+  follows the main tail's current. That current rose 1.67 % from 3.0 to 3.6 V (tt), and the
+  bias core's own current (the diode MPA) rose 1.57 %: almost all of the tail's slope is the
+  beta-multiplier's own supply sensitivity (channel-length modulation of MPB and MNA, whose
+  VDS follow VDD), not the tail's (0.1 % of the 1.67 %). With the trim pair degenerated (its Gm
+  set by RD) the ratio falls 1.44..1.86 %/V and RX adds +1.65 %/V: -9/+8 uV/V at ss_cold,
+  -24/+23 at tt, -61/+59 at ff_hot (codes 0/63, less the code-32 term).
+
+Against the input level (VDD 3.0 V), before: code 32 -2..-3 uV/V, so the op-amp's own CMRR is
+above 110 dB; at the end codes 18..46 uV/V at 1.4 V and up to 100 uV/V towards 1.8 V: the trim's
+term again, through the tail's channel-length modulation, since the tail's VSD (VDD - VIN -
+VSG) falls with the input. Nothing cancels it.
+
+**Fix (attempt 1 of the rows' repair, commit 013da87).**
+
+- The NMOS cascodes MNC1/MNC2 at L = 2 um (W 200 um, W/L kept, 8 fingers): MNC2 holds FM better.
+  The own term fell to -43 / -48 / -32 uV/V (tt / ss_cold / ff_hot); FM - FP moved 1.7 mV
+  (tt). The mirror's PMOS cascodes at L = 2 um changed nothing (tried on a scratch copy).
+- The main tail at L = 8 um (W 640 um, W/L kept, 32 fingers of 20 um so that every point of its
+  active lies within 20 um of a tie, LU.a): the CM slope at the end codes, 1.4 to 1.5 V, fell
+  from 33..46 to 17..27 uV/V. The core's drawing grew from 171.6 to 315.7 um wide.
+- The bias: cascodes on MPB (gate VBPC) and MNA (gate VBNC), tried on the bias alone (scratch):
+  its current's slope fell from 2.6 %/V to 0.38 %/V, at 6 % less current. Not taken in this
+  step: the cascodes' gates come from branches that the core's own current feeds, so the
+  start-up must be shown again, the drawing of wz_bias (this step's) redone, and RX then
+  removed from the drawn DAC, since it would overcompensate by +1.3 %/V. It is the next lever.
+
+**After** (``make sens`` at c328fbd, schematic; dvos/dVDD in uV/V at codes 32 / 63 / 0; CM
+slope in uV/V at 1.4..1.5 V and 1.4..1.8 V, worst end code; the main tail's VSD - VDSAT at
+1.8 V, VDD 3.0 V):
+
+========  ===================  ==========================  ===============
+corner    dvos/dVDD             CM slope (worst end code)   tail margin
+========  ===================  ==========================  ===============
+tt        -43.0 / -20.3 / -67.2  25 / 48                    0.113 V (c63)
+ss_cold   -48.1 / -56.8 / -39.8  27 / 54                    0.101 V (c63)
+ff_hot    -32.0 / +26.8 / -93.2  19 / 59                    0.096 V (c63)
+========  ===================  ==========================  ===============
+
+Branch currents at code 32, 3.0 -> 3.6 V (uA): tail 195.6 -> 198.7 (tt), 136.3 -> 138.8
+(ss_cold), 301.4 -> 305.4 (ff_hot); bias diode 25.20 -> 25.59, 17.65 -> 17.96, 38.65 -> 39.16;
+sinks 223.5 -> 225.7 (tt); output device 665 -> 677 (tt). The whole list of each point is in
+build/sens/CORNER/run.log ("point" and "currents_ua" lines).
+
+With the whole amplifier and the five new leaves extracted (``signoff sim`` psrr, cmrr at the
+three corners on e0f1225): psrr_dc 80.56 dB (ff_hot, code 0; the other corners to 84.76 dB);
+cmrr_dc at 1.4 V 91.05 dB (ss_cold) and at the stated range's ends 73.7 dB (1.8 V) and 77.7 dB
+(0.4 V). psrr_dc meets 80 dB at every code and corner but not the 90 dB aim; cmrr_dc meets 90 dB
+at 1.4 V only (signoff/pending). At 1.8 V and VDD 3.0 V the tail has 0.10 to 0.13 V over its
+VDSAT (the record's last column): its current there moves with the input by its triode region,
+not its length, so a longer tail cannot reach the range's top; a regulated tail (a local loop
+holding its VSD) or a lower VSG of the input pair is the next attempt.
