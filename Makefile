@@ -64,16 +64,16 @@ cal-late-vdd: sar layout
 cal-offset: sar
 	bash tests/cal_offset.sh
 
-# D29, outside CI: the drift bench (a trim taken by the SAR's rule, held from -40 to 125 C;
-# bench/crossings.toml) at the three corners (make drift), on the 8 fixed-seed mismatch samples at
-# tt (make drift-samples), and on the two large-offset test cases of
-# tests/cases/ (applied to copies by tests/case_copy.sh, on the schematic as make cal-offset
-# does, one core each); doc/design_notes.rst records the figures
 # D34, outside CI: the follower's offset against VDD and the input level at codes 32, 63 and 0,
 # with every branch's current, at the three corners (bench/sens.sp, schematic; build/sens/)
 sens:
 	bash tests/sens_run.sh tt ss_cold ff_hot
 
+# D29, outside CI: the drift bench (a trim taken by the SAR's rule, held from -40 to 125 C;
+# bench/crossings.toml) at the three corners (make drift), on the 8 fixed-seed mismatch samples at
+# tt (make drift-samples), and on the two large-offset test cases of
+# tests/cases/ (applied to copies by tests/case_copy.sh, on the schematic as make cal-offset
+# does, one core each); doc/design_notes.rst records the figures
 drift: venv layout
 	signoff sim bench/crossings.toml drift --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/drift
 
