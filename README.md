@@ -123,7 +123,7 @@ issue 13 and were not run again.
 |---|---|---|
 | VDD, VSS | 3.0-3.6 V, 0 | analog supply (sg13_hv MOS) |
 | VDDL | 1.08-1.32 V | logic supply (sg13g2_stdcell). The benches power VDDL up first (a fast edge from 0), then ramp VDD and VCM; a slow VDDL ramp at ss_cold stops ngspice while the stdcells cross their sub-threshold region, so no other power-up order is shown (doc/design_notes.rst) |
-| VCM | 1.4 V | common-mode reference and the trim DAC's reference: the DAC's string hangs from it, a DC current of about 11.8 uA out of the pin at tt, 3.3 V (11.1 to 12.6 uA over the three corners, the dac bench of CI's run in the Results; -1.1 uA per volt of VDD), in every mode; in CAL add at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges. Drive it from a reference that holds 1.4 V under that load, **with a source impedance of at most 1 kOhm at DC** (D35): the trim scales with V(VCM) (about 10 uV input-referred per mV at the end codes), and the pin's -1.1 uA per volt of VDD through a source of R Ohm adds about 0.011 R nV per volt of VDD at the end codes: 11 uV/V at 1 kOhm, which the psrr and cal benches include (both drive VCM through 1 kOhm with 1 nF), and 110 uV/V at 10 kOhm, which alone would miss the 80 dB psrr_dc row. No row was shown above 1 kOhm |
+| VCM | 1.4 V | common-mode reference and the trim DAC's reference: the DAC's string hangs from it, a DC current of about 11.8 uA out of the pin at tt, 3.3 V (11.1 to 12.6 uA over the three corners, the dac bench of CI's run in the Results; -1.1 uA per volt of VDD), in every mode; in CAL add at most (OUT - VCM)/(Rf + Ri), falling to zero as the search converges. Drive it from a reference that holds 1.4 V under that load, **with a source impedance of at most 1 kOhm at DC** (D35): the trim scales with V(VCM) (about 10 uV input-referred per mV at the end codes), and the pin's -1.1 uA per volt of VDD through a source of R Ohm adds about 0.011 R uV per volt of VDD at the end codes: 11 uV/V at 1 kOhm, which the psrr and cal benches include (both drive VCM through 1 kOhm with 1 nF), and 110 uV/V at 10 kOhm, which alone would miss the 80 dB psrr_dc row. No row was shown above 1 kOhm |
 | INP, INM, OUT | | the op-amp; OUT drives 10 kOhm \|\| 20 pF |
 | CLK | VDDL | 100 kHz calibration clock, 50 % duty |
 | RST_N | VDDL | low = calibrate from the start. **RST_N must stay low until VDD, VDDL and VCM are all within range, and for t_rst = 10 us after that.** Released before VDD, the search waits for the comparator's first decision and starts once VDD is up; released before VCM or the bias has settled, the code can be wrong until RST_N falls again (doc/design_notes.rst, D11) |
