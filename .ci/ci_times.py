@@ -1,6 +1,7 @@
 """Splits a signoff run's time by bench, from the run folders that it leaves.
 
     python3 .ci/ci_times.py build/signoff/weld_zero [build/signoff/wz_opamp_core ...]
+    python3 .ci/ci_times.py --cpu FILE      (FILE: the output of bash's `times`)
 
 signoff writes each simulation's deck (run.sp) just before it starts ngspice and the log
 (run.log) as ngspice runs, so a run lasts from run.sp's modification time to run.log's. Runs are
@@ -88,7 +89,27 @@ def commands(root: Path):
     return out
 
 
+def cpu_minutes(text: str) -> float:
+    """User plus sys CPU minutes of a shell and all its children, from the two lines that bash's
+    `times` prints ("0m0.010s 0m0.002s" for the shell, then the same for its children), D42."""
+    import re
+    lines = [ln.split() for ln in text.strip().splitlines()]
+    if len(lines) != 2 or any(len(ln) != 2 for ln in lines):
+        raise ValueError(f"not the output of bash's times: {text!r}")
+    total = 0.0
+    for field in (f for ln in lines for f in ln):
+        m = re.fullmatch(r"(\d+)m(\d+(?:\.\d+)?)s", field)
+        if not m:
+            raise ValueError(f"not a time of bash's times: {field!r}")
+        total += int(m.group(1)) * 60 + float(m.group(2))
+    return total / 60
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--cpu":
+        minutes = cpu_minutes(Path(argv[2]).read_text())
+        print(f"CI: CPU time, user plus sys of the whole run: {minutes:.1f} minutes")
+        return 0
     if len(argv) < 2:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2

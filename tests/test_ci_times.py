@@ -112,3 +112,32 @@ def test_commands_missing_log_fails(tmp_path):
     (tmp_path / "spec/flow/tt/command.log").unlink()
     with pytest.raises(ValueError):
         ci_times.commands(tmp_path)
+
+
+def test_cpu_minutes_known_answer():
+    # shell 0.6 s + 0.6 s, children 12 min 3.4 s + 1 min 2.4 s: 787.0 s = 13.1167 minutes
+    text = "0m0.600s 0m0.600s\n12m3.400s 1m2.400s\n"
+    assert ci_times.cpu_minutes(text) == pytest.approx(13.11667, abs=1e-4)
+
+
+def test_cpu_minutes_both_orders():
+    # user and sys swapped give the same sum; shell and children swapped too (unequal values)
+    a = ci_times.cpu_minutes("0m1.000s 0m2.000s\n30m0.000s 5m0.000s\n")
+    b = ci_times.cpu_minutes("0m2.000s 0m1.000s\n5m0.000s 30m0.000s\n")
+    c = ci_times.cpu_minutes("30m0.000s 5m0.000s\n0m1.000s 0m2.000s\n")
+    assert a == b == c == pytest.approx(35.05)
+
+
+@pytest.mark.parametrize("bad", ["", "0m1.0s\n", "0m1.0s 0m2.0s\n1m x\n", "1:00 2:00\n3:00 4:00\n",
+                                 "0m1.0s 0m2.0s\n0m1.0s 0m2.0s\n0m1.0s 0m2.0s\n"])
+def test_cpu_minutes_garbled(bad):
+    with pytest.raises(ValueError):
+        ci_times.cpu_minutes(bad)
+
+
+def test_cpu_cli(tmp_path):
+    f = tmp_path / "times.txt"
+    f.write_text("0m0.000s 0m0.000s\n100m0.000s 20m30.000s\n")
+    out = subprocess.run([sys.executable, str(Path(__file__).resolve().parents[1] / ".ci" / "ci_times.py"), "--cpu", str(f)],
+                         capture_output=True, text=True, check=True).stdout
+    assert "120.5 minutes" in out
