@@ -331,7 +331,6 @@ XPhp33 T33 CAL HP VDD sg13_hv_pmos w=1u l=0.4u
 XNhm33 T33 VDD HM VSS sg13_hv_nmos w=1u l=0.45u
 XPhm33 T33 VSS HM VDD sg13_hv_pmos w=1u l=0.4u
 
-* ---- estimated wire loads: tree outputs to the fold, about 50 um of Metal2 each ----
-XcU U VSS cparasitic c=5f
-XcL L VSS cparasitic c=5f
+* (the estimated wire loads of U and L, 5 fF each, went with the drawing: layout/wz_fars_dac.py,
+*  whose extraction carries the wiring's own capacitance)
 .ends wz_fars_dac
