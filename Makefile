@@ -46,6 +46,7 @@ layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/wz_opamp_core.py build/gds/wz_opamp_core.gds
 	$(PYTHON) layout/wz_opamp_out.py build/gds/wz_opamp_out.gds
+	$(PYTHON) layout/wz_fars_dac.py build/gds/wz_fars_dac.gds
 
 cal: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0

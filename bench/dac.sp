@@ -89,23 +89,28 @@ XcHM HM   0 cap_cmim w=20u l=20u
 
 * ---- operating points: the up-shifters' latches are bistable, so each op is told the states
 *      of the code that it applies (.nodeset from the same parameters, re-read at each reset),
-*      latch and inner nodes alike (the lv input inverters, the power-up MIMs' inner terminals);
-*      with the states of one code for all 64 ops every op needed gmin stepping (2 minutes at
-*      ss_cold), and with none the ops at ss_cold took 8 minutes (D27)
+*      latch and inner nodes alike (the lv input inverters' INB and INR, the latch's A and AB,
+*      the outputs); with the states of one code for all 64 ops every op needed gmin stepping
+*      (2 minutes at ss_cold), and with none the ops at ss_cold took 8 minutes (D27). Every
+*      node named is a net of the schematic that keeps its name through extraction (x1/n
+*      becomes x1_n), never a node inside a kit subcircuit such as the power-up MIMs' inner
+*      terminal (D43); ngspice 45 only warns on a nodeset that names no node, so the control
+*      section reads every one of them after the first op, which is an error (and a void run)
+*      when one is missing
 .nodeset v(xuss.a)={vdd*(1-ps)} v(xuss.ab)={vdd*ps} v(sh)={vdd*ps} v(sh_b)={vdd*(1-ps)}
-+ v(xuss.inr)={vddl*ps} v(xuss.inb)={vddl*(1-ps)} v(xuss.xca.1)={vdd*(1-ps)} v(xuss.xcab.1)={vdd*ps}
++ v(xuss.inr)={vddl*ps} v(xuss.inb)={vddl*(1-ps)}
 .nodeset v(xusk0.a)={vdd*(1-pk0)} v(xusk0.ab)={vdd*pk0} v(k0h)={vdd*pk0} v(k0h_b)={vdd*(1-pk0)}
-+ v(xusk0.inr)={vddl*pk0} v(xusk0.inb)={vddl*(1-pk0)} v(xusk0.xca.1)={vdd*(1-pk0)} v(xusk0.xcab.1)={vdd*pk0}
++ v(xusk0.inr)={vddl*pk0} v(xusk0.inb)={vddl*(1-pk0)}
 .nodeset v(xusk1.a)={vdd*(1-pk1)} v(xusk1.ab)={vdd*pk1} v(k1h)={vdd*pk1} v(k1h_b)={vdd*(1-pk1)}
-+ v(xusk1.inr)={vddl*pk1} v(xusk1.inb)={vddl*(1-pk1)} v(xusk1.xca.1)={vdd*(1-pk1)} v(xusk1.xcab.1)={vdd*pk1}
++ v(xusk1.inr)={vddl*pk1} v(xusk1.inb)={vddl*(1-pk1)}
 .nodeset v(xusk2.a)={vdd*(1-pk2)} v(xusk2.ab)={vdd*pk2} v(k2h)={vdd*pk2} v(k2h_b)={vdd*(1-pk2)}
-+ v(xusk2.inr)={vddl*pk2} v(xusk2.inb)={vddl*(1-pk2)} v(xusk2.xca.1)={vdd*(1-pk2)} v(xusk2.xcab.1)={vdd*pk2}
++ v(xusk2.inr)={vddl*pk2} v(xusk2.inb)={vddl*(1-pk2)}
 .nodeset v(xusk3.a)={vdd*(1-pk3)} v(xusk3.ab)={vdd*pk3} v(k3h)={vdd*pk3} v(k3h_b)={vdd*(1-pk3)}
-+ v(xusk3.inr)={vddl*pk3} v(xusk3.inb)={vddl*(1-pk3)} v(xusk3.xca.1)={vdd*(1-pk3)} v(xusk3.xcab.1)={vdd*pk3}
++ v(xusk3.inr)={vddl*pk3} v(xusk3.inb)={vddl*(1-pk3)}
 .nodeset v(xusk4.a)={vdd*(1-pk4)} v(xusk4.ab)={vdd*pk4} v(k4h)={vdd*pk4} v(k4h_b)={vdd*(1-pk4)}
-+ v(xusk4.inr)={vddl*pk4} v(xusk4.inb)={vddl*(1-pk4)} v(xusk4.xca.1)={vdd*(1-pk4)} v(xusk4.xcab.1)={vdd*pk4}
++ v(xusk4.inr)={vddl*pk4} v(xusk4.inb)={vddl*(1-pk4)}
 .nodeset v(xuscal.a)={vdd*(1-pc)} v(xuscal.ab)={vdd*pc} v(calh)={vdd*pc} v(calh_b)={vdd*(1-pc)}
-+ v(xuscal.inr)={vddl*pc} v(xuscal.inb)={vddl*(1-pc)} v(xuscal.xca.1)={vdd*(1-pc)} v(xuscal.xcab.1)={vdd*pc}
++ v(xuscal.inr)={vddl*pc} v(xuscal.inb)={vddl*(1-pc)}
 
 .control
 set num_threads=1
@@ -173,6 +178,17 @@ while n < 64
   op
   let vd[n] = v(outp) - v(outm)
   if n = 0
+    * every node that a .nodeset names must exist (ngspice only warns): reading a missing one
+    * is an error, which voids the run (D43)
+    let ns_nodes = v(xuss.a) + v(xuss.ab) + v(xuss.inr) + v(xuss.inb)
+    let ns_nodes = ns_nodes + v(xusk0.a) + v(xusk0.ab) + v(xusk0.inr) + v(xusk0.inb)
+    let ns_nodes = ns_nodes + v(xusk1.a) + v(xusk1.ab) + v(xusk1.inr) + v(xusk1.inb)
+    let ns_nodes = ns_nodes + v(xusk2.a) + v(xusk2.ab) + v(xusk2.inr) + v(xusk2.inb)
+    let ns_nodes = ns_nodes + v(xusk3.a) + v(xusk3.ab) + v(xusk3.inr) + v(xusk3.inb)
+    let ns_nodes = ns_nodes + v(xusk4.a) + v(xusk4.ab) + v(xusk4.inr) + v(xusk4.inb)
+    let ns_nodes = ns_nodes + v(xuscal.a) + v(xuscal.ab) + v(xuscal.inr) + v(xuscal.inb)
+    let ns_nodes = ns_nodes + v(sh) + v(sh_b) + v(k0h) + v(k0h_b) + v(k1h) + v(k1h_b) + v(k2h)
+    let ns_nodes = ns_nodes + v(k2h_b) + v(k3h) + v(k3h_b) + v(k4h) + v(k4h_b) + v(calh) + v(calh_b)
     let refb = v(xdac.t0)
     let reft = v(xdac.t63)
     let i_dac = -i(vcms)
