@@ -22,6 +22,12 @@ weld-zero dac bench: wz_fars_dac with its seven up-shifters, all 64 codes, and s
 .include cells/wz_upshift.sp
 .include cells/wz_fars_dac.sp
 
+* a DC path from every node, 10 GOhm (as in bench/ac.sp and bench/psrr.sp): the trees' nodes
+* behind off TGs have none, and with the DAC extracted every one of the 66 operating points at
+* ss_cold went through gmin stepping, 427 s a run (with the schematic 3 minutes); with the path
+* none does, 80 s. It moves the levels by under 0.001 u and i_ua by about 0.015 uA (branch
+* i16-dac, extracted, ss_cold: inl_max_u 0.00067, u_mv 5.0689 against 5.0684)
+.options rshunt=1e10
 .csparam vddc = {vdd}
 .csparam vddlc = {vddl}
 

@@ -103,3 +103,7 @@ can strap the leaves together with straight metal on fixed tracks and no router:
   inside).
 - Supplies: VDD and VSS (and VDDL where the leaf has it) are port tracks like any other; the
   leaf ties its wells and substrate to them inside.
+- wz_fars_dac (layout/wz_fars_dac.py): outline 214 x 154 um. Tracks k (y = 1.0 + 2.0 k um):
+  0 VSS (2.0 um), 1 VCM, 2 VDD (2.0 um), 3 S, 4 S_B, 5 K0, 6 K0_B, 7 K1, 8 K1_B, 9 K2, 10 K2_B,
+  11 K3, 12 K3_B, 13 K4, 14 K4_B, 15 CAL, 16 CAL_B, 17 OUTP, 18 OUTM, 19 HP, 20 HM; each runs
+  from x = 0 to its last stub (none reaches the right edge); no Metal5 or above.

@@ -42,17 +42,21 @@ Metal2 88 mOhm/sq, +3500 ppm/K; rppd 260 Ohm/sq, +170 ppm/K, heads 35 Ohm um, -9
   - The span's temperature slope: the units' heads give the string about +61 ppm/K against the
     long pieces' +170 ppm/K, so S/(S + RB) falls about 79 ppm/K (cells/wz_fars_dac.sp). The
     straps' Metal1 (+3400 ppm/K, 0.028 % of S) moves S's slope by +0.93 ppm/K, and the span's
-    slope by +0.50 ppm/K (d ln span / d ln S = 0.54 at tt): under 1 % of the compensation. The
-    leads in series with RB (T0's Metal2 lead) and RT (T63's lead) carry under 2.5 Ohm against
-    57 kOhm and 21.5 kOhm: under 0.1 ppm/K on the span. `python layout/wz_fars_dac.py --calc`
-    prints these figures from the drawing's own lengths.
+    by +0.72 ppm/K (d ln span / d ln S = 0.78 at tt, 3.3 V, VCM 1.4 V): under 1 % of the
+    compensation. The Metal2 leads in series with RB (T0's, 3.5 Ohm against 57 kOhm) and RT
+    (T63's, 4.1 Ohm against 21.5 kOhm) move the span by -0.11 ppm/K each. RX is drawn as 24
+    pieces for the schematic's 4: 20 more heads (1.4 kOhm, 0.16 % of RX) at -950 ppm/K, which
+    moves RX's VDD term by about 0.16 % and the span's slope by under 0.1 ppm/K.
+    `python layout/wz_fars_dac.py --calc` prints these figures from the drawing's own lengths.
   - The taps carry no string current: each leaves its strap by a via stack at the strap's middle,
     and the TGs it feeds draw only their junctions' leakage and switching charge.
   - A linear gradient of the sheet along the row: the even and odd halves lie mirrored about
     the u step, so for the codes with k0 = 0 the two taps that a code pairs sit at mirrored
     places and a gradient moves them alike; with k0 = 1 one unit of the even half is unpaired.
-    `--calc` also prints the largest level error from a gradient of 1 % per 100 um: 0.005 u.
-Drawn and checked here: DRC, LVS and the dac bench on the extraction (signoff/wz_fars_dac.toml).
+    `--calc` also prints the largest level error from a gradient of 1 % per 100 um: 0.0045 u.
+Checked by `signoff run signoff/wz_fars_dac.toml` (DRC, LVS, the dac bench on the C-only
+extraction at the three corners, the planted slip dac_tap_slip): SIGNOFF PASS on branch i16-dac.
+The outline is 214 x 154 um (doc/interfaces.rst, assembly grid).
 
 Usage: python layout/wz_fars_dac.py [OUT.gds] [--calc]   (build/venv/bin/python)
 """
@@ -64,7 +68,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 from kit import (CONT, GATPOLY, M1, M2, M3, M4, M4PIN, M4TXT, NWELL, TGO, VIA, VIA1,  # noqa: E402
-                 VIA2, VIA3, pcell, rect, shapes_on, square)
+                 VIA2, VIA3, pcell, rect, square)
 
 TOP = "wz_fars_dac"
 PSD, SALBLK, EXTBLK = (14, 0), (28, 0), (111, 0)
@@ -545,8 +549,8 @@ def calc(d):
     RX = 4 * (rsh * RX_L / 1.006 + head)
     vcm, vdd = 1.4, 3.3
 
-    def span(s, rb, rt):
-        t63 = (vcm / rt + vdd / RX) / (1 / rt + 1 / RX + 1 / (s + rb))
+    def span(s, rb, rt, rx=RX):
+        t63 = (vcm / rt + vdd / rx) / (1 / rt + 1 / rx + 1 / (s + rb))
         return t63 * s / (s + rb)
 
     sp = span(S, RB, RT)
@@ -554,7 +558,10 @@ def calc(d):
     dlns = (span(S * (1 + e), RB, RT) / sp - 1) / e
     dlnrb = (span(S, RB * (1 + e), RT) / sp - 1) / e
     dlnrt = (span(S, RB, RT * (1 + e)) / sp - 1) / e
+    dlnrx = (span(S, RB, RT, RX * (1 + e)) / sp - 1) / e
     slope_s = metal / S * (tc_m1 - tc_unit)
+    extra_heads = (RX_PIECES - 4) * head
+    slope_rx = extra_heads / RX * (tc_head - tc_body)
     lead_rb = d.m2_leads["T0-RB"] * rs_m2
     lead_rt = d.m2_leads["T63-RT"] * rs_m2
     print(f"unit {r_unit:.0f} Ohm ({tc_unit * 1e6:+.0f} ppm/K); strap per join {join:.3f} Ohm "
@@ -564,6 +571,8 @@ def calc(d):
     print(f"span slope from the straps: S {slope_s * 1e6:+.2f} ppm/K, span {dlns * slope_s * 1e6:+.2f} ppm/K")
     print(f"leads: T0-RB {lead_rb:.2f} Ohm, span {dlnrb * lead_rb / RB * (tc_m2 - tc_body) * 1e6:+.3f} ppm/K; "
           f"T63-RT {lead_rt:.2f} Ohm, span {dlnrt * lead_rt / RT * (tc_m2 - tc_body) * 1e6:+.3f} ppm/K")
+    print(f"RX in {RX_PIECES} pieces: {extra_heads:.0f} Ohm more heads ({extra_heads / RX * 100:.2f} % of RX), "
+          f"RX {slope_rx * 1e6:+.2f} ppm/K, d ln span / d ln RX = {dlnrx:.3f}, span {dlnrx * slope_rx * 1e6:+.3f} ppm/K")
     # a linear gradient of the sheet along the row, 1 % per 100 um, on the drawn positions
     g = 1e-4
     xs = [XU0 + i * PU + 0.5 for i in range(d.n_units)]
