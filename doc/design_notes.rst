@@ -1542,3 +1542,65 @@ The cal bench's operating point with KLU at ss_cold with mismatch (D25, D27)
     and samples 1 and 2, tt nominal: no "Transient op" in any log; the same figures as CI's run
     (tt +0.123 mV, code 32, 6,533 points; ss_cold +0.148 / -0.201 / -0.103 mV, codes 32 / 30 /
     31).
+
+wz_fars_dac drawn
+-----------------
+layout/wz_fars_dac.py draws cells/wz_fars_dac.sp from the kit's PCells (one row of 99
+transmission gates, one finger each, under the string of 33 units and two dummies; RB, RT and
+RX as horizontal strips above the string; 214 x 154 um). Its header states the metal in series
+with each unit and its share of the span's temperature slope (D36): 0.19 Ohm of Metal1 a join,
+6.3 Ohm in the 22.6 kOhm string, +0.72 ppm/K on the span; ``python layout/wz_fars_dac.py
+--calc`` prints them from the drawing. Runs are on branch i16-dac; "extracted" is the C-only
+extraction that ``signoff sim`` or ``signoff run`` makes from ``make layout``'s GDS.
+
+DRC: the salicide block over the units' heads
+    Symptom: 70 Sal.c errors (SalBlock extension over GatPoly) along the string's heads.
+    Cause: the string's SalBlock, pSD and EXTBlock were drawn as one rectangle each over the
+    whole row so that no slivers stand between the units, the SalBlock over the heads too,
+    where the PCell leaves the poly salicided under its contacts.
+    Fix: the one SalBlock rectangle covers the bodies' height only; pSD and EXTBlock the whole.
+
+DRC: Via1 end caps on the gate lines
+    Symptom: 198 V1.c1 errors at the gate lines' Via1.
+    Cause: 0.26 um Metal1 pads around a 0.19 um via leave 0.035 um, under the end-cap rule.
+    Fix: 0.30 um pads, as in every other via stack of the script.
+
+DRC: the fan-out's stubs end to end
+    Symptom: one M3.b error, two Metal3 stubs of different taps 0.1 um apart end to end.
+    Cause: the jog levels were 0.5 um apart and each stub runs 0.2 um past its via, so where a
+    tap's lower stub stands under the next tap's upper stub they came within 0.1 um. The
+    script's own crossing check compared only stubs that overlap.
+    Fix: jogs 0.7 um apart; the check counts the end-to-end spacing too.
+
+LVS: the schematic's estimated wire loads
+    Symptom: lvs failed at once: "the schematic holds ideal elements, which can't be drawn: XcU,
+    XcL".
+    Cause: cells/wz_fars_dac.sp carried 5 fF cparasitic loads on U and L as an estimate of the
+    wiring to the fold, which no drawing holds.
+    Fix: removed; the extraction carries the wiring's own capacitance. RX, four pieces of
+    848.4 um in the schematic, is drawn as 24 pieces of 141.4 um: LVS merges series resistors
+    and matched it; the simulated RX has 20 more heads, 1.4 kOhm (0.16 %), which moves the
+    span's slope by +0.06 ppm/K (``--calc``).
+
+The dac bench's operating points on the extracted DAC at ss_cold (D27, D43)
+    Symptom: ``signoff run signoff/wz_fars_dac.toml`` passed, but its dac run at ss_cold took
+    7 min 15 s against 1 min 18 s at tt, its log full of the extracted rppd's "vmax" warnings;
+    all 66 operating points went through dynamic gmin stepping (the schematic's ss_cold run
+    does the same and takes 3 minutes).
+    Cause: not the nodesets: the same deck with the up-shifters' MIM inner nodes set again (the
+    deck before D43) took 427 s too. The trees' nodes behind off TGs have no DC path; at ss_cold
+    that leaves the matrix near singular from the nodeset's start, and the extracted DAC's
+    steps cost more than the schematic's.
+    Fix: ``.options rshunt=1e10`` in bench/dac.sp, as bench/ac.sp and bench/psrr.sp have: no
+    gmin stepping, 80 s at ss_cold; inl_max_u 0.00067 instead of 1e-6, u_mv 5.0689 instead of
+    5.0684, i_ua 11.144 instead of 11.129, ivdd_ua 2.09 instead of 1.96 (the shunts of the
+    VDD-level nodes), settling unchanged (155.9 ns).
+
+The nodesets that name no node (D43)
+    Symptom: ngspice 45 takes ``.nodeset v(nosuch)=1`` with "Warning : Nodeset on non-existent
+    node - nosuch, ignored" and runs on (a scratch deck, exit 0), so a nodeset whose node
+    extraction renamed would silently drop out.
+    Fix: bench/dac.sp names only the up-shifters' A, AB, INR, INB and the outputs (the MIMs'
+    inner terminals v(xus*.xca.1), v(xus*.xcab.1) are gone), and after its first operating
+    point reads every one of them into one vector; a missing node makes that an ngspice error
+    ("Error: RHS ... invalid"), which voids the run.
