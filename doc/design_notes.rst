@@ -1604,3 +1604,17 @@ The nodesets that name no node (D43)
     inner terminals v(xus*.xca.1), v(xus*.xcab.1) are gone), and after its first operating
     point reads every one of them into one vector; a missing node makes that an ngspice error
     ("Error: RHS ... invalid"), which voids the run.
+
+Runs with the DAC's layout key in weld_zero.toml (D39)
+    ``signoff sim signoff/weld_zero.toml dac --corner tt``: 60.6 s before the key (schematic
+    DAC, the deck before D43), 79.0 s after (extracted DAC, the deck with rshunt): span 321.34 /
+    321.34 mV, u 5.1006 / 5.1007 mV, monotonic 1 / 1, inl_max_u 8e-7 / 0.00064, half_cal_u -1 /
+    -1, i_ua 11.84 / 11.86, settle_ns 112.5 / 137.1. ``... trim --corner tt``: 207 s before, 314
+    s after (the machine shared with other runs both times): range_mv 14.359 / 14.358, lsb_mv
+    0.45585 / 0.45583, mid_mv -0.105 / -0.105, gm_ratio 0.044688 / 0.044688, monotonic 1 / 1.
+    The two circuit faults, each patched into a copy of the branch (``patch -p1``, ``make
+    layout``; ``signoff extract`` matched both): dac_trees_swapped, trim at tt: range_mv
+    -14.359, monotonic 0, trim_monotonic_tt missed; dac_divider_short (the extraction holds RB's
+    two pieces at l = 11.04 um), model_blocks at tt: offset_3sigma_mv 0.8095 against 0.6,
+    model_offset_3sigma_blocks missed. A copy of the dac deck with one nodeset on a node that
+    does not exist: the run gave no value ("Error: RHS ... invalid"), the row not measured.
