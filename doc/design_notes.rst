@@ -1618,6 +1618,6 @@ Runs with the DAC's layout key in weld_zero.toml (D39)
     two pieces at l = 11.04 um), model_blocks at tt: offset_3sigma_mv 0.8095 against 0.6,
     model_offset_3sigma_blocks missed. ``... cal --corner tt`` (nominal and 8 samples), both run
     at once on the shared machine: 889 s without the key, 893 s with it; vos_after_mv 0.1230 /
-    0.1230, code 32 / 32, timepoints 6,535 / 6,539, offset_after_trim worst 0.206 mV / 0.206
+    0.1230, code 32 / 32, timepoints 6,535 / 6,539, offset_after_trim worst 0.212 mV / 0.206
     mV, no transient fallback. A copy of the dac deck with one nodeset on a node that
     does not exist: the run gave no value ("Error: RHS ... invalid"), the row not measured.
