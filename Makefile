@@ -41,7 +41,7 @@ build/sar/wz_sar.sp: rtl/wz_sar.sv rtl/synth_sar.sh rtl/sar_spice.py
 	bash rtl/synth_sar.sh build/sar
 
 # the drawn blocks from the kit's PCells (never committed): the op-amp core and its output side,
-# the comparator, the up-shifter, the bias and the calibration switches;
+# the comparator, the up-shifter, the bias, the calibration switches and the FARS-DAC;
 # always redrawn, in a few seconds, so that a planted layout fault's patched script draws its own GDS
 layout: venv
 	mkdir -p build/gds
@@ -51,6 +51,7 @@ layout: venv
 	$(PYTHON) layout/wz_upshift.py build/gds/wz_upshift.gds
 	$(PYTHON) layout/wz_bias.py build/gds/wz_bias.gds
 	$(PYTHON) layout/wz_cal_sw.py build/gds/wz_cal_sw.gds
+	$(PYTHON) layout/wz_fars_dac.py build/gds/wz_fars_dac.gds
 
 cal: sar layout
 	signoff sim signoff/weld_zero.toml cal --corner tt --samples 0

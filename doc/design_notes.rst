@@ -1756,3 +1756,81 @@ at 1.4 V only (signoff/pending). At 1.8 V and VDD 3.0 V the tail has 0.10 to 0.1
 VDSAT (the record's last column): its current there moves with the input by its triode region,
 not its length, so a longer tail cannot reach the range's top; a regulated tail (a local loop
 holding its VSD) or a lower VSG of the input pair is the next attempt.
+wz_fars_dac drawn
+-----------------
+layout/wz_fars_dac.py draws cells/wz_fars_dac.sp from the kit's PCells (one row of 99
+transmission gates, one finger each, under the string of 33 units and two dummies; RB, RT and
+RX as horizontal strips above the string; 214 x 154 um). Its header states the metal in series
+with each unit and its share of the span's temperature slope (D36): 0.19 Ohm of Metal1 a join,
+6.3 Ohm in the 22.6 kOhm string, +0.72 ppm/K on the span; ``python layout/wz_fars_dac.py
+--calc`` prints them from the drawing. Runs are on branch i16-dac; "extracted" is the C-only
+extraction that ``signoff sim`` or ``signoff run`` makes from ``make layout``'s GDS.
+
+DRC: the salicide block over the units' heads
+    Symptom: 70 Sal.c errors (SalBlock extension over GatPoly) along the string's heads.
+    Cause: the string's SalBlock, pSD and EXTBlock were drawn as one rectangle each over the
+    whole row so that no slivers stand between the units, the SalBlock over the heads too,
+    where the PCell leaves the poly salicided under its contacts.
+    Fix: the one SalBlock rectangle covers the bodies' height only; pSD and EXTBlock the whole.
+
+DRC: Via1 end caps on the gate lines
+    Symptom: 198 V1.c1 errors at the gate lines' Via1.
+    Cause: 0.26 um Metal1 pads around a 0.19 um via leave 0.035 um, under the end-cap rule.
+    Fix: 0.30 um pads, as in every other via stack of the script.
+
+DRC: the fan-out's stubs end to end
+    Symptom: one M3.b error, two Metal3 stubs of different taps 0.1 um apart end to end.
+    Cause: the jog levels were 0.5 um apart and each stub runs 0.2 um past its via, so where a
+    tap's lower stub stands under the next tap's upper stub they came within 0.1 um. The
+    script's own crossing check compared only stubs that overlap.
+    Fix: jogs 0.7 um apart; the check counts the end-to-end spacing too.
+
+LVS: the schematic's estimated wire loads
+    Symptom: lvs failed at once: "the schematic holds ideal elements, which can't be drawn: XcU,
+    XcL".
+    Cause: cells/wz_fars_dac.sp carried 5 fF cparasitic loads on U and L as an estimate of the
+    wiring to the fold, which no drawing holds.
+    Fix: removed; the extraction carries the wiring's own capacitance. RX, four pieces of
+    848.4 um in the schematic, is drawn as 24 pieces of 141.4 um: LVS merges series resistors
+    and matched it; the simulated RX has 20 more heads, 1.4 kOhm (0.16 %), which moves the
+    span's slope by +0.06 ppm/K (``--calc``).
+
+The dac bench's operating points on the extracted DAC at ss_cold (D27, D43)
+    Symptom: ``signoff run signoff/wz_fars_dac.toml`` passed, but its dac run at ss_cold took
+    7 min 15 s against 1 min 18 s at tt, its log full of the extracted rppd's "vmax" warnings;
+    all 66 operating points went through dynamic gmin stepping (the schematic's ss_cold run
+    does the same and takes 3 minutes).
+    Cause: not the nodesets: the same deck with the up-shifters' MIM inner nodes set again (the
+    deck before D43) took 427 s too. The trees' nodes behind off TGs have no DC path; at ss_cold
+    that leaves the matrix near singular from the nodeset's start, and the extracted DAC's
+    steps cost more than the schematic's.
+    Fix: ``.options rshunt=1e10`` in bench/dac.sp, as bench/ac.sp and bench/psrr.sp have: no
+    gmin stepping, 80 s at ss_cold; inl_max_u 0.00067 instead of 1e-6, u_mv 5.0689 instead of
+    5.0684, i_ua 11.144 instead of 11.129, ivdd_ua 2.09 instead of 1.96 (the shunts of the
+    VDD-level nodes), settling unchanged (155.9 ns).
+
+The nodesets that name no node (D43)
+    Symptom: ngspice 45 takes ``.nodeset v(nosuch)=1`` with "Warning : Nodeset on non-existent
+    node - nosuch, ignored" and runs on (a scratch deck, exit 0), so a nodeset whose node
+    extraction renamed would silently drop out.
+    Fix: bench/dac.sp names only the up-shifters' A, AB, INR, INB and the outputs (the MIMs'
+    inner terminals v(xus*.xca.1), v(xus*.xcab.1) are gone), and after its first operating
+    point reads every one of them into one vector; a missing node makes that an ngspice error
+    ("Error: RHS ... invalid"), which voids the run.
+
+Runs with the DAC's layout key in weld_zero.toml (D39)
+    ``signoff sim signoff/weld_zero.toml dac --corner tt``: 60.6 s before the key (schematic
+    DAC, the deck before D43), 79.0 s after (extracted DAC, the deck with rshunt): span 321.34 /
+    321.34 mV, u 5.1006 / 5.1007 mV, monotonic 1 / 1, inl_max_u 8e-7 / 0.00064, half_cal_u -1 /
+    -1, i_ua 11.84 / 11.86, settle_ns 112.5 / 137.1. ``... trim --corner tt``: 207 s before, 314
+    s after (the machine shared with other runs both times): range_mv 14.359 / 14.358, lsb_mv
+    0.45585 / 0.45583, mid_mv -0.105 / -0.105, gm_ratio 0.044688 / 0.044688, monotonic 1 / 1.
+    The two circuit faults, each patched into a copy of the branch (``patch -p1``, ``make
+    layout``; ``signoff extract`` matched both): dac_trees_swapped, trim at tt: range_mv
+    -14.359, monotonic 0, trim_monotonic_tt missed; dac_divider_short (the extraction holds RB's
+    two pieces at l = 11.04 um), model_blocks at tt: offset_3sigma_mv 0.8095 against 0.6,
+    model_offset_3sigma_blocks missed. ``... cal --corner tt`` (nominal and 8 samples), both run
+    at once on the shared machine: 889 s without the key, 893 s with it; vos_after_mv 0.1230 /
+    0.1230, code 32 / 32, timepoints 6,535 / 6,539, offset_after_trim worst 0.212 mV / 0.206
+    mV, no transient fallback. A copy of the dac deck with one nodeset on a node that
+    does not exist: the run gave no value ("Error: RHS ... invalid"), the row not measured.

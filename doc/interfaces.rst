@@ -111,6 +111,14 @@ Leaves on the grid (outline from (0, 0); port tracks by y in um):
   to its last landing (INP and INM both to x = 86.7). Metal5 and TopMetal1 (the input MIMs) start
   at x = 4.0.
 
+- wz_fars_dac (layout/wz_fars_dac.py): outline 214 x 154 um. Tracks k (y = 1.0 + 2.0 k um):
+  0 VSS (2.0 um), 1 VCM, 2 VDD (2.0 um), 3 S, 4 S_B, 5 K0, 6 K0_B, 7 K1, 8 K1_B, 9 K2, 10 K2_B,
+  11 K3, 12 K3_B, 13 K4, 14 K4_B, 15 CAL, 16 CAL_B, 17 OUTP, 18 OUTM, 19 HP, 20 HM; each runs
+  from x = 0 to its last stub (none reaches the right edge); no Metal5 or above.
+- wz_opamp_core and wz_opamp_out (the op-amp's leaves, drawn in steps 3 and 4) are not on the
+  grid yet: their ports are labelled on Metal4 tracks at 1.2 um pitch that end left of x = 0
+  (signoff/pending: assembly_grid_opamp).
+
 Drawn leaves on the grid: wz_upshift, wz_bias, wz_cal_sw
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Outlines as the scripts print them (``make layout``); k is the track number (y = 1 + 2 k um).
