@@ -125,6 +125,23 @@ VINJ inmpin out dc 0 ac 1
 .control
 set num_threads=1
 op
+* every node that a .nodeset names must exist (D43): ngspice only warns on one that names
+* none, so each is read here from the operating point; a missing one fails its let, ns_ok
+* then stays 0 and the bench stops
+let ns_ok = 0
+let ns_c0 = v(xuss.a) + v(xuss.ab) + v(sh) + v(sh_b) + v(s) + v(xusk0.a)
+let ns_c1 = v(xusk0.ab) + v(k0h) + v(k0h_b) + v(k0) + v(xusk1.a) + v(xusk1.ab)
+let ns_c2 = v(k1h) + v(k1h_b) + v(k1) + v(xusk2.a) + v(xusk2.ab) + v(k2h)
+let ns_c3 = v(k2h_b) + v(k2) + v(xusk3.a) + v(xusk3.ab) + v(k3h) + v(k3h_b)
+let ns_c4 = v(k3) + v(xusk4.a) + v(xusk4.ab) + v(k4h) + v(k4h_b) + v(k4)
+let ns_c5 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(cal) + v(vbn)
+let ns_c6 = v(vbp) + v(xb.pg) + v(xb.sx) + v(out) + v(xoa.xout.x) + v(xoa.xout.d1)
+let ns_c7 = v(xoa.fp) + v(xoa.fm)
+let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7)
+if ns_ok = 0
+  echo "ERROR: a .nodeset names a node that does not exist"
+  quit 1
+end
 let vos_uv = (v(out) - v(inp))*1e6
 echo "op: v(out) = $&v(out), systematic V(OUT)-V(INP) = $&vos_uv uV"
 ac dec 40 1 1G

@@ -201,6 +201,26 @@ let sn = 0
 let dop = 0
 * ---- DC: one sweep through every state ----
 dc vsw 0 33.02 0.05
+* every node that a .nodeset names must exist (D43): ngspice only warns on one that names
+* none, so each is read here from the operating point; a missing one fails its let, ns_ok
+* then stays 0 and the bench stops
+let ns_ok = 0
+let ns_c0 = v(xuss.a) + v(xuss.ab) + v(sh) + v(sh_b) + v(xusk0.a) + v(xusk0.ab)
+let ns_c1 = v(k0h) + v(k0h_b) + v(xusk1.a) + v(xusk1.ab) + v(k1h) + v(k1h_b)
+let ns_c2 = v(xusk2.a) + v(xusk2.ab) + v(k2h) + v(k2h_b) + v(xusk3.a) + v(xusk3.ab)
+let ns_c3 = v(k3h) + v(k3h_b) + v(xusk4.a) + v(xusk4.ab) + v(k4h) + v(k4h_b)
+let ns_c4 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(xuss.inr) + v(xuss.inb)
+let ns_c5 = v(xusk0.inr) + v(xusk0.inb) + v(xusk1.inr) + v(xusk1.inb) + v(xusk2.inr) + v(xusk2.inb)
+let ns_c6 = v(xusk3.inr) + v(xusk3.inb) + v(xusk4.inr) + v(xusk4.inb) + v(xuscal.inr) + v(xuscal.inb)
+let ns_c7 = v(out) + v(ainp) + v(ainm) + v(inp) + v(xoa.xout.x) + v(xoa.xout.cz)
+let ns_c8 = v(xoa.fp) + v(xoa.fm) + v(xoa.xout.d1) + v(xoa.xout.pc1) + v(xoa.xout.pc2) + v(xoa.xcore.tail)
+let ns_c9 = v(vbpc) + v(vbnc) + v(xb.sb) + v(vbn) + v(vbp) + v(xb.pg)
+let ns_c10 = v(xb.sx)
+let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9 + ns_c10)
+if ns_ok = 0
+  echo "ERROR: a .nodeset names a node that does not exist"
+  quit 1
+end
 let e = v(out) - v(inp)
 if length(e) <> 661
   echo "ERROR: the DC sweep stopped early"

@@ -96,6 +96,16 @@ CL out 0 20p
 set num_threads=1
 * -- design current: the started circuit's operating point at the final supply
 op
+* every node that a .nodeset names must exist (D43): ngspice only warns on one that names
+* none, so each is read here from the operating point; a missing one fails its let, ns_ok
+* then stays 0 and the bench stops
+let ns_ok = 0
+let ns_c0 = v(vbn) + v(vbp) + v(xb.pg) + v(xb.sx)
+let ns_ok = 1 + 0*(ns_c0)
+if ns_ok = 0
+  echo "ERROR: a .nodeset names a node that does not exist"
+  quit 1
+end
 let idesign = -i(vddb)
 echo "op: design bias current = $&idesign A"
 set ides = $&idesign

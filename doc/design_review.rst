@@ -257,10 +257,14 @@ figures of the whole ``signoff run``.
        pending weld_zero:spec:psrr_dc after three recorded attempts
    * - D31
      - neither comparator row can see a drawing's systematic offset
-     - step 5 (the comparator drawn); in this step the cmp bench's search approaches the trip
-       point from both sides and still prints the hysteresis
+     - the comparator drawn (layout/wz_comparator.py, step 5a) with its rows in
+       signoff/wz_comparator.toml, among them comparator_offset_nominal: the nominal extracted
+       offset within +/-2 mV at the three corners; the cmp bench's search approaches the trip
+       point from both sides and prints the hysteresis
      - cmp bench at tt: trips -0.085 mV from below and -0.185 mV from above (offset -0.135 mV,
-       hysteresis 0.10 mV), 3-sigma 3.42 mV over 8 samples
+       hysteresis 0.10 mV), 3-sigma 3.42 mV over 8 samples; on the extraction (``signoff run
+       signoff/wz_comparator.toml``, helper's run): +0.305 / +0.25 / +0.39 mV nominal, 3.93 mV
+       mean + 3 sigma over 8 samples
    * - D32
      - the process-corner power-up, as first planned, never ran the worst switching cases
      - bench/powerup.toml: the five MOS corners, cold with VDD 3.6 and 3.0 V against VDDL 1.08 V,
@@ -271,3 +275,68 @@ figures of the whole ``signoff run``.
      - rows output_range_low (at most 0.4 V) and output_range_high (at least 2.4 V), each with
        at = {vdd = 3.0}
      - range bench at 3.0 V at every corner: 0.026-0.067 V to 2.854-2.921 V (helper runs)
+   * - D34
+     - a trimmed part's supply and common-mode rejection rested on a cancellation at one corner
+     - the terms found first (``make sens``, doc/design_notes.rst "D34: the terms"): the
+       op-amp's own -67..-82 uV/V from MNC2's VDS following VDD through D1, and the trim's term
+       from the bias core's own current slope (1.6 % per 0.6 V; the tail's own share 0.1 %).
+       The NMOS cascodes at L 2 um and the main tail at L 8 um (both W/L kept), in the schematic
+       and both drawings; the bias cascodes (2.6 to 0.38 %/V on the bias alone) and RX's removal
+       are the next lever, not taken
+     - psrr bench, whole amplifier and the five new leaves extracted: psrr_dc 80.6 dB worst
+       (ff_hot, code 0), met at every code and corner, the 90 dB aim not; cmrr bench: cmrr_dc
+       91.1 dB at 1.4 V, 73.7 dB at 1.8 V and 77.7 dB at 0.4 V (signoff/pending
+       weld_zero:spec:cmrr_dc); range bench: input_range_high 1.88 V (a row, at least 1.8 V)
+   * - D35
+     - the VCM pin carries the string's DC current and every bench drove it from 1 kOhm
+     - the pin table (README, datasheet) states the largest source impedance, 1 kOhm at DC, with
+       the reason (0.011 R uV per volt of VDD at the end codes: 11 uV/V at 1 kOhm, 110 uV/V at
+       10 kOhm)
+     - the psrr and cal benches drive VCM through 1 kOhm with 1 nF (bench/psrr.sp, bench/cal.sp)
+   * - D36
+     - the span's temperature slope lives in the units' heads, and metal in series can move it
+     - layout/wz_fars_dac.py: taps by stubs that carry no string current, units joined head to
+       head; its header states the series metal per unit and its share of the span's slope by
+       calculation (``--calc``): 0.19 Ohm of Metal1 a join, +0.72 ppm/K on the span
+     - that statement, and dac_monotonic_drawn and the span on the extraction
+       (signoff/wz_fars_dac.toml)
+   * - D37
+     - drift after trim was known only without mismatch
+     - the drift bench's make targets for the 8 samples at tt and the two large-offset cases
+       (``make drift-samples``, ``make drift-offset``) exist since step 4
+     - not run in this step: signoff/pending drift_samples
+   * - D38
+     - CI had no room for step 5 on a 2-core machine
+     - the cal and trim benches at trtol 20 (the steps through each CLK or code edge grow
+       faster: 6,533 to 4,617 time points at tt, the same figures); the comparator's samples run
+       once, in signoff/wz_comparator.toml; .ci/run prints its whole CPU time
+     - the clean-clone CI run named in the README: its CPU time and split
+   * - D39
+     - drawing a leaf cut weld_zero's planted circuit faults off from the circuit simulated
+     - dac_trees_swapped, dac_divider_short and bias_startup_open patch the layout script as well
+       as the schematic, with build = "make layout"
+     - the faults stage of ``signoff run signoff/weld_zero.toml`` in the clean-clone CI run
+   * - D40
+     - the drawn DAC's locked row could not fail on a wrongly drawn resistor
+     - project rows in signoff/wz_fars_dac.toml: inl_max_u at most 0.1, half_cal_u within
+       -1 +/- 0.05, half_idle_u within +/- 0.05, u_mv within 2 % of the schematic's at each
+       corner; the layout slip dac_tap_slip
+     - ``signoff run signoff/wz_fars_dac.toml``: u_mv 5.1007 / 5.0689 / 5.1185, inl_max_u at most
+       0.00067, half_cal_u -1.00003; dac_tap_slip caught by lvs
+   * - D41
+     - the rejection's repair could buy rejection with input range
+     - input_range_high a row (at least 1.8 V at 3.0 V, every corner and code); cmrr_dc at 1.4 V
+       and at both ends of the stated range (0.4 and 1.8 V); ``make sens`` prints the main tail's
+       VSD - VDSAT at 1.8 V
+     - range bench 1.88 V worst; ``make sens`` 0.096..0.128 V of tail margin at 1.8 V, 3.0 V
+   * - D42
+     - the CI bound counted ngspice alone, on one machine
+     - .ci/run prints user plus sys of the whole run (.ci/ci_times.py --cpu, with tests)
+     - the README's CI time, from the clean-clone run
+   * - D43
+     - extraction renames the inner nodes that the benches' nodesets named
+     - the nodesets inside the up-shifters' MIMs and on RB's joint removed (dac, psrr); every
+       bench with nodesets reads each named node after its first operating point and stops when
+       one is missing (ngspice only warns)
+     - a copy of the ac bench with a node that does not exist stops with "a .nodeset names a
+       node that does not exist"; no transient-fallback note in the clean-clone run

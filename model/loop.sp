@@ -70,6 +70,16 @@ XcwVCM vcm 0 cparasitic c=20f
 .control
 set num_threads=1
 op
+* every node that a .nodeset names must exist (D43): ngspice only warns on one that names
+* none, so each is read here from the operating point; a missing one fails its let, ns_ok
+* then stays 0 and the bench stops
+let ns_ok = 0
+let ns_c0 = v(vbn) + v(vbp) + v(xb.pg) + v(xb.sx)
+let ns_ok = 1 + 0*(ns_c0)
+if ns_ok = 0
+  echo "ERROR: a .nodeset names a node that does not exist"
+  quit 1
+end
 let vos_uv = (v(out) - v(inp))*1e6
 echo "info: CAL = 0, systematic V(OUT) - V(INP) = $&vos_uv uV"
 ac dec 10 1 10

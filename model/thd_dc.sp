@@ -63,6 +63,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 dc vsig 1.4 @@XHI@@ @@XSTEP@@
+* every node that a .nodeset names must exist (D43): ngspice only warns on one that names
+* none, so each is read here from the operating point; a missing one fails its let, ns_ok
+* then stays 0 and the bench stops
+let ns_ok = 0
+let ns_c0 = v(vbn) + v(vbp) + v(xb.pg) + v(xb.sx)
+let ns_ok = 1 + 0*(ns_c0)
+if ns_ok = 0
+  echo "ERROR: a .nodeset names a node that does not exist"
+  quit 1
+end
 wrdata thd_up.txt v(out)
 dc vsig 1.4 @@XLO@@ -@@XSTEP@@
 wrdata thd_dn.txt v(out)
