@@ -139,8 +139,9 @@ specification from the project's benches. Only a last line of `SIGNOFF PASS` fro
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 The main job, the power-up calibration of the whole circuit on transistors at typical
-(tt, 3.3 V, 27 C; both leaves of the op-amp extracted from their drawings), printing the offset before and
-after trim, the final code and the DONE time (about 4 minutes of one core):
+(tt, 3.3 V, 27 C; all seven analog leaves extracted from their drawings, the SAR as kit stdcell
+SPICE), printing the offset before and after trim, the final code and the DONE time (about 4
+minutes of one core):
 
     make cal
 
@@ -150,14 +151,20 @@ The tests (measurement scripts and the SAR logic benches):
 
 Both set up what they use on a fresh clone, with an empty HOME: the Python packages in a venv
 in `build/venv` (`make venv`, from `$PYTHON_EXE`, which has KLayout's module), the SAR's stdcell
-netlist (`make sar`) and, for `make cal`, the two drawn leaves' GDS (`make layout`, a few seconds).
+netlist (`make sar`) and, for `make cal`, the seven drawn leaves' GDS (`make layout`, about 20
+seconds).
 
-CI (`.ci/run`) installs what it uses, runs `make test`, draws the op-amp's two leaves (`make
-layout`), then runs `signoff run` whole on each configuration in `signoff/` (`weld_zero.toml`, the
-whole IP, kind models, with the model bench and the SAR's flow bench; `wz_opamp_core.toml` and
-`wz_opamp_out.toml`, the drawn leaves, kind analog: DRC, LVS and the phase margin or the DC gain
-on each one's extraction), prints each run's time split by bench with the checks' and the
-command benches' times beside it (`.ci/ci_times.py`), and prints `signoff/pending`.
+CI (`.ci/run`) installs what it uses, runs `make test`, draws the seven analog leaves (`make
+layout`), then runs `signoff run` whole on each of the eight configurations in `signoff/`:
+`weld_zero.toml`, the whole IP, kind models, every bench on the seven extractions, with the model
+bench and the SAR's flow bench; and one configuration of kind analog a drawn leaf, with DRC, LVS
+and its rows on its own extraction: `wz_opamp_core.toml` (phase margin), `wz_opamp_out.toml`
+(DC gain), `wz_comparator.toml` (the 3-sigma offset over 8 samples, the nominal offset, the
+ready order, the hysteresis), `wz_fars_dac.toml` (monotonic, INL, the half-step levels, the
+unit step against the schematic's), `wz_cal_sw.toml` (the CAL gain), `wz_bias.toml` (the
+start-up) and `wz_upshift.toml` (delay and flip). It prints each run's time split by bench with
+the checks' and the command benches' times beside it (`.ci/ci_times.py`), `signoff/pending`, and
+last the whole run's CPU time (user plus sys, `.ci/ci_times.py --cpu`) and wall time.
 
 The SAR through the kit's stock OpenROAD flow, from `rtl/wz_sar.sv` to a routed GDS with
 `flow/config.mk` and `flow/wz_sar.sdc`, in `build/flow` (about 2.5 minutes of two cores; CI runs
@@ -177,6 +184,7 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 | `make cal-offset` | two whole calibrations at about +8 and -8 mV untrimmed, from the test cases in `tests/cases/` (D18) |
 | `make powerup-corners` | the whole calibration at the kit's five MOS corners, both temperature ends, VDD 3.6 and 3.0 V with VDDL 1.08 V cold, 3.0 and 3.6 V with 1.32 V hot, nominal and two seeds each (bench/powerup.toml, D26, D32; about 60 runs of 4-8 minutes): the table in build/signoff/powerup.rst |
 | `make drift`, `make drift-samples`, `make drift-offset` | the drift bench (the trim found at the corner's own temperature, held from -40 to 125 C) at the three corners, with the 8 mismatch samples at tt, and on the two large-offset cases (bench/crossings.toml, D29) |
+| `make sens` | the trimmed follower's offset against VDD and the input level at codes 32, 63 and 0, with every branch's current and the main tail's margin at 1.8 V, at the three corners (bench/sens.sp on the schematic, tests/sens_run.sh; D34) |
 | `make cal-late-vdd` | the calibration with VDD 150 us late, after RST_N's release (D11) |
 | `make dac-linearity` | the DAC's 64 levels (trim and dac benches) at the three corners and the four crossings: endpoint-fit INL and DNL in build/signoff/dac_linearity.rst |
 | `make datasheet-curves datasheet-plots` | the ac, noise and thd benches' curves at the three corners, then doc/img's plots (doc/gen/datasheet_plots.py) from the runs named in doc/datasheet.md |
@@ -189,13 +197,13 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 | path | what |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block (`wz_*.sp`); `wz_top.sp` is the whole IP |
-| `layout/` | `wz_opamp_core.py` and `wz_opamp_out.py`, the gdstk scripts that draw the op-amp's two leaves from the kit's PCells into `build/gds/`; `plot_layout.py` makes `doc/img/wz_opamp_core.png` and `doc/img/wz_opamp_out.png` |
+| `layout/` | one gdstk script a drawn leaf (`wz_opamp_core.py`, `wz_opamp_out.py`, `wz_comparator.py`, `wz_fars_dac.py`, `wz_cal_sw.py`, `wz_bias.py`, `wz_upshift.py`), each drawing from the kit's PCells into `build/gds/`; `kit.py`, the helpers that the five newer scripts share; `plot_layout.py` makes the pictures in `doc/img/` |
 | `rtl/wz_sar.sv` | the SAR logic; `rtl/synth_sar.sh` makes its sg13g2_stdcell SPICE netlist in `build/sar/` |
 | `flow/` | the ORFS configuration of the SAR: config, SDC, routing tracks, the one-corner STA script, the clock gate's model for the equivalence proof; `flow/flow_bench.sh` runs it |
 | `model/` | the model of errors and noise (`weld_zero_model.py`), its bench driver (`model_bench.py`, benches `model` and `model_blocks`) and its block decks |
 | `bench/` | plain ngspice decks, one a bench of `signoff/weld_zero.toml`; `crossings.toml` (the crossing corners and the drift bench) and `powerup.toml` (the process-corner power-up), outside `signoff/`, so CI does not run them |
 | `gmid/` | the gm/ID tables (generated by `gmid/make_tables.py` from `gmid/gmid_sweep.sp`) |
-| `signoff/` | the three configurations, the unchanged copies of the locked limits, and `pending` |
+| `signoff/` | the eight configurations, the unchanged copies of the locked limits, and `pending` |
 | `tests/` | pytest tests, the Icarus benches and their runner (`tests/sar/`), planted faults (`tests/faults/`), own test cases (`tests/cases/`) and the runners of the records outside CI (`cal_offset.sh`, `model_offset.sh`, `powerup_corners.sh`, ...) |
 | `doc/gen/` | the generators of the docs' figures and tables: the cal plot, the datasheet's plots and the DAC's linearity, the model's histograms, the results table, the crossings table and the power-up record's table |
 | `.ci/` | `run`, CI's script, and `ci_times.py`, its time split by bench |
@@ -209,9 +217,10 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
   the trim pair and the logic together.
 - `doc/design_notes.rst`: each design failure met (symptom, cause, fix), the reading of the cal
   bench's waveforms at tt, and the power-up case of D11.
-- `doc/design_review.rst`: each finding of the design review (D1-D24), what was done and the
+- `doc/design_review.rst`: each finding of the design review (D1-D43), what was done and the
   test or run that shows it, or the pending key that holds it.
-- `doc/img/wz_opamp_core.png`, `doc/img/wz_opamp_out.png`: the drawn leaves (layout/plot_layout.py from `make layout`'s GDS).
+- `doc/img/wz_opamp_core.png`, `doc/img/wz_opamp_out.png`, `doc/img/leaves_5a.png`: the drawn
+  leaves (layout/plot_layout.py from `make layout`'s GDS).
 
 ## CI time
 
