@@ -41,73 +41,6 @@ BAR_SPAN = 4.0      # every Metal2 bar at least this long, so that three stubs f
 GAP = 1.5           # active to active in a row
 
 
-def trk(k):
-    """The y of grid track k (doc/interfaces.rst: y = 1.0 + 2.0 k)."""
-    return 1.0 + 2.0 * k
-
-
-def uniq(boxes):
-    return sorted({tuple(round(v, 3) for v in b) for b in boxes}, key=lambda b: b[0])
-
-
-def dev(k, kind, x, y, w, l, ng, s, d, g):
-    """A MOS from the PCell with its active area's lower left at (x, y), for any width: the gate
-    head above the device (poly at least 0.3 um wide round one contact a finger, Metal1, a
-    Metal2 bar), the source bar 0.6 um and the drain bar 1.5 um below the active area, reached by
-    the even (source) and odd (drain) Metal1 strips run down past the active edge. The bars
-    below serve devices too narrow for the two bars across them that kit.Block.mos draws (the
-    0.5 um latch PMOS, the 0.74 um inverter NMOS). Returns the active area (x0, x1, y0, y1)."""
-    c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
-    k.place(c, x, y)
-    act = shapes_on(c, ACTIV)
-    ax1 = max(b[2] for b in act)
-    h = max(b[3] for b in act)
-    strips = uniq(b for b in shapes_on(c, M1) if b[3] - b[1] > h / 2)
-    fingers = uniq(b for b in shapes_on(c, GATPOLY) if b[3] - b[1] > h / 2)
-    assert len(strips) == ng + 1 and len(fingers) == ng, (kind, len(strips), len(fingers))
-    top = y + h
-    xc = x + ax1 / 2
-    gx0 = min(x + fingers[0][0], x + (fingers[0][0] + fingers[0][2]) / 2 - 0.15)
-    gx1 = max(x + fingers[-1][2], x + (fingers[-1][0] + fingers[-1][2]) / 2 + 0.15)
-    rect(k.top, GATPOLY, gx0, top + 0.10, gx1, top + 0.66)
-    for f in fingers:
-        square(k.top, CONT, x + (f[0] + f[2]) / 2, top + 0.45, 0.16)
-        square(k.top, VIA1, x + (f[0] + f[2]) / 2, top + 0.75, VIA)
-    rect(k.top, M1, gx0, top + 0.30, gx1, top + 1.00)
-    bx0, bx1 = min(gx0, xc - BAR_SPAN / 2), max(gx1, xc + BAR_SPAN / 2)
-    rect(k.top, M2, bx0, top + 0.50, bx1, top + 1.00)
-    k.terms.append((g, bx0, bx1, top + 0.75))
-    sx0 = min(x + strips[0][0] - 0.1, xc - BAR_SPAN / 2)
-    sx1 = max(x + strips[-1][2] + 0.1, xc + BAR_SPAN / 2)
-    for kk, (net, yb) in enumerate(((s, y - 0.6), (d, y - 1.5))):
-        rect(k.top, M2, sx0, yb - 0.25, sx1, yb + 0.25)
-        for i, st in enumerate(strips):
-            if i % 2 == kk:
-                cx = x + (st[0] + st[2]) / 2
-                rect(k.top, M1, x + st[0], yb - 0.25, x + st[2], y + 0.1)
-                rect(k.top, M1, cx - 0.145, yb - 0.25, cx + 0.145, yb + 0.25)
-                square(k.top, VIA1, cx, yb, VIA)
-        k.terms.append((net, sx0, sx1, yb))
-    return (x, x + ax1, y, top)
-
-
-def grid_ports(k, xmax):
-    """Widen the supply tracks to 2 um and give every port a pin over the first 2 um from x = 0
-    (kit.Block.route draws 0.6 um tracks and pins from xmin - 0.5 and xmin)."""
-    for net in PORTS:
-        yt = k.tracks[net]
-        hw = (SUPPLY_W if net in SUPPLIES else TRACK_W) / 2
-        if net in SUPPLIES:
-            rect(k.top, M4, 0.0, yt - hw, xmax + 0.5, yt + hw)
-        rect(k.top, M4PIN, 0.0, yt - hw, 2.0, yt + hw)
-
-
-def outline(k):
-    (x0, y0), (x1, y1) = k.top.bounding_box()
-    assert abs(x0) < 1e-6 and abs(y0) < 1e-6, f"outline not at (0, 0): {x0}, {y0}"
-    return 2.0 * -(-round(x1, 3) // 2.0), 2.0 * -(-round(y1, 3) // 2.0)
-
-
 def rb_pair(k, x, y):
     """RB: two rppd units (w = 1 um, l = 8 um, b = 0) at a 2 um pitch from x, bodies from y to
     y + 8, VDD on unit 1's top, rb1 joining the bottoms in Metal1, sb on unit 2's top; a shorted
@@ -146,19 +79,19 @@ def build():
     x0n = x
     for piece in "ABBA":                     # MNA (drain pg) and MNB (diode, VBN)
         d = "pg" if piece == "A" else "VBN"
-        a = dev(k, N, x, yN, 15, 6, 1, "VSS", d, "VBN")
+        a = dev(k, N, x, yN, 15, 6, 1, "VSS", d, "VBN", bar_span=BAR_SPAN)
         x = a[1] + GAP
     x += 1.0
     for (w, ng, d, g) in ((30, 2, "VBP", "VBN"),    # MNC
                           (30, 2, "VBPC", "VBN"),   # MND
                           (8, 1, "VBNC", "VBNC")):  # MNE (diode)
-        a = dev(k, N, x, yN, w, 6, ng, "VSS", d, g)
+        a = dev(k, N, x, yN, w, 6, ng, "VSS", d, g, bar_span=BAR_SPAN)
         x = a[1] + GAP
     x += 2.0
     # the start-up beside: MNDET pulls sx low once VBN is up; MNSU pulls pg down while sx is high
-    a = dev(k, N, x, yN, 30, 6, 2, "VSS", "sx", "VBN")       # MNDET
+    a = dev(k, N, x, yN, 30, 6, 2, "VSS", "sx", "VBN", bar_span=BAR_SPAN)       # MNDET
     x = a[1] + GAP + 1.0
-    a = dev(k, N, x, yN, 1, 1, 1, "VSS", "pg", "sx")         # MNSU
+    a = dev(k, N, x, yN, 1, 1, 1, "VSS", "pg", "sx", bar_span=BAR_SPAN)         # MNSU
     x1n = a[1]
     rect(k.top, TGO, x0n - 0.8, yN - 0.8, x1n + 0.8, yN + 15.0 + 1.3)
     k.ptap(2.0, x1n + 1.0, 3.0, "VSS")
@@ -176,7 +109,7 @@ def build():
         xw0 = x
         top = yP
         for name, w, l, ng, s, d, g in devs:
-            a = dev(k, P, x + 1.0, yP, w, l, ng, s, d, g)
+            a = dev(k, P, x + 1.0, yP, w, l, ng, s, d, g, bar_span=BAR_SPAN)
             x = a[1] + GAP - 1.0
             top = max(top, a[3])
         xw1 = x + 1.0
@@ -187,7 +120,7 @@ def build():
         x = xw1 + 0.8 + 3.0 + 0.8            # wells of different nets 3 um apart (NW.b1 1.8)
     xmax = max(x, xr) + 1.0
     k.route(0.5, xmax)
-    grid_ports(k, xmax)
+    grid_ports(k, xmax, PORTS, SUPPLIES, SUPPLY_W)
     return k
 
 

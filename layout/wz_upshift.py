@@ -40,73 +40,6 @@ SUPPLY_W = 2.0      # supply tracks (doc/interfaces.rst)
 BAR_SPAN = 4.0      # every Metal2 bar at least this long, so that three stubs fit beside each other
 
 
-def trk(k):
-    """The y of grid track k (doc/interfaces.rst: y = 1.0 + 2.0 k)."""
-    return 1.0 + 2.0 * k
-
-
-def uniq(boxes):
-    return sorted({tuple(round(v, 3) for v in b) for b in boxes}, key=lambda b: b[0])
-
-
-def dev(k, kind, x, y, w, l, ng, s, d, g):
-    """A MOS from the PCell with its active area's lower left at (x, y), for any width: the gate
-    head above the device (poly at least 0.3 um wide round one contact a finger, Metal1, a
-    Metal2 bar), the source bar 0.6 um and the drain bar 1.5 um below the active area, reached by
-    the even (source) and odd (drain) Metal1 strips run down past the active edge. The bars
-    below serve devices too narrow for the two bars across them that kit.Block.mos draws (the
-    0.5 um latch PMOS, the 0.74 um inverter NMOS). Returns the active area (x0, x1, y0, y1)."""
-    c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
-    k.place(c, x, y)
-    act = shapes_on(c, ACTIV)
-    ax1 = max(b[2] for b in act)
-    h = max(b[3] for b in act)
-    strips = uniq(b for b in shapes_on(c, M1) if b[3] - b[1] > h / 2)
-    fingers = uniq(b for b in shapes_on(c, GATPOLY) if b[3] - b[1] > h / 2)
-    assert len(strips) == ng + 1 and len(fingers) == ng, (kind, len(strips), len(fingers))
-    top = y + h
-    xc = x + ax1 / 2
-    gx0 = min(x + fingers[0][0], x + (fingers[0][0] + fingers[0][2]) / 2 - 0.15)
-    gx1 = max(x + fingers[-1][2], x + (fingers[-1][0] + fingers[-1][2]) / 2 + 0.15)
-    rect(k.top, GATPOLY, gx0, top + 0.10, gx1, top + 0.66)
-    for f in fingers:
-        square(k.top, CONT, x + (f[0] + f[2]) / 2, top + 0.45, 0.16)
-        square(k.top, VIA1, x + (f[0] + f[2]) / 2, top + 0.75, VIA)
-    rect(k.top, M1, gx0, top + 0.30, gx1, top + 1.00)
-    bx0, bx1 = min(gx0, xc - BAR_SPAN / 2), max(gx1, xc + BAR_SPAN / 2)
-    rect(k.top, M2, bx0, top + 0.50, bx1, top + 1.00)
-    k.terms.append((g, bx0, bx1, top + 0.75))
-    sx0 = min(x + strips[0][0] - 0.1, xc - BAR_SPAN / 2)
-    sx1 = max(x + strips[-1][2] + 0.1, xc + BAR_SPAN / 2)
-    for kk, (net, yb) in enumerate(((s, y - 0.6), (d, y - 1.5))):
-        rect(k.top, M2, sx0, yb - 0.25, sx1, yb + 0.25)
-        for i, st in enumerate(strips):
-            if i % 2 == kk:
-                cx = x + (st[0] + st[2]) / 2
-                rect(k.top, M1, x + st[0], yb - 0.25, x + st[2], y + 0.1)
-                rect(k.top, M1, cx - 0.145, yb - 0.25, cx + 0.145, yb + 0.25)
-                square(k.top, VIA1, cx, yb, VIA)
-        k.terms.append((net, sx0, sx1, yb))
-    return (x, x + ax1, y, top)
-
-
-def grid_ports(k, xmax):
-    """Widen the supply tracks to 2 um and give every port a pin over the first 2 um from x = 0
-    (kit.Block.route draws 0.6 um tracks and pins from xmin - 0.5 and xmin)."""
-    for net in PORTS:
-        yt = k.tracks[net]
-        hw = (SUPPLY_W if net in SUPPLIES else TRACK_W) / 2
-        if net in SUPPLIES:
-            rect(k.top, M4, 0.0, yt - hw, xmax + 0.5, yt + hw)
-        rect(k.top, M4PIN, 0.0, yt - hw, 2.0, yt + hw)
-
-
-def outline(k):
-    (x0, y0), (x1, y1) = k.top.bounding_box()
-    assert abs(x0) < 1e-6 and abs(y0) < 1e-6, f"outline not at (0, 0): {x0}, {y0}"
-    return 2.0 * -(-round(x1, 3) // 2.0), 2.0 * -(-round(y1, 3) // 2.0)
-
-
 def cap(k, x, y, top_net_y, plate_net_y, island_dx):
     """A 3 x 3 um cmim with its MIM's lower left at (x, y): the top plate (TopMetal1) strapped to
     a Metal5 island at (x + island_dx, top_net_y) and through Via4 onto that track; the bottom
@@ -142,21 +75,21 @@ def build():
     xl = [4.0, 10.0]                  # lv columns (thin oxide)
     xh = [19.0, 25.0, 31.0, 37.0]    # hv columns (thick oxide)
     k.ptap(2.5, 40.5, 3.0, "VSS")
-    dev(k, NL, xl[0], yN, 0.74, 0.13, 1, "VSS", "INB", "IN")     # XNI1
-    dev(k, NL, xl[1], yN, 0.74, 0.13, 1, "VSS", "INR", "INB")    # XNI2
-    dev(k, NH, xh[0], yN, 4, 0.45, 1, "VSS", "A", "INR")         # XMN1
-    dev(k, NH, xh[1], yN, 4, 0.45, 1, "VSS", "AB", "INB")        # XMN2
-    dev(k, NH, xh[2], yN, 2, 0.45, 1, "VSS", "OUT", "A")         # XNO1
-    dev(k, NH, xh[3], yN, 2, 0.45, 1, "VSS", "OUT_B", "AB")      # XNO2
+    dev(k, NL, xl[0], yN, 0.74, 0.13, 1, "VSS", "INB", "IN", bar_span=BAR_SPAN)     # XNI1
+    dev(k, NL, xl[1], yN, 0.74, 0.13, 1, "VSS", "INR", "INB", bar_span=BAR_SPAN)    # XNI2
+    dev(k, NH, xh[0], yN, 4, 0.45, 1, "VSS", "A", "INR", bar_span=BAR_SPAN)         # XMN1
+    dev(k, NH, xh[1], yN, 4, 0.45, 1, "VSS", "AB", "INB", bar_span=BAR_SPAN)        # XMN2
+    dev(k, NH, xh[2], yN, 2, 0.45, 1, "VSS", "OUT", "A", bar_span=BAR_SPAN)         # XNO1
+    dev(k, NH, xh[3], yN, 2, 0.45, 1, "VSS", "OUT_B", "AB", bar_span=BAR_SPAN)      # XNO2
     rect(k.top, TGO, xh[0] - 1.5, yN - 0.8, xh[3] + 2.7, yN + 4.0 + 1.3)
     # ---- row P: the VDDL well (lv) and the VDD well (hv) ----------------------------------
     yP = 29.0
-    dev(k, PL, xl[0], yP, 1.12, 0.13, 1, "VDDL", "INB", "IN")    # XPI1
-    dev(k, PL, xl[1], yP, 1.12, 0.13, 1, "VDDL", "INR", "INB")   # XPI2
-    dev(k, PH, xh[0] - 0.8, yP, 0.5, 2, 1, "VDD", "A", "AB")     # XMP1
-    dev(k, PH, xh[1] - 0.8, yP, 0.5, 2, 1, "VDD", "AB", "A")     # XMP2
-    dev(k, PH, xh[2], yP, 4, 0.4, 1, "VDD", "OUT", "A")          # XPO1
-    dev(k, PH, xh[3], yP, 4, 0.4, 1, "VDD", "OUT_B", "AB")       # XPO2
+    dev(k, PL, xl[0], yP, 1.12, 0.13, 1, "VDDL", "INB", "IN", bar_span=BAR_SPAN)    # XPI1
+    dev(k, PL, xl[1], yP, 1.12, 0.13, 1, "VDDL", "INR", "INB", bar_span=BAR_SPAN)   # XPI2
+    dev(k, PH, xh[0] - 0.8, yP, 0.5, 2, 1, "VDD", "A", "AB", bar_span=BAR_SPAN)     # XMP1
+    dev(k, PH, xh[1] - 0.8, yP, 0.5, 2, 1, "VDD", "AB", "A", bar_span=BAR_SPAN)     # XMP2
+    dev(k, PH, xh[2], yP, 4, 0.4, 1, "VDD", "OUT", "A", bar_span=BAR_SPAN)          # XPO1
+    dev(k, PH, xh[3], yP, 4, 0.4, 1, "VDD", "OUT_B", "AB", bar_span=BAR_SPAN)       # XPO2
     ytap = yP + 4.0 + 1.6
     k.ntap(2.5, 12.5, ytap, "VDDL")
     rect(k.top, NWELL, 1.7, yP - 2.6, 13.3, ytap + 1.8)
@@ -170,7 +103,7 @@ def build():
     k.ends["AB"] = xB + 1.5 + 1.0
     xmax = xB + 4.0
     k.route(0.5, xmax)
-    grid_ports(k, xmax)
+    grid_ports(k, xmax, PORTS, SUPPLIES, SUPPLY_W)
     return k
 
 
