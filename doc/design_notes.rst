@@ -1834,3 +1834,31 @@ Runs with the DAC's layout key in weld_zero.toml (D39)
     0.1230, code 32 / 32, timepoints 6,535 / 6,539, offset_after_trim worst 0.212 mV / 0.206
     mV, no transient fallback. A copy of the dac deck with one nodeset on a node that
     does not exist: the run gave no value ("Error: RHS ... invalid"), the row not measured.
+
+CI cost after step 5a (D38, D42)
+--------------------------------
+
+**Symptom.** A clean-clone run of 53a2a01 used 211 minutes of CPU (user plus sys) and 229.7
+ngspice core-minutes; step 5a adds five configurations and puts seven extractions in every
+bench, against a bound of 200 CPU-minutes (aim 180).
+
+**Cause.** As the review found, the cal run spends about 220 time points at each CLK edge and
+about 10 between edges. Read from the tt run's waveform (run of b14540b's successor 53a2a01's
+circuits, ``signoff sim ... cal --corner tt``): the falling edge at 98.5 us after DONE took 225
+points in its first 7 ns, in steps of 10 to 40 ps, in two bursts (the CLK edge through the
+SAR's stdcells, 0 to 1.7 ns; the gated strobe's and RDY's paths, 4 to 7 ns), and a dozen more
+steps to grow back to 1 us. The steps are set by the truncation-error bound (trtol, 7 by default,
+with reltol 1e-4) on the stdcells' internal nodes, which switch in tens of ps.
+
+**Fix.** ``.options trtol=20`` in the cal and trim benches (the model bench's whole calibration
+is bench/cal.sp too). At tt the cal run took 4,617 time points instead of 6,533 (2.9 minutes
+against 4.0 on an idle core) with the same figures to the printed digit (offset after trim
+0.122989 against 0.123009 mV, code 32, DONE 76.0065 us); at ss_cold 4,624 and at ff_hot 4,590
+points, both calibrating (DONE 76.008 us). trtol 50 stopped ngspice at the VDDL edge ('timestep
+too small' on clk at 0.5 ns, tt). The trim bench took 3.4 minutes instead of 3.9 at tt with the
+same figures (range 14.592 mV, lsb 0.46325 mV, settle 0.62 uV). The thd bench keeps the default:
+its -110 dB figures rest on the integration's accuracy. The comparator's 8 samples and its three
+corners now run once, in signoff/wz_comparator.toml, not in weld_zero.toml. .ci/run prints its
+whole CPU time last (.ci/ci_times.py --cpu, bash's ``times`` of the script and its children).
+Not done: the model bench's comparator draws by the cmp bench's search over strobes, and the
+trim bench by one DC sweep through the codes.
