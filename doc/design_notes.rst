@@ -1843,7 +1843,7 @@ ngspice core-minutes; step 5a adds five configurations and puts seven extraction
 bench, against a bound of 200 CPU-minutes (aim 180).
 
 **Cause.** As the review found, the cal run spends about 220 time points at each CLK edge and
-about 10 between edges. Read from the tt run's waveform (run of b14540b's successor 53a2a01's
+about 10 between edges. Read from the tt run's waveform (the run of 3f7c58c, whose circuits are 53a2a01's,
 circuits, ``signoff sim ... cal --corner tt``): the falling edge at 98.5 us after DONE took 225
 points in its first 7 ns, in steps of 10 to 40 ps, in two bursts (the CLK edge through the
 SAR's stdcells, 0 to 1.7 ns; the gated strobe's and RDY's paths, 4 to 7 ns), and a dozen more
@@ -1854,7 +1854,7 @@ with reltol 1e-4) on the stdcells' internal nodes, which switch in tens of ps.
 is bench/cal.sp too). At tt the cal run took 4,617 time points instead of 6,533 (2.9 minutes
 against 4.0 on an idle core) with the same figures to the printed digit (offset after trim
 0.122989 against 0.123009 mV, code 32, DONE 76.0065 us); at ss_cold 4,624 and at ff_hot 4,590
-points, both calibrating (DONE 76.008 us). trtol 50 stopped ngspice at the VDDL edge ('timestep
+points, both calibrating (DONE 76.008 us; runs of 013da87). trtol 50 stopped ngspice at the VDDL edge ('timestep
 too small' on clk at 0.5 ns, tt). The trim bench took 3.4 minutes instead of 3.9 at tt with the
 same figures (range 14.592 mV, lsb 0.46325 mV, settle 0.62 uV). The thd bench keeps the default:
 its -110 dB figures rest on the integration's accuracy. The comparator's 8 samples and its three
