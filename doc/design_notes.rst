@@ -1843,8 +1843,8 @@ ngspice core-minutes; step 5a adds five configurations and puts seven extraction
 bench, against a bound of 200 CPU-minutes (aim 180).
 
 **Cause.** As the review found, the cal run spends about 220 time points at each CLK edge and
-about 10 between edges. Read from the tt run's waveform (the run of 3f7c58c, whose circuits are 53a2a01's,
-circuits, ``signoff sim ... cal --corner tt``): the falling edge at 98.5 us after DONE took 225
+about 10 between edges. Read from the tt run's waveform (the run of 3f7c58c, whose circuits are
+53a2a01's: ``signoff sim ... cal --corner tt``): the falling edge at 98.5 us after DONE took 225
 points in its first 7 ns, in steps of 10 to 40 ps, in two bursts (the CLK edge through the
 SAR's stdcells, 0 to 1.7 ns; the gated strobe's and RDY's paths, 4 to 7 ns), and a dozen more
 steps to grow back to 1 us. The steps are set by the truncation-error bound (trtol, 7 by default,
