@@ -114,12 +114,10 @@ Xtop vdd 0 vddl vcm inp inm out clk rst_n done wz_top
 * KLU, ngspice's other sparse solver: the same 6,201 time points and figures at tt in about 16 %
 * less time than the default solver (D27; not used in .noise, where it fails)
 .options klu
-* trtol 20 (ngspice's default 7): the truncation-error bound on each step, loosened so that the
-* steps through each CLK edge, where the SAR's stdcells switch in tens of ps, grow faster (D38).
-* At tt the same run took 4,617 time points instead of 6,533 and gave the same figures (offset
-* after trim 0.122989 against 0.123009 mV, code 32, DONE 76.0065 us); trtol 50 stopped at the
-* VDDL edge ('timestep too small' on clk at 0.5 ns). doc/design_notes.rst, "CI cost after step 5a".
-.options trtol=20
+* ngspice's default trtol (7): trtol 20 cut the time points by 29 % at tt, but with all seven
+* leaves extracted it stopped ngspice with 'timestep too small' on clk in the supply ramp at
+* ss_cold (0.59 ns) and at tt sample 4 (1.0 us) in the clean-clone CI run of b819800
+* (doc/design_notes.rst, "CI cost after step 5a")
 * The run starts from the all-zero state (tran ... uic, no operating point): every source is 0 V at
 * t = 0 and the blocks hold none of their own, so that state is the circuit's exact DC point. With
 * KLU the operating point at zero supplies found 'singular matrix' on an up-shifter's floating
