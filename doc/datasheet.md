@@ -15,6 +15,10 @@ measurement. Its source is one of:
   extractions (capacitance only), every other block as schematic transistors, the SAR as kit
   stdcell SPICE. Every bench of signoff/weld_zero.toml runs so from run H on; signoff's own
   tables call it "schematic" because the other blocks are.
+- **all leaves extracted**: the seven analog leaves (the op-amp's two, wz_comparator,
+  wz_fars_dac, wz_cal_sw, wz_bias, wz_upshift) simulated from their drawings' extractions
+  (capacitance only), the SAR as kit stdcell SPICE. Every bench of signoff/weld_zero.toml runs so
+  from run I on (step 5a); each leaf's own rows are on its extraction alone.
 - **core extracted**: the same with only wz_opamp_core drawn (runs A to G, before issue 13's
   drawing of the output side; those runs are also on the DAC whose span divided VDD).
 - **schematic**: every block as schematic transistors (the comparator's and the DAC's own benches,
@@ -34,6 +38,8 @@ measurement. Its source is one of:
 | D, linearity | `make dac-linearity` (`signoff sim bench/crossings.toml trim dac` at the three corners and the four crossings, nominal), into build/signoff/dac_linearity | 2026-12-23, benches of c440b05; 17.9 minutes at two runs at a time | trim transfer, INL and DNL |
 | G, CI of the model and flow | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit 8a1f4bf, empty HOME (SIGNOFF PASS); every figure of run A again, the same to every printed digit but the comparator's (its ramp now runs at a 10 ns maximum step) | 2026-12-23 | the model, the SAR's flow, the comparator's offset; the offset plot with the model's draws |
 | E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | 2026-12-23, benches of c440b05; 21.4 minutes at two runs at a time | the crossings' offset, power, calibration time, noise and THD |
+| I, CI of step 5a | `.ci/run` on a clean clone of commit b819800, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; the cal bench at trtol 20 | 2026-12-23; 42 minutes, 251.9 CPU-minutes | the electrical table (below, first) but its cal and model rows; the drawn leaves' rows; psrr, cmrr, ranges after D34 |
+| I', cal and model on run I's circuits | `signoff sim signoff/weld_zero.toml cal --corner tt,ss_cold,ff_hot` (nominal and 8 samples) and `... model` at the three corners, with the cal bench back at the default trtol (commit after b819800) | 2026-12-23 | the cal and model rows of the table below |
 | H, CI of issue 13 | `signoff run` of signoff/weld_zero.toml, wz_opamp_core.toml and wz_opamp_out.toml in CI (`.ci/run`) on a clean clone of commit 4976d22, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere; the whole amplifier extracted | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot (below, first); psrr, cmrr, ranges; the drawn output side |
 
 Runs A to G are on the circuits before issue 13 (only the core drawn, the DAC's span a fraction
@@ -105,6 +111,63 @@ bcs), ss_cold_rbcs (ss, 3.0 V, -40 C, VDDL 1.08 V, rppd bcs against MIM wcs), ff
 
 ## Electrical characteristics
 
+### Run I: every row at the three corners (all leaves extracted, step 5a)
+
+Made by doc/gen/results_table.py from run I's spec/values.csv (the cal and model rows from run
+I'); the worst value at each corner over that corner's runs. The same table, with the drawn
+leaves' own rows, is in the README. The stated input common-mode range is 0.4 to 1.8 V at VDD
+3.0 V (input_range_high and cmrr_dc are judged against it; D41); the VCM pin's source impedance
+is at most 1 kOhm (pin table, D35).
+
+| row | limit | unit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|---|
+| function_tt | <= 0.6 | mV | 0.1808 | - | - | all leaves extracted |
+| function_corners | <= 100 | us | not measured | not measured | not measured | - |
+| offset_after_trim | <= 0.6 | mV | not measured | not measured | not measured | - |
+| offset_before_trim | reported (stretch) | mV | not measured | not measured | not measured | - |
+| power | <= 7 | mW | 4.584 | - | - | all leaves extracted |
+| trim_range | >= 10 | mV | 14.59 | 14.5 | 14.73 | all leaves extracted |
+| trim_monotonic | >= 1 |  | 1 | 1 | 1 | all leaves extracted |
+| dc_gain | >= 85 | dB | 114.7 | 114.4 | 111 | all leaves extracted |
+| phase_margin | >= 55 | deg | 71.71 | 74.77 | 66.02 | all leaves extracted |
+| ugb | >= 10 (stretch) | MHz | 14.56 | 12.44 | 16.3 | all leaves extracted |
+| thd | <= -80 | dB | -117.9 | -117.6 | -111.7 | all leaves extracted |
+| thd_stretch | <= -90 (stretch) | dB | -117.9 | -117.6 | -111.7 | all leaves extracted |
+| noise | <= 25 | nV/rtHz | 15.62 | 13.54 | 18.59 | all leaves extracted |
+| bias_startup | <= 10 | us | 0 | 0 | 0 | all leaves extracted |
+| model_agreement | <= 0.2 | mV | not measured | not measured | not measured | - |
+| model_yield | reported (stretch) | % | not measured | not measured | not measured | - |
+| model_dynamic_range | reported (stretch) | dB | not measured | not measured | not measured | - |
+| logic_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| logic_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_violations | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_slack_slow | >= 0 | ns | 0.286 | - | - | RTL or routed SAR |
+| flow_slack_fast | >= 0 | ns | 0.1201 | - | - | RTL or routed SAR |
+| startup_current | >= 0.5 and <= 2 |  | 1 | 1 | 1 | all leaves extracted |
+| code_apply_time | <= 100 | ns | not measured | not measured | not measured | - |
+| trim_monotonic_tt | >= 1 |  | 1 | - | - | all leaves extracted |
+| dac_monotonic | >= 1 |  | 1 | 1 | 1 | DAC extracted (its bench) |
+| flow_netlist_equal | >= 1 |  | 1 | - | - | RTL or routed SAR |
+| flow_gates_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_gates_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_electrical_slow | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| flow_electrical_fast | <= 0 |  | 0 | - | - | RTL or routed SAR |
+| model_code | >= 0 and <= 0 |  | not measured | not measured | not measured | - |
+| model_offset_3sigma | <= 0.6 | mV | not measured | not measured | not measured | - |
+| model_offset_3sigma_blocks | <= 0.6 | mV | 0.4205 | - | - | model (all leaves extracted) |
+| psrr_dc | >= 80 | dB | 83.54 | 84.67 | 80.61 | all leaves extracted |
+| cmrr_dc | >= 90 | dB | 89.97 | 73.71 | 77.66 | all leaves extracted |
+| cmrr_dc_14 | reported (stretch) | dB | 98.5 | 91.06 | 110.1 | all leaves extracted |
+| cmrr_1k | reported (stretch) | dB | 98.37 | 91.03 | 109.1 | all leaves extracted |
+| cmrr_dc_c32 | reported (stretch) | dB | 111.4 | 110.9 | 115.6 | all leaves extracted |
+| cmrr_1k_c32 | reported (stretch) | dB | 109.9 | 109.5 | 112.5 | all leaves extracted |
+| output_range_low | <= 0.4 | V | 0.03127 | 0.02947 | 0.06091 | all leaves extracted |
+| output_range_high | >= 2.4 | V | 2.921 | 2.909 | 2.851 | all leaves extracted |
+| input_range_low | reported (stretch) | V | 0.04 | 0.04 | 0.22 | all leaves extracted |
+| input_range_high | >= 1.8 | V | 1.9 | 1.88 | 1.88 | all leaves extracted |
+| input_range_high_c32 | reported (stretch) | V | 2.2 | 2.1 | 2.3 | all leaves extracted |
+| short_current_source | reported (stretch) | mA | 0.8063 | 0.5645 | 1.237 | all leaves extracted |
+| short_current_sink | reported (stretch) | mA | 40.29 | 46.04 | 32.72 | all leaves extracted |
 ### Run H: every row at the three corners (the whole amplifier extracted)
 
 Made by doc/gen/results_table.py from run H's spec/values.csv: the worst value at each corner
@@ -485,6 +548,27 @@ technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_
 The published 1.5 mV is a measurement of silicon; weld-zero's 0.242 mV (worst of 27 runs, run A)
 is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
+## Supply and common-mode rejection after D34 (run I, all leaves extracted)
+
+The DC sensitivity record (``make sens``, schematic, doc/design_notes.rst "D34: the terms") found
+two terms: the op-amp's own, from the NMOS cascode on the mirror's diode side whose VDS follows
+VDD, and the trim's, from the bias core's current, which follows VDD and sets gm_in. The cascodes
+at L 2 um halved the first; the main tail at L 8 um halved the trim's common-mode slope at 1.4 V.
+
+| figure (worst of codes 0, 32, 63) | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| psrr_dc (dB) | 83.5 | 84.7 | 80.6 | at least 80 (aim 90): met |
+| cmrr_dc at 1.4 V (dB) | 98.5 | 91.1 | 110.1 | reported beside the row |
+| cmrr_dc, worst of 0.4, 1.4 and 1.8 V (dB) | 90.0 | 73.7 | 77.7 | at least 90: missed (pending) |
+| cmrr_dc at code 32 (dB) | 111.4 | 110.9 | 115.6 | reported |
+| input_range_high at 3.0 V (V) | 1.90 | 1.88 | 1.88 | at least 1.8: met |
+
+What it shows: the amplifier's own rejection at code 32 is above 110 dB; what limits a trimmed
+part is the trim's share, which follows the tail current. At the top of the stated range the tail
+is near its triode edge, so the trim there moves 50-60 uV per volt of input: a regulated tail, a
+lower-VSG input pair, or a bias whose current follows neither VDD nor the input (its cascodes cut
+the bias's VDD slope from 2.6 to 0.38 %/V on a scratch copy) are the levers left.
+
 ## Common-mode rejection, input and output ranges, output current (issue 13)
 
 Runs of the helper branch i13-op, on the circuits of 22c9440 (the DAC's span still divides VDD,
@@ -587,17 +671,21 @@ What this page does not show, and why:
   trim has 8 fixed-seed samples at tt, ss_cold and ff_hot (run A); at the crossings it is nominal
   (run E). The trim, dac and ac benches are nominal everywhere, so the DAC's linearity above has
   no mismatch in it.
-- **DC PSRR at the end codes misses 80 dB at ss_cold and ff_hot** (the project's row psrr_dc,
-  pending after three recorded attempts on the DAC's span): the op-amp's own offset moves 66-81
-  uV per volt of VDD, and the trim's residual adds to it at one end code; the lever is the
-  core's main tail, whose current follows VDD.
-- **CMRR at the end codes at ss_cold is under the 90 dB budget** (a reported row): the trim pair
-  sets the common-mode rejection there.
+- **CMRR at the ends of the stated input range is under 90 dB** (the row cmrr_dc, pending):
+  73.7 dB at 1.8 V (ss_cold, an end code) and 77.7 dB at 0.4 V, while 91.1 dB or more at 1.4 V.
+  The trim pair's share follows the main tail's current, and at 1.8 V and VDD 3.0 V the tail has
+  only 0.10 to 0.13 V over its VDSAT (``make sens``). DC PSRR is met at every code and corner
+  (80.6 dB worst, ff_hot, code 0) but not the 90 dB aim: the bias core's own current still
+  follows VDD by 2.6 %/V, which RX offsets at one corner (doc/design_notes.rst, D34).
 - **The drift bench runs outside CI** (bench/crossings.toml, `make drift`): with the output side
   extracted some of its DC points at ss_cold need ngspice's transient fallback (pending
   drift_op); the mismatch samples' drift (`make drift-samples`, `make drift-offset`) has not been
   run.
-- **The comparator is not drawn yet** (D31, the next step): its rows are on its schematic.
+- **The op-amp's two leaves are not yet on the assembly grid** (pending assembly_grid_opamp), and
+  the IP is not yet assembled (step 5b): each leaf is drawn and signed off alone.
+- **The records outside CI were not run again on the drawn leaves**: crossings, the process-corner
+  power-up, the DAC's full linearity, the large-offset calibrations, drift (pending
+  drift_samples).
 - **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
   3.3 V, where it is met.
 - **No run** for the noise of the clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
