@@ -1862,3 +1862,16 @@ corners now run once, in signoff/wz_comparator.toml, not in weld_zero.toml. .ci/
 whole CPU time last (.ci/ci_times.py --cpu, bash's ``times`` of the script and its children).
 Not done: the model bench's comparator draws by the cmp bench's search over strobes, and the
 trim bench by one DC sweep through the codes.
+
+**And back (run I).** In the clean-clone CI run of b819800 (all seven leaves extracted) the cal
+bench at trtol 20 stopped ngspice with 'timestep too small' on clk at ss_cold nominal (0.59 ns,
+the VDDL edge) and at tt sample 4 (1.0 us, in the supply ramp), so function_corners,
+offset_after_trim, code_apply_time and the model's rows gave no value there and weld_zero ended
+SIGNOFF FAIL. The runs of 013da87 had passed at the three corners with only the op-amp's leaves
+extracted: the newly extracted leaves' nodes (the up-shifters', the DAC's) take steps that the
+looser bound lets grow too far at the first edges, where every node sits near zero. Fix: the cal
+bench is back at ngspice's default trtol (the trim bench keeps trtol 20: it starts its codes at
+10 us, after the ramp, and ran clean at the three corners and in the fault stage). The cal and
+model rows of the README's table come from ``signoff sim`` runs of the reverted deck (run I').
+The cost returns (about 35 CPU-minutes), and the run stays over D42's bound (pending
+ci_cpu_minutes).

@@ -307,10 +307,12 @@ figures of the whole ``signoff run``.
      - not run in this step: signoff/pending drift_samples
    * - D38
      - CI had no room for step 5 on a 2-core machine
-     - the cal and trim benches at trtol 20 (the steps through each CLK or code edge grow
-       faster: 6,533 to 4,617 time points at tt, the same figures); the comparator's samples run
-       once, in signoff/wz_comparator.toml; .ci/run prints its whole CPU time
-     - the clean-clone CI run named in the README: its CPU time and split
+     - the trim bench at trtol 20 (3.9 to 3.4 minutes at tt, the same figures); the cal bench
+       at trtol 20 too (6,533 to 4,617 time points at tt) until it stopped ngspice at ss_cold in
+       CI, then back at the default; the comparator's samples run once, in
+       signoff/wz_comparator.toml; .ci/run prints its whole CPU time
+     - the clean-clone CI run of b819800: 251.9 CPU-minutes and 42 minutes, over the bound
+       (signoff/pending ci_cpu_minutes)
    * - D39
      - drawing a leaf cut weld_zero's planted circuit faults off from the circuit simulated
      - dac_trees_swapped, dac_divider_short and bias_startup_open patch the layout script as well
