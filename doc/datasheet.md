@@ -121,11 +121,11 @@ is at most 1 kOhm (pin table, D35).
 
 | row | limit | unit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
-| function_tt | <= 0.6 | mV | 0.1808 | - | - | all leaves extracted |
-| function_corners | <= 100 | us | not measured | not measured | not measured | - |
-| offset_after_trim | <= 0.6 | mV | not measured | not measured | not measured | - |
-| offset_before_trim | reported (stretch) | mV | not measured | not measured | not measured | - |
-| power | <= 7 | mW | 4.584 | - | - | all leaves extracted |
+| function_tt | <= 0.6 | mV | 0.1809 | - | - | all leaves extracted (run I') |
+| function_corners | <= 100 | us | 76.01 | 76.01 | 76.01 | all leaves extracted (run I') |
+| offset_after_trim | <= 0.6 | mV | 0.2046 | 0.2083 | 0.2426 | all leaves extracted (run I') |
+| offset_before_trim | reported (stretch) | mV | -0.539 .. 0.911 | -0.507 .. 0.863 | -0.562 .. 0.944 | all leaves extracted (run I') |
+| power | <= 7 | mW | 4.584 | - | - | all leaves extracted (run I') |
 | trim_range | >= 10 | mV | 14.59 | 14.5 | 14.73 | all leaves extracted |
 | trim_monotonic | >= 1 |  | 1 | 1 | 1 | all leaves extracted |
 | dc_gain | >= 85 | dB | 114.7 | 114.4 | 111 | all leaves extracted |
@@ -135,16 +135,16 @@ is at most 1 kOhm (pin table, D35).
 | thd_stretch | <= -90 (stretch) | dB | -117.9 | -117.6 | -111.7 | all leaves extracted |
 | noise | <= 25 | nV/rtHz | 15.62 | 13.54 | 18.59 | all leaves extracted |
 | bias_startup | <= 10 | us | 0 | 0 | 0 | all leaves extracted |
-| model_agreement | <= 0.2 | mV | not measured | not measured | not measured | - |
-| model_yield | reported (stretch) | % | not measured | not measured | not measured | - |
-| model_dynamic_range | reported (stretch) | dB | not measured | not measured | not measured | - |
+| model_agreement | <= 0.2 | mV | 0.00056 | 0.00024 | 0.00072 | model, all leaves extracted (run I') |
+| model_yield | reported (stretch) | % | 100 | 100 | 100 | model, all leaves extracted (run I') |
+| model_dynamic_range | reported (stretch) | dB | 97.44 | 98.78 | 95.66 | model, all leaves extracted (run I') |
 | logic_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
 | logic_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
 | flow_violations | <= 0 |  | 0 | - | - | RTL or routed SAR |
 | flow_slack_slow | >= 0 | ns | 0.286 | - | - | RTL or routed SAR |
 | flow_slack_fast | >= 0 | ns | 0.1201 | - | - | RTL or routed SAR |
 | startup_current | >= 0.5 and <= 2 |  | 1 | 1 | 1 | all leaves extracted |
-| code_apply_time | <= 100 | ns | not measured | not measured | not measured | - |
+| code_apply_time | <= 100 | ns | 9.261 | 11.64 | 9.175 | all leaves extracted (run I') |
 | trim_monotonic_tt | >= 1 |  | 1 | - | - | all leaves extracted |
 | dac_monotonic | >= 1 |  | 1 | 1 | 1 | DAC extracted (its bench) |
 | flow_netlist_equal | >= 1 |  | 1 | - | - | RTL or routed SAR |
@@ -152,8 +152,8 @@ is at most 1 kOhm (pin table, D35).
 | flow_gates_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
 | flow_electrical_slow | <= 0 |  | 0 | - | - | RTL or routed SAR |
 | flow_electrical_fast | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| model_code | >= 0 and <= 0 |  | not measured | not measured | not measured | - |
-| model_offset_3sigma | <= 0.6 | mV | not measured | not measured | not measured | - |
+| model_code | >= 0 and <= 0 |  | 0 | 0 | 0 | model, all leaves extracted (run I') |
+| model_offset_3sigma | <= 0.6 | mV | 0.4205 | 0.4153 | 0.4216 | model, all leaves extracted (run I') |
 | model_offset_3sigma_blocks | <= 0.6 | mV | 0.4205 | - | - | model (all leaves extracted) |
 | psrr_dc | >= 80 | dB | 83.54 | 84.67 | 80.61 | all leaves extracted |
 | cmrr_dc | >= 90 | dB | 89.97 | 73.71 | 77.66 | all leaves extracted |
