@@ -39,7 +39,7 @@ measurement. Its source is one of:
 | G, CI of the model and flow | `signoff run signoff/weld_zero.toml` in CI (`.ci/run`) on a clean clone of commit 8a1f4bf, empty HOME (SIGNOFF PASS); every figure of run A again, the same to every printed digit but the comparator's (its ramp now runs at a 10 ns maximum step) | 2026-12-23 | the model, the SAR's flow, the comparator's offset; the offset plot with the model's draws |
 | E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | 2026-12-23, benches of c440b05; 21.4 minutes at two runs at a time | the crossings' offset, power, calibration time, noise and THD |
 | I, CI of step 5a | `.ci/run` on a clean clone of commit b819800, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; the cal bench at trtol 20 | 2026-12-23; 42 minutes, 251.9 CPU-minutes | the electrical table (below, first) but its cal and model rows; the drawn leaves' rows; psrr, cmrr, ranges after D34 |
-| I', cal and model on run I's circuits | `signoff sim signoff/weld_zero.toml cal --corner tt,ss_cold,ff_hot` (nominal and 8 samples) and `... model` at the three corners, with the cal bench back at the default trtol (commit after b819800) | 2026-12-23 | the cal and model rows of the table below |
+| I', cal and model on run I's circuits | `signoff sim signoff/weld_zero.toml cal --corner tt,ss_cold,ff_hot` (nominal and 8 samples) and `... model` at the three corners, with the cal bench back at the default trtol (commit f8441ca) | 2026-12-23 | the cal and model rows of the table below |
 | H, CI of issue 13 | `signoff run` of signoff/weld_zero.toml, wz_opamp_core.toml and wz_opamp_out.toml in CI (`.ci/run`) on a clean clone of commit 4976d22, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere; the whole amplifier extracted | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot (below, first); psrr, cmrr, ranges; the drawn output side |
 
 Runs A to G are on the circuits before issue 13 (only the core drawn, the DAC's span a fraction
