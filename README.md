@@ -37,8 +37,8 @@ of the datasheet; 42 minutes, 251.9 CPU-minutes):
 - `signoff/weld_zero.toml`: **SIGNOFF FAIL**. cmrr_dc missed at the input range's ends (pending),
   and the cal bench, run there at trtol 20 to save time (D38), stopped ngspice with 'timestep too
   small' in the supply ramp at ss_cold and at one tt mismatch sample, so the cal and model rows
-  gave no value at those runs. The cal bench is back at ngspice's default trtol (commit after
-  b819800); its rows and the model's below come from `signoff sim signoff/weld_zero.toml cal` and
+  gave no value at those runs. The cal bench is back at ngspice's default trtol (commit
+  f8441ca); its rows and the model's below come from `signoff sim signoff/weld_zero.toml cal` and
   `... model` at the three corners on that deck (run I' of the datasheet: every cal run calibrated, nominal and 8 samples at each corner; commit f8441ca's revert), not from a whole CI run. Every other
   row is run I's. All four faults were caught in run I.
 
@@ -156,7 +156,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 The main job, the power-up calibration of the whole circuit on transistors at typical
 (tt, 3.3 V, 27 C; all seven analog leaves extracted from their drawings, the SAR as kit stdcell
-SPICE), printing the offset before and after trim, the final code and the DONE time (about 4
+SPICE), printing the offset before and after trim, the final code and the DONE time (about 5
 minutes of one core):
 
     make cal
