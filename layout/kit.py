@@ -285,6 +285,17 @@ def outline(k):
     return 2.0 * -(-round(x1, 3) // 2.0), 2.0 * -(-round(y1, 3) // 2.0)
 
 
+def write_leaf(build, cell):
+    """A grid leaf's main: draws build() into the GDS named on the command line (default
+    build/gds/CELL.gds), its PCells' GDS beside it in pcells/, and prints the outline."""
+    out = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{cell}.gds"
+    set_tmp(os.path.join(os.path.dirname(out) or ".", "pcells"))
+    k = build()
+    k.lib.write_gds(out)
+    w, h = outline(k)
+    print(f"{out}: outline {w:.1f} x {h:.1f} um")
+
+
 def set_tmp(folder):
     """Where pcell() writes each PCell's GDS before reading it into gdstk."""
     global BUILD_TMP

@@ -107,14 +107,5 @@ def build():
     return k
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wz_upshift.gds"
-    kit.set_tmp(os.path.join(os.path.dirname(out) or ".", "pcells"))
-    k = build()
-    k.lib.write_gds(out)
-    w, h = outline(k)
-    print(f"{out}: outline {w:.1f} x {h:.1f} um")
-
-
 if __name__ == "__main__":
-    main()
+    kit.write_leaf(build, "wz_upshift")
