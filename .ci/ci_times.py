@@ -19,6 +19,7 @@ that can't be read, or a check without its seconds, is an error.
 """
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -92,7 +93,6 @@ def commands(root: Path):
 def cpu_minutes(text: str) -> float:
     """User plus sys CPU minutes of a shell and all its children, from the two lines that bash's
     `times` prints ("0m0.010s 0m0.002s" for the shell, then the same for its children), D42."""
-    import re
     lines = [ln.split() for ln in text.strip().splitlines()]
     if len(lines) != 2 or any(len(ln) != 2 for ln in lines):
         raise ValueError(f"not the output of bash's times: {text!r}")

@@ -113,8 +113,10 @@ XcK4B  K4H_B 0 cparasitic c=30f
 XcCAL  CALH  0 cparasitic c=30f
 XcCALB CALH_B 0 cparasitic c=30f
 
-* trtol 20 (ngspice's default 7), as in the cal bench (D38): the steps through each code change,
-* where the stdcells and up-shifters switch, grow faster. At tt the same run took 3.4 minutes
+* trtol 20 (ngspice's default 7; D38): the steps through each code change, where the stdcells
+* and up-shifters switch, grow faster. The codes start at 10 us, after the supply ramp where the
+* cal bench at trtol 20 stopped ngspice (doc/design_notes.rst), and this bench ran clean at the
+* three corners and in the fault stage of CI's run of b819800. At tt the same run took 3.4 minutes
 * instead of 3.9 and gave the same figures to the printed digit (range 14.592 mV, lsb 0.46325 mV,
 * settle 0.62 uV; runs of c328fbd's circuits, doc/design_notes.rst "CI cost after step 5a")
 .options trtol=20
