@@ -115,9 +115,19 @@ Leaves on the grid (outline from (0, 0); port tracks by y in um):
   0 VSS (2.0 um), 1 VCM, 2 VDD (2.0 um), 3 S, 4 S_B, 5 K0, 6 K0_B, 7 K1, 8 K1_B, 9 K2, 10 K2_B,
   11 K3, 12 K3_B, 13 K4, 14 K4_B, 15 CAL, 16 CAL_B, 17 OUTP, 18 OUTM, 19 HP, 20 HM; each runs
   from x = 0 to its last stub (none reaches the right edge); no Metal5 or above.
-- wz_opamp_core and wz_opamp_out (the op-amp's leaves, drawn in steps 3 and 4) are not on the
-  grid yet: their ports are labelled on Metal4 tracks at 1.2 um pitch that end left of x = 0
-  (signoff/pending: assembly_grid_opamp).
+- wz_opamp_core (layout/wz_opamp_core.py): outline 316.0 x 144.0 um. Tracks k (y = 1.0 + 2.0 k
+  um): 13 VSS (2.0 um), 33 FP, 34 FM, 35 TRP, 36 TRM, 37 HP, 38 HM, 51 AINP, 52 AINM, 70 VDD
+  (2.0 um), 71 VBP; each runs from x = 0 across the whole leaf to x = 315.7 (inner tracks TS1 14,
+  TS2 15, HS1 16, HS2 17, TAIL 50); no Metal5 or above.
+- wz_opamp_out (layout/wz_opamp_out.py): outline 204.0 x 200.0 um. Tracks k: 20 VSS (2.0 um),
+  21 VBN, 22 FP, 23 FM, 38 VBNC, 41 OUT, 60 VBPC, 98 VDD (2.0 um), 99 VBP; each runs from x = 0
+  to x = 129.8, past the left column (VSS to 137.8, Rz's substrate tie; OUT to 134.0, under the
+  Cc tab's Via4s); none reaches the right edge (inner tracks X 39, D1 40, PC1 58, PC2 59). Metal5
+  and TopMetal1 (Cc's plates and OUT's tab) start at x = 129.8.
+- The two op-amp scripts draw their rows about x = 0 as before and move the whole drawing at the
+  end (to_grid): the outline's bottom is the bottom substrate tie, and each track band of the
+  former 1.2 um pitch now sits on consecutive grid tracks from the one nearest where it began, so
+  a band's upper tracks may run over the next row's tie in Metal4 (core HS2, HM; out FM, VBPC).
 
 Drawn leaves on the grid: wz_upshift, wz_bias, wz_cal_sw
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
