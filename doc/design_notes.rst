@@ -1875,3 +1875,43 @@ bench is back at ngspice's default trtol (the trim bench keeps trtol 20: it star
 model rows of the README's table come from ``signoff sim`` runs of the reverted deck (run I').
 The cost returns (about 35 CPU-minutes), and the run stays over D42's bound (pending
 ci_cpu_minutes).
+
+wz_opamp_core and wz_opamp_out on the assembly grid (issue 16 item 4)
+---------------------------------------------------------------------
+
+Both scripts keep their rows as drawn (about x = 0, from the bottom ties at y = 0) and change only
+their tracks and boundary: every Metal4 track, port or inner, sits on a whole grid track
+(``grid_y``: a band of the former 1.2 um pitch on consecutive tracks from the one nearest where it
+began), and at the end ``to_grid`` moves the whole drawing so that the outline's lower left is
+(0, 0) and the port tracks start at x = 0; ``kit.grid_ports`` draws the pins over the first 2 um
+and widens VDD and VSS to 2 um (doc/interfaces.rst states the outlines and tracks by k).
+
+**The OUT track left the lower Cc plate.** Symptom: ``python layout/wz_opamp_out.py`` stopped on
+``assert yM + 1.0 < yo < ys[0] + CC_SIDE - 1.0``. Cause: band B (VBNC, X, D1, OUT) now spans
+6 um instead of 3.6, so OUT's track moved from y = 81.05 to 82.97 (in the script's own
+coordinates), above the lower MIM's top less 1 um (82.18), where the check wanted OUT's Metal5
+tab. The check was narrower than the drawing: the two plates' bottom plates are one Metal5
+rectangle across the 2 um gap. Fix: the check bounds the tab by the joined plate (up to the upper
+MIM's top less 1 um); the tab now lands beside the gap, DRC clean, LVS match.
+
+Runs (schematic unchanged; the extracted figures are from the drawings of this branch against the
+same commands on an unchanged copy of main 19ed300, made by ``make layout``):
+
+- ``signoff run signoff/wz_opamp_core.toml``: SIGNOFF PASS (DRC 0, LVS match, the
+  quad_gate_swapped fault caught by lvs); phase margin 66.43 to 75.26 deg (worst ff_hot) against
+  66.19 to 75.04 on main; wiring 1,611 fF against 1,700; outline 316.0 x 144.0 um (drawn
+  315.7 x 143.3; main drew 315.7 x 142.2 from (-157.85, -0.03)).
+- ``signoff run signoff/wz_opamp_out.toml``: SIGNOFF PASS (DRC 0, LVS match, sink_order_slip
+  caught by lvs); DC gain 110.97 to 114.68 dB, as on main; wiring 1,751 fF against 1,769;
+  outline 204.0 x 200.0 um (drawn 202.9 x 199.3; main 202.9 x 198.0).
+- ``signoff extract`` of each: the same devices as on main (core 180 MOS instances and 40
+  resistors, out 109 instances and 1 resistor); the core's netlist has 355 wiring capacitors
+  against 350 (five new couplings of 0.008 to 0.014 fF between AINP or AINM and TRP, TRM or
+  VBP), the output side's 65 as before. The core's string joints keep coordinate names
+  (net_138_35_14_53 in place of net_n19_5_14_5); no bench names them.
+- ``signoff extract signoff/weld_zero.toml``: every leaf matches.
+  ``signoff sim signoff/weld_zero.toml ac --corner tt --samples 0``: gain 114.68 dB (114.68 on
+  main), UGB 14.593 MHz (14.564), phase margin 72.08 deg (71.71).
+- ``signoff sim signoff/weld_zero.toml cal --corner tt --samples 0``: 4 min 12 s, 6,465 time
+  points, against 4 min 18 s and 6,463 on main (the two run at once on a shared machine, load
+  about 12 on 8 cores); offset after trim 0.180877 mV, DONE 76.0084 us, 4.58407 mW in both.
