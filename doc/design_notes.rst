@@ -1905,8 +1905,8 @@ same commands on an unchanged copy of main 19ed300, made by ``make layout``):
   caught by lvs); DC gain 110.97 to 114.68 dB, as on main; wiring 1,751 fF against 1,769;
   outline 204.0 x 200.0 um (drawn 202.9 x 199.3; main 202.9 x 198.0).
 - ``signoff extract`` of each: the same device lines as on main, terminal for terminal (core 140
-  PMOS and 40 rppd, out 106 MOS, 2 cap_cmim and 1 rppd; besides, one 1e15 Ohm Rfloat a floating
-  string node, 40 and 1, as on main); the core's netlist has 355 wiring capacitors
+  PMOS and 40 rppd, out 106 MOS, 2 cap_cmim and 1 rppd; besides, one 1e15 Ohm Rfloat for
+  each floating node, 40 and 1, as on main); the core's netlist has 355 wiring capacitors
   against 350 (five new couplings of 0.008 to 0.014 fF between AINP or AINM and TRP, TRM or
   VBP), the output side's 65 as before. The core's string joints keep coordinate names
   (net_138_35_14_53 in place of net_n19_5_14_5); no bench names them.
