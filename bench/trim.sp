@@ -5,8 +5,12 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 * one wz_upshift a line (S, K0..K4, CAL) into wz_fars_dac, whose OUTP/OUTM drive TRP/TRM and
 * HP/HM the half-step pair. CAL = 0, so HP = HM = T33 and the half-step pair adds nothing.
 * The bench's code table makes S = b5 and K_i = b_i XNOR b5 for code n = b[5:0].
-* One transient, T = 1 us a code after a 10 us start: t(n) = V(OUT) - V(INP) averaged over the
-* last 0.2 us of code n's window.
+* One DC sweep of a control voltage SW walks the supplies and then the code through every state
+* (continuation, D25, as bench/psrr.sp does; no transient, D38): SW = 0 everything at 0 V, 1 VDDL
+* up, 2 VDD and VCM's source up with code 0, then code n at SW = 2 + n up to 65 (code 63); between
+* two states each line moves linearly, so each up-shifter's latch is carried through its flip by
+* the sweep's own continuation. t(n) = V(OUT) - V(INP) at SW = 2 + n, a settled point by
+* construction; the settling after a code change is the cal bench's figure (settle_bound_uv_*).
 * Figures (trim.NAME), sign chain D2 (code up -> trim up):
 *   range_mv     min(t(63) - mid, mid - t(0)), mid = (t(31) + t(32))/2; a reversed trim is
 *                negative
@@ -15,8 +19,6 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 *   mid_mv       mid, the op-amp's offset with the trim at its centre (systematic, no mismatch)
 *   gm_ratio     (t(63) - t(0)) / (Vd(63) - Vd(0)), Vd = V(TRP) - V(TRM): the trim pair's Gm over
 *                the input pair's gm (doc/interfaces.rst: 0.0444 nominal)
-*   settle_uv    largest |t(n) - V(OUT) - V(INP) at mid-window|: settling left at T/2 (the value
-*                used is read at T, so this bounds its error from above)
 *   logic_ok     1 when every up-shifter output sits within 5 % of a rail at every code, else 0
 
 .include cells/wz_opamp.sp
@@ -30,29 +32,38 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 .csparam vddc = {vdd}
 .csparam vddlc = {vddl}
 
-* supplies ramp from 0 (VDDL 0.1 us ahead of VDD, as in the cal bench): an operating point with
-* both up failed to converge once the up-shifters had their power-up MIMs, and a ramp from 0 needs
-* none; the codes start at t0 = 10 us, once the bias and the op-amp have settled
-Vdd  VDD  0 pwl(0 0 0.5u 0 2.5u {vdd})
-Vddl VDDL 0 pwl(0 0 0.4u 0 2.4u {vddl})
-* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4), ramping with VDD
-VCMS VCMS 0 pwl(0 0 0.5u 0 2.5u 1.4)
+* KLU, ngspice's other sparse solver, and 1 TOhm on every node: with every source at 0 V (SW = 0)
+* the up-shifters' MIM-coupled latch nodes have no DC path, and without rshunt the first point
+* fell back to ngspice's transient op (tt, 30 s of the run's 80). 1 TOhm gives the same range to
+* the printed digit as the transient bench before it (14.5922 mV at tt, extracted leaves); 10 GOhm
+* moved it to 14.6009 mV. At tt the run took 36 s of CPU against 49 s with the default solver
+* (runs of 19ed300's circuits, doc/design_notes.rst "CI cost after step 5a")
+.options klu rshunt=1e12
+* ---- the stimulus: every supply and code line is a function of one swept control voltage SW
+*      (a DC sweep 0..65.02 in steps of 0.05, 1301 points, each state at an integer of SW) ----
+VSW sw 0 dc 0
+* the supplies: VDDL up from SW 0 to 1, then VDD and VCM's source from 1 to 2 (VDDL ahead of VDD,
+* as in the cal bench); the input 1.4 V through 1 kOhm follows VCM's source
+BVDD  VDD  0 V = {vdd}*min(max(v(sw) - 1, 0), 1)
+BVDDL VDDL 0 V = {vddl}*min(max(v(sw), 0), 1)
+* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4)
+BVCMS VCMS 0 V = 1.4*min(max(v(sw) - 1, 0), 1)
 RVCM VCMS VCM 1k
 CVCM VCM 0 1n
-
-* ---- the code: a 6-bit counter from pulse sources at VDDL through 1 kOhm (1 ns edges), code n
-*      held from t0 + n T to t0 + (n + 1) T; kit stdcells on VDDL make the lines as the SAR
-*      would: S = b5 through sg13g2_buf_1, K_i = b_i XNOR b5 (sg13g2_xnor2_1) then sg13g2_buf_1,
-*      CAL = 0 through sg13g2_buf_1 (D10) ----
-.param t0=10u tc=1u
-.csparam t0c = {t0}
-.csparam tcc = {tc}
-VB0 B0_D 0 pulse(0 {vddl} {t0 + 1*tc} 1n 1n {1*tc - 1n} {2*tc})
-VB1 B1_D 0 pulse(0 {vddl} {t0 + 2*tc} 1n 1n {2*tc - 1n} {4*tc})
-VB2 B2_D 0 pulse(0 {vddl} {t0 + 4*tc} 1n 1n {4*tc - 1n} {8*tc})
-VB3 B3_D 0 pulse(0 {vddl} {t0 + 8*tc} 1n 1n {8*tc - 1n} {16*tc})
-VB4 B4_D 0 pulse(0 {vddl} {t0 + 16*tc} 1n 1n {16*tc - 1n} {32*tc})
-VB5 B5_D 0 pulse(0 {vddl} {t0 + 32*tc} 1n 1n {64*tc} {128*tc})
+* ---- the code: n(SW) = SW - 2 from SW = 2; bit i of n between two states is the straight line
+*      from bit i of floor(n) to bit i of floor(n) + 1, so that each line is continuous in SW;
+*      each bit follows VDDL and reaches its stdcell through 1 kOhm. Kit stdcells on VDDL make
+*      the lines as the SAR would: S = b5 through sg13g2_buf_1, K_i = b_i XNOR b5
+*      (sg13g2_xnor2_1) then sg13g2_buf_1, CAL = 0 through sg13g2_buf_1 (D10) ----
+.func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func code(x) {min(max(x - 2, 0), 63)}
+.func line(x, w) {bit(floor(code(x)), w) + (code(x) - floor(code(x)))*(bit(floor(code(x)) + 1, w) - bit(floor(code(x)), w))}
+BB0 B0_D 0 V = v(VDDL)*line(v(sw), 1)
+BB1 B1_D 0 V = v(VDDL)*line(v(sw), 2)
+BB2 B2_D 0 V = v(VDDL)*line(v(sw), 4)
+BB3 B3_D 0 V = v(VDDL)*line(v(sw), 8)
+BB4 B4_D 0 V = v(VDDL)*line(v(sw), 16)
+BB5 B5_D 0 V = v(VDDL)*line(v(sw), 32)
 VCAL CAL_D 0 dc 0
 RB0 B0_D B0 1k
 RB1 B1_D B1 1k
@@ -87,7 +98,7 @@ XusCAL VDD 0 VDDL CAL CALH CALH_B wz_upshift
 Xdac VDD 0 VCM SH SH_B K0H K1H K2H K3H K4H K0H_B K1H_B K2H_B K3H_B K4H_B CALH CALH_B
 + TRP TRM HP HM wz_fars_dac
 Xbias VDD 0 VBP VBPC VBNC VBN wz_bias
-VINS INS 0 dc 1.4
+BINS INS 0 V = v(VCMS)
 RINS INS INP 1k
 Xamp VDD 0 INP OUT OUT TRP TRM HP HM VBP VBPC VBNC VBN wz_opamp
 RL OUT 0 10k
@@ -113,19 +124,10 @@ XcK4B  K4H_B 0 cparasitic c=30f
 XcCAL  CALH  0 cparasitic c=30f
 XcCALB CALH_B 0 cparasitic c=30f
 
-* trtol 20 (ngspice's default 7; D38): the steps through each code change, where the stdcells
-* and up-shifters switch, grow faster. The codes start at 10 us, after the supply ramp where the
-* cal bench at trtol 20 stopped ngspice (doc/design_notes.rst), and this bench ran clean at the
-* three corners and in the fault stage of CI's run of b819800. At tt the same run took 3.4 minutes
-* instead of 3.9 and gave the same figures to the printed digit (range 14.592 mV, lsb 0.46325 mV,
-* settle 0.62 uV; runs of c328fbd's circuits, doc/design_notes.rst "CI cost after step 5a")
-.options trtol=20
 .control
 set num_threads=1
 let t = vector(64)
 let vd = vector(64)
-let th = vector(64)
-let steps = vector(63)
 let logic_bad = 0
 let n = 0
 let mono = 1
@@ -133,72 +135,48 @@ let mid = 0
 let up = 0
 let dn = 0
 let range = 0
-let tstop = t0c + 64*tcc
-set tss = $&tstop
-* maximum step 10 ns: with 20 ns and the drawn core's extraction, the crossing ff MOS / wcs rppd
-* stopped with 'timestep too small' on an up-shifter at the K0 edge at 15 us (doc/design_notes.rst)
-tran 10n $tss 0 10n
+dc vsw 0 65.02 0.05
 let vt = v(out) - v(inp)
 let vdt = v(trp) - v(trm)
-* per code: t(n) averaged over the last 0.2 us of its window, th(n) at mid-window (settling
-* check), vd(n) the DAC's output; every VDD-level line must sit within 5 % of a rail
+if length(vt) <> 1301
+  echo "ERROR: the DC sweep stopped early"
+  quit 1
+end
+* the sweep's control at code 63's state must be that integer (a check of the indexing)
+let swchk = v(sw)[20*65] - 65
+if abs(swchk) > 1e-6
+  echo "ERROR: the sweep's points do not fall on the states"
+  quit 1
+end
+* the supplies at code 0's state, as read (a check of the functions)
+let vdd_st = v(vdd)[40]
+if abs(vdd_st - vddc) > 1e-6
+  echo "ERROR: VDD is not the corner's at the codes' states"
+  quit 1
+end
+* per code: t(n) and vd(n) at its state; every VDD-level line must sit within 5 % of a rail
+let lines = vector(14)
 while n < 64
-  let te = t0c + (n + 1)*tcc - 20n
-  let tw = te - 200n
-  let th2 = te - tcc/2
-  set tes = $&te
-  set tws = $&tw
-  set ths = $&th2
-  meas tran m1 avg vt from=$tws to=$tes
-  meas tran m2 find vt at=$ths
-  meas tran m3 find vdt at=$tes
-  let t[n] = m1
-  let th[n] = m2
-  let vd[n] = m3
+  let ix = 20*(n + 2)
+  let t[n] = vt[ix]
+  let vd[n] = vdt[ix]
+  let lines[0] = v(sh)[ix]
+  let lines[1] = v(sh_b)[ix]
+  let lines[2] = v(k0h)[ix]
+  let lines[3] = v(k0h_b)[ix]
+  let lines[4] = v(k1h)[ix]
+  let lines[5] = v(k1h_b)[ix]
+  let lines[6] = v(k2h)[ix]
+  let lines[7] = v(k2h_b)[ix]
+  let lines[8] = v(k3h)[ix]
+  let lines[9] = v(k3h_b)[ix]
+  let lines[10] = v(k4h)[ix]
+  let lines[11] = v(k4h_b)[ix]
+  let lines[12] = v(calh)[ix]
+  let lines[13] = v(calh_b)[ix]
   let ln = 0
   while ln < 14
-    if ln = 0
-      meas tran mx find v(sh) at=$tes
-    end
-    if ln = 1
-      meas tran mx find v(sh_b) at=$tes
-    end
-    if ln = 2
-      meas tran mx find v(k0h) at=$tes
-    end
-    if ln = 3
-      meas tran mx find v(k0h_b) at=$tes
-    end
-    if ln = 4
-      meas tran mx find v(k1h) at=$tes
-    end
-    if ln = 5
-      meas tran mx find v(k1h_b) at=$tes
-    end
-    if ln = 6
-      meas tran mx find v(k2h) at=$tes
-    end
-    if ln = 7
-      meas tran mx find v(k2h_b) at=$tes
-    end
-    if ln = 8
-      meas tran mx find v(k3h) at=$tes
-    end
-    if ln = 9
-      meas tran mx find v(k3h_b) at=$tes
-    end
-    if ln = 10
-      meas tran mx find v(k4h) at=$tes
-    end
-    if ln = 11
-      meas tran mx find v(k4h_b) at=$tes
-    end
-    if ln = 12
-      meas tran mx find v(calh) at=$tes
-    end
-    if ln = 13
-      meas tran mx find v(calh_b) at=$tes
-    end
+    let mx = lines[ln]
     if abs(mx) > 0.05*vddc & abs(vddc - mx) > 0.05*vddc
       let logic_bad = logic_bad + 1
     end
@@ -206,7 +184,7 @@ while n < 64
   end
   let n = n + 1
 end
-setplot const
+let steps = vector(63)
 let n = 0
 while n < 63
   let steps[n] = t[n+1] - t[n]
@@ -228,7 +206,6 @@ let lsb_min_mv = vecmin(steps)*1e3
 let lsb_max_mv = vecmax(steps)*1e3
 let mid_mv = mid*1e3
 let gm_ratio = (t[63] - t[0])/(vd[63] - vd[0])
-let settle_uv = vecmax(abs(t - th))*1e6
 let logic_ok = 1
 if logic_bad > 0
   let logic_ok = 0
@@ -240,19 +217,17 @@ echo "lsb_min_mv = $&lsb_min_mv"
 echo "lsb_max_mv = $&lsb_max_mv"
 echo "mid_mv = $&mid_mv"
 echo "gm_ratio = $&gm_ratio"
-echo "settle_uv = $&settle_uv"
 echo "logic_ok = $&logic_ok"
 * ---- the curve for the datasheet and `make dac-linearity` (doc/gen/datasheet_plots.py,
 *      doc/gen/dac_linearity.py), written into the run folder after every figure is printed:
-*      code n, t(n) (end of window), t at mid-window and Vd(n), in V, one line a code ----
+*      code n, t(n) and Vd(n), in V, one line a code ----
 setplot new
 let code = vector(64)
 let trim_v = const.t
-let trim_mid_v = const.th
 let vd_v = const.vd
 setscale code
 set wr_singlescale
 set wr_vecnames
-wrdata trim_curve.txt trim_v trim_mid_v vd_v
+wrdata trim_curve.txt trim_v vd_v
 .endc
 .end

@@ -13,9 +13,9 @@ def put(folder, corner, trim_levels=None, dac_levels=None):
     if trim_levels is not None:
         path = folder / "spec" / "trim" / corner
         path.mkdir(parents=True)
-        lines = [" code            trim_v          trim_mid_v      vd_v           "]
+        lines = [" code            trim_v          vd_v           "]
         for n, t in enumerate(trim_levels):
-            lines.append(f" {n:.8e} {t:.8e} {t:.8e} {(2 * n - 63) * 5e-3:.8e}")
+            lines.append(f" {n:.8e} {t:.8e} {(2 * n - 63) * 5e-3:.8e}")
         (path / "trim_curve.txt").write_text("\n".join(lines) + "\n")
     if dac_levels is not None:
         path = folder / "spec" / "dac" / corner

@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import datasheet_data as dd  # noqa: E402
 
 READINGS = [
-    ("trim", "trim_curve.txt", ["trim_v", "trim_mid_v", "vd_v"], "trim_v", "input-referred trim t(n)"),
+    ("trim", "trim_curve.txt", ["trim_v", "vd_v"], "trim_v", "input-referred trim t(n)"),
     ("dac", "dac_levels.txt", ["vd_v", "refb_v", "reft_v"], "vd_v", "DAC output Vd(n)"),
 ]
 

@@ -130,7 +130,7 @@ def plot_trim(folder, label, out):
     plt, fig, (transfer, inl) = figure(2, 5.0)
     for corner in CORNERS + CROSSINGS:
         data = dd.read_named(run_file(folder, "trim", corner, "trim_curve.txt"),
-                             ["trim_v", "trim_mid_v", "vd_v"])
+                             ["trim_v", "vd_v"])
         levels = data["trim_v"]
         if len(levels) != 64:
             raise ValueError(f"trim {corner}: {len(levels)} levels, expected 64")
