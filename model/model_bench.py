@@ -136,9 +136,10 @@ def run_ngspice(folder, name, deck_text):
     print(f"info: {name}: ngspice {dt:.1f} s, exit {p.returncode}")
     if p.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {p.returncode} (see {d}/run.log)")
+    # a .nodeset on a node that does not exist is only a warning in ngspice: it fails here (D43)
     bad = [ln for ln in out.splitlines()
            if re.match(r"\s*(error|fatal)", ln, re.I) or "timestep too small" in ln.lower()
-           or "singular matrix" in ln.lower()]
+           or "singular matrix" in ln.lower() or "nodeset on non-existent node" in ln.lower()]
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()} (see {d}/run.log)")
     return out, dt
@@ -291,11 +292,17 @@ FIXTURE_NODES = ("xamp.", "xbias.")
 BIAS_NODESET = ".nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xbias.pg)={vdd-0.9} v(xbias.sx)=0"
 
 
+FIXTURE_PORTS = ("out", "inp")   # the fixture's ports: outside it they are OUTk and INPk
+FIXTURE_INNER = ("ins", "trp", "trm", "hp", "hm", "vbp", "vbpc", "vbnc", "vbn")
+
+
 def oa_fixture_nodesets(nodes, k):
-    """The trim run's solution as the starting guess of op-amp copy k (its op-amp and bias)."""
-    sel = {n: x for n, x in nodes.items() if n.startswith(FIXTURE_NODES)
-           or n in ("out", "inp", "ins", "trp", "trm", "hp", "hm", "vbp", "vbpc", "vbnc", "vbn")}
-    return nodeset_lines(sel, prefix=f"x{k}.")
+    """The trim run's solution as the starting guess of op-amp copy k (its op-amp and bias).
+    A port of the fixture is named by its outer node (out -> outk), since x{k}.out does not
+    exist (D43; ngspice would only warn and drop it)."""
+    inner = {n: x for n, x in nodes.items() if n.startswith(FIXTURE_NODES) or n in FIXTURE_INNER}
+    ports = {f"{n}{k}": nodes[n] for n in FIXTURE_PORTS if n in nodes}
+    return nodeset_lines(inner, prefix=f"x{k}.") + "\n" + nodeset_lines(ports)
 
 
 def block_opamp_draws(ctx, vtap, nodes):

@@ -24,8 +24,10 @@ CL OUT 0 20p
 .ends wzm_oa_fixture
 
 * 10 GOhm on every node (as in bench/ac.sp); each copy starts from the nominal solution of the
-* trim block run (.nodeset)
-.options rshunt=1e10
+* trim block run (.nodeset). KLU, ngspice's other sparse solver: the same vos of every copy to
+* the printed digit at tt in 60 s of CPU, where the default solver took 380 s (runs of 19ed300's
+* circuits, doc/design_notes.rst "CI cost after step 5a")
+.options rshunt=1e10 klu
 VDD VDD 0 {vdd}
 VTAPS VTAPS 0 dc @@VTAP@@
 RTAP VTAPS VTAP 1k

@@ -166,3 +166,29 @@ def test_model_hist_readers(tmp_path):
     (d / "run.log").write_text("vos_before_mv = 0.52\n")
     with pytest.raises(ValueError):
         mh.read_cal_samples(tmp_path)
+
+
+def test_oa_fixture_nodesets_name_ports_by_their_outer_nodes():
+    # D43: x3.out does not exist (OUT is a port of the fixture); the copy's port is out3
+    nodes = {"out": 1.4002, "inp": 1.3999, "xamp.fp": 0.51, "xbias.pg": 2.4, "vbp": 2.2,
+             "vcm": 1.39, "xdac.sh": 3.3}
+    lines = mb.oa_fixture_nodesets(nodes, 3).splitlines()
+    assert ".nodeset v(out3)=1.4002" in lines and ".nodeset v(inp3)=1.3999" in lines
+    assert ".nodeset v(x3.xamp.fp)=0.51" in lines and ".nodeset v(x3.vbp)=2.2" in lines
+    assert ".nodeset v(x3.xbias.pg)=2.4" in lines
+    assert not any("x3.out" in ln or "x3.inp)" in ln for ln in lines)
+    # nodes outside the fixture (the DAC, VCM) are not set in the copy
+    assert not any("vcm" in ln or "xdac" in ln for ln in lines)
+    assert len(lines) == 5
+    # another copy, another port name
+    assert ".nodeset v(out0)=1.4002" in mb.oa_fixture_nodesets(nodes, 0).splitlines()
+
+
+def test_run_ngspice_fails_on_a_nodeset_that_names_no_node(tmp_path):
+    deck = ("nodeset check\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.nodeset v(nonode)=0.5\n"
+            ".control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
+    with pytest.raises(mb.BenchError, match="(?i)non-existent"):
+        mb.run_ngspice(str(tmp_path), "ns", deck)
+    # the same deck with a nodeset on a real node runs
+    out, _ = mb.run_ngspice(str(tmp_path), "ok", deck.replace("v(nonode)", "v(b)"))
+    assert mb.parse_values(out, ["vb"])["vb"] == pytest.approx(0.5)
