@@ -132,8 +132,11 @@ VSRC vsrc 0 dc {vs0}
 RSH  out vsh 1e12
 VSH  vsh 0 dc 0
 
-* rshunt: as in the ac bench (the calibration network's island needs a DC path in normal mode)
-.options rshunt=1e10
+* rshunt: as in the ac bench (the calibration network's island needs a DC path in normal mode).
+* KLU, ngspice's other sparse solver: at tt (VDD 3.0 V) all 24 figures the same to the printed
+* digit in 115 s of CPU against 159 s (a copy of the run folder of CI's run of 19ed300,
+* doc/design_notes.rst "CI cost after step 5a")
+.options rshunt=1e10 klu
 * operating point (D25): as in the cmrr bench; the up-shifters' latches at the code, the started
 * bias, and the amplifier's own nodes (the loop holds them at 110 dB)
 .nodeset v(xuss.a)={vdd*(1-b5v)} v(xuss.ab)={vdd*b5v} v(sh)={vdd*b5v} v(sh_b)={vdd*(1-b5v)}

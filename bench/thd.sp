@@ -22,8 +22,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * tight tolerances for a -120 dB floor; rshunt (1 TOhm to ground on every node, 1.4 pA at 1.4 V)
 * gives the calibration network, an island cut at both ends in normal mode, a DC path, without
-* which the operating point fails at ss_cold
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* which the operating point fails at ss_cold. KLU, ngspice's other sparse solver: at tt the same
+* gain and THD to the printed digit (-1.99998, -117.856 dB) in 172 s of CPU against 216 s
+* (a copy of the tt run folder of CI's run of 19ed300, doc/design_notes.rst "CI cost after step 5a")
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 klu
 
 .param fsig=1k
 .param ain=0.5

@@ -1876,6 +1876,39 @@ model rows of the README's table come from ``signoff sim`` runs of the reverted 
 The cost returns (about 35 CPU-minutes), and the run stays over D42's bound (pending
 ci_cpu_minutes).
 
+**Savings after run I (issue 16, item 8).** Each measured by ngspice's own CPU time (user) on a
+copy of a run folder of 19ed300's circuits, all leaves extracted, both versions on the same
+machine at the same load:
+
+- *The cal bench, trtol 20 again.* The two runs that stopped in run I (ss_cold nominal, tt
+  sample 4) were rerun from their CI run folders with VDDL's 1 ns edge as ten 0.1 ns pieces of
+  its PWL and the pacer's corners every 10 ns (not 20) through 0.4..3.0 us: both ran through,
+  with 5,264 and 5,157 time points against 6,733 and 6,480 at the default trtol, and the same
+  figures (offset after trim 0.192254 against 0.192329 mV and 0.073496 against 0.073538 mV,
+  code 32, DONE 76.0106 and 76.0085 us). The cause of the stops was the first nanosecond and the
+  ramp, where every node sits near zero and the looser bound let steps grow past what the
+  extracted up-shifters and DAC allow; breakpoints there hold the steps without loosening
+  anything after 3 us.
+- *The trim bench as one DC sweep* through its 64 codes (SW from 0 to 65.02 in steps of 0.05:
+  VDDL, then VDD and VCM, then code n at SW = 2 + n; each bit line the straight line between its
+  values at the two codes about SW, so each up-shifter's latch is carried through its flip by
+  continuation, as bench/psrr.sp does). At tt the same range and LSB as the transient to the
+  printed digit (14.5922 mV, 0.46325 mV) in 36 s of CPU against 90 s; 14.503 / 14.727 mV at
+  ss_cold / ff_hot (the transient's 14.50 / 14.73). Its first point, every source at 0 V, has
+  floating latch nodes: without rshunt it fell back to ngspice's transient op (30 s); with 10
+  GOhm the range read 14.6009 mV (0.06 % off, the shunts' currents in the string and trees);
+  with 1 TOhm and KLU it reads the transient's figure. The planted fault dac_trees_swapped still
+  gives monotonic 0 at tt (a copy with the patch applied and ``make layout``).
+  ``trim.settle_uv`` is gone with the transient: the settling after a code change is the cal
+  bench's (settle_bound_uv_1..6).
+- *KLU in the model bench's block decks.* The op-amp draws (24 copies, one operating point)
+  took 60 s of CPU against 380 s with the same 24 offsets to the printed digit; the comparator
+  draws (coarse pass, 16 copies) 72 s against 90 s with the same trip times; the 66 trim states
+  the same figures. The op-amp draws' nodesets also named x0.out and x0.inp, which do not exist
+  (the fixture's ports are OUTk and INPk outside it): ngspice had dropped 48 of them with a
+  warning. They now name the outer nodes, and the model bench fails a run that warns of a
+  nodeset on no node (D43; tests/test_model_bench.py).
+
 wz_opamp_core and wz_opamp_out on the assembly grid (issue 16 item 4)
 ---------------------------------------------------------------------
 
