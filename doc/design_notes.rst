@@ -1908,6 +1908,19 @@ machine at the same load:
   (the fixture's ports are OUTk and INPk outside it): ngspice had dropped 48 of them with a
   warning. They now name the outer nodes, and the model bench fails a run that warns of a
   nodeset on no node (D43; tests/test_model_bench.py).
+- *KLU in the thd and range benches.* thd at tt: the same gain and THD (-1.99998, -117.856 dB)
+  in 172 s of CPU against 216 s; range at tt: all 24 figures the same in 115 s against 159 s.
+  Tried and not taken: the psrr bench (41 s against 61 s, but its AC figures moved by up to
+  2.3 dB at code 63, where the supply's term cancels: its operating points from scratch land a
+  little apart) and the dac bench (93 s against 73 s, slower).
+- *Checked after the changes* (``signoff sim`` on 4b516f6 and its successor, all leaves
+  extracted): cal at the three corners with 8 samples each, all 27 calibrated, 5,097 to 5,313
+  time points a run (the default trtol gave 6,480 to 6,733), offset_after_trim at most
+  0.2426 mV (ff_hot sample 8), function_corners 76.008 to 76.011 us; thd -117.86 to -111.72 dB
+  and range (input_range_high 1.88 V, output range 0.061 / 2.851 V worst) the same as CI's run
+  of 19ed300; model_blocks at tt 0.4195 mV 3-sigma in 232 s of block runs (op-amp draws 72 s,
+  comparator draws 190 s). Not done: the comparator draws by bench/cmp.sp's search over
+  strobes; they are now the model's largest block run.
 
 wz_opamp_core and wz_opamp_out on the assembly grid (issue 16 item 4)
 ---------------------------------------------------------------------
