@@ -7,8 +7,10 @@ weld-zero sens bench: the terms of the trimmed follower's supply and common-mode
 * At codes 32, 63 and 0, from operating points found from scratch with nodesets that follow
 * the code, the supply and the input level (each checked: a point off the follower fails):
 *   vos at VDD 3.0 and 3.6 V (INP 1.4 V) and dvos/dVDD (uV/V), with every branch's current;
-*   vos at INP 1.0, 1.4, 1.5 and 1.8 V (VDD 3.0 V) and the slopes (uV/V);
-*   the main tail's margin VSD - VDSAT at INP 1.8 V, VDD 3.0 V (the top of the stated range).
+*   vos at INP 0.4, 1.0, 1.4, 1.5 and 1.8 V (VDD 3.0 V) and the slopes (uV/V);
+*   the main tail's margin VSD - VDSAT at INP 1.8 V, VDD 3.0 V (the top of the stated range);
+*   at every point the input devices' margins VSD - VDSAT (XMA1, XMB1), the input pair's gm
+*   (all four devices) and the trim pair's gm (XMT1 + XMT2), for the trim ratio's CM term.
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
 .include cells/wz_opamp_out.sp
@@ -132,6 +134,7 @@ let c1 = 0
 let c2 = 0
 let c3 = 0
 let c4 = 0
+let c0 = 0
 let m3 = 0
 let cc = 0
 let b5 = 0
@@ -151,7 +154,7 @@ while k < 3
   alterparam pb5=$&b5
   alterparam plo=$&lo
   foreach vd 3.0 3.6
-    foreach vi 1.4 1.0 1.5 1.8
+    foreach vi 1.4 1.0 1.5 1.8 0.4
       * at VDD 3.6 V only INP 1.4 V (ngspice's 'continue' here would restart the outer loop)
       if ($vd = 3.0) or ($vi = 1.4)
         alterparam vdd=$vd
@@ -179,7 +182,13 @@ while k < 3
         let ibias = @n.xb.xmpa.nsg13_hv_pmos[ids]*1e6
         let mg = @n.xoa.xcore.xmtail.nsg13_hv_pmos[vds] - @n.xoa.xcore.xmtail.nsg13_hv_pmos[vdss]
         let fpm = (v(xoa.fm) - v(xoa.fp))*1e3
+        let mga = @n.xoa.xcore.xma1.nsg13_hv_pmos[vds] - @n.xoa.xcore.xma1.nsg13_hv_pmos[vdss]
+        let mgb = @n.xoa.xcore.xmb1.nsg13_hv_pmos[vds] - @n.xoa.xcore.xmb1.nsg13_hv_pmos[vdss]
+        let gmi = (@n.xoa.xcore.xma1.nsg13_hv_pmos[gm] + @n.xoa.xcore.xma2.nsg13_hv_pmos[gm] + @n.xoa.xcore.xmb1.nsg13_hv_pmos[gm] + @n.xoa.xcore.xmb2.nsg13_hv_pmos[gm])*1e6
+        let gmt = (@n.xoa.xcore.xmt1.nsg13_hv_pmos[gm] + @n.xoa.xcore.xmt2.nsg13_hv_pmos[gm])*1e6
+        let vtl = v(xoa.xcore.tail)
         echo "point code $&cc vdd $vd inp $vi vos_uv $&vq tail_margin_v $&mg fm_fp_mv $&fpm"
+        echo "  input_margin_v $&mga $&mgb gm_in_us $&gmi gm_trim_us $&gmt tail_v $&vtl fp_v $&v(xoa.fp)"
         echo "  currents_ua tail $&it inA $&ia inB $&ib trim_tails $&itr half_tails $&ihs sink1 $&is1 sink2 $&is2 casc1 $&ic1 casc2 $&ic2 mirror1 $&ip1 mirror2 $&ip2 out $&io bias $&ibias"
         set vqs = "$&vq"
         set mgs = "$&mg"
@@ -199,6 +208,9 @@ while k < 3
         if ($vd = 3.0) and ($vi = 1.5)
           let c4 = vq
         end
+        if ($vd = 3.0) and ($vi = 0.4)
+          let c0 = vq
+        end
         if ($vd = 3.0) and ($vi = 1.8)
           let c3 = vq
           let m3 = mg
@@ -211,7 +223,8 @@ while k < 3
   let s_lo = (va - c1)/0.4
   let s_14 = (c4 - va)/0.1
   let s_hi = (c3 - va)/0.4
-  echo "code $&cc: dvos_dvdd_uv_v $&sv cm_slope_uv_v 1.0-1.4 $&s_lo 1.4-1.5 $&s_14 1.4-1.8 $&s_hi tail_margin_1v8_v $&m3"
+  let s_04 = (c1 - c0)/0.6
+  echo "code $&cc: dvos_dvdd_uv_v $&sv cm_slope_uv_v 0.4-1.0 $&s_04 1.0-1.4 $&s_lo 1.4-1.5 $&s_14 1.4-1.8 $&s_hi tail_margin_1v8_v $&m3"
   let k = k + 1
 end
 .endc

@@ -37,7 +37,7 @@ run_one() {
   (cd "$d" && ngspice -b run.sp > run.log 2>&1) || { echo "sens: $c: ngspice failed (build/sens/$c/run.log)"; return 1; }
   if grep -q "ERROR" "$d/run.log"; then grep "ERROR" "$d/run.log"; return 1; fi
   grep -c "^code " "$d/run.log" | grep -qx 3 || { echo "sens: $c: not all three codes ran"; return 1; }
-  echo "== $c"; grep "^code \|^point \|^  currents" "$d/run.log"
+  echo "== $c"; grep "^code \|^point \|^  currents\|^  input_margin" "$d/run.log"
 }
 rc=0; pids=()
 for c in "${corners[@]}"; do
