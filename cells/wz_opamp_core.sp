@@ -17,13 +17,36 @@ XMA1 FP AINP TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
 XMB1 FM AINM TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
 XMB2 FM AINM TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
 XMA2 FP AINP TAIL TAIL sg13_hv_pmos w=280u l=2u ng=16
-* -- main tail: 8 VBP units of W/L, about 200 uA, at L = 8 um (D34): twice the bias unit's L, so
-*    that its current follows the input common mode (its VSD = VDD - VCM - VSG, 0.5 V at ss_cold,
-*    3.0 V, 1.4 V) and VDD half as much as at L = 4 um. The DC sensitivity run (bench/sens.sp,
-*    doc/design_notes.rst "D34: the terms of the supply and common-mode rejection") gave at
-*    code 63, 1.4..1.5 V: 33..41 uV/V at L = 4 um, 20..26 uV/V at L = 8 um. The same gm/ID and
-*    VDSAT as before (W/L kept), so no headroom is spent.
-XMTAIL TAIL VBP VDD VDD sg13_hv_pmos w=640u l=8u ng=32
+* -- main tail, held by a local loop (doc/design_notes.rst "cmrr_dc at the range ends: attempts 2
+*    and 3"): W/L 640/8 (32 fingers of 20 um), 8 times the replica MR below, its gate VT driven so
+*    that MR's current stays at one reference unit whatever the input common mode. At VCM 1.8 V,
+*    VDD 3.0 V the tail has only 0.1 V over VDSAT (ss_cold), where a plain mirror's current moved
+*    2 %/V with the input (the trim ratio with it); the loop takes that out by its gain, and
+*    the tail may go into triode (input_range_high 1.88 -> 1.94 V at ss_cold, schematic).
+XMTAIL TAIL VT VDD VDD sg13_hv_pmos w=640u l=8u ng=32
+* -- the loop. MR, one eighth of the tail (same L, same VSG), feeds MIR, half of one input
+*    device at the input devices' current density with its gate on AINP: its source R sits at
+*    TAIL's level, so MR sees the tail's VSD. MR's current, mirrored by MD1/MD2 and MPD/MPE, is
+*    pushed into VT; MNS pulls the reference (MREF, a VBP-gated unit, through the diode MNR) out
+*    of it. VT is the loop's one high-impedance node, loaded by the tail's gate (about 13 pF):
+*    the dominant pole; R, DR, PD are sources or diodes. Sign: MR's current up -> VT up -> less.
+XMR R VT VDD VDD sg13_hv_pmos w=80u l=8u ng=4
+XMIR DR AINP R R sg13_hv_pmos w=140u l=2u ng=8
+* MD1/MD2: W = 240 um, L = 8 um at 25 uA (VGS about 0.7 V at tt, so MIR keeps >= 0.3 V VSD at the
+*    input's lowest level, R = 0.35 V + VSG). L = 8 um: MD2's drain (PD) follows VDD, and at
+*    L = 2 um its channel-length modulation took the tail's current down 1.1 %/V of VDD, which
+*    RX (+1.65 %/V in the DAC) no longer met: psrr_dc 67 dB (schematic)
+XMD1 DR DR VSS VSS sg13_hv_nmos w=240u l=8u ng=12
+XMD2 PD DR VSS VSS sg13_hv_nmos w=240u l=8u ng=12
+* MPD/MPE, MREF: one tail unit each (W = 80 um, L = 8 um); MNR/MNS: W = 15 um, L = 3 um, short on
+*    purpose: MNS's drain (VT) follows VDD, and its channel-length modulation gives the tail the
+*    VDD slope that RX was sized against (+1.6 %/V with the bias core's own): psrr_dc 80.1 dB
+*    worst at L = 3 um, 78.0 at L = 6 um, 76.5 at L = 12 um (schematic, ss_cold/ff_hot)
+XMPD PD PD VDD VDD sg13_hv_pmos w=80u l=8u ng=4
+XMPE VT PD VDD VDD sg13_hv_pmos w=80u l=8u ng=4
+XMREF NR VBP VDD VDD sg13_hv_pmos w=80u l=8u ng=4
+XMNR NR NR VSS VSS sg13_hv_nmos w=15u l=3u ng=2
+XMNS VT NR VSS VSS sg13_hv_nmos w=15u l=3u ng=2
 * -- trim pair: two tails of 1.25 VBP units (about 32 uA) and one degeneration resistor RD between
 *    the sources (no DC current in it, so no headroom is lost). Differential
 *    Gm = 1/(RD/2 + 1/gm_t): gm_t = 0.55 mS (W = 200 um, L = 0.5 um, gm/ID ~ 17, weak inversion),

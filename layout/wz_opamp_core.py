@@ -5,7 +5,11 @@ Every device comes from the kit's PCells (library SG13_dev), made through KLayou
 and read into gdstk; this script places them and draws the gate straps, taps, wells and wiring.
 
 Floorplan, top to bottom, mirrored about the quad's vertical axis (x = 0):
-  row T  the five tails in one VDD well: TT1 HT1 TAIL HT2 TT2 (gates VBP, sources VDD)
+  row N  the tail loop's NMOS on the substrate (ThickGateOx round them, ties below and above):
+         MD1 MD2 (the replica current's mirror), MNR MNS (the reference's mirror)
+  row L  the tail loop's PMOS: MIR in its own well (bulk R); MREF MPD MPE MR in one VDD well
+  row T  the five tails in one VDD well: TT1 HT1 TAIL HT2 TT2 (sources VDD; gates VBP, the
+         main tail's VT, the loop's)
   row Q  the input quad in its own well (bulk TAIL): dummy A1 B1 B2 A2 dummy (ABBA)
   row P  the trim and half-step devices, each in its own well (bulk = source): T1 H1 | H2 T2
   row R  the two degeneration strings, 18 rppd units each between two shorted end dummies,
@@ -111,11 +115,11 @@ class Core:
             self.lib.add(c)
 
     # -- a PMOS from the PCell: gate strap above its fingers, S and D bars in Metal2 -----------
-    def mos(self, x, y, w, l, ng, s, d, g, bars):
-        """Place pmosHV (w, l total width and length in um) with its active area's lower left at
-        (x, y). s, d, g: nets (even strips are sources). bars: (yS, yD) heights of the Metal2
-        bars above y. Returns the device's (x0, x1, y0, y1) active area."""
-        c = pcell("pmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng))
+    def mos(self, x, y, w, l, ng, s, d, g, bars, kind="pmosHV"):
+        """Place kind (pmosHV unless told; w, l total width and length in um) with its active
+        area's lower left at (x, y). s, d, g: nets (even strips are sources). bars: (yS, yD)
+        heights of the Metal2 bars above y. Returns the device's (x0, x1, y0, y1) active area."""
+        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         self.place(c, x, y)
         act = shapes_on(c, ACTIV)
         ax1 = max(b[2] for b in act)
@@ -302,17 +306,59 @@ def build():
     # (name, W, L, fingers, drain): the main tail at L = 8 um (D34), the trim and half-step
     # tails at L = 4 um; the row is as high as the widest finger (25 um; the main tail in 32 fingers of 20 um, so that every point of its active lies within 20 um of a tie, LU.a)
     tails = [("TT1", 50, 4, 2, "TS1"), ("HT1", 50, 4, 2, "HS1"), ("TAIL", 640, 8, 32, "TAIL"), ("HT2", 50, 4, 2, "HS2"), ("TT2", 50, 4, 2, "TS2")]
+    gates = {"TAIL": "VT"}     # the main tail's gate is the loop's VT; the others are on VBP
     wdts = [max(b[2] for b in shapes_on(pcell("pmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng)), ACTIV)) for _, w, l, ng, _ in tails]
     hT = max(w / ng for _, w, l, ng, _ in tails)
     total_t = sum(wdts) + 2 * gap * (len(tails) - 1)
     x = -total_t / 2
     for (name, w, l, ng, d), wdt in zip(tails, wdts):
-        k.mos(x, yT, w, l, ng, "VDD", d, "VBP", bars=(6.0, 12.0))
+        k.mos(x, yT, w, l, ng, "VDD", d, gates.get(name, "VBP"), bars=(6.0, 12.0))
         x += wdt + 2 * gap
     k.ntap(-total_t / 2, total_t / 2, yT - 2.0, "VDD")
     k.ntap(-total_t / 2, total_t / 2, yT + hT + 1.6, "VDD")
     k.well(-total_t / 2 - WM, yT - 2.0 - WM, total_t / 2 + WM, yT + hT + 2.6 + WM)
     topT = yT + hT + 2.6 + WM
+
+    # ---- row L: the tail loop's PMOS (above the VDD/VBP tracks) -------------------------------
+    # MIR (half an input device, bulk R) in its own well at the left; MREF MPD MPE MR (W 80 um,
+    # L 8 um, 4 fingers of 20 um) in one VDD well
+    yL = topT + 12.0
+    hL = 20.0
+    loopP = [("MREF", 80, 8, 4, "NR", "VBP"), ("MPD", 80, 8, 4, "PD", "PD"), ("MPE", 80, 8, 4, "VT", "PD"), ("MR", 80, 8, 4, "R", "VT")]
+    wl = [max(b[2] for b in shapes_on(pcell("pmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng)), ACTIV)) for _, w, l, ng, _, _ in loopP]
+    wmir = max(b[2] for b in shapes_on(pcell("pmosHV", w="140u", l="2u", ng="8"), ACTIV))
+    tot_l = wmir + 0.6 + 2 * WM + wgap + 2 * WM + 0.6 + sum(wl) + 2 * gap * (len(wl) - 1)
+    x = -tot_l / 2 + 0.3
+    area, strips, fingers = k.mos(x, yL + (hL - 17.5), 140, 2, 8, "R", "DR", "AINP", bars=(5.0, 11.0))
+    k.ntap(area[0] - 0.3, area[1] + 0.3, yL - 2.0, "R")
+    k.ntap(area[0] - 0.3, area[1] + 0.3, yL + hL + 1.6, "R")
+    k.well(area[0] - 0.3 - WM, yL - 2.0 - WM, area[1] + 0.3 + WM, yL + hL + 2.6 + WM)
+    x = area[1] + 0.3 + 2 * WM + wgap + 0.3
+    xv0 = x
+    for (name, w, l, ng, d, g), wdt in zip(loopP, wl):
+        k.mos(x, yL, w, l, ng, "VDD", d, g, bars=(5.0, 11.0))
+        x += wdt + 2 * gap
+    xv1 = x - 2 * gap
+    k.ntap(xv0 - 0.3, xv1 + 0.3, yL - 2.0, "VDD")
+    k.ntap(xv0 - 0.3, xv1 + 0.3, yL + hL + 1.6, "VDD")
+    k.well(xv0 - 0.3 - WM, yL - 2.0 - WM, xv1 + 0.3 + WM, yL + hL + 2.6 + WM)
+    topL = yL + hL + 2.6 + WM
+
+    # ---- row N: the tail loop's NMOS on the substrate ----------------------------------------
+    # MD1/MD2 (W 240 um, L 8 um, 12 fingers of 20 um), MNR/MNS (W 15 um, L 3 um, 2 fingers)
+    yN = topL + 10.0
+    hN = 20.0
+    loopN = [("MD1", 240, 8, 12, "DR", "DR"), ("MD2", 240, 8, 12, "PD", "DR"), ("MNR", 15, 3, 2, "NR", "NR"), ("MNS", 15, 3, 2, "VT", "NR")]
+    wn = [max(b[2] for b in shapes_on(pcell("nmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng)), ACTIV)) for _, w, l, ng, _, _ in loopN]
+    tot_n = sum(wn) + 2 * gap * (len(wn) - 1)
+    x = -tot_n / 2
+    for (name, w, l, ng, d, g), wdt in zip(loopN, wn):
+        bars = (5.0, 11.0) if w / ng > 10 else (2.0, 5.0)
+        k.mos(x, yN, w, l, ng, "VSS", d, g, bars=bars, kind="nmosHV")
+        x += wdt + 2 * gap
+    rect(k.top, TGO, -tot_n / 2 - 0.8, yN - 0.8, tot_n / 2 + 0.8, yN + hN + 1.3)
+    k.ptap(-tot_n / 2 - 1.0, tot_n / 2 + 1.0, yN - 3.0, "VSS")
+    k.ptap(-tot_n / 2 - 1.0, tot_n / 2 + 1.0, yN + hN + 2.5, "VSS")
 
     # ---- Metal4 tracks ---------------------------------------------------------------------
     def band(y0, nets):
@@ -322,8 +368,9 @@ def build():
     band(topP + 2.0, ["FP", "FM", "TRP", "TRM", "HP", "HM"])
     band(topQ + 2.0, ["TAIL", "AINP", "AINM"])
     band(topT + 1.0, ["VDD", "VBP"])
-    xmin = -max(total, total_t) / 2 - 1.0
-    xmax = max(total, total_t) / 2 + 1.0
+    band(topL + 1.5, ["VT", "PD", "R", "NR", "DR"])
+    xmin = -max(total, total_t, tot_l, tot_n) / 2 - 1.0
+    xmax = max(total, total_t, tot_l, tot_n) / 2 + 1.0
     k.route(xmin, xmax)
     return k
 
