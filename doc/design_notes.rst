@@ -1875,3 +1875,105 @@ bench is back at ngspice's default trtol (the trim bench keeps trtol 20: it star
 model rows of the README's table come from ``signoff sim`` runs of the reverted deck (run I').
 The cost returns (about 35 CPU-minutes), and the run stays over D42's bound (pending
 ci_cpu_minutes).
+
+cmrr_dc at the range ends: attempts 2 and 3
+-------------------------------------------
+
+The row cmrr_dc (at least 90 dB at codes 0/32/63, corners tt/ss_cold/ff_hot, at 1.4 V and at the
+stated input range's ends 0.4 and 1.8 V) after attempt 1 (D34 above): 91.06 dB at 1.4 V (ss_cold,
+code 0), 73.71 dB at 1.8 V (ss_cold, code 63), 77.66 dB at 0.4 V (ff_hot, code 0), whole amplifier
+and all leaves extracted (``signoff sim signoff/weld_zero.toml cmrr --corner tt,ss_cold,ff_hot
+--samples 0 -j 2`` on 19ed300; the schematic of the op-amp's leaves and the bias, the others
+extracted, gives 92.50 / 73.77 / 77.62 dB). psrr_dc 80.56 dB and input_range_high 1.88 V (the
+record above and signoff/pending, not rerun here). "Schematic" below: a scratch copy of
+signoff/weld_zero.toml without wz_opamp_core's layout key (the other six leaves extracted);
+"extracted": signoff/weld_zero.toml itself after ``make layout``.
+
+**Both ends are the trim's term.** The end codes carry about +/-14.6 mV of trim (vos at code 0
+and 63 in ``make sens``), injected as the trim pair's current difference Gm_t V_trim and referred
+to the input through gm_in. Code 32 rejects the common mode by 110 to 148 dB at both ends; codes 0
+and 63 move by opposite amounts, so the error is the trim ratio Gm_t/gm_in moving with the input:
+90 dB at 14.6 mV asks that gm_in move less than 0.2 %/V. bench/sens.sp now has the 0.4 V point
+and prints the input devices' VSD - VDSAT and the input and trim pairs' gm at every point; a
+scratch copy of its deck at 0.35, 0.45, 1.75 and 1.85 V gave (VDD 3.0 V, schematic):
+
+- *At 1.8 V* (ss_cold, code 63): the tail's current fell 0.23 % from 1.75 to 1.85 V (0.10 V over
+  VDSAT at 1.8 V) and gm_in 0.14 %, 200 uV/V of vos. Even at 1.4 to 1.5 V (0.5 V over VDSAT) the
+  tail at L = 8 um moves 0.44 %/V, 26 uV/V at an end code: no single device, however long,
+  clears 90 dB near the range's top with the 0.3 V that VDD 3.0 V - 1.85 V - VSG (0.875 V) leaves.
+- *At 0.4 V, found here*: not the tail (its current rises 0.01 % from 0.45 to 0.35 V) but the
+  input devices. At ff_hot their VSD at 0.35 V input is only 0.45 V (VSG 0.67 V at 125 C, the
+  folding node FP at 0.576 V), 0.25 V over their VDSAT; their gm at the same current falls
+  0.065 % from 0.45 to 0.35 V (their gds rises from 1.5 to 2.1 uS), 112 uV/V at code 0. At tt
+  (VSD 0.72 V) gm still moves 0.17 %/V with VSD, 27 uV/V. The code-32 term at ff_hot, 0.4 V (94 dB)
+  is the same gds acting on FM - FP = 4.3 mV (the folded cascode's asymmetry of D34).
+- A probe of the cause (attempt 1, schematic, not kept): FP lowered by a wider VBNC diode (MNE
+  W 8 -> 14 um) took ff_hot 0.4 V to 93.1 (code 0) and 83.3 dB (code 63), and ss_cold's operating
+  point failed (the sinks' margin there is 0.10 V, at ff_hot 0.20 V).
+
+**Attempt 2: a tail held by a local loop (kept).** The main tail keeps its size (W/L 640/8) with
+its gate on a new node VT; a replica MR (one eighth of it) feeds MIR, half of one input device at
+the input devices' current density with its gate on AINP, so MR's drain sits at TAIL's level and
+MR sees the tail's VSD; MR's current (mirrors MD1/MD2, MPD/MPE) is pushed into VT, and MNS pulls
+one VBP-gated unit (MREF through the diode MNR) out of it. VT, loaded by the tail's gate, is the
+loop's one high-impedance node. The tail's current no longer follows the input: 194.150 to
+194.154 uA from 0.4 to 1.8 V (tt, code 32, ``make sens``'s deck on the scratch copy), and the tail
+may enter triode at the top. The loop's sizes took three steps, all on the schematic:
+
+============================================  ===================================  ========
+loop sizes                                     cmrr_dc 1.4 / 1.8 / 0.4 V (dB)       psrr_dc
+============================================  ===================================  ========
+MD1/MD2 60/2, MPD/MPE/MREF 40/4, MNR/MNS 30/6  93.43 / 94.49 / 77.16                 67.18
+MD, MPD, MPE, MREF at L 8, MNR/MNS 60/12        93.48 / 94.23 / 77.07                 76.48
+MNR/MNS 15/3 (the drawn sizes)                 93.53 / 94.10 / 76.99                 80.10
+============================================  ===================================  ========
+
+psrr_dc fell because RX in the DAC (+1.65 %/V) was sized against a tail whose current rose with
+VDD about as the bias core's does (1.67 % from 3.0 to 3.6 V, D34). With MD2 at L = 2 um (MREF and MNR/MNS already long) MD2's drain
+(PD) follows VDD and its channel-length modulation at L = 2 um took the tail's current down with
+VDD (-0.66 % from 3.0 to 3.6 V, tt); at L = 8 um the tail rose 1.15 % (RX still over by about
+0.4 %/V, dtrim -87 uV/V at tt); MREF back at L = 4 um moved nothing (77.7 dB at tt); MNS, whose
+drain VT follows VDD, made short (L 6 um: 78.0 dB at ff_hot, 79.6 at tt; L 3 um: 80.1 dB) gives back the slope RX
+expects. That is the same cancellation as before (ss_cold code 63 +51, ff_hot code 0 -43 uV/V of
+the trim's term), not the aim of 90 dB; bias cascodes with RX removed remain the lever for it.
+
+Drawn in layout/wz_opamp_core.py as two new rows above the tails (row L: MIR in its own well on
+R, MREF MPD MPE MR in one VDD well; row N: MD1 MD2 MNR MNS on the substrate inside ThickGateOx,
+ties below and above), the tracks VT PD R NR DR between them; the main tail's gate strap on VT.
+No port track moved. Drawing 315.7 x 208.7 um; 52 more extracted devices (the NMOS in 28 fingers).
+``signoff run signoff/wz_opamp_core.toml --only drc,lvs``: drc PASS, lvs PASS.
+
+Extracted figures (``signoff sim signoff/weld_zero.toml BENCH --samples 0`` at the three corners,
+after ``make layout``):
+
+- cmrr_dc 77.00 dB worst (0.4 V, ff_hot, code 0): 93.32 dB at 1.4 V (ff_hot), 94.62 dB at 1.8 V
+  (ss_cold, code 0), 0.4 V: 87.93 (tt), 90.54 (ss_cold), 77.00 (ff_hot); cmrr_1k 93.29 dB. The
+  row is met at 1.4 and 1.8 V and not at 0.4 V.
+- psrr_dc 80.06 dB (ss_cold, code 63; tt 85.76, ff_hot 82.44): met, with 0.5 dB less margin
+  than attempt 1's 80.56.
+- input_range_high 1.94 V (ss_cold; tt 1.98, ff_hot 2.02), was 1.88 V.
+- ac: dc_gain 111.05 dB, phase_margin 65.98 deg (ff_hot; was 69 at the worst), ugb 12.45 MHz
+  (ss_cold); noise 18.53 nV/rtHz (ff_hot); bias_startup 0 us and startup_current 1.0 at every
+  corner.
+- cal at tt (``signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --out
+  build/signoff/h_cal``): converges, code 32, vos after trim 0.180 mV (function_tt), DONE at
+  76.008 us, power 4.914 mW (was 4.584: the loop's four 25 uA branches), 6,612 time points,
+  4.25 minutes with one other ngspice run beside it.
+- Not shown here: a transient of the loop alone against a common-mode step (its stability rests
+  on the ac bench, the cal bench's power-up and the startup bench, which all pass); the mismatch
+  samples (the tail's current now carries the mirrors' random error, MREF/MNR/MNS/MPE/MPD/MD1/MD2,
+  about 1 to 2 % sigma, so gm_in and the trim's step move with it); the model and thd benches.
+
+**Attempt 3: the input quad and the bias core's PMOS at L = 4 um (not kept).** To take the 0.4 V
+term (the input devices' gm against their VSD) down, on top of attempt 2's middle sizes: the quad
+at W = 560 um, L = 4 um a device, MIR 280/4, the bias core's MPA/MPB 280/4 (same current density,
+D8). Schematic, all three of the op-amp's leaves and the bias: 0.4 V 90.84 dB at tt, 82.52 dB at
+ff_hot (from 87.8 and 77.1), 1.8 V 98.13 dB; ss_cold's operating point failed (no figure). Not
+kept: ff_hot stays 7.5 dB short, the quad's area and input capacitance grow four times, and the
+bias would be redrawn; psrr and range were not run.
+
+**What is left at 0.4 V, ff_hot**: the input devices run 0.25 V over VDSAT there, so gm_in moves
+0.6 %/V. Each lever found moves one corner: FP's level comes from VBNC, whose margin at ss_cold is
+0.10 V, so a VBNC that follows the sinks' VDSAT over temperature (FP lower at hot only) and longer
+input devices together are the next attempt; the trim's Gm cannot follow gm_in while it is set
+by RD.
