@@ -1959,6 +1959,10 @@ after ``make layout``):
   build/signoff/h_cal``): converges, code 32, vos after trim 0.180 mV (function_tt), DONE at
   76.008 us, power 4.914 mW (was 4.584: the loop's four 25 uA branches), 6,612 time points,
   4.25 minutes with one other ngspice run beside it.
+- trim (``... trim --corner tt,ss_cold,ff_hot``): trim_range 14.43 mV worst (ss_cold; 14.52 tt,
+  14.68 ff_hot), monotonic at every corner, lsb 0.458 to 0.466 mV, gm_ratio 0.04519 / 0.04518 /
+  0.04552 (tt / ss_cold / ff_hot; was 0.0447 / 0.0446 / 0.0451): the ratio stays flat over the
+  corners (D8), 1 % higher, since the tail's current is now the reference unit's eight times.
 - Not shown here: a transient of the loop alone against a common-mode step (its stability rests
   on the ac bench, the cal bench's power-up and the startup bench, which all pass); the mismatch
   samples (the tail's current now carries the mirrors' random error, MREF/MNR/MNS/MPE/MPD/MD1/MD2,
