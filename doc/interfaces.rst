@@ -115,10 +115,11 @@ Leaves on the grid (outline from (0, 0); port tracks by y in um):
   0 VSS (2.0 um), 1 VCM, 2 VDD (2.0 um), 3 S, 4 S_B, 5 K0, 6 K0_B, 7 K1, 8 K1_B, 9 K2, 10 K2_B,
   11 K3, 12 K3_B, 13 K4, 14 K4_B, 15 CAL, 16 CAL_B, 17 OUTP, 18 OUTM, 19 HP, 20 HM; each runs
   from x = 0 to its last stub (none reaches the right edge); no Metal5 or above.
-- wz_opamp_core (layout/wz_opamp_core.py): outline 316.0 x 144.0 um. Tracks k (y = 1.0 + 2.0 k
-  um): 13 VSS (2.0 um), 33 FP, 34 FM, 35 TRP, 36 TRM, 37 HP, 38 HM, 51 AINP, 52 AINM, 70 VDD
-  (2.0 um), 71 VBP; each runs from x = 0 across the whole leaf to x = 315.7 (inner tracks TS1 14,
-  TS2 15, HS1 16, HS2 17, TAIL 50); no Metal5 or above.
+- wz_opamp_core (layout/wz_opamp_core.py): outline 316.0 x 210.0 um (with the tail's loop, two
+  rows above the tails). Tracks k (y = 1.0 + 2.0 k um): 13 VSS (2.0 um), 33 FP, 34 FM, 35 TRP,
+  36 TRM, 37 HP, 38 HM, 51 AINP, 52 AINM, 70 VDD (2.0 um), 71 VBP; each runs from x = 0 across
+  the whole leaf to x = 315.7 (inner tracks, none within 5 um of x = 0: TS1 14, TS2 15, HS1 16,
+  HS2 17, TAIL 50, and the loop's VT 88, PD 89, R 90, NR 91, DR 92); no Metal5 or above.
 - wz_opamp_out (layout/wz_opamp_out.py): outline 204.0 x 200.0 um. Tracks k: 20 VSS (2.0 um),
   21 VBN, 22 FP, 23 FM, 38 VBNC, 41 OUT, 60 VBPC, 98 VDD (2.0 um), 99 VBP; each runs from x = 0
   to x = 129.8, past the left column (VSS to 137.8, Rz's substrate tie; OUT to 134.0, under the
