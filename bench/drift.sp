@@ -4,20 +4,34 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 * 1.4 V through 1 kOhm; the real wz_fars_dac and up-shifters, the code lines from sources at
 * {vddl} through 1 kOhm into kit stdcells on VDDL (S = b5, K_i = b_i XNOR b5, CAL), one source a
 * bit. DC only; the code and CAL are set by alterparam and reset.
+* Operating points (drift_op, D25, D43): every point is a true DC solution. The first point of
+* each analysis is found from scratch with .nodeset lines that follow the code and CAL (each
+* up-shifter's latch and input inverter, the started bias, the op-amp's nodes), each named node
+* read back after the first point (a missing one stops the bench); the temperature sweep's
+* later points continue from the one before. ngspice's transient fallback is switched off
+* (optran with a final time of 0): a point that Newton, gmin and source stepping cannot reach
+* stops its analysis, and the count of its points then stops the bench. Every point is checked
+* as the settled point of the loop it stands in, and printed:
+*   - the input error: V(AINM) - V(AINP) in CAL, V(OUT) - V(INP) in the follower, within
+*     30 mV (the trim's range is +/-14.4 mV; an op-amp off its loop sits volts away)
+*   - V(OUT) inside the output range, 0.3 V .. VDD - 0.3 V
+*   - both folding nodes FP and FM in 0.2 .. 0.8 V (the first stage in its linear range)
+*   - every up-shifted code line at its code's level (within 10 % of VDD), true and complement
+*   points_checked counts them (37: 6 decisions, the trim point, 5 codes x 6 temperatures) and
+*   points_off counts those that failed; a failed point also stops the bench (quit 1).
 * 1. The search, at the corner's temperature and supplies, in CAL (the SAR's rule, D2, D5):
 *    CAL = 1 (AINP at VCM, the op-amp closed around Rf/Ri = 50, the half-step pair at -u), reset
-*    code 100000; six decisions from b5 down: with the trial bit set, one operating point (the
-*    end of a DC sweep of SW from 0); the
+*    code 100000; six decisions from b5 down: with the trial bit set, one operating point; the
 *    bit is cleared when V(OUT) > V(VCM) (the comparator's CMP = 1), kept otherwise, and the next
 *    bit is set. The deck reads that sign as V(AINM) > V(AINP): in CAL AINP is VCM and AINM the
 *    Rf/Ri tap, so OUT - VCM = 51 (V(AINM) - V(AINP)) and the signs are the same; OUT - VCM
 *    itself is off here by rshunt's 0.14 nA from each of the 51 nodes of the 510 kOhm network
 *    (it read +2.2 mV where 51 (V(AINM) - V(AINP)) is -5.3 mV, tt). The comparator's own offset
 *    is not in it (the cal bench holds the whole loop).
-* 2. CAL = 0 (the follower), that code held: a DC sweep of SW (steps of 0.1) nested in a sweep
-*    of the temperature, -40..125 C in steps of 33 C (6 points; each the end of its own sweep
-*    from 0; 12 points at 15 C took 2.5 times as long for the same figures within 1 uV/C):
-*    vos(T) = V(OUT) - V(INP); the same at codes 0, 63, 31 and 32.
+* 2. CAL = 0 (the follower), that code held: one operating point at the corner's temperature,
+*    then a DC sweep of the temperature, -40..125 C in steps of 33 C (6 points, each continued
+*    from the one before, as a part warms with its trim held): vos(T) = V(OUT) - V(INP); the
+*    same at codes 0, 63, 31 and 32.
 * Figures (drift.NAME):
 *   code            the code found (0..63)
 *   vos_trim_mv     vos at the corner's temperature with that code
@@ -26,6 +40,7 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 *   drift_uv_c_0, drift_uv_c_63   the same at codes 0 and 63
 *   trim_move_mv_0, trim_move_mv_63   max - min over -40..125 C of the trim alone,
 *                   trim(n) = vos(n) - (vos(31) + vos(32))/2 (D30 budget 0.17 mV)
+*   points_checked, points_off   the operating points checked, and those off their loop (0)
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
 .include cells/wz_opamp_out.sp
@@ -38,32 +53,32 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 
 * the code b5..b0 and CAL (1 = high)
 .param pb0=0 pb1=0 pb2=0 pb3=0 pb4=0 pb5=1 pcal=1
+* up-shifter line levels (1 = high) for the nodesets: S = b5, K_i = b_i XNOR b5, CAL
+.param xs={pb5} xc={pcal}
+.param xk0={1 - abs(pb0 - pb5)} xk1={1 - abs(pb1 - pb5)} xk2={1 - abs(pb2 - pb5)}
+.param xk3={1 - abs(pb3 - pb5)} xk4={1 - abs(pb4 - pb5)}
 
-* ---- supplies, VCM and INP from tables of one swept control voltage SW: 0 V at SW = 0, VDDL up
-*      at 1, VDD, VCM and INP up at 2. Every operating point is the end of a DC sweep of SW from
-*      0 (continuation from the trivial all-zero point; no operating point from scratch, no
-*      transient fallback, D25) ----
-VSW sw 0 dc 0
-BVDDL VDDL 0 V = pwl(v(sw), 0,0, 1,{vddl}, 2,{vddl})
-BVDD vdd 0 V = pwl(v(sw), 0,0, 1,0, 2,{vdd})
+* ---- the corner's supplies; VCM and INP at 1.4 V, each through 1 kOhm ----
+VVDD vdd 0 dc {vdd}
+VVDDL VDDL 0 dc {vddl}
 * bias
 XB vdd 0 vbp vbpc vbnc vbn wz_bias
-* VCM: 1.4 V through 1 kOhm with 1 nF (D4); it also feeds the DAC's string (18 uA)
-BVCM vcms 0 V = pwl(v(sw), 0,0, 1,0, 2,1.4)
+* VCM: 1.4 V through 1 kOhm with 1 nF (D4); it also feeds the DAC's string
+VVCM vcms 0 dc 1.4
 RVCM vcms vcm 1k
 CVCM vcm 0 1n
 * INP from 1.4 V through 1 kOhm
-BVINS vins 0 V = pwl(v(sw), 0,0, 1,0, 2,1.4)
+VINS vins 0 dc 1.4
 RINS vins inp 1k
 * ---- the code lines ----
-* the code and CAL at VDDL's level (b x V(VDDL)), as the SAR's outputs
-BB0  B0_D 0 V = v(VDDL)*{pb0}
-BB1  B1_D 0 V = v(VDDL)*{pb1}
-BB2  B2_D 0 V = v(VDDL)*{pb2}
-BB3  B3_D 0 V = v(VDDL)*{pb3}
-BB4  B4_D 0 V = v(VDDL)*{pb4}
-BB5  B5_D 0 V = v(VDDL)*{pb5}
-BCAL CAL_D 0 V = v(VDDL)*{pcal}
+* the code and CAL at VDDL's level, as the SAR's outputs, each through 1 kOhm
+VB0  B0_D 0 dc {pb0*vddl}
+VB1  B1_D 0 dc {pb1*vddl}
+VB2  B2_D 0 dc {pb2*vddl}
+VB3  B3_D 0 dc {pb3*vddl}
+VB4  B4_D 0 dc {pb4*vddl}
+VB5  B5_D 0 dc {pb5*vddl}
+VCAL CAL_D 0 dc {pcal*vddl}
 RB5  B5_D B5 1k
 RB0  B0_D B0 1k
 RB1  B1_D B1 1k
@@ -121,114 +136,252 @@ CL out 0 20p
 
 * rshunt (10 GOhm on every node) gives the calibration network, an island cut at both ends in
 * normal mode, a DC path (as in bench/ac.sp)
+
+* rshunt (10 GOhm on every node) gives the calibration network, an island cut at both ends in
+* normal mode, a DC path (as in bench/ac.sp)
 .options rshunt=1e10
+* ---- the first point of each analysis, from scratch (as bench/psrr.sp's AC points): the
+*      up-shifters' latches follow the code and CAL (a line at 1: a = 0, ab = VDD), their lv
+*      input inverters too, the bias core is told its started state, the op-amp's nodes are
+*      those of a converged follower at tt, code 32 (in CAL too: there OUT sits within 0.8 V of
+*      them). Every node named here is a net of the schematic that keeps its name through
+*      extraction (D43): no node inside a kit device, no joint that extraction merges away ----
+.nodeset v(xuss.a)={vdd*(1-xs)} v(xuss.ab)={vdd*xs} v(sh)={vdd*xs} v(sh_b)={vdd*(1-xs)}
+.nodeset v(xusk0.a)={vdd*(1-xk0)} v(xusk0.ab)={vdd*xk0} v(k0h)={vdd*xk0} v(k0h_b)={vdd*(1-xk0)}
+.nodeset v(xusk1.a)={vdd*(1-xk1)} v(xusk1.ab)={vdd*xk1} v(k1h)={vdd*xk1} v(k1h_b)={vdd*(1-xk1)}
+.nodeset v(xusk2.a)={vdd*(1-xk2)} v(xusk2.ab)={vdd*xk2} v(k2h)={vdd*xk2} v(k2h_b)={vdd*(1-xk2)}
+.nodeset v(xusk3.a)={vdd*(1-xk3)} v(xusk3.ab)={vdd*xk3} v(k3h)={vdd*xk3} v(k3h_b)={vdd*(1-xk3)}
+.nodeset v(xusk4.a)={vdd*(1-xk4)} v(xusk4.ab)={vdd*xk4} v(k4h)={vdd*xk4} v(k4h_b)={vdd*(1-xk4)}
+.nodeset v(xuscal.a)={vdd*(1-xc)} v(xuscal.ab)={vdd*xc} v(calh)={vdd*xc} v(calh_b)={vdd*(1-xc)}
+.nodeset v(xuss.inr)={vddl*xs} v(xuss.inb)={vddl*(1-xs)}
+.nodeset v(xusk0.inr)={vddl*xk0} v(xusk0.inb)={vddl*(1-xk0)}
+.nodeset v(xusk1.inr)={vddl*xk1} v(xusk1.inb)={vddl*(1-xk1)}
+.nodeset v(xusk2.inr)={vddl*xk2} v(xusk2.inb)={vddl*(1-xk2)}
+.nodeset v(xusk3.inr)={vddl*xk3} v(xusk3.inb)={vddl*(1-xk3)}
+.nodeset v(xusk4.inr)={vddl*xk4} v(xusk4.inb)={vddl*(1-xk4)}
+.nodeset v(xuscal.inr)={vddl*xc} v(xuscal.inb)={vddl*(1-xc)}
+.nodeset v(out)=1.4 v(ainp)=1.4 v(ainm)=1.4 v(inp)=1.4 v(xoa.xout.x)=0.91 v(xoa.xout.cz)=0.91
+.nodeset v(xoa.fp)=0.40 v(xoa.fm)=0.41 v(xoa.xout.d1)={vdd-1.05} v(xoa.xout.pc1)={vdd-0.54} v(xoa.xout.pc2)={vdd-0.54}
+.nodeset v(xoa.xcore.tail)={vdd-1.11} v(vbpc)={vdd-1.52} v(vbnc)=1.21 v(xb.sb)={vdd-0.11}
+.nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 .control
 set num_threads=1
+* no transient operating point: with a final time of 0 ngspice's fallback after failed gmin
+* and source stepping is off, so such a point ends its analysis (and the point count below
+* stops the bench) instead of handing on a transient's end as a DC solution. The first three
+* flags are ngspice's defaults (Newton first, dynamic gmin stepping, source stepping)
+optran 0 1 1 0 0 0
+* every result lives in the constants plot
 let code = 32
 let n = 0
 let b = 0
 let i = 5
 let p = 32
 let vdec = 0
-* ---- 1. the search in CAL at the corner's temperature ----
-while i >= 0
-  * the code's bits (code = b5..b0, the trial bit set)
-  let n = code
-  let b = floor(n/1) - 2*floor(n/2)
-  alterparam pb0=$&b
-  let b = floor(n/2) - 2*floor(n/4)
-  alterparam pb1=$&b
-  let b = floor(n/4) - 2*floor(n/8)
-  alterparam pb2=$&b
-  let b = floor(n/8) - 2*floor(n/16)
-  alterparam pb3=$&b
-  let b = floor(n/16) - 2*floor(n/32)
-  alterparam pb4=$&b
-  let b = floor(n/32)
-  alterparam pb5=$&b
-  alterparam pcal=1
-  reset
-  dc vsw 0 2.02 0.05
-  if length(v(out)) <> 41
-    echo "ERROR: the sweep to the decision's point stopped early"
-    quit 1
-  end
-  let vdec = v(ainm)[40] - v(ainp)[40]
-  setplot const
-  echo "decision at bit $&i: code $&code, V(AINM) - V(AINP) = $&vdec V"
-  if vdec > 0
-    let code = code - p
-  end
-  if i > 0
-    let code = code + p/2
-  end
-  let i = i - 1
-  let p = p/2
-end
-* ---- 2. the follower, temperature swept, at the found code and at codes 0, 63, 31, 32 ----
+let lvl = vector(7)
+let vos_trim = 0
 let tv = vector(6)
 let vf = vector(6)
 let v0 = vector(6)
 let v63 = vector(6)
 let v31 = vector(6)
 let v32 = vector(6)
-let m = 0
 let c = vector(5)
-let c[0] = code
-let c[1] = 0
-let c[2] = 63
-let c[3] = 31
-let c[4] = 32
+let r = 0
 let j = 0
-let vos_trim = 0
-while j < 5
-  let n = c[j]
+let npts = 0
+let nwant = 0
+let mode_cal = 0
+let ckd = 0
+let noff = 0
+let d = 0
+let ns_ok = 0
+let first = 1
+* ---- runs 0..5: the six decisions in CAL; run 6: the found code at the corner's temperature;
+*      runs 7..11: the temperature sweeps at the found code and at codes 0, 63, 31, 32 ----
+while r < 12
+  setplot const
+  if r = 6
+    let c[0] = code
+    let c[1] = 0
+    let c[2] = 63
+    let c[3] = 31
+    let c[4] = 32
+  end
+  if r < 6
+    let n = code
+    let mode_cal = 1
+  end
+  if r = 6
+    let n = code
+    let mode_cal = 0
+  end
+  if r > 6
+    let n = c[r - 7]
+    let mode_cal = 0
+  end
+  * the code's bits (b5..b0) and CAL, for the sources and the nodesets
   let b = floor(n/1) - 2*floor(n/2)
+  let lvl[0] = b
   alterparam pb0=$&b
   let b = floor(n/2) - 2*floor(n/4)
+  let lvl[1] = b
   alterparam pb1=$&b
   let b = floor(n/4) - 2*floor(n/8)
+  let lvl[2] = b
   alterparam pb2=$&b
   let b = floor(n/8) - 2*floor(n/16)
+  let lvl[3] = b
   alterparam pb3=$&b
   let b = floor(n/16) - 2*floor(n/32)
+  let lvl[4] = b
   alterparam pb4=$&b
   let b = floor(n/32)
+  let lvl[5] = b
   alterparam pb5=$&b
-  alterparam pcal=0
+  alterparam pcal=$&mode_cal
+  let lvl[6] = mode_cal
+  * the up-shifted lines' expected levels: S = b5, K_i = b_i XNOR b5, CAL
+  let lvl[0] = 1 - abs(lvl[0] - lvl[5])
+  let lvl[1] = 1 - abs(lvl[1] - lvl[5])
+  let lvl[2] = 1 - abs(lvl[2] - lvl[5])
+  let lvl[3] = 1 - abs(lvl[3] - lvl[5])
+  let lvl[4] = 1 - abs(lvl[4] - lvl[5])
   reset
-  if j = 0
-    * the found code at the corner's own temperature, where it was taken
-    dc vsw 0 2.02 0.05
-    let vos_trim = v(out)[40] - v(inp)[40]
+  setplot const
+  let npts = 0
+  if r < 7
+    let nwant = 1
+    op
+  else
+    let nwant = 6
+    dc temp -40 125 33
   end
-  dc vsw 0 2.04 0.1 temp -40 125 33
-  let e = v(out) - v(inp)
-  if length(e) <> 126
-    echo "ERROR: the temperature sweep stopped early"
+  * the analysis' own plot: a missing point leaves npts at 0
+  let const.npts = length(v(out))
+  if npts <> nwant
+    echo "ERROR: run $&r (code $&n, CAL $&mode_cal): $&npts of $&nwant operating points reached"
     quit 1
   end
-  let m = 0
-  while m < 6
-    if j = 0
-      let vf[m] = e[21*m + 20]
+  if first = 1
+    * every node that a .nodeset names must exist (D43): ngspice only warns on one that names
+    * none, so each is read here from the first point; a missing one fails its let, ns_ok then
+    * stays 0 and the bench stops
+    let ns_c0 = v(xuss.a) + v(xuss.ab) + v(sh) + v(sh_b) + v(xusk0.a) + v(xusk0.ab)
+    let ns_c1 = v(k0h) + v(k0h_b) + v(xusk1.a) + v(xusk1.ab) + v(k1h) + v(k1h_b)
+    let ns_c2 = v(xusk2.a) + v(xusk2.ab) + v(k2h) + v(k2h_b) + v(xusk3.a) + v(xusk3.ab)
+    let ns_c3 = v(k3h) + v(k3h_b) + v(xusk4.a) + v(xusk4.ab) + v(k4h) + v(k4h_b)
+    let ns_c4 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(xuss.inr) + v(xuss.inb)
+    let ns_c5 = v(xusk0.inr) + v(xusk0.inb) + v(xusk1.inr) + v(xusk1.inb) + v(xusk2.inr) + v(xusk2.inb)
+    let ns_c6 = v(xusk3.inr) + v(xusk3.inb) + v(xusk4.inr) + v(xusk4.inb) + v(xuscal.inr) + v(xuscal.inb)
+    let ns_c7 = v(out) + v(ainp) + v(ainm) + v(inp) + v(xoa.xout.x) + v(xoa.xout.cz)
+    let ns_c8 = v(xoa.fp) + v(xoa.fm) + v(xoa.xout.d1) + v(xoa.xout.pc1) + v(xoa.xout.pc2) + v(xoa.xcore.tail)
+    let ns_c9 = v(vbpc) + v(vbnc) + v(xb.sb) + v(vbn) + v(vbp) + v(xb.pg)
+    let ns_c10 = v(xb.sx)
+    let const.ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9 + ns_c10)
+    if ns_ok = 0
+      echo "ERROR: a .nodeset names a node that does not exist"
+      quit 1
     end
-    if j = 1
-      let v0[m] = e[21*m + 20]
-    end
-    if j = 2
-      let v63[m] = e[21*m + 20]
-    end
-    if j = 3
-      let v31[m] = e[21*m + 20]
-    end
-    if j = 4
-      let v32[m] = e[21*m + 20]
-    end
-    let m = m + 1
+    let const.first = 0
+  end
+  * ---- each point checked as the settled point of its loop: the figures below are vectors
+  *      over the run's points (one, or the six temperatures) ----
+  if mode_cal = 1
+    let errv = v(ainm) - v(ainp)
+  else
+    let errv = v(out) - v(inp)
+  end
+  let outv = v(out)
+  let fpv = v(xoa.fp)
+  let fmv = v(xoa.fm)
+  let vddv = v(vdd)
+  * the largest distance of an up-shifted line, true or complement, from its code's level
+  * (the larger of lqv and d is (lqv + d + |lqv - d|)/2)
+  let lqv = abs(v(sh) - vddv*lvl[5])
+  let d = abs(v(sh_b) - vddv*(1 - lvl[5]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k0h) - vddv*lvl[0])
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k0h_b) - vddv*(1 - lvl[0]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k1h) - vddv*lvl[1])
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k1h_b) - vddv*(1 - lvl[1]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k2h) - vddv*lvl[2])
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k2h_b) - vddv*(1 - lvl[2]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k3h) - vddv*lvl[3])
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k3h_b) - vddv*(1 - lvl[3]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k4h) - vddv*lvl[4])
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(k4h_b) - vddv*(1 - lvl[4]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(calh) - vddv*lvl[6])
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let d = abs(v(calh_b) - vddv*(1 - lvl[6]))
+  let lqv = (lqv + d + abs(lqv - d))/2
+  let offv = (abs(errv) gt 0.03) or (outv lt 0.3) or (outv gt vddv - 0.3) or (fpv lt 0.2) or (fpv gt 0.8) or (fmv lt 0.2) or (fmv gt 0.8) or (lqv gt 0.1*vddv)
+  let errm = errv*1e3
+  let lqm = lqv*1e3
+  if r < 7
+    echo "points of run $&r: code $&n, CAL $&mode_cal, at the corner's temperature"
+  else
+    echo "points of run $&r: code $&n, CAL $&mode_cal, at -40 -7 26 59 92 125 C"
+  end
+  echo "  err_mv $&errm"
+  echo "  out_v $&outv"
+  echo "  fp_v $&fpv"
+  echo "  fm_v $&fmv"
+  echo "  lines_off_mv $&lqm"
+  echo "  off $&offv"
+  let const.ckd = ckd + length(offv)
+  let const.noff = noff + mean(offv)*length(offv)
+  if r < 6
+    let const.vdec = errv
+  end
+  if r = 6
+    let const.vos_trim = errv
+  end
+  if r = 7
+    let const.vf = errv
+  end
+  if r = 8
+    let const.v0 = errv
+  end
+  if r = 9
+    let const.v63 = errv
+  end
+  if r = 10
+    let const.v31 = errv
+  end
+  if r = 11
+    let const.v32 = errv
   end
   setplot const
-  let j = j + 1
+  if noff > 0
+    echo "points_checked = $&ckd"
+    echo "points_off = $&noff"
+    echo "ERROR: run $&r (code $&n, CAL $&mode_cal): an operating point is off its loop"
+    quit 1
+  end
+  * the SAR's rule after a decision: clear the trial bit when CMP = 1, then set the next one
+  if r < 6
+    echo "decision at bit $&i: code $&code, V(AINM) - V(AINP) = $&vdec V"
+    if vdec > 0
+      let code = code - p
+    end
+    if i > 0
+      let code = code + p/2
+    end
+    let i = i - 1
+    let p = p/2
+  end
+  let r = r + 1
 end
 setplot const
 let own = (v31 + v32)/2
@@ -252,6 +405,8 @@ echo "drift_uv_c_0 = $&drift_uv_c_0"
 echo "drift_uv_c_63 = $&drift_uv_c_63"
 echo "trim_move_mv_0 = $&trim_move_mv_0"
 echo "trim_move_mv_63 = $&trim_move_mv_63"
+echo "points_checked = $&ckd"
+echo "points_off = $&noff"
 * the curves for the datasheet: temperature, vos at the found code and at codes 0 and 63, in V
 setplot new
 let t_c = const.tv

@@ -62,6 +62,7 @@ def test_parsers_catch_a_missing_read_either_way():
 def test_every_deck_found():
     found = decks()
     assert "bench/ac.sp" in found and "bench/psrr.sp" in found and "bench/dac.sp" in found
+    assert "bench/drift.sp" in found
 
 
 @pytest.mark.parametrize("deck", decks())
