@@ -90,7 +90,7 @@ drift-offset: venv
 	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	for c in tests/cases/offset_*.patch; do n=$$(basename $$c .patch); \
 	  f=build/drift_offset/$$n/build/signoff/drift/spec/drift/tt/run.log; echo "---- $$n ($$f)"; \
-	  grep -E '^(code|vos_trim_mv|vos_cold_mv|vos_hot_mv|drift_uv_c|drift_uv_c_0|drift_uv_c_63|trim_move_mv_0|trim_move_mv_63|points_checked|points_off) = ' $$f \
+	  grep -E '^(code|vos_trim_mv|vos_cold_mv|vos_hot_mv|drift_uv_c|drift_uv_c_0|drift_uv_c_63|trim_move_mv_0|trim_move_mv_63|vos_own_cold_mv|vos_own_hot_mv|drift_uv_c_own|points_checked|points_off) = ' $$f \
 	    || { echo "drift-offset: $$n: no figures in $$f" >&2; rc=1; }; done; exit $$rc
 
 # the short benches at the specification's crossings, and the step response at the three corners,

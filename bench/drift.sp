@@ -40,6 +40,9 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 *   drift_uv_c_0, drift_uv_c_63   the same at codes 0 and 63
 *   trim_move_mv_0, trim_move_mv_63   max - min over -40..125 C of the trim alone,
 *                   trim(n) = vos(n) - (vos(31) + vos(32))/2 (D30 budget 0.17 mV)
+*   vos_own_cold_mv, vos_own_hot_mv   the untrimmed offset own(T) = (vos(31) + vos(32))/2 (the
+*                   trim's zero lies between codes 31 and 32) at -40 C and 125 C
+*   drift_uv_c_own  (max - min of own(T)) / 165 C: the drift of the offset that the trim cancels
 *   points_checked, points_off   the operating points checked, and those off their loop (0)
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
@@ -392,6 +395,9 @@ let drift_uv_c_0 = (vecmax(v0) - vecmin(v0))/165*1e6
 let drift_uv_c_63 = (vecmax(v63) - vecmin(v63))/165*1e6
 let trim_move_mv_0 = (vecmax(tr0) - vecmin(tr0))*1e3
 let trim_move_mv_63 = (vecmax(tr63) - vecmin(tr63))*1e3
+let drift_uv_c_own = (vecmax(own) - vecmin(own))/165*1e6
+let vos_own_cold_mv = own[0]*1e3
+let vos_own_hot_mv = own[5]*1e3
 let vos_cold_mv = vf[0]*1e3
 let vos_hot_mv = vf[5]*1e3
 let vos_trim_mv = vos_trim*1e3
@@ -405,9 +411,13 @@ echo "drift_uv_c_0 = $&drift_uv_c_0"
 echo "drift_uv_c_63 = $&drift_uv_c_63"
 echo "trim_move_mv_0 = $&trim_move_mv_0"
 echo "trim_move_mv_63 = $&trim_move_mv_63"
+echo "vos_own_cold_mv = $&vos_own_cold_mv"
+echo "vos_own_hot_mv = $&vos_own_hot_mv"
+echo "drift_uv_c_own = $&drift_uv_c_own"
 echo "points_checked = $&ckd"
 echo "points_off = $&noff"
-* the curves for the datasheet: temperature, vos at the found code and at codes 0 and 63, in V
+* the curves for the datasheet: temperature, vos at the found code, at codes 0 and 63, and the
+* untrimmed offset, in V
 setplot new
 let t_c = const.tv
 let vos_found_v = const.vf
@@ -416,6 +426,7 @@ let vos_c63_v = const.v63
 setscale t_c
 set wr_singlescale
 set wr_vecnames
-wrdata drift_curve.txt vos_found_v vos_c0_v vos_c63_v
+let vos_own_v = const.own
+wrdata drift_curve.txt vos_found_v vos_c0_v vos_c63_v vos_own_v
 .endc
 .end
