@@ -4,14 +4,19 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 * 1.4 V through 1 kOhm; the real wz_fars_dac and up-shifters, the code lines from sources at
 * {vddl} through 1 kOhm into kit stdcells on VDDL (S = b5, K_i = b_i XNOR b5, CAL), one source a
 * bit. DC only; the code and CAL are set by alterparam and reset.
-* Operating points (drift_op, D25, D43): every point is a true DC solution. The first point of
-* each analysis is found from scratch with .nodeset lines that follow the code and CAL (each
-* up-shifter's latch and input inverter, the started bias, the op-amp's nodes), each named node
-* read back after the first point (a missing one stops the bench); the temperature sweep's
-* later points continue from the one before. ngspice's transient fallback is switched off
-* (optran with a final time of 0): a point that Newton, gmin and source stepping cannot reach
-* stops its analysis, and the count of its points then stops the bench. Every point is checked
-* as the settled point of the loop it stands in, and printed:
+* Operating points (drift_op, D25, D43): every point is a true DC solution, reached as the end
+* of a DC sweep. Each sweep starts, from scratch, at code 0, 31, 32 or 63 (b5 as the run's code,
+* b4..b0 all at their majority), where .nodeset lines give every up-shifter's latch and input
+* inverter, the started bias and the op-amp's nodes; each named node is read back after the
+* first sweep (a missing one stops the bench). The sweep of a control CS then moves b4..b0 one
+* at a time to the run's code (at most two K lines flip), so no point at a mixed code is
+* started from scratch: on the schematic, a follower started from scratch at code 48 failed
+* gmin and source stepping (doc/design_notes.rst, "Drift record on the drawn leaves").
+* ngspice's transient fallback is switched off (optran with a final time of 0): a point that
+* Newton, gmin and source stepping cannot reach ends its analysis, and the count of its points
+* then stops the bench. Every point that counts is checked as the settled point of the loop it
+* stands in, and printed:
+*   - CS at its end (5), so the point is at the run's code
 *   - the input error: V(AINM) - V(AINP) in CAL, V(OUT) - V(INP) in the follower, within
 *     30 mV (the trim's range is +/-14.4 mV; an op-amp off its loop sits volts away)
 *   - V(OUT) inside the output range, 0.3 V .. VDD - 0.3 V
@@ -29,9 +34,9 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 *    (it read +2.2 mV where 51 (V(AINM) - V(AINP)) is -5.3 mV, tt). The comparator's own offset
 *    is not in it (the cal bench holds the whole loop).
 * 2. CAL = 0 (the follower), that code held: one operating point at the corner's temperature,
-*    then a DC sweep of the temperature, -40..125 C in steps of 33 C (6 points, each continued
-*    from the one before, as a part warms with its trim held): vos(T) = V(OUT) - V(INP); the
-*    same at codes 0, 63, 31 and 32.
+*    then the same at -40..125 C in steps of 33 C (6 points; the CS sweep nested in a sweep of
+*    the temperature, each temperature's sweep from its start code): vos(T) = V(OUT) - V(INP);
+*    the same at codes 0, 63, 31 and 32.
 * Figures (drift.NAME):
 *   code            the code found (0..63)
 *   vos_trim_mv     vos at the corner's temperature with that code
@@ -56,10 +61,13 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 
 * the code b5..b0 and CAL (1 = high)
 .param pb0=0 pb1=0 pb2=0 pb3=0 pb4=0 pb5=1 pcal=1
-* up-shifter line levels (1 = high) for the nodesets: S = b5, K_i = b_i XNOR b5, CAL
-.param xs={pb5} xc={pcal}
-.param xk0={1 - abs(pb0 - pb5)} xk1={1 - abs(pb1 - pb5)} xk2={1 - abs(pb2 - pb5)}
-.param xk3={1 - abs(pb3 - pb5)} xk4={1 - abs(pb4 - pb5)}
+* the start of every sweep: b5 as the run's code, b4..b0 all equal to sbl (so the start is code
+* 0, 31, 32 or 63, whose up-shifters' states the nodesets give exactly: S = b5, every K_i = sbl
+* XNOR b5); sbl is the majority of the run's b4..b0, so at most two K lines flip on the way
+.param sbl=0
+* up-shifter line levels (1 = high) for the nodesets at the start: S, every K_i, CAL
+.param xs={pb5} xc={pcal} xk={1 - abs(sbl - pb5)}
+.param xk0={xk} xk1={xk} xk2={xk} xk3={xk} xk4={xk}
 
 * ---- the corner's supplies; VCM and INP at 1.4 V, each through 1 kOhm ----
 VVDD vdd 0 dc {vdd}
@@ -74,13 +82,17 @@ CVCM vcm 0 1n
 VINS vins 0 dc 1.4
 RINS vins inp 1k
 * ---- the code lines ----
-* the code and CAL at VDDL's level, as the SAR's outputs, each through 1 kOhm
-VB0  B0_D 0 dc {pb0*vddl}
-VB1  B1_D 0 dc {pb1*vddl}
-VB2  B2_D 0 dc {pb2*vddl}
-VB3  B3_D 0 dc {pb3*vddl}
-VB4  B4_D 0 dc {pb4*vddl}
+* the code lines at VDDL's level, as the SAR's outputs, each through 1 kOhm: b5 from a plain
+* source, b4..b0 from tables of the control CS, which moves them one at a time from sbl (CS = 0)
+* to the run's bits (CS = 5): b4 over CS 0..1, b3 over 1..2, down to b0 over 4..5
+VCS cs 0 dc 0
 VB5  B5_D 0 dc {pb5*vddl}
+BB4  B4_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 1,{pb4}, 6,{pb4})
+BB3  B3_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 1,{sbl}, 2,{pb3}, 6,{pb3})
+BB2  B2_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 2,{sbl}, 3,{pb2}, 6,{pb2})
+BB1  B1_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 3,{sbl}, 4,{pb1}, 6,{pb1})
+BB0  B0_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 4,{sbl}, 5,{pb0}, 6,{pb0})
+* CAL from the run's parameter
 VCAL CAL_D 0 dc {pcal*vddl}
 RB5  B5_D B5 1k
 RB0  B0_D B0 1k
@@ -143,12 +155,12 @@ CL out 0 20p
 * rshunt (10 GOhm on every node) gives the calibration network, an island cut at both ends in
 * normal mode, a DC path (as in bench/ac.sp)
 .options rshunt=1e10
-* ---- the first point of each analysis, from scratch (as bench/psrr.sp's AC points): the
-*      up-shifters' latches follow the code and CAL (a line at 1: a = 0, ab = VDD), their lv
-*      input inverters too, the bias core is told its started state, the op-amp's nodes are
-*      those of a converged follower at tt, code 32 (in CAL too: there OUT sits within 0.8 V of
-*      them). Every node named here is a net of the schematic that keeps its name through
-*      extraction (D43): no node inside a kit device, no joint that extraction merges away ----
+* ---- the start of each sweep, from scratch (as bench/psrr.sp's AC points): the up-shifters'
+*      latches follow the start code and CAL (a line at 1: a = 0, ab = VDD), their lv input
+*      inverters too, the bias core is told its started state, the op-amp's nodes are those of a
+*      converged follower at tt, code 32 (in CAL too: there OUT sits within 0.8 V of them).
+*      Every node named here is a net of the schematic that keeps its name through extraction
+*      (D43): no node inside a kit device, no joint that extraction merges away ----
 .nodeset v(xuss.a)={vdd*(1-xs)} v(xuss.ab)={vdd*xs} v(sh)={vdd*xs} v(sh_b)={vdd*(1-xs)}
 .nodeset v(xusk0.a)={vdd*(1-xk0)} v(xusk0.ab)={vdd*xk0} v(k0h)={vdd*xk0} v(k0h_b)={vdd*(1-xk0)}
 .nodeset v(xusk1.a)={vdd*(1-xk1)} v(xusk1.ab)={vdd*xk1} v(k1h)={vdd*xk1} v(k1h_b)={vdd*(1-xk1)}
@@ -198,6 +210,8 @@ let mode_cal = 0
 let ckd = 0
 let noff = 0
 let d = 0
+let sb = 0
+let k = 0
 let ns_ok = 0
 let first = 1
 * ---- runs 0..5: the six decisions in CAL; run 6: the found code at the corner's temperature;
@@ -244,6 +258,9 @@ while r < 12
   alterparam pb5=$&b
   alterparam pcal=$&mode_cal
   let lvl[6] = mode_cal
+  * the sweep's start: b4..b0 all at the majority of the run's b4..b0
+  let sb = (lvl[0] + lvl[1] + lvl[2] + lvl[3] + lvl[4]) ge 3
+  alterparam sbl=$&sb
   * the up-shifted lines' expected levels: S = b5, K_i = b_i XNOR b5, CAL
   let lvl[0] = 1 - abs(lvl[0] - lvl[5])
   let lvl[1] = 1 - abs(lvl[1] - lvl[5])
@@ -253,12 +270,15 @@ while r < 12
   reset
   setplot const
   let npts = 0
+  * the run's points are the ends (CS = 5) of sweeps of CS from the start code: one sweep at
+  * the corner's temperature (21 points, the last counts), or one at each of six temperatures
+  * (126 points, every 21st counts)
   if r < 7
-    let nwant = 1
-    op
+    let nwant = 21
+    dc vcs 0 5.01 0.25
   else
-    let nwant = 6
-    dc temp -40 125 33
+    let nwant = 126
+    dc vcs 0 5.01 0.25 temp -40 125 33
   end
   * the analysis' own plot: a missing point leaves npts at 0
   let const.npts = length(v(out))
@@ -328,7 +348,44 @@ while r < 12
   let lqv = (lqv + d + abs(lqv - d))/2
   let d = abs(v(calh_b) - vddv*(1 - lvl[6]))
   let lqv = (lqv + d + abs(lqv - d))/2
-  let offv = (abs(errv) gt 0.03) or (outv lt 0.3) or (outv gt vddv - 0.3) or (fpv lt 0.2) or (fpv gt 0.8) or (fmv lt 0.2) or (fmv gt 0.8) or (lqv gt 0.1*vddv)
+  let csv = v(cs)
+  * the points that count: the sweeps' ends
+  if r < 7
+    let errv = errv[20]
+    let outv = outv[20]
+    let fpv = fpv[20]
+    let fmv = fmv[20]
+    let vddv = vddv[20]
+    let lqv = lqv[20]
+    let csv = csv[20]
+  else
+    let s_e = vector(6)
+    let s_o = vector(6)
+    let s_p = vector(6)
+    let s_m = vector(6)
+    let s_v = vector(6)
+    let s_l = vector(6)
+    let s_c = vector(6)
+    let k = 0
+    while k < 6
+      let s_e[k] = errv[21*k + 20]
+      let s_o[k] = outv[21*k + 20]
+      let s_p[k] = fpv[21*k + 20]
+      let s_m[k] = fmv[21*k + 20]
+      let s_v[k] = vddv[21*k + 20]
+      let s_l[k] = lqv[21*k + 20]
+      let s_c[k] = csv[21*k + 20]
+      let k = k + 1
+    end
+    let errv = s_e
+    let outv = s_o
+    let fpv = s_p
+    let fmv = s_m
+    let vddv = s_v
+    let lqv = s_l
+    let csv = s_c
+  end
+  let offv = (abs(csv - 5) gt 1e-6) or (abs(errv) gt 0.03) or (outv lt 0.3) or (outv gt vddv - 0.3) or (fpv lt 0.2) or (fpv gt 0.8) or (fmv lt 0.2) or (fmv gt 0.8) or (lqv gt 0.1*vddv)
   let errm = errv*1e3
   let lqm = lqv*1e3
   if r < 7
