@@ -4,19 +4,21 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 * 1.4 V through 1 kOhm; the real wz_fars_dac and up-shifters, the code lines from sources at
 * {vddl} through 1 kOhm into kit stdcells on VDDL (S = b5, K_i = b_i XNOR b5, CAL), one source a
 * bit. DC only; the code and CAL are set by alterparam and reset.
-* Operating points (drift_op, D25, D43): every point is a true DC solution, reached as the end
-* of a DC sweep. Each sweep starts, from scratch, at code 0, 31, 32 or 63 (b5 as the run's code,
-* b4..b0 all at their majority), where .nodeset lines give every up-shifter's latch and input
-* inverter, the started bias and the op-amp's nodes; each named node is read back after the
-* first sweep (a missing one stops the bench). The sweep of a control CS then moves b4..b0 one
-* at a time to the run's code (at most two K lines flip), so no point at a mixed code is
-* started from scratch: on the schematic, a follower started from scratch at code 48 failed
-* gmin and source stepping (doc/design_notes.rst, "Drift record on the drawn leaves").
+* Operating points (drift_op, D25, D43): every point is a true DC solution. At the corner's
+* temperature each point is the end of a DC sweep that starts, from scratch, at code 0, 31, 32
+* or 63 (b5 as the run's code, b4..b0 all at their majority), where .nodeset lines give every
+* up-shifter's latch and input inverter, the started bias and the op-amp's nodes; a control CS
+* then moves b4..b0 one at a time to the run's code (at most two K lines flip): on the
+* schematic a follower started from scratch at code 48 failed gmin and source stepping. The
+* temperature sweeps start from scratch at the run's own code at -40 C, with the nodesets of
+* that code, and continue from point to point (as a part warms with its trim held): a sweep of
+* the code lines at -40 C failed at an up-shifter's flip on the schematic (code 31 to 15).
+* Each named node is read back after the first sweep (a missing one stops the bench).
 * ngspice's transient fallback is switched off (optran with a final time of 0): a point that
 * Newton, gmin and source stepping cannot reach ends its analysis, and the count of its points
 * then stops the bench. Every point that counts is checked as the settled point of the loop it
 * stands in, and printed:
-*   - CS at its end (5), so the point is at the run's code
+*   - CS at its end (5 at the corner's temperature, 0 in the temperature sweeps)
 *   - the input error: V(AINM) - V(AINP) in CAL, V(OUT) - V(INP) in the follower, within
 *     30 mV (the trim's range is +/-14.4 mV; an op-amp off its loop sits volts away)
 *   - V(OUT) inside the output range, 0.3 V .. VDD - 0.3 V
@@ -34,9 +36,8 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 *    (it read +2.2 mV where 51 (V(AINM) - V(AINP)) is -5.3 mV, tt). The comparator's own offset
 *    is not in it (the cal bench holds the whole loop).
 * 2. CAL = 0 (the follower), that code held: one operating point at the corner's temperature,
-*    then the same at -40..125 C in steps of 33 C (6 points; the CS sweep nested in a sweep of
-*    the temperature, each temperature's sweep from its start code): vos(T) = V(OUT) - V(INP);
-*    the same at codes 0, 63, 31 and 32.
+*    then a DC sweep of the temperature, -40..125 C in steps of 33 C (6 points):
+*    vos(T) = V(OUT) - V(INP); the same at codes 0, 63, 31 and 32.
 * Figures (drift.NAME):
 *   code            the code found (0..63)
 *   vos_trim_mv     vos at the corner's temperature with that code
@@ -61,13 +62,15 @@ weld-zero drift bench: the trim taken at the corner's temperature, then held fro
 
 * the code b5..b0 and CAL (1 = high)
 .param pb0=0 pb1=0 pb2=0 pb3=0 pb4=0 pb5=1 pcal=1
-* the start of every sweep: b5 as the run's code, b4..b0 all equal to sbl (so the start is code
-* 0, 31, 32 or 63, whose up-shifters' states the nodesets give exactly: S = b5, every K_i = sbl
-* XNOR b5); sbl is the majority of the run's b4..b0, so at most two K lines flip on the way
-.param sbl=0
-* up-shifter line levels (1 = high) for the nodesets at the start: S, every K_i, CAL
-.param xs={pb5} xc={pcal} xk={1 - abs(sbl - pb5)}
-.param xk0={xk} xk1={xk} xk2={xk} xk3={xk} xk4={xk}
+* the start bits sb4..sb0 of the code-line tables (CS = 0), which the nodesets follow: in the
+* runs at the corner's temperature all equal to the majority of the run's b4..b0 (a start at
+* code 0, 31, 32 or 63; at most two K lines flip on the way to the run's code); in the
+* temperature sweeps the run's own bits (CS stays at 0)
+.param sb0=0 sb1=0 sb2=0 sb3=0 sb4=0
+* up-shifter line levels (1 = high) for the nodesets at the start: S, K_i = sb_i XNOR b5, CAL
+.param xs={pb5} xc={pcal}
+.param xk0={1 - abs(sb0 - pb5)} xk1={1 - abs(sb1 - pb5)} xk2={1 - abs(sb2 - pb5)}
+.param xk3={1 - abs(sb3 - pb5)} xk4={1 - abs(sb4 - pb5)}
 
 * ---- the corner's supplies; VCM and INP at 1.4 V, each through 1 kOhm ----
 VVDD vdd 0 dc {vdd}
@@ -87,11 +90,11 @@ RINS vins inp 1k
 * to the run's bits (CS = 5): b4 over CS 0..1, b3 over 1..2, down to b0 over 4..5
 VCS cs 0 dc 0
 VB5  B5_D 0 dc {pb5*vddl}
-BB4  B4_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 1,{pb4}, 6,{pb4})
-BB3  B3_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 1,{sbl}, 2,{pb3}, 6,{pb3})
-BB2  B2_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 2,{sbl}, 3,{pb2}, 6,{pb2})
-BB1  B1_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 3,{sbl}, 4,{pb1}, 6,{pb1})
-BB0  B0_D 0 V = {vddl}*pwl(v(cs), 0,{sbl}, 4,{sbl}, 5,{pb0}, 6,{pb0})
+BB4  B4_D 0 V = {vddl}*pwl(v(cs), 0,{sb4}, 1,{pb4}, 6,{pb4})
+BB3  B3_D 0 V = {vddl}*pwl(v(cs), 0,{sb3}, 1,{sb3}, 2,{pb3}, 6,{pb3})
+BB2  B2_D 0 V = {vddl}*pwl(v(cs), 0,{sb2}, 2,{sb2}, 3,{pb2}, 6,{pb2})
+BB1  B1_D 0 V = {vddl}*pwl(v(cs), 0,{sb1}, 3,{sb1}, 4,{pb1}, 6,{pb1})
+BB0  B0_D 0 V = {vddl}*pwl(v(cs), 0,{sb0}, 4,{sb0}, 5,{pb0}, 6,{pb0})
 * CAL from the run's parameter
 VCAL CAL_D 0 dc {pcal*vddl}
 RB5  B5_D B5 1k
@@ -211,6 +214,7 @@ let ckd = 0
 let noff = 0
 let d = 0
 let sb = 0
+let csend = 0
 let k = 0
 let ns_ok = 0
 let first = 1
@@ -258,9 +262,29 @@ while r < 12
   alterparam pb5=$&b
   alterparam pcal=$&mode_cal
   let lvl[6] = mode_cal
-  * the sweep's start: b4..b0 all at the majority of the run's b4..b0
+  * the start bits: the majority of the run's b4..b0 at the corner's temperature, the run's
+  * own bits in the temperature sweeps
   let sb = (lvl[0] + lvl[1] + lvl[2] + lvl[3] + lvl[4]) ge 3
-  alterparam sbl=$&sb
+  if r < 7
+    alterparam sb0=$&sb
+    alterparam sb1=$&sb
+    alterparam sb2=$&sb
+    alterparam sb3=$&sb
+    alterparam sb4=$&sb
+    let csend = 5
+  else
+    let sb = lvl[0]
+    alterparam sb0=$&sb
+    let sb = lvl[1]
+    alterparam sb1=$&sb
+    let sb = lvl[2]
+    alterparam sb2=$&sb
+    let sb = lvl[3]
+    alterparam sb3=$&sb
+    let sb = lvl[4]
+    alterparam sb4=$&sb
+    let csend = 0
+  end
   * the up-shifted lines' expected levels: S = b5, K_i = b_i XNOR b5, CAL
   let lvl[0] = 1 - abs(lvl[0] - lvl[5])
   let lvl[1] = 1 - abs(lvl[1] - lvl[5])
@@ -270,15 +294,15 @@ while r < 12
   reset
   setplot const
   let npts = 0
-  * the run's points are the ends (CS = 5) of sweeps of CS from the start code: one sweep at
-  * the corner's temperature (21 points, the last counts), or one at each of six temperatures
-  * (126 points, every 21st counts)
+  * at the corner's temperature the run's point is the end (CS = 5) of a sweep of CS from the
+  * start code (21 points, the last counts); the temperature sweeps start from scratch at the
+  * run's own code at -40 C and continue from point to point (6 points, each counts)
   if r < 7
     let nwant = 21
     dc vcs 0 5.01 0.25
   else
-    let nwant = 126
-    dc vcs 0 5.01 0.25 temp -40 125 33
+    let nwant = 6
+    dc temp -40 125 33
   end
   * the analysis' own plot: a missing point leaves npts at 0
   let const.npts = length(v(out))
@@ -358,34 +382,8 @@ while r < 12
     let vddv = vddv[20]
     let lqv = lqv[20]
     let csv = csv[20]
-  else
-    let s_e = vector(6)
-    let s_o = vector(6)
-    let s_p = vector(6)
-    let s_m = vector(6)
-    let s_v = vector(6)
-    let s_l = vector(6)
-    let s_c = vector(6)
-    let k = 0
-    while k < 6
-      let s_e[k] = errv[21*k + 20]
-      let s_o[k] = outv[21*k + 20]
-      let s_p[k] = fpv[21*k + 20]
-      let s_m[k] = fmv[21*k + 20]
-      let s_v[k] = vddv[21*k + 20]
-      let s_l[k] = lqv[21*k + 20]
-      let s_c[k] = csv[21*k + 20]
-      let k = k + 1
-    end
-    let errv = s_e
-    let outv = s_o
-    let fpv = s_p
-    let fmv = s_m
-    let vddv = s_v
-    let lqv = s_l
-    let csv = s_c
   end
-  let offv = (abs(csv - 5) gt 1e-6) or (abs(errv) gt 0.03) or (outv lt 0.3) or (outv gt vddv - 0.3) or (fpv lt 0.2) or (fpv gt 0.8) or (fmv lt 0.2) or (fmv gt 0.8) or (lqv gt 0.1*vddv)
+  let offv = (abs(csv - csend) gt 1e-6) or (abs(errv) gt 0.03) or (outv lt 0.3) or (outv gt vddv - 0.3) or (fpv lt 0.2) or (fpv gt 0.8) or (fmv lt 0.2) or (fmv gt 0.8) or (lqv gt 0.1*vddv)
   let errm = errv*1e3
   let lqm = lqv*1e3
   if r < 7
