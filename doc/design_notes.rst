@@ -1875,3 +1875,89 @@ bench is back at ngspice's default trtol (the trim bench keeps trtol 20: it star
 model rows of the README's table come from ``signoff sim`` runs of the reverted deck (run I').
 The cost returns (about 35 CPU-minutes), and the run stays over D42's bound (pending
 ci_cpu_minutes).
+
+Drift record on the drawn leaves
+--------------------------------
+
+Branch i17-drift (pending drift_op and drift_samples; D29, D37). Every run is ``signoff sim
+bench/crossings.toml drift`` on main's circuits of 19ed300. The branch changes only
+bench/drift.sp, the drift part of bench/crossings.toml, the drift targets of the Makefile and
+these records. All seven leaves are extracted (capacitance only) unless a run says schematic.
+Minutes are wall time on the shared machine (load 10 to 16).
+
+The drift bench's DC points (drift_op)
+    Symptom: on 19ed300 ``signoff sim bench/crossings.toml drift --corner ss_cold --samples 0``
+    took 11.4 minutes. Its run.log held "Transient op started" 3 times (the temperature sweep at
+    the found code). Every one of the six decisions' sweeps logged "Dynamic gmin stepping failed"
+    and "True gmin stepping failed" before source stepping completed. The deck printed nothing
+    to show that a point was its loop's.
+    Cause: every point was the end of a DC sweep of SW from all-zero supplies. While VDD rises,
+    the bias starts and the up-shifters' latches settle, and Newton from the point before fails
+    there at any step size. Scratch runs on the ss_cold netlist (one CAL sweep at code 32) called
+    the gmin stepping 2 or 3 times at SW steps of 0.05, 0.02 and 0.01. itl2 = 1000 was worse
+    (146 s, true gmin stepping failed). The temperature sweep repeated that ramp at each of its
+    six temperatures.
+    Attempt 1 (85d8616): each analysis from scratch at the run's code, with psrr.sp's nodeset
+    list made to follow each up-shifter's line and CAL, read back (D43), the temperature sweep
+    continued. It passed tt, ss_cold and ff_hot (2 minutes at ss_cold, the same figures as the
+    old deck to 4 digits) and 8 samples. On the schematic, in the -8 mV case, the follower from
+    scratch at code 48 failed dynamic gmin, true gmin and source stepping. The nominal schematic
+    failed at code 48 too, while codes 0, 31, 32 and 63 converged directly. Raising itl1 did not
+    help, nor did naming the MIMs' inner nodes (which D43 forbids anyway). ``optran`` overrides
+    gminsteps and srcsteps.
+    Attempt 2 (38133fc): every point as the end of a sweep of the code lines (a control CS moves
+    b4..b0 one at a time) from code 0, 31, 32 or 63, nested in the temperature sweep. It passed
+    the three corners, 8 samples and the -8 mV case. In the +8 mV case (schematic) the sweep from
+    code 31 to 15 at -40 C failed gmin and source stepping at b4's up-shifter flip (CS 0.45).
+    Steps of 0.25 and of 0.05 failed the same way.
+    Fix (b919753, kept): the points at the corner's temperature come from the code-line sweep.
+    Each temperature sweep starts from scratch at the run's own code at -40 C, with that code's
+    nodesets, and continues in temperature. ``optran 0 1 1 0 0 0`` switches the transient
+    fallback off. A point that stepping cannot reach then aborts its analysis, and signoff voids
+    the run, so such a point gives no figure at all. Every point that counts is checked and printed: CS at its end,
+    the input error within 30 mV, OUT in 0.3 V .. VDD - 0.3 V, FP and FM in 0.2..0.8 V, and every
+    up-shifted line and complement within 10 % of VDD of its code's level. It is counted in
+    points_checked (37) and points_off (0). A point off stops the bench, and the rows
+    drift_points_off (at most 0) and drift_points_checked (at least 37) judge them.
+    Result, ``make drift``: 37 points and none off at every corner. No run.log holds "Transient
+    op", "stepping failed" or "source stepping". The corners took 0.9, 2.7 and 1.0 minutes (tt,
+    ss_cold, ff_hot); dynamic gmin stepping completed 2, 17 and 4 times, at the starts from
+    scratch and at the code lines' flips. On the schematic both large-offset cases pass
+    (0.4 minute each).
+
+The same point by two routes (resolution)
+    Attempts 1 and 2 reach the same points by different routes. They agree to the printed digit
+    everywhere except the -40 C starts from scratch at codes 0, 63 and 31: 3.4, 3.3 and 0.05 uV
+    apart at tt, and 30 uV at code 0 at ff_hot (drift_uv_c_0 0.377 against 0.538 uV/C). That is
+    inside Newton's tolerance at reltol 1e-4 (140 uV on a 1.4 V node). Drift figures under about
+    0.06 uV/C (10 uV over 165 C) are therefore at the simulator's resolution. A tighter reltol
+    in this deck was not tried.
+
+Figures (b919753, nominal, ``make drift``; tt / ss_cold / ff_hot)
+    code 32 / 32 / 32; vos at the corner's temperature +0.180 / +0.192 / +0.167 mV; drift at the
+    found code 0.006 / 0.009 / 0.059 uV/C, and of the untrimmed offset (vos(31) + vos(32))/2
+    0.010 / 0.004 / 0.063 uV/C: without mismatch the design's own drift is at the resolution
+    above. Trim at code 0 / 63 over -40..125 C: 97 / 97, 109 / 109, 54 / 77 uV. Runs S
+    (28e42a1, core alone extracted) gave 8 to 21 uV. The schematic at tt on 19ed300 (``signoff
+    sim bench/crossings.toml drift --corner tt --samples 0 --schematic``) gives 95 / 95 uV, so
+    the drawings are not the cause: the schematics changed after runs S (cause not traced here,
+    and cells/ are not this branch's). It is inside D30's 170 uV, and it is 0.6 uV/C at full
+    trim. cells/wz_fars_dac.sp still says 8 uV.
+
+Drift with mismatch (b919753, ``make drift-samples``: 8 fixed-seed samples at tt, extracted)
+    codes 30 to 34; untrimmed offsets -0.94 to +0.76 mV. Drift after trim: mean 0.22, sd 0.17,
+    0.05 to 0.58 uV/C (sample 1 the largest). The drift of each sample's untrimmed offset is the
+    same within 0.015 uV/C (mean 0.22, 0.05 to 0.59): a trim taken at one temperature cancels
+    the offset there and none of its drift. That drift, 0.6 uV/C at most in 8 samples, is what
+    a chopped version must remove. The trim's own move at the end codes is 55 to 110 uV in
+    every sample (mean 72 / 76 uV): mismatch does not change it. 1.1 to 2.2 minutes a sample;
+    no fallback, every point checked.
+
+Drift of a large offset (D37; b919753, ``make drift-offset``: tests/cases/, schematic, tt)
+    +8 mV case (XMB1 wider): code 15; untrimmed 5.81 mV at -40 C, 10.46 mV at 125 C (28.16
+    uV/C); after trim -1.75 to +2.95 mV, 28.47 uV/C. -8 mV case: code 48; -5.91 to -10.56 mV
+    (28.15 uV/C); after trim +1.65 to -3.05 mV, 28.46 uV/C. A trim that cancels 8 mV drifts as
+    the offset it cancels, within 0.31 uV/C; the trim itself moves 92 to 96 uV at full scale.
+    The cases' 28 uV/C belongs to their construction. A width step on one input device makes an
+    offset that scales with the pair's overdrive. This record does not separate that from a
+    threshold mismatch, which would drift much less.

@@ -409,7 +409,7 @@ vos(32))/2; bench/drift.sp: the same over temperature):
 | figure | tt | ss_cold | ff_hot | budget | what it shows |
 |---|---|---|---|---|---|
 | trim at code 0 / 63 against VDD, 3.0 to 3.6 V (uV/V) | -14 / +13 | +16 / -18 | -50 / +50 | 100 | the full trim (about 14 mV) moves under 0.4 % per volt: a code taken at power-up at 3.0 V still holds at 3.6 V (4.3 mV/V, 30 %/V, with the divider off VDD) |
-| trim at code 0 / 63 over -40..125 C, max - min (uV; drift bench) | 8.4 / 8.8 | 12.1 / 11.6 | 20.4 / 21.2 | 170 | the trim itself adds at most 0.13 uV/C at full scale: what drifts is the op-amp, not its correction (194 uV before the heads' TC was used) |
+| trim at code 0 / 63 over -40..125 C, max - min (uV; drift bench, runs S) | 8.4 / 8.8 | 12.1 / 11.6 | 20.4 / 21.2 | 170 | the trim itself added at most 0.13 uV/C at full scale in runs S (194 uV before the heads' TC was used); on main's circuits of 19ed300 it is 54 to 109 uV (the drift table below) |
 | vos against VCM, code 0 / 32 / 63 (uV per mV) | -9.7 / +0.15 / +9.7 | -9.6 / +0.15 / +9.6 | -9.8 / +0.16 / +9.8 | - | the trim scales with V(VCM): a 1 % drift of the reference after power-up moves a full trim by 0.14 mV |
 | trim range (mV) | 14.36 | 14.23 | 14.53 | at least 10 | the range is now nearly the same at every corner (12.78 to 15.53 before) |
 
@@ -425,16 +425,42 @@ supply at a time at the corner's supplies):
 | PSRR 1 kHz, worst / code 32 | 80.3 / 82.9 | 81.8 / 83.7 | 81.1 / 81.8 | - | below the dominant pole the rejection is the DC one |
 | PSRR 100 kHz, worst / code 32 | 74.2 / 80.4 | 71.2 / 79.9 | 77.3 / 80.5 | - | the end codes lose 3 to 9 dB against code 32 at 100 kHz, where the trim path's supply coupling no longer cancels as at DC (not traced further here) |
 
-Offset drift after a trim taken at the corner's temperature (bench/drift.sp, runs of commit
-28e42a1: six decisions by the SAR's rule over DC operating points in CAL, then the code held in
-the follower over -40..125 C in six steps; no comparator and no mismatch):
+Offset drift after a trim taken at the corner's temperature (bench/drift.sp of commit b919753 on
+main's circuits of 19ed300, all seven leaves extracted, capacitance only; `make drift`, that is
+`signoff sim bench/crossings.toml drift --corner tt,ss_cold,ff_hot --samples 0 -j 2`: six
+decisions by the SAR's rule over DC operating points in CAL, then the code held in the follower
+over -40..125 C in six steps; no comparator; every point a true DC solution, no transient
+fallback, 37 points checked on their loop at each corner, none off):
 
 | figure | tt | ss_cold | ff_hot | what it shows |
 |---|---|---|---|---|
-| code found | 32 | 32 | 32 | the same code as the whole circuit's calibration (cal bench, tt: code 32, +0.123 mV after trim) |
-| vos at the corner's temperature / at -40 C / at 125 C (mV) | +0.124 / +0.125 / +0.124 | +0.148 / +0.148 / +0.148 | +0.099 / +0.092 / +0.099 | the nominal part holds its trimmed offset within 7 uV over the whole range |
-| drift at the found code (uV/C) | 0.011 | 0.010 | 0.043 | without mismatch the design's own drift is negligible: the drift that the chopped version must remove is mismatch's (make drift-samples and make drift-offset, not run yet) |
-| drift at code 0 / 63 (uV/C) | 0.045 / 0.059 | 0.072 / 0.072 | 0.085 / 0.168 | a full trim of 14 mV adds at most 0.17 uV/C |
+| code found | 32 | 32 | 32 | the same code as the whole circuit's calibration (cal bench, tt: code 32) |
+| vos at the corner's temperature / at -40 C / at 125 C (mV) | +0.180 / +0.180 / +0.180 | +0.192 / +0.192 / +0.191 | +0.167 / +0.158 / +0.167 | the nominal part holds its trimmed offset within 10 uV over the whole range |
+| drift at the found code (uV/C) | 0.006 | 0.009 | 0.059 | without mismatch the design's own drift is at the simulator's resolution (a few uV over 165 C, see below) |
+| drift of the untrimmed offset, (vos(31) + vos(32))/2 (uV/C) | 0.010 | 0.004 | 0.063 | the same as the trimmed part's: the trim neither adds nor removes drift |
+| trim at code 0 / 63 over -40..125 C, max - min (uV) | 97 / 97 | 109 / 109 | 54 / 77 | the full trim (14.6 mV) moves 0.4 to 0.7 %, inside D30's 170 uV; 8 to 21 uV in runs S (28e42a1); the schematic at tt gives 95 / 95 uV, so the drawing is not the cause |
+| drift at code 0 / 63 (uV/C) | 0.59 / 0.58 | 0.66 / 0.66 | 0.38 / 0.41 | a full trim adds at most 0.7 uV/C |
+
+The drift with mismatch (`make drift-samples`: the same bench, 8 fixed-seed samples at tt, the
+same commit and leaves) and with a large untrimmed offset (`make drift-offset`: the two test
+cases of tests/cases/, one input device 17 % wider or narrower, on the schematic because the
+patch is the schematic's; tt):
+
+| figure | 8 samples: mean / sd / min / max | +8 mV case | -8 mV case | what it shows |
+|---|---|---|---|---|
+| code found | 30 to 34 | 15 | 48 | |
+| untrimmed offset at -40 C (mV) | -0.94 to +0.76 | +5.81 | -5.91 | |
+| drift after trim (uV/C) | 0.22 / 0.17 / 0.05 / 0.58 | 28.5 | 28.5 | the drift that the chopped version must remove |
+| drift of the untrimmed offset (uV/C) | 0.22 / 0.17 / 0.05 / 0.59 | 28.2 | 28.1 | each sample's trimmed drift is its untrimmed offset's within 0.015 uV/C, and the cases' within 0.31 uV/C: the trim cancels the offset at one temperature and none of its drift |
+| trim at code 0 / 63 over -40..125 C (uV, mean) | 72 / 76 | 96 / 92 | 92 / 96 | mismatch does not move the trim's own temperature slope |
+
+The drift of the two test cases follows their construction. A width step on one input device
+makes an offset that scales with the pair's overdrive, so it drifts strongly (8 mV that moves
+4.6 mV over 165 C). A threshold mismatch of the same size would drift much less. This record does
+not separate the two. Resolution: the -40 C points at codes 0 and 63 moved by 3.4 uV at tt, and
+code 0 by 30 uV at ff_hot, when reached by another route (commit 38133fc, a sweep of the code
+lines) on the same circuit. That is inside Newton's tolerance at reltol 1e-4 on a 1.4 V node, so
+figures under about 0.06 uV/C (10 uV over 165 C) are at the simulator's resolution.
 
 ## DAC linearity
 
@@ -677,15 +703,15 @@ What this page does not show, and why:
   only 0.10 to 0.13 V over its VDSAT (``make sens``). DC PSRR is met at every code and corner
   (80.6 dB worst, ff_hot, code 0) but not the 90 dB aim: the bias core's own current still
   follows VDD by 2.6 %/V, which RX offsets at one corner (doc/design_notes.rst, D34).
-- **The drift bench runs outside CI** (bench/crossings.toml, `make drift`): with the output side
-  extracted some of its DC points at ss_cold need ngspice's transient fallback (pending
-  drift_op); the mismatch samples' drift (`make drift-samples`, `make drift-offset`) has not been
-  run.
+- **The drift bench runs outside CI** (bench/crossings.toml, `make drift`, 1 to 3 minutes a
+  corner): every DC point is a true operating point with the transient fallback switched off,
+  checked on its loop; the three corners, the 8 samples and the two large-offset cases ran on
+  commit b919753 (the drift tables above).
 - **The op-amp's two leaves are not yet on the assembly grid** (pending assembly_grid_opamp), and
   the IP is not yet assembled (step 5b): each leaf is drawn and signed off alone.
 - **The records outside CI were not run again on the drawn leaves**: crossings, the process-corner
-  power-up, the DAC's full linearity, the large-offset calibrations, drift (pending
-  drift_samples).
+  power-up, the DAC's full linearity, the large-offset calibrations (the drift record was: the
+  tables above).
 - **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
   3.3 V, where it is met.
 - **No run** for the noise of the clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
