@@ -38,15 +38,17 @@ XMIR DR AINP R R sg13_hv_pmos w=140u l=2u ng=8
 *    RX (+1.65 %/V in the DAC) no longer met: psrr_dc 67 dB (schematic)
 XMD1 DR DR VSS VSS sg13_hv_nmos w=240u l=8u ng=12
 XMD2 PD DR VSS VSS sg13_hv_nmos w=240u l=8u ng=12
-* MPD/MPE, MREF: one tail unit each (W = 80 um, L = 8 um); MNR/MNS: W = 15 um, L = 3 um, short on
-*    purpose: MNS's drain (VT) follows VDD, and its channel-length modulation gives the tail the
-*    VDD slope that RX was sized against (+1.6 %/V with the bias core's own): psrr_dc 80.1 dB
-*    worst at L = 3 um, 78.0 at L = 6 um, 76.5 at L = 12 um (schematic, ss_cold/ff_hot)
+* MPD/MPE, MREF: one tail unit each (W = 80 um, L = 8 um); MNR/MNS: W = 17.5 um, L = 3.5 um, short
+*    on purpose: MNS's drain (VT) follows VDD, and its channel-length modulation gives the tail
+*    the VDD slope that RX was sized against (+1.6 %/V with the bias core's own): psrr_dc 80.1 dB
+*    worst at L = 3 um, 78.0 at L = 6 um, 76.5 at L = 12 um (schematic, ss_cold/ff_hot); with
+*    every leaf extracted L = 3 um gave 80.06 dB (ss_cold, code 63; ff_hot 82.44) and L = 3.5 um
+*    (W/L kept) 80.89 dB (ff_hot, code 0; ss_cold 82.49), the two corners' terms nearer balance
 XMPD PD PD VDD VDD sg13_hv_pmos w=80u l=8u ng=4
 XMPE VT PD VDD VDD sg13_hv_pmos w=80u l=8u ng=4
 XMREF NR VBP VDD VDD sg13_hv_pmos w=80u l=8u ng=4
-XMNR NR NR VSS VSS sg13_hv_nmos w=15u l=3u ng=2
-XMNS VT NR VSS VSS sg13_hv_nmos w=15u l=3u ng=2
+XMNR NR NR VSS VSS sg13_hv_nmos w=17.5u l=3.5u ng=2
+XMNS VT NR VSS VSS sg13_hv_nmos w=17.5u l=3.5u ng=2
 * -- trim pair: two tails of 1.25 VBP units (about 32 uA) and one degeneration resistor RD between
 *    the sources (no DC current in it, so no headroom is lost). Differential
 *    Gm = 1/(RD/2 + 1/gm_t): gm_t = 0.55 mS (W = 200 um, L = 0.5 um, gm/ID ~ 17, weak inversion),

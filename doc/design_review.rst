@@ -281,12 +281,17 @@ figures of the whole ``signoff run``.
        op-amp's own -67..-82 uV/V from MNC2's VDS following VDD through D1, and the trim's term
        from the bias core's own current slope (1.6 % per 0.6 V; the tail's own share 0.1 %).
        The NMOS cascodes at L 2 um and the main tail at L 8 um (both W/L kept), in the schematic
-       and both drawings; the bias cascodes (2.6 to 0.38 %/V on the bias alone) and RX's removal
-       are the next lever, not taken
-     - psrr bench, whole amplifier and the five new leaves extracted: psrr_dc 80.6 dB worst
-       (ff_hot, code 0), met at every code and corner, the 90 dB aim not; cmrr bench: cmrr_dc
-       91.1 dB at 1.4 V, 73.7 dB at 1.8 V and 77.7 dB at 0.4 V (signoff/pending
-       weld_zero:spec:cmrr_dc); range bench: input_range_high 1.88 V (a row, at least 1.8 V)
+       and both drawings (attempt 1). Attempt 2, kept: the main tail held by a local loop (a
+       replica of the tail beside a copy of an input device on AINP, its current held at one bias
+       unit), so that its current no longer follows the input (194.150 to 194.154 uA from 0.4 to
+       1.8 V, tt); MNR/MNS at L 3.5 um give back the VDD slope that RX was sized against.
+       Attempt 3, not kept: the input quad and the bias PMOS at L 4 um (schematic). The bias
+       cascodes with RX removed stay the lever for the 90 dB aim
+     - whole amplifier and all leaves extracted (the README's CI run): psrr_dc met at every code
+       and corner (80.9 dB worst in ``signoff sim`` before it, the 90 dB aim not); cmrr_dc met
+       at 1.4 V (93.3 dB) and 1.8 V (94.6 dB), 77.0 dB at 0.4 V (ff_hot; the input devices' gm
+       following their VSD), three recorded attempts (signoff/pending weld_zero:spec:cmrr_dc);
+       input_range_high 1.94 V (a row, at least 1.8 V)
    * - D35
      - the VCM pin carries the string's DC current and every bench drove it from 1 kOhm
      - the pin table (README, datasheet) states the largest source impedance, 1 kOhm at DC, with
@@ -304,15 +309,20 @@ figures of the whole ``signoff run``.
      - drift after trim was known only without mismatch
      - the drift bench's make targets for the 8 samples at tt and the two large-offset cases
        (``make drift-samples``, ``make drift-offset``) exist since step 4
-     - not run in this step: signoff/pending drift_samples
+     - ``make drift-samples`` and ``make drift-offset`` (doc/design_notes.rst "Drift record on
+       the drawn leaves"): drift after trim 0.05 to 0.58 uV/C over the 8 samples at tt, equal to
+       each sample's untrimmed drift within 0.015 uV/C; 28.5 uV/C in the +/-8 mV cases
+       (schematic); every drift point a true operating point, checked on its loop (drift_op)
    * - D38
      - CI had no room for step 5 on a 2-core machine
-     - the trim bench at trtol 20 (3.9 to 3.4 minutes at tt, the same figures); the cal bench
-       at trtol 20 too (6,533 to 4,617 time points at tt) until it stopped ngspice at ss_cold in
-       CI, then back at the default; the comparator's samples run once, in
-       signoff/wz_comparator.toml; .ci/run prints its whole CPU time
-     - the clean-clone CI run of b819800: 251.9 CPU-minutes and 42 minutes, over the bound
-       (signoff/pending ci_cpu_minutes)
+     - the cal bench at trtol 20, with VDDL's edge in pieces and the pacer every 10 ns through
+       the supply ramp (the two runs that had stopped ngspice run through; 5,100 to 5,300 time
+       points against 6,500 to 6,700); the trim bench as one DC sweep through the codes (36 s of
+       CPU against 90 s at tt); KLU in the model's op-amp draws (60 s against 380 s), its
+       comparator draws and trim states, and the thd and range benches; the comparator's
+       samples run once, in signoff/wz_comparator.toml; .ci/run prints its whole CPU time
+     - the README's clean-clone CI run (its CPU and wall minutes, the split by bench); the
+       savings measured one by one in doc/design_notes.rst "CI cost after step 5a"
    * - D39
      - drawing a leaf cut weld_zero's planted circuit faults off from the circuit simulated
      - dac_trees_swapped, dac_divider_short and bias_startup_open patch the layout script as well
@@ -341,4 +351,7 @@ figures of the whole ``signoff run``.
        bench with nodesets reads each named node after its first operating point and stops when
        one is missing (ngspice only warns)
      - a copy of the ac bench with a node that does not exist stops with "a .nodeset names a
-       node that does not exist"; no transient-fallback note in the clean-clone run
+       node that does not exist"; no transient-fallback note in the clean-clone run; the model
+       bench's op-amp draws had named x0.out (the fixture's port): they now name the outer node
+       and the model bench fails a run that warns of a nodeset on no node
+       (tests/test_model_bench.py)

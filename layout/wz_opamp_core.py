@@ -355,7 +355,7 @@ def build():
     # MD1/MD2 (W 240 um, L 8 um, 12 fingers of 20 um), MNR/MNS (W 15 um, L 3 um, 2 fingers)
     yN = topL + 10.0
     hN = 20.0
-    loopN = [("MD1", 240, 8, 12, "DR", "DR"), ("MD2", 240, 8, 12, "PD", "DR"), ("MNR", 15, 3, 2, "NR", "NR"), ("MNS", 15, 3, 2, "VT", "NR")]
+    loopN = [("MD1", 240, 8, 12, "DR", "DR"), ("MD2", 240, 8, 12, "PD", "DR"), ("MNR", 17.5, 3.5, 2, "NR", "NR"), ("MNS", 17.5, 3.5, 2, "VT", "NR")]
     wn = [max(b[2] for b in shapes_on(pcell("nmosHV", w=f"{w}u", l=f"{l}u", ng=str(ng)), ACTIV)) for _, w, l, ng, _, _ in loopN]
     tot_n = sum(wn) + 2 * gap * (len(wn) - 1)
     x = -tot_n / 2
