@@ -133,10 +133,11 @@ RSH  out vsh 1e12
 VSH  vsh 0 dc 0
 
 * rshunt: as in the ac bench (the calibration network's island needs a DC path in normal mode).
-* KLU, ngspice's other sparse solver: at tt (VDD 3.0 V) all 24 figures the same to the printed
-* digit in 115 s of CPU against 159 s (a copy of the run folder of CI's run of 19ed300,
-* doc/design_notes.rst "CI cost after step 5a")
-.options rshunt=1e10 klu
+* Not KLU: on 19ed300's circuits it gave the same figures in 28 % less CPU, but with the core's
+* tail loop and no nodesets on it, two corners' operating points came from ngspice's transient
+* fallback (CI's run of 3a49000; the default solver, one), and it was not tried again after the
+* loop's nodesets below (doc/design_notes.rst "CI cost after step 5a")
+.options rshunt=1e10
 * operating point (D25): as in the cmrr bench; the up-shifters' latches at the code, the started
 * bias, and the amplifier's own nodes (the loop holds them at 110 dB)
 .nodeset v(xuss.a)={vdd*(1-b5v)} v(xuss.ab)={vdd*b5v} v(sh)={vdd*b5v} v(sh_b)={vdd*(1-b5v)}
@@ -150,6 +151,11 @@ VSH  vsh 0 dc 0
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 * (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it)
 .nodeset v(out)={gneg > 0.5 ? 2.8 - vs0 : vin0} v(xoa.xout.x)=0.9 v(xoa.xout.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+* the core's tail loop (its nets keep their names through extraction): VT and PD about 1.08 V under
+* VDD, R at the tail (the input plus a VSG), NR and DR at their NMOS diodes (a converged operating
+* point at tt, 3.0 V, 1.4 V in); without them ss_cold's operating point came from ngspice's
+* transient fallback (CI's run of 3a49000)
+.nodeset v(xoa.xcore.vt)={vdd-1.08} v(xoa.xcore.pd)={vdd-1.09} v(xoa.xcore.r)={vin0+0.8} v(xoa.xcore.tail)={vin0+0.8} v(xoa.xcore.nr)=0.9 v(xoa.xcore.dr)=0.68
 
 .csparam vddc={vdd}
 
@@ -206,8 +212,9 @@ foreach code 0 32 63
   let ns_c4 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(s) + v(k0)
   let ns_c5 = v(k1) + v(k2) + v(k3) + v(k4) + v(cal) + v(vbn)
   let ns_c6 = v(vbp) + v(xb.pg) + v(xb.sx) + v(out) + v(xoa.xout.x) + v(xoa.xout.d1)
-  let ns_c7 = v(xoa.fp) + v(xoa.fm)
-  let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7)
+  let ns_c7 = v(xoa.fp) + v(xoa.fm) + v(xoa.xcore.vt) + v(xoa.xcore.pd) + v(xoa.xcore.r) + v(xoa.xcore.tail)
+  let ns_c8 = v(xoa.xcore.nr) + v(xoa.xcore.dr)
+  let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8)
   if ns_ok = 0
     echo "ERROR: a .nodeset names a node that does not exist"
     quit 1

@@ -1921,6 +1921,28 @@ machine at the same load:
   of 19ed300; model_blocks at tt 0.4195 mV 3-sigma in 232 s of block runs (op-amp draws 72 s,
   comparator draws 190 s). Not done: the comparator draws by bench/cmp.sp's search over
   strobes; they are now the model's largest block run.
+- *And two back, after the clean-clone CI run of 3a49000* (with the core's tail loop, merged
+  after the checks above): the model's trim states with KLU printed 'singular matrix' on a core
+  device during the first operating point's source stepping at tt, which the model bench counts
+  as a failed run (so model and model_blocks gave no value at tt, and the fault
+  dac_divider_short, which reruns model_blocks, could catch nothing); and the range bench with
+  KLU reached two corners' operating points (tt, ss_cold) by ngspice's transient fallback. Both
+  are back on the default solver. The range bench's fallback was not KLU's alone: on the default
+  solver ss_cold still fell back, since its nodesets named nothing in the new tail loop; they now
+  set VT, PD, R, TAIL, NR and DR (read back, D43), and the three corners reach every point
+  without it (the same figures: input_range_high 1.94 V, output range 0.061 / 2.851 V worst).
+  KLU stays in the op-amp and comparator draws, the trim bench and the thd bench, which ran
+  clean on the new core in that run.
+- *A race in the drawing scripts* (same run): the fault stage builds two patched copies at once
+  (``make layout`` in each), and the kit's PCell library writes a preprocessed module to
+  tempfile.gettempdir() under a fixed name (/tmp/via_stack_code_pre.py) and deletes it after
+  import; one copy deleted the other's, and dac_trees_swapped's build failed with
+  FileNotFoundError, which signoff rightly counts as no catch. layout/kit.py now gives each
+  process its own temporary folder before it imports the library, and pcell() names its GDS with
+  the process id (six copies of layout/wz_upshift.py drawn at once: all six ran, the same
+  polygons as one alone; before, one of six failed). The earlier submission's CI failure (19ed300,
+  exit 1, its weld_zero verdict not in the part of the output on record) may have been this race;
+  the clean-clone run of the same commit here gave SIGNOFF OPEN.
 
 wz_opamp_core and wz_opamp_out on the assembly grid (issue 16 item 4)
 ---------------------------------------------------------------------

@@ -8,8 +8,11 @@ unchanged from layout/wz_opamp_out.py (which, with layout/wz_opamp_core.py, stil
 copy, so that their planted layout patches keep applying); set_tmp() names the folder where the
 PCells' GDS are written.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -17,6 +20,14 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KPY = f"{PDK}/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KPY, f"{KPY}/pycell4klayout-api/source/python"]
 import klayout.db as kdb  # noqa: E402
+
+# The kit's PCell library writes each preprocessed module to tempfile.gettempdir() under a fixed
+# name (via_stack_code_pre.py) and removes it after import: two scripts drawing at once (the
+# fault stage builds two patched copies side by side) removed each other's file and one build
+# failed with FileNotFoundError (CI's run of 3a49000). Each process gets its own temporary folder.
+_PYCELL_TMP = tempfile.mkdtemp(prefix="wz_pycell_")
+tempfile.tempdir = _PYCELL_TMP
+atexit.register(shutil.rmtree, _PYCELL_TMP, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # GDS layers (layer, datatype)
@@ -54,9 +65,11 @@ def pcell(name, **params):
         for s in list(shapes.each()):
             if s.is_text():
                 shapes.erase(s)
-    path = os.path.join(BUILD_TMP, tag + ".gds")
+    # the process id in the name: two scripts drawing at once never read each other's half-written file
+    path = os.path.join(BUILD_TMP, f"{tag}.{os.getpid()}.gds")
     ly.write(path)
     lib = gdstk.read_gds(path)
+    os.remove(path)
     cell = [c for c in lib.cells if c.name == tag][0]
     _pcells[key] = cell
     return cell

@@ -61,9 +61,10 @@ XcTRM TRM 0 cparasitic c=20f
 XcHP  HP  0 cparasitic c=20f
 XcHM  HM  0 cparasitic c=20f
 * rshunt (10 GOhm on every node) gives the extracted core's capacitor-only nodes and the DAC's
-* off tree a DC path, as in bench/ac.sp. KLU, ngspice's other sparse solver: the same 66 states
-* to the printed digit at tt (19ed300's circuits)
-.options rshunt=1e10 klu
+* off tree a DC path, as in bench/ac.sp. Not KLU: with it, the first operating point's source
+* stepping printed 'singular matrix' on a core device at tt with the core's tail loop (CI's run
+* of 3a49000), which the model bench rightly counts as a failed run
+.options rshunt=1e10
 * the self-biased core's operating point (as in bench/ac.sp), or, for the states, the solution of
 * a first run at code 32 (every node: the starting guess, so that no state needs source stepping)
 @@NODESETS@@
