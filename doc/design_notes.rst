@@ -1931,8 +1931,10 @@ machine at the same load:
   solver ss_cold still fell back, since its nodesets named nothing in the new tail loop; they now
   set VT, PD, R, TAIL, NR and DR (read back, D43), and the three corners reach every point
   without it (the same figures: input_range_high 1.94 V, output range 0.061 / 2.851 V worst).
-  KLU stays in the op-amp and comparator draws, the trim bench and the thd bench, which ran
-  clean on the new core in that run.
+  In the next clean-clone run (199f793) the comparator draws' fine pass with KLU printed
+  'singular matrix' on a draw's latch device at ss_cold, and they are back on the default
+  solver too. KLU stays in the op-amp draws, the trim bench and the thd bench, which ran clean at
+  the three corners and in the fault stage in both runs.
 - *A race in the drawing scripts* (same run): the fault stage builds two patched copies at once
   (``make layout`` in each), and the kit's PCell library writes a preprocessed module to
   tempfile.gettempdir() under a fixed name (/tmp/via_stack_code_pre.py) and deletes it after

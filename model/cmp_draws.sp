@@ -25,9 +25,10 @@ XCWR RDYL 0 cparasitic c=10f
 .ends wzm_cmp_fixture
 
 * reltol 1e-3 (the header has 1e-4): a trip point needs no tighter solution, and it runs in
-* about a third of the time. KLU, ngspice's other sparse solver: the same trip times of every
-* copy to the printed digit (the coarse pass of the 16 draws at tt, 19ed300's circuits)
-.options reltol=1e-3 klu
+* about a third of the time. Not KLU: it gave the same trip times in 20 % less CPU at tt, but
+* at ss_cold its fine pass printed 'singular matrix' on a draw's latch device, which the model
+* bench counts as a failed run (CI's run of 199f793)
+.options reltol=1e-3
 VDD  VDD  0 {vdd}
 VDDL VDDL 0 {vddl}
 VCK CKS 0 pulse(0 {vdd} @@TCK0@@ 1n 1n @@TON@@ @@PER@@)
