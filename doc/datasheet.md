@@ -40,6 +40,7 @@ measurement. Its source is one of:
 | E, crossings of the table | `make datasheet-crossings` (`signoff sim bench/crossings.toml cal noise thd` at the four crossings, nominal; thd at VDD 3.0 V as its row states), into build/signoff/datasheet_crossings | 2026-12-23, benches of c440b05; 21.4 minutes at two runs at a time | the crossings' offset, power, calibration time, noise and THD |
 | I, CI of step 5a | `.ci/run` on a clean clone of commit b819800, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; the cal bench at trtol 20 | 2026-12-23; 42 minutes, 251.9 CPU-minutes | the electrical table (below, first) but its cal and model rows; the drawn leaves' rows; psrr, cmrr, ranges after D34 |
 | I', cal and model on run I's circuits | `signoff sim signoff/weld_zero.toml cal --corner tt,ss_cold,ff_hot` (nominal and 8 samples) and `... model` at the three corners, with the cal bench back at the default trtol (commit f8441ca) | 2026-12-23 | the cal and model rows of the table below |
+| J, CI of issue 16 | `.ci/run` on a clean clone of commit 4113ba2, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; the core with its tail loop (D34) | 2026-12-24; 31 minutes, 204.7 CPU-minutes | the electrical table (below, first); the op-amp leaves' rows; psrr, cmrr, ranges after D34 |
 | H, CI of issue 13 | `signoff run` of signoff/weld_zero.toml, wz_opamp_core.toml and wz_opamp_out.toml in CI (`.ci/run`) on a clean clone of commit 4976d22, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere; the whole amplifier extracted | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot (below, first); psrr, cmrr, ranges; the drawn output side |
 
 Runs A to G are on the circuits before issue 13 (only the core drawn, the DAC's span a fraction
@@ -111,62 +112,61 @@ bcs), ss_cold_rbcs (ss, 3.0 V, -40 C, VDDL 1.08 V, rppd bcs against MIM wcs), ff
 
 ## Electrical characteristics
 
-### Run I: every row at the three corners (all leaves extracted, step 5a)
+### Run J: every row at the three corners (all leaves extracted, step 5a)
 
-Made by doc/gen/results_table.py from run I's spec/values.csv (the cal and model rows from run
-I'); the worst value at each corner over that corner's runs. The same table, with the drawn
+Made by doc/gen/results_table.py from run J's spec/values.csv; the worst value at each corner over that corner's runs. The same table, with the drawn
 leaves' own rows, is in the README. The stated input common-mode range is 0.4 to 1.8 V at VDD
 3.0 V (input_range_high and cmrr_dc are judged against it; D41); the VCM pin's source impedance
 is at most 1 kOhm (pin table, D35).
 
 | row | limit | unit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
-| function_tt | <= 0.6 | mV | 0.1809 | - | - | all leaves extracted (run I') |
-| function_corners | <= 100 | us | 76.01 | 76.01 | 76.01 | all leaves extracted (run I') |
-| offset_after_trim | <= 0.6 | mV | 0.2046 | 0.2083 | 0.2426 | all leaves extracted (run I') |
-| offset_before_trim | reported (stretch) | mV | -0.539 .. 0.911 | -0.507 .. 0.863 | -0.562 .. 0.944 | all leaves extracted (run I') |
-| power | <= 7 | mW | 4.584 | - | - | all leaves extracted (run I') |
-| trim_range | >= 10 | mV | 14.59 | 14.5 | 14.73 | all leaves extracted |
+| function_tt | <= 0.6 | mV | 0.1804 | - | - | all leaves extracted |
+| function_corners | <= 100 | us | 76.01 | 76.01 | 76.01 | all leaves extracted |
+| offset_after_trim | <= 0.6 | mV | 0.2092 | 0.2012 | 0.2208 | all leaves extracted |
+| offset_before_trim | reported (stretch) | mV | -0.679 .. 0.854 | -0.641 .. 0.819 | -0.727 .. 0.88 | all leaves extracted |
+| power | <= 7 | mW | 4.913 | - | - | all leaves extracted |
+| trim_range | >= 10 | mV | 14.55 | 14.46 | 14.7 | all leaves extracted |
 | trim_monotonic | >= 1 |  | 1 | 1 | 1 | all leaves extracted |
-| dc_gain | >= 85 | dB | 114.7 | 114.4 | 111 | all leaves extracted |
-| phase_margin | >= 55 | deg | 71.71 | 74.77 | 66.02 | all leaves extracted |
-| ugb | >= 10 (stretch) | MHz | 14.56 | 12.44 | 16.3 | all leaves extracted |
-| thd | <= -80 | dB | -117.9 | -117.6 | -111.7 | all leaves extracted |
-| thd_stretch | <= -90 (stretch) | dB | -117.9 | -117.6 | -111.7 | all leaves extracted |
-| noise | <= 25 | nV/rtHz | 15.62 | 13.54 | 18.59 | all leaves extracted |
+| dc_gain | >= 85 | dB | 114.7 | 114.5 | 111 | all leaves extracted |
+| phase_margin | >= 55 | deg | 72.06 | 75.09 | 66.44 | all leaves extracted |
+| ugb | >= 10 (stretch) | MHz | 14.58 | 12.46 | 16.31 | all leaves extracted |
+| thd | <= -80 | dB | -117.9 | -117.7 | -111.7 | all leaves extracted |
+| thd_stretch | <= -90 (stretch) | dB | -117.9 | -117.7 | -111.7 | all leaves extracted |
+| noise | <= 25 | nV/rtHz | 15.58 | 13.5 | 18.56 | all leaves extracted |
 | bias_startup | <= 10 | us | 0 | 0 | 0 | all leaves extracted |
-| model_agreement | <= 0.2 | mV | 0.00056 | 0.00024 | 0.00072 | model, all leaves extracted (run I') |
-| model_yield | reported (stretch) | % | 100 | 100 | 100 | model, all leaves extracted (run I') |
-| model_dynamic_range | reported (stretch) | dB | 97.44 | 98.78 | 95.66 | model, all leaves extracted (run I') |
-| logic_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| logic_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| flow_violations | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| flow_slack_slow | >= 0 | ns | 0.286 | - | - | RTL or routed SAR |
-| flow_slack_fast | >= 0 | ns | 0.1201 | - | - | RTL or routed SAR |
+| model_agreement | <= 0.2 | mV | 0.00053 | 0.00025 | 0.00076 | model, all leaves extracted |
+| model_yield | reported (stretch) | % | 100 | 100 | 100 | model, all leaves extracted |
+| model_dynamic_range | reported (stretch) | dB | 97.46 | 98.8 | 95.67 | model, all leaves extracted |
+| logic_bench | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| logic_reset | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| flow_violations | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| flow_slack_slow | >= 0 | ns | 0.286 | - | - | model, all leaves extracted |
+| flow_slack_fast | >= 0 | ns | 0.1201 | - | - | model, all leaves extracted |
 | startup_current | >= 0.5 and <= 2 |  | 1 | 1 | 1 | all leaves extracted |
-| code_apply_time | <= 100 | ns | 9.261 | 11.64 | 9.175 | all leaves extracted (run I') |
+| code_apply_time | <= 100 | ns | 9.224 | 11.63 | 9.147 | all leaves extracted |
 | trim_monotonic_tt | >= 1 |  | 1 | - | - | all leaves extracted |
-| dac_monotonic | >= 1 |  | 1 | 1 | 1 | DAC extracted (its bench) |
-| flow_netlist_equal | >= 1 |  | 1 | - | - | RTL or routed SAR |
-| flow_gates_bench | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| flow_gates_reset | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| flow_electrical_slow | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| flow_electrical_fast | <= 0 |  | 0 | - | - | RTL or routed SAR |
-| model_code | >= 0 and <= 0 |  | 0 | 0 | 0 | model, all leaves extracted (run I') |
-| model_offset_3sigma | <= 0.6 | mV | 0.4205 | 0.4153 | 0.4216 | model, all leaves extracted (run I') |
-| model_offset_3sigma_blocks | <= 0.6 | mV | 0.4205 | - | - | model (all leaves extracted) |
-| psrr_dc | >= 80 | dB | 83.54 | 84.67 | 80.61 | all leaves extracted |
-| cmrr_dc | >= 90 | dB | 89.97 | 73.71 | 77.66 | all leaves extracted |
-| cmrr_dc_14 | reported (stretch) | dB | 98.5 | 91.06 | 110.1 | all leaves extracted |
-| cmrr_1k | reported (stretch) | dB | 98.37 | 91.03 | 109.1 | all leaves extracted |
-| cmrr_dc_c32 | reported (stretch) | dB | 111.4 | 110.9 | 115.6 | all leaves extracted |
-| cmrr_1k_c32 | reported (stretch) | dB | 109.9 | 109.5 | 112.5 | all leaves extracted |
-| output_range_low | <= 0.4 | V | 0.03127 | 0.02947 | 0.06091 | all leaves extracted |
+| dac_monotonic | >= 1 |  | 1 | 1 | 1 | model, all leaves extracted |
+| flow_netlist_equal | >= 1 |  | 1 | - | - | model, all leaves extracted |
+| flow_gates_bench | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| flow_gates_reset | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| flow_electrical_slow | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| flow_electrical_fast | <= 0 |  | 0 | - | - | model, all leaves extracted |
+| model_code | >= 0 and <= 0 |  | 0 | 0 | 0 | model, all leaves extracted |
+| model_offset_3sigma | <= 0.6 | mV | 0.4232 | 0.4172 | 0.426 | model, all leaves extracted |
+| model_offset_3sigma_blocks | <= 0.6 | mV | 0.4232 | - | - | model, all leaves extracted |
+| psrr_dc | >= 80 | dB | 85.12 | 82.49 | 80.89 | all leaves extracted |
+| cmrr_dc | >= 90 | dB | 87.92 | 90.52 | 77.02 | all leaves extracted |
+| cmrr_dc_14 | reported (stretch) | dB | 94.82 | 95.67 | 93.31 | all leaves extracted |
+| cmrr_1k | reported (stretch) | dB | 94.79 | 95.63 | 93.28 | all leaves extracted |
+| cmrr_dc_c32 | reported (stretch) | dB | 108.1 | 106.8 | 111.1 | all leaves extracted |
+| cmrr_1k_c32 | reported (stretch) | dB | 107.1 | 106.1 | 109.5 | all leaves extracted |
+| output_range_low | <= 0.4 | V | 0.03135 | 0.02936 | 0.0609 | all leaves extracted |
 | output_range_high | >= 2.4 | V | 2.921 | 2.909 | 2.851 | all leaves extracted |
-| input_range_low | reported (stretch) | V | 0.04 | 0.04 | 0.22 | all leaves extracted |
-| input_range_high | >= 1.8 | V | 1.9 | 1.88 | 1.88 | all leaves extracted |
-| input_range_high_c32 | reported (stretch) | V | 2.2 | 2.1 | 2.3 | all leaves extracted |
-| short_current_source | reported (stretch) | mA | 0.8063 | 0.5645 | 1.237 | all leaves extracted |
+| input_range_low | reported (stretch) | V | 0.04 | 0.04 | 0.24 | all leaves extracted |
+| input_range_high | >= 1.8 | V | 1.98 | 1.94 | 2.02 | all leaves extracted |
+| input_range_high_c32 | reported (stretch) | V | 2.26 | 2.16 | 2.38 | all leaves extracted |
+| short_current_source | reported (stretch) | mA | 0.8061 | 0.5644 | 1.237 | all leaves extracted |
 | short_current_sink | reported (stretch) | mA | 40.29 | 46.04 | 32.72 | all leaves extracted |
 ### Run H: every row at the three corners (the whole amplifier extracted)
 
@@ -358,11 +358,13 @@ trim within +/-0.27 mV (sigma 0.131 mV), yield 100 %.
 ![wz_opamp_core](img/wz_opamp_core.png)
 
 wz_opamp_core as drawn by layout/wz_opamp_core.py (`make layout`, build/gds/wz_opamp_core.gds),
-pictured by layout/plot_layout.py: 171.6 x 142.2 um (24,412 um^2), zero DRC errors (the kit's
-main and extra KLayout rules), LVS match (49 devices, 11 ports), 1,105 fF of extracted wiring
-capacitance (signoff/wz_opamp_core.toml, in run A's CI job). Top to bottom: the five tails in one
-VDD well, the input quad A1 B1 B2 A2 (common centroid) between dummies, the trim and half-step
-devices, the two degeneration strings of rppd.
+pictured by layout/plot_layout.py: outline 316 x 210 um on the assembly grid (65,874 um^2 as
+signoff counts it), zero DRC errors (the kit's main and extra KLayout rules), LVS match, 11 ports
+(signoff/wz_opamp_core.toml, in run J's CI job). Bottom to top: the two degeneration strings of
+rppd, the trim and half-step devices, the input quad A1 B1 B2 A2 (common centroid) between
+dummies, the five tails in one VDD well, then the main tail's loop (D34, cmrr_dc): its PMOS row
+(the input-device copy MIR in its own well, MREF MPD MPE and the tail's replica MR) and its NMOS
+row (MD1 MD2 MNR MNS). The port tracks run from x = 0 on the grid of doc/interfaces.rst.
 
 ### The drawn output side
 
@@ -574,26 +576,33 @@ technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_
 The published 1.5 mV is a measurement of silicon; weld-zero's 0.242 mV (worst of 27 runs, run A)
 is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
-## Supply and common-mode rejection after D34 (run I, all leaves extracted)
+## Supply and common-mode rejection after D34 (run J, all leaves extracted)
 
 The DC sensitivity record (``make sens``, schematic, doc/design_notes.rst "D34: the terms") found
 two terms: the op-amp's own, from the NMOS cascode on the mirror's diode side whose VDS follows
 VDD, and the trim's, from the bias core's current, which follows VDD and sets gm_in. The cascodes
-at L 2 um halved the first; the main tail at L 8 um halved the trim's common-mode slope at 1.4 V.
+at L 2 um halved the first; the main tail at L 8 um halved the trim's common-mode slope at 1.4 V
+(attempt 1); the main tail held by a local loop (attempt 2: a replica of the tail beside a copy of
+an input device on AINP, its current held at one bias unit) keeps the tail's current flat from
+0.4 to 1.8 V (194.150 to 194.154 uA at tt), which cleared the top of the range. At 0.4 V the
+input devices themselves limit it: at ff_hot they have 0.45 V from source to drain and their gm
+moves with it (doc/design_notes.rst "cmrr_dc at the range ends").
 
 | figure (worst of codes 0, 32, 63) | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| psrr_dc (dB) | 83.5 | 84.7 | 80.6 | at least 80 (aim 90): met |
-| cmrr_dc at 1.4 V (dB) | 98.5 | 91.1 | 110.1 | reported beside the row |
-| cmrr_dc, worst of 0.4, 1.4 and 1.8 V (dB) | 90.0 | 73.7 | 77.7 | at least 90: missed (pending) |
-| cmrr_dc at code 32 (dB) | 111.4 | 110.9 | 115.6 | reported |
-| input_range_high at 3.0 V (V) | 1.90 | 1.88 | 1.88 | at least 1.8: met |
+| psrr_dc (dB) | 85.1 | 82.5 | 80.9 | at least 80 (aim 90): met |
+| cmrr_dc at 1.4 V (dB) | 94.8 | 95.7 | 93.3 | reported beside the row |
+| cmrr_dc at 1.8 V (dB) | 97.9 | 94.6 | 95.8 | part of the row: met |
+| cmrr_dc at 0.4 V (dB) | 87.9 | 90.5 | 77.0 | part of the row: missed (pending, three attempts) |
+| cmrr_dc at code 32 (dB) | 108.1 | 106.8 | 111.2 | reported |
+| input_range_high at 3.0 V (V) | 1.98 | 1.94 | 2.02 | at least 1.8: met |
 
-What it shows: the amplifier's own rejection at code 32 is above 110 dB; what limits a trimmed
-part is the trim's share, which follows the tail current. At the top of the stated range the tail
-is near its triode edge, so the trim there moves 50-60 uV per volt of input: a regulated tail, a
-lower-VSG input pair, or a bias whose current follows neither VDD nor the input (its cascodes cut
-the bias's VDD slope from 2.6 to 0.38 %/V on a scratch copy) are the levers left.
+What it shows: the amplifier's own rejection at code 32 is above 106 dB; what limits a trimmed
+part is the trim's share, which is divided by the input pair's gm. With the tail held by its loop
+the top of the range is clear; at the bottom, at ff_hot, the input devices' own VSD moves their
+gm. A cascode bias that lowers the folding node at hot only, and a bias whose current follows
+neither VDD nor the input (its cascodes cut the bias's VDD slope from 2.6 to 0.38 %/V on a
+scratch copy; the lever for the 90 dB PSRR aim) are the levers left.
 
 ## Common-mode rejection, input and output ranges, output current (issue 13)
 
@@ -697,23 +706,24 @@ What this page does not show, and why:
   trim has 8 fixed-seed samples at tt, ss_cold and ff_hot (run A); at the crossings it is nominal
   (run E). The trim, dac and ac benches are nominal everywhere, so the DAC's linearity above has
   no mismatch in it.
-- **CMRR at the ends of the stated input range is under 90 dB** (the row cmrr_dc, pending):
-  73.7 dB at 1.8 V (ss_cold, an end code) and 77.7 dB at 0.4 V, while 91.1 dB or more at 1.4 V.
-  The trim pair's share follows the main tail's current, and at 1.8 V and VDD 3.0 V the tail has
-  only 0.10 to 0.13 V over its VDSAT (``make sens``). DC PSRR is met at every code and corner
-  (80.6 dB worst, ff_hot, code 0) but not the 90 dB aim: the bias core's own current still
-  follows VDD by 2.6 %/V, which RX offsets at one corner (doc/design_notes.rst, D34).
+- **CMRR at the low end of the stated input range is under 90 dB** (the row cmrr_dc, pending
+  after three recorded attempts): 77.0 dB at 0.4 V at ff_hot (87.9 at tt, 90.5 at ss_cold), an
+  end code, while 93.3 dB or more at 1.4 V and 94.6 dB or more at 1.8 V. There the input devices
+  have 0.45 V from source to drain and their gm, which sets the trim's input-referred size, moves
+  with it. DC PSRR is met at every code and corner (80.9 dB worst, ff_hot, code 0) but not the
+  90 dB aim: the bias core's own current still follows VDD by 2.6 %/V, which RX offsets, and the
+  residue has opposite signs at ss_cold and ff_hot (doc/design_notes.rst, D34).
 - **The drift bench runs outside CI** (bench/crossings.toml, `make drift`, 1 to 3 minutes a
   corner): every DC point is a true operating point with the transient fallback switched off,
   checked on its loop; the three corners, the 8 samples and the two large-offset cases ran on
   commit b919753 (the drift tables above).
-- **The op-amp's two leaves are not yet on the assembly grid** (pending assembly_grid_opamp), and
-  the IP is not yet assembled (step 5b): each leaf is drawn and signed off alone.
+- **The IP is not yet assembled** (step 5b): each leaf is drawn on the assembly grid and signed
+  off alone.
 - **The records outside CI were not run again on the drawn leaves**: crossings, the process-corner
   power-up, the DAC's full linearity, the large-offset calibrations (the drift record was: the
   tables above).
-- **Power over 7 mW at ff_hot** (7.61-7.88 mW at 3.6 V, 125 C): the power row is held at tt and
-  3.3 V, where it is met.
+- **Power over 7 mW at ff_hot** (8.22-8.44 mW at 3.6 V, 125 C in run J, with the tail loop's
+  100 uA; 7.61-7.88 before it): the power row is held at tt and 3.3 V, where it is met (4.91 mW).
 - **No run** for the noise of the clocked circuit (ngspice has no periodic noise analysis; the noise here is .noise of the
   amplifier in normal mode, with calibration idle).
 - **The SAR's layout is not part of this IP's drawing yet**: the flow below routes wz_sar alone
