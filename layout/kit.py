@@ -279,6 +279,38 @@ def dev(k, kind, x, y, w, l, ng, s, d, g, bar_span=4.0):
     return (x, x + ax1, y, top)
 
 
+def grid_y(k, y0, i):
+    """The y, in the drawing's own coordinates, of track i of a band whose first track is the grid
+    track nearest y0, for a leaf drawn about its own origin and moved onto the grid at the end
+    (to_grid; the op-amp's two leaves): grid tracks lie on 1 + 2 k um above the outline's bottom,
+    which is the bottom of what is drawn before the first track is set (the leaf's bottom
+    substrate tie at y = 0; to_grid checks that nothing drawn later lies lower)."""
+    if not hasattr(k, "grid_y0"):
+        k.grid_y0 = snap(k.top.bounding_box()[0][1])
+    j = round((y0 - k.grid_y0 - 1.0) / 2.0)
+    return snap(k.grid_y0 + trk(j + i))
+
+
+def to_grid(k, x0):
+    """Moves the whole drawing by (-x0, -grid_y0), so that the port tracks, which route() starts at
+    x0, start at x = 0 and the outline's bottom is y = 0; keeps k.tracks in the moved coordinates
+    and drops the pins that route() drew 0.5 um in from the tracks' ends (grid_ports draws each
+    port's pin over the track's first 2 um). Returns x0."""
+    x0 = snap(x0)
+    dx, dy = -x0, -k.grid_y0
+    for p in k.top.polygons:
+        p.translate(dx, dy)
+    for r in k.top.references:
+        r.origin = (r.origin[0] + dx, r.origin[1] + dy)
+    for lb in k.top.labels:
+        lb.origin = (lb.origin[0] + dx, lb.origin[1] + dy)
+    k.top.remove(*[p for p in k.top.polygons if (p.layer, p.datatype) == M4PIN])
+    k.tracks = {n: round(y + dy, 3) for n, y in k.tracks.items()}
+    (bx, by), _ = k.top.bounding_box()
+    assert abs(bx) < 1e-6 and abs(by) < 1e-6, f"something drawn left of or below the outline: {bx}, {by}"
+    return x0
+
+
 def grid_ports(k, xmax, ports, supplies, supply_w=2.0):
     """Widen the supply tracks to 2 um and give every port a pin over the first 2 um from x = 0
     (kit.Block.route draws 0.6 um tracks and pins from xmin - 0.5 and xmin)."""

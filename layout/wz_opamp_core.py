@@ -19,7 +19,7 @@ runs vertically from a bar to its net's Metal4 track. Every port is labelled on 
 Assembly grid (doc/interfaces.rst, step 5b): the rows are drawn about x = 0 from the ties at
 y = 0, every track on a whole grid track; at the end the drawing moves so that the outline's lower
 left is (0, 0), each track on y = 1 + 2 k um runs to x = 0 with its pin over the first 2 um, VDD
-and VSS 2 um wide (to_grid, kit.grid_ports).
+and VSS 2 um wide (kit.to_grid, kit.grid_ports).
 
 Usage: python layout/wz_opamp_core.py [OUT.gds]   (needs gdstk and klayout: build/venv/bin/python)
 A planted layout fault is a patch to this file (tests/faults/quad_gate_swapped.patch).
@@ -371,7 +371,7 @@ def build():
     # a band's tracks on consecutive grid tracks, the first on the one nearest y0
     def band(y0, nets):
         for i, n in enumerate(nets):
-            k.tracks[n] = grid_y(k, y0, i)
+            k.tracks[n] = kit.grid_y(k, y0, i)
     band(yR + 26.5, ["VSS", "TS1", "TS2", "HS1", "HS2"])
     band(topP + 2.0, ["FP", "FM", "TRP", "TRM", "HP", "HM"])
     band(topQ + 2.0, ["TAIL", "AINP", "AINM"])
@@ -380,43 +380,12 @@ def build():
     xmin = -max(total, total_t, tot_l, tot_n) / 2 - 1.0
     xmax = max(total, total_t, tot_l, tot_n) / 2 + 1.0
     k.route(xmin, xmax)
-    x0 = to_grid(k, xmin - 0.5)
+    x0 = kit.to_grid(k, xmin - 0.5)
     kit.grid_ports(k, xmax - x0, PORTS, SUPPLIES)
     return k
 
 
 SUPPLIES = ("VDD", "VSS")
-
-
-def grid_y(k, y0, i):
-    """The y, in the drawing's own coordinates, of track i of a band whose first track is the grid
-    track nearest y0: grid tracks lie on 1 + 2 k um above the outline's bottom, which is the bottom
-    of what is drawn before the first track is set (the substrate ties at y = 0; to_grid checks
-    that nothing drawn later lies lower)."""
-    if not hasattr(k, "grid_y0"):
-        k.grid_y0 = snap(k.top.bounding_box()[0][1])
-    j = round((y0 - k.grid_y0 - 1.0) / 2.0)
-    return snap(k.grid_y0 + kit.trk(j + i))
-
-
-def to_grid(k, x0):
-    """Moves the whole drawing by (-x0, -grid_y0), so that the port tracks, which route() starts at
-    x0, start at x = 0 and the outline's bottom is y = 0; keeps k.tracks in the moved coordinates
-    and drops the pins that route() drew 0.5 um in from the tracks' ends (kit.grid_ports draws each
-    port's pin over the track's first 2 um). Returns x0."""
-    x0 = snap(x0)
-    dx, dy = -x0, -k.grid_y0
-    for p in k.top.polygons:
-        p.translate(dx, dy)
-    for r in k.top.references:
-        r.origin = (r.origin[0] + dx, r.origin[1] + dy)
-    for lb in k.top.labels:
-        lb.origin = (lb.origin[0] + dx, lb.origin[1] + dy)
-    k.top.remove(*[p for p in k.top.polygons if (p.layer, p.datatype) == M4PIN])
-    k.tracks = {n: round(y + dy, 3) for n, y in k.tracks.items()}
-    (bx, by), _ = k.top.bounding_box()
-    assert abs(bx) < 1e-6 and abs(by) < 1e-6, f"something drawn left of or below the outline: {bx}, {by}"
-    return x0
 
 
 def main():

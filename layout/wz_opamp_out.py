@@ -22,9 +22,9 @@ Floorplan, bottom to top; the left column is mirrored about the vertical axis x 
 Wiring: Metal1 in the devices; each device terminal is a Metal2 bar across its device; Metal3
 runs vertically from a bar to its net's Metal4 track. Every port is labelled on its Metal4 track.
 Assembly grid (doc/interfaces.rst, step 5b): the rows are drawn about x = 0 from the ties at
-y = 0, every track on a whole grid track (grid_y); at the end the drawing moves so that the
+y = 0, every track on a whole grid track (kit.grid_y); at the end the drawing moves so that the
 outline's lower left is (0, 0), each port track on y = 1 + 2 k um runs to x = 0 with its pin over
-the first 2 um, VDD and VSS 2 um wide (to_grid, kit.grid_ports).
+the first 2 um, VDD and VSS 2 um wide (kit.to_grid, kit.grid_ports).
 
 Cc's bottom plate is on OUT, not on the Rz side (CZ): the Metal5 plate under 2 x 66 x 66 um
 carries about 0.1 pF to the substrate (OUT to VSS 89 fF in the extraction, with OUT's wiring).
@@ -292,7 +292,7 @@ def build():
     # ---- band A: VSS, VBN, FP, FM --------------------------------------------------------
     yA = topS + 4.2
     for i, n in enumerate(["VSS", "VBN", "FP", "FM"]):
-        k.tracks[n] = grid_y(k, yA, i)
+        k.tracks[n] = kit.grid_y(k, yA, i)
 
     # ---- row N: MNC1 | MNC2 mirrored about x = 0, MO at the right end -----------------------
     yN = yA + 4 * 1.2 + 3.0
@@ -315,7 +315,7 @@ def build():
     # ---- band B: VBNC, X, D1, OUT ----------------------------------------------------------
     yB = topN + 4.2
     for i, n in enumerate(["VBNC", "X", "D1", "OUT"]):
-        k.tracks[n] = grid_y(k, yB, i)
+        k.tracks[n] = kit.grid_y(k, yB, i)
     topB = yB + 3 * 1.2
 
     # ---- rows P and L in one VDD well ------------------------------------------------------
@@ -344,7 +344,7 @@ def build():
     # band C between the rows: PC1, PC2, VBPC
     yC = topP + 3.2
     for i, n in enumerate(["PC1", "PC2", "VBPC"]):
-        k.tracks[n] = grid_y(k, yC, i)
+        k.tracks[n] = kit.grid_y(k, yC, i)
     # MPL in two pieces of 20 fingers, one above the other, each between n-taps: a finger of
     # 40 um left the middle of its P+ 21 um from a tie (LU.a 20 um); 32 um fingers leave 17
     yL = yC + 3 * 1.2 + 2.6
@@ -367,7 +367,7 @@ def build():
     # ---- band D above the well: VDD, VBP ---------------------------------------------------
     yD = topL + 2.6 + WM + 1.5
     for i, n in enumerate(["VDD", "VBP"]):
-        k.tracks[n] = grid_y(k, yD, i)
+        k.tracks[n] = kit.grid_y(k, yD, i)
 
     # ---- the compensation column: Rz at the bottom, the two Cc plates above it, the lower one
     #      beside the output device MO ------------------------------------------------------
@@ -426,43 +426,12 @@ def build():
     xmin = -xl - 1.0
     xmax = xl + 1.0
     k.route(xmin, xmax)
-    x0 = to_grid(k, xmin - 0.5)
+    x0 = kit.to_grid(k, xmin - 0.5)
     kit.grid_ports(k, xmax - x0, PORTS, SUPPLIES)
     return k
 
 
 SUPPLIES = ("VDD", "VSS")
-
-
-def grid_y(k, y0, i):
-    """The y, in the drawing's own coordinates, of track i of a band whose first track is the grid
-    track nearest y0: grid tracks lie on 1 + 2 k um above the outline's bottom, which is the bottom
-    of what is drawn before the first track is set (row S's substrate tie at y = 0; to_grid checks
-    that nothing drawn later lies lower)."""
-    if not hasattr(k, "grid_y0"):
-        k.grid_y0 = snap(k.top.bounding_box()[0][1])
-    j = round((y0 - k.grid_y0 - 1.0) / 2.0)
-    return snap(k.grid_y0 + kit.trk(j + i))
-
-
-def to_grid(k, x0):
-    """Moves the whole drawing by (-x0, -grid_y0), so that the port tracks, which route() starts at
-    x0, start at x = 0 and the outline's bottom is y = 0; keeps k.tracks in the moved coordinates
-    and drops the pins that route() drew 0.5 um in from the tracks' ends (kit.grid_ports draws each
-    port's pin over the track's first 2 um). Returns x0."""
-    x0 = snap(x0)
-    dx, dy = -x0, -k.grid_y0
-    for p in k.top.polygons:
-        p.translate(dx, dy)
-    for r in k.top.references:
-        r.origin = (r.origin[0] + dx, r.origin[1] + dy)
-    for lb in k.top.labels:
-        lb.origin = (lb.origin[0] + dx, lb.origin[1] + dy)
-    k.top.remove(*[p for p in k.top.polygons if (p.layer, p.datatype) == M4PIN])
-    k.tracks = {n: round(y + dy, 3) for n, y in k.tracks.items()}
-    (bx, by), _ = k.top.bounding_box()
-    assert abs(bx) < 1e-6 and abs(by) < 1e-6, f"something drawn left of or below the outline: {bx}, {by}"
-    return x0
 
 
 def main():
