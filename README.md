@@ -245,7 +245,11 @@ Records outside CI, each run once and written in `doc/design_notes.rst`:
 One `.ci/run` on a clean clone of commit 4113ba2 (run J), 8 cores, empty HOME: **31 minutes** of
 wall time and **204.7 minutes of CPU** (user plus sys of the whole run, which `.ci/run` prints
 last, D42), against D42's bounds of 40 minutes and 200 CPU-minutes (aim 180): the wall time is
-met, the CPU bound missed by 2.4 % (signoff/pending: ci_cpu_minutes). Run I (b819800, the cal
+met, the CPU bound missed by 2.4 % (signoff/pending: ci_cpu_minutes). A second clean-clone run, of
+051997c (the same drawings polygon for polygon: a refactor of the layout scripts only), took 40
+minutes and 251.3 CPU-minutes (cal 122.9 ngspice core-minutes, model 50.6) with the same verdicts
+and figures: the machine's own spread between two runs of the same circuits is about 20 %, so
+the bound is missed by 2 to 26 % as things stand. Run I (b819800, the cal
 bench at trtol 20 but without the loop in the core) took 42 minutes and 251.9 CPU-minutes, and
 the same code as the last landing's (19ed300) 236 on the CI machine. The savings since, each
 measured alone in doc/design_notes.rst ("CI cost after step 5a"): the cal bench at trtol 20 again
