@@ -46,50 +46,25 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 .csparam t_stop={t_stop}
 .csparam t_vdd_ok={t_vdd_ok}
 .csparam vddl_nom={vddl}
-* maximum time step: 1 us once the power-up is over (D27). Through the power-up the steps are held
-* short by the breakpoints of the pacer below (a bench-only source into its own resistor, tied to
-* nothing else, whose corners are time points that the solver must land on): every 10 ns from
-* 0.4 to 3.0 us, through the VDD and VCM ramp (0.5..2.5 us), then every 100 ns to 8 us (the bias
-* starts, VCM settles by t_ok = 7.5 us). 10 ns, not 20, since trtol is 20 (below): with 20 ns the
-* run stopped in the ramp at tt sample 4 (1.0 us, CI's run of b819800). At a 100 ns maximum step
-* ngspice stopped in the ramp at the cold fast-NMOS corners (D26: 'timestep too small' on vcm at
-* 0.73..0.85 us, VDD about 0.5 V, from the kit resistor model's contact nodes at the
-* comparator's OUT-side input taken over 35-64 ns steps while every node sits within millivolts
-* of zero; 20 ns held there, doc/design_notes.rst). The corners below follow that rule.
+* maximum time step: 1 us once the power-up is over (D27). Through the VDD and VCM ramp the steps
+* are held short by a bench-only pacer tied to nothing else: a 1 V sine of 300 ns period across
+* its own 1 nF from 0.4 to 3.0 us (then 0 V), whose charge the solver's truncation-error bound
+* must follow, so that it takes steps of about 15 ns there (about 13 time points in each 200 ns
+* at tt) and grows them freely after 3.0 us. At a 100 ns maximum step ngspice stopped in the ramp
+* at the cold fast-NMOS corners (D26: 'timestep too small' on vcm at 0.73..0.85 us, VDD about
+* 0.5 V, from the kit resistor model's contact nodes at the comparator's OUT-side input taken over
+* 35-64 ns steps while every node sits within millivolts of zero; 20 ns held there,
+* doc/design_notes.rst). The pacer before this one was a PWL with a corner every 10 ns (0.4 to
+* 3.0 us) and every 100 ns (to 8 us): each corner is a breakpoint after which ngspice restarts
+* at a tenth of the step, so it cost about 1,700 time points, a third of the run, in the first
+* 8 us; this one gives 4,086 time points at tt against 5,206 with the same figures to the printed
+* digit at every corner and sample of CI's run of 051997c (27 runs; doc/design_notes.rst,
+* "Operating points by Newton, not gmin stepping"), tt sample 4, which stopped at 20 ns corners,
+* included. It follows VDD's ramp when vdd_late moves it.
 .param tmax=1u
 .csparam tmax={tmax}
-Vpace pace 0 pwl(
-+ 0u 0 0.4u 1m 0.41u 0 0.42u 1m 0.43u 0 0.44u 1m 0.45u 0 0.46u 1m 0.47u 0 0.48u 1m 0.49u 0
-+ 0.5u 1m 0.51u 0 0.52u 1m 0.53u 0 0.54u 1m 0.55u 0 0.56u 1m 0.57u 0 0.58u 1m 0.59u 0 0.6u 1m
-+ 0.61u 0 0.62u 1m 0.63u 0 0.64u 1m 0.65u 0 0.66u 1m 0.67u 0 0.68u 1m 0.69u 0 0.7u 1m 0.71u 0
-+ 0.72u 1m 0.73u 0 0.74u 1m 0.75u 0 0.76u 1m 0.77u 0 0.78u 1m 0.79u 0 0.8u 1m 0.81u 0
-+ 0.82u 1m 0.83u 0 0.84u 1m 0.85u 0 0.86u 1m 0.87u 0 0.88u 1m 0.89u 0 0.9u 1m 0.91u 0
-+ 0.92u 1m 0.93u 0 0.94u 1m 0.95u 0 0.96u 1m 0.97u 0 0.98u 1m 0.99u 0 1u 1m 1.01u 0 1.02u 1m
-+ 1.03u 0 1.04u 1m 1.05u 0 1.06u 1m 1.07u 0 1.08u 1m 1.09u 0 1.1u 1m 1.11u 0 1.12u 1m 1.13u 0
-+ 1.14u 1m 1.15u 0 1.16u 1m 1.17u 0 1.18u 1m 1.19u 0 1.2u 1m 1.21u 0 1.22u 1m 1.23u 0
-+ 1.24u 1m 1.25u 0 1.26u 1m 1.27u 0 1.28u 1m 1.29u 0 1.3u 1m 1.31u 0 1.32u 1m 1.33u 0
-+ 1.34u 1m 1.35u 0 1.36u 1m 1.37u 0 1.38u 1m 1.39u 0 1.4u 1m 1.41u 0 1.42u 1m 1.43u 0
-+ 1.44u 1m 1.45u 0 1.46u 1m 1.47u 0 1.48u 1m 1.49u 0 1.5u 1m 1.51u 0 1.52u 1m 1.53u 0
-+ 1.54u 1m 1.55u 0 1.56u 1m 1.57u 0 1.58u 1m 1.59u 0 1.6u 1m 1.61u 0 1.62u 1m 1.63u 0
-+ 1.64u 1m 1.65u 0 1.66u 1m 1.67u 0 1.68u 1m 1.69u 0 1.7u 1m 1.71u 0 1.72u 1m 1.73u 0
-+ 1.74u 1m 1.75u 0 1.76u 1m 1.77u 0 1.78u 1m 1.79u 0 1.8u 1m 1.81u 0 1.82u 1m 1.83u 0
-+ 1.84u 1m 1.85u 0 1.86u 1m 1.87u 0 1.88u 1m 1.89u 0 1.9u 1m 1.91u 0 1.92u 1m 1.93u 0
-+ 1.94u 1m 1.95u 0 1.96u 1m 1.97u 0 1.98u 1m 1.99u 0 2u 1m 2.01u 0 2.02u 1m 2.03u 0 2.04u 1m
-+ 2.05u 0 2.06u 1m 2.07u 0 2.08u 1m 2.09u 0 2.1u 1m 2.11u 0 2.12u 1m 2.13u 0 2.14u 1m 2.15u 0
-+ 2.16u 1m 2.17u 0 2.18u 1m 2.19u 0 2.2u 1m 2.21u 0 2.22u 1m 2.23u 0 2.24u 1m 2.25u 0
-+ 2.26u 1m 2.27u 0 2.28u 1m 2.29u 0 2.3u 1m 2.31u 0 2.32u 1m 2.33u 0 2.34u 1m 2.35u 0
-+ 2.36u 1m 2.37u 0 2.38u 1m 2.39u 0 2.4u 1m 2.41u 0 2.42u 1m 2.43u 0 2.44u 1m 2.45u 0
-+ 2.46u 1m 2.47u 0 2.48u 1m 2.49u 0 2.5u 1m 2.51u 0 2.52u 1m 2.53u 0 2.54u 1m 2.55u 0
-+ 2.56u 1m 2.57u 0 2.58u 1m 2.59u 0 2.6u 1m 2.61u 0 2.62u 1m 2.63u 0 2.64u 1m 2.65u 0
-+ 2.66u 1m 2.67u 0 2.68u 1m 2.69u 0 2.7u 1m 2.71u 0 2.72u 1m 2.73u 0 2.74u 1m 2.75u 0
-+ 2.76u 1m 2.77u 0 2.78u 1m 2.79u 0 2.8u 1m 2.81u 0 2.82u 1m 2.83u 0 2.84u 1m 2.85u 0
-+ 2.86u 1m 2.87u 0 2.88u 1m 2.89u 0 2.9u 1m 2.91u 0 2.92u 1m 2.93u 0 2.94u 1m 2.95u 0
-+ 2.96u 1m 2.97u 0 2.98u 1m 2.99u 0 3u 1m 3.1u 0 3.2u 1m 3.3u 0 3.4u 1m 3.5u 0 3.6u 1m 3.7u 0
-+ 3.8u 1m 3.9u 0 4u 1m 4.1u 0 4.2u 1m 4.3u 0 4.4u 1m 4.5u 0 4.6u 1m 4.7u 0 4.8u 1m 4.9u 0
-+ 5u 1m 5.1u 0 5.2u 1m 5.3u 0 5.4u 1m 5.5u 0 5.6u 1m 5.7u 0 5.8u 1m 5.9u 0 6u 1m 6.1u 0
-+ 6.2u 1m 6.3u 0 6.4u 1m 6.5u 0 6.6u 1m 6.7u 0 6.8u 1m 6.9u 0 7u 1m 7.1u 0 7.2u 1m 7.3u 0
-+ 7.4u 1m 7.5u 0 7.6u 1m 7.7u 0 7.8u 1m 7.9u 0 8u 1m)
-Rpace pace 0 1k
+Bpace pace 0 V = (time > {0.4u + vdd_late} && time < {3u + vdd_late}) ? sin(6.283185307*(time - {0.4u + vdd_late})/300n) : 0
+Cpace pace 0 1n
 
 * ---- supplies, straight from the sources, from 0: VDDL rises in 1 ns from time 0, then VDD
 *      ramps over 0.5..2.5 us, RST_N low all along. Slower VDDL edges (5 ns to 2 us) made ngspice
@@ -133,11 +108,14 @@ Xtop vdd 0 vddl vcm inp inm out clk rst_n done wz_top
 * trtol 20 (ngspice's default 7; D38): the steps through each CLK edge, where the comparator, the
 * up-shifters and the SAR's stdcells switch, grow faster. With all seven leaves extracted it
 * first stopped ngspice with 'timestep too small' in the supply ramp at ss_cold (0.59 ns) and at
-* tt sample 4 (1.0 us) in CI's run of b819800; with VDDL's edge in pieces and the pacer at 10 ns
-* (above) both ran through, with 5,264 and 5,157 time points against 6,733 and 6,480 at the
-* default and the same figures (offset after trim 0.192254 against 0.192329 mV and 0.073496
-* against 0.073538 mV, code 32, DONE 76.0106 and 76.0085 us; doc/design_notes.rst, "CI cost
-* after step 5a")
+* tt sample 4 (1.0 us) in CI's run of b819800; with VDDL's edge in pieces and the pacer then in
+* use (PWL corners every 10 ns) both ran through, with 5,264 and 5,157 time points against 6,733
+* and 6,480 at the default and the same figures (offset after trim 0.192254 against 0.192329 mV
+* and 0.073496 against 0.073538 mV, code 32, DONE 76.0106 and 76.0085 us; doc/design_notes.rst,
+* "CI cost after step 5a"). trtol 40 took 24 % fewer time points at tt with the same figures,
+* but trtol 60 gave DONE at 61.0 us and code 33 at ff_hot, and 80 DONE at 66.0 us at tt (the
+* SAR's edges integrated too coarsely to keep its timing), and stopped ngspice at ss_cold: 20
+* keeps a margin of three to that, 40 only of 1.5, so it stays at 20
 .options trtol=20
 * The run starts from the all-zero state (tran ... uic, no operating point): every source is 0 V at
 * t = 0 and the blocks hold none of their own, so that state is the circuit's exact DC point. With

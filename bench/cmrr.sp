@@ -130,6 +130,14 @@ VINJ inmpin out dc 0 ac 1
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
 * (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it)
 .nodeset v(out)=1.4 v(xoa.xout.x)=0.9 v(xoa.xout.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+* the XNOR stage ahead of each K buffer (K_i = b_i XNOR b5): with every node of the stdcell
+* starting at 0 V, the operating point at code 63 (all inputs high) missed Newton's 100 iterations
+* and went to gmin stepping, about 1,900 iterations against 40 (tt; doc/design_notes.rst, 'Operating
+* points by Newton, not gmin stepping')
+.nodeset v(k0_a)={vddl*kv} v(k1_a)={vddl*kv} v(k2_a)={vddl*kv} v(k3_a)={vddl*kv} v(k4_a)={vddl*kv}
+* the core's tail loop, as in bench/range.sp (R and TAIL at the inputs' 1.4 V plus 0.8 V): without
+* them codes 0 and 32 went to gmin stepping too
+.nodeset v(xoa.xcore.vt)={vdd-1.08} v(xoa.xcore.pd)={vdd-1.09} v(xoa.xcore.r)=2.2 v(xoa.xcore.tail)=2.2 v(xoa.xcore.nr)=0.9 v(xoa.xcore.dr)=0.68
 
 .control
 set num_threads=1
@@ -164,8 +172,10 @@ foreach code 0 32 63
   let ns_c4 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(s) + v(k0)
   let ns_c5 = v(k1) + v(k2) + v(k3) + v(k4) + v(cal) + v(vbn)
   let ns_c6 = v(vbp) + v(xb.pg) + v(xb.sx) + v(out) + v(xoa.xout.x) + v(xoa.xout.d1)
-  let ns_c7 = v(xoa.fp) + v(xoa.fm)
-  let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7)
+  let ns_c7 = v(xoa.fp) + v(xoa.fm) + v(xoa.xcore.vt) + v(xoa.xcore.pd) + v(xoa.xcore.r) + v(xoa.xcore.tail)
+  let ns_c8 = v(xoa.xcore.nr) + v(xoa.xcore.dr) + v(k0_a) + v(k1_a) + v(k2_a) + v(k3_a)
+  let ns_c9 = v(k4_a)
+  let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9)
   if ns_ok = 0
     echo "ERROR: a .nodeset names a node that does not exist"
     quit 1

@@ -110,6 +110,12 @@ CL out 0 20p
 * FP and FM the folding nodes set by VBNC (0.32 V ss_cold, 0.38 V tt, 0.53 V ff_hot).
 * (X and D1 sit inside the op-amp's output-side leaf once it is split: their names follow it.)
 .nodeset v(out)=1.4 v(xoa.xout.x)=0.9 v(xoa.xout.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+* the XNOR stage ahead of each K buffer (K_i = b_i XNOR b5, here 0) and the core's tail loop
+* (as bench/range.sp): without them the operating point missed Newton's 100 iterations at tt
+* and went to gmin stepping, about 1,900 iterations against under 100 (doc/design_notes.rst,
+* 'Operating points by Newton, not gmin stepping')
+.nodeset v(k0_a)=0 v(k1_a)=0 v(k2_a)=0 v(k3_a)=0 v(k4_a)=0
+.nodeset v(xoa.xcore.vt)={vdd-1.08} v(xoa.xcore.pd)={vdd-1.09} v(xoa.xcore.r)=2.2 v(xoa.xcore.tail)=2.2 v(xoa.xcore.nr)=0.9 v(xoa.xcore.dr)=0.68
 
 .control
 set num_threads=1
@@ -126,8 +132,10 @@ let ns_c3 = v(k2h_b) + v(k2) + v(xusk3.a) + v(xusk3.ab) + v(k3h) + v(k3h_b)
 let ns_c4 = v(k3) + v(xusk4.a) + v(xusk4.ab) + v(k4h) + v(k4h_b) + v(k4)
 let ns_c5 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(cal) + v(vbn)
 let ns_c6 = v(vbp) + v(xb.pg) + v(xb.sx) + v(out) + v(xoa.xout.x) + v(xoa.xout.d1)
-let ns_c7 = v(xoa.fp) + v(xoa.fm)
-let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7)
+let ns_c7 = v(xoa.fp) + v(xoa.fm) + v(xoa.xcore.vt) + v(xoa.xcore.pd) + v(xoa.xcore.r) + v(xoa.xcore.tail)
+let ns_c8 = v(xoa.xcore.nr) + v(xoa.xcore.dr) + v(k0_a) + v(k1_a) + v(k2_a) + v(k3_a)
+let ns_c9 = v(k4_a)
+let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9)
 if ns_ok = 0
   echo "ERROR: a .nodeset names a node that does not exist"
   quit 1

@@ -59,9 +59,9 @@ RINS vins inp 1k
 *      VDD 3.6 V, the corner's supplies, VDDL 1.08 V, VDDL 1.32 V, VCM 1.35 V, VCM 1.45 V.
 *      The code lines follow VDDL (b x V(VDDL)), as the SAR's outputs do.
 VSW sw 0 dc 0
-BVDD vddb 0 V = pwl(v(sw), 0,0, 1,0, 2,{vdd}, 3,3.0, 4,3.6, 5,{vdd}, 6,{vdd}, 7,{vdd}, 8,{vdd}, 9,{vdd}, 10,{vdd}, 11,3.0, 12,3.6, 13,{vdd}, 14,{vdd}, 15,{vdd}, 16,{vdd}, 17,{vdd}, 18,{vdd}, 19,3.0, 20,3.6, 21,{vdd}, 22,{vdd}, 23,{vdd}, 24,{vdd}, 25,{vdd}, 26,{vdd}, 27,3.0, 28,3.6, 29,{vdd}, 30,{vdd}, 31,{vdd}, 32,{vdd}, 33,{vdd})
-BVDDL vddlb 0 V = pwl(v(sw), 0,0, 1,{vddl}, 2,{vddl}, 3,{vddl}, 4,{vddl}, 5,{vddl}, 6,1.08, 7,1.32, 8,{vddl}, 9,{vddl}, 10,{vddl}, 11,{vddl}, 12,{vddl}, 13,{vddl}, 14,1.08, 15,1.32, 16,{vddl}, 17,{vddl}, 18,{vddl}, 19,{vddl}, 20,{vddl}, 21,{vddl}, 22,1.08, 23,1.32, 24,{vddl}, 25,{vddl}, 26,{vddl}, 27,{vddl}, 28,{vddl}, 29,{vddl}, 30,1.08, 31,1.32, 32,{vddl}, 33,{vddl})
-BVCM vcms 0 V = pwl(v(sw), 0,0, 1,0, 2,1.4, 3,1.4, 4,1.4, 5,1.4, 6,1.4, 7,1.4, 8,1.35, 9,1.45, 10,1.4, 11,1.4, 12,1.4, 13,1.4, 14,1.4, 15,1.4, 16,1.35, 17,1.45, 18,1.4, 19,1.4, 20,1.4, 21,1.4, 22,1.4, 23,1.4, 24,1.35, 25,1.45, 26,1.4, 27,1.4, 28,1.4, 29,1.4, 30,1.4, 31,1.4, 32,1.35, 33,1.45)
+BVDD vddb 0 V = pwl(v(sw), 0,{vdd}, 1,{vdd}, 2,{vdd}, 3,3.0, 4,3.6, 5,{vdd}, 6,{vdd}, 7,{vdd}, 8,{vdd}, 9,{vdd}, 10,{vdd}, 11,3.0, 12,3.6, 13,{vdd}, 14,{vdd}, 15,{vdd}, 16,{vdd}, 17,{vdd}, 18,{vdd}, 19,3.0, 20,3.6, 21,{vdd}, 22,{vdd}, 23,{vdd}, 24,{vdd}, 25,{vdd}, 26,{vdd}, 27,3.0, 28,3.6, 29,{vdd}, 30,{vdd}, 31,{vdd}, 32,{vdd}, 33,{vdd})
+BVDDL vddlb 0 V = pwl(v(sw), 0,{vddl}, 1,{vddl}, 2,{vddl}, 3,{vddl}, 4,{vddl}, 5,{vddl}, 6,1.08, 7,1.32, 8,{vddl}, 9,{vddl}, 10,{vddl}, 11,{vddl}, 12,{vddl}, 13,{vddl}, 14,1.08, 15,1.32, 16,{vddl}, 17,{vddl}, 18,{vddl}, 19,{vddl}, 20,{vddl}, 21,{vddl}, 22,1.08, 23,1.32, 24,{vddl}, 25,{vddl}, 26,{vddl}, 27,{vddl}, 28,{vddl}, 29,{vddl}, 30,1.08, 31,1.32, 32,{vddl}, 33,{vddl})
+BVCM vcms 0 V = pwl(v(sw), 0,1.4, 1,1.4, 2,1.4, 3,1.4, 4,1.4, 5,1.4, 6,1.4, 7,1.4, 8,1.35, 9,1.45, 10,1.4, 11,1.4, 12,1.4, 13,1.4, 14,1.4, 15,1.4, 16,1.35, 17,1.45, 18,1.4, 19,1.4, 20,1.4, 21,1.4, 22,1.4, 23,1.4, 24,1.35, 25,1.45, 26,1.4, 27,1.4, 28,1.4, 29,1.4, 30,1.4, 31,1.4, 32,1.35, 33,1.45)
 BB5 B5_D 0 V = v(VDDL)*pwl(v(sw), 0,1, 1,1, 2,1, 3,1, 4,1, 5,1, 6,1, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,0, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0)
 BBLO BLO_D 0 V = v(VDDL)*pwl(v(sw), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,0, 9,0, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,1, 24,1, 25,1, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0)
 * AC 1 V on one supply at a time, in series with its table (0 V DC)
@@ -151,8 +151,18 @@ CL out 0 20p
 * the follower at 1.4 V (values of a converged op at tt, code 32)
 .nodeset v(out)=1.4 v(ainp)=1.4 v(ainm)=1.4 v(inp)=1.4 v(xoa.xout.x)=0.91 v(xoa.xout.cz)=0.91
 .nodeset v(xoa.fp)=0.40 v(xoa.fm)=0.41 v(xoa.xout.d1)={vdd-1.05} v(xoa.xout.pc1)={vdd-0.54} v(xoa.xout.pc2)={vdd-0.54}
-.nodeset v(xoa.xcore.tail)={vdd-1.11} v(vbpc)={vdd-1.52} v(vbnc)=1.21 v(xb.sb)={vdd-0.11}
+.nodeset v(xoa.xcore.tail)=2.2 v(vbpc)={vdd-1.52} v(vbnc)=1.21 v(xb.sb)={vdd-0.11}
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
+* the XNOR stage ahead of each K buffer (K_i = b_i XNOR b5), and the buffers' outputs: with every
+* node of the stdcells starting at 0 V, the operating points at the end codes missed Newton's 100
+* iterations and went to gmin stepping, about 1,800 iterations each against about 50 (tt;
+* doc/design_notes.rst, 'Operating points by Newton, not gmin stepping')
+.nodeset v(k0_a)={vddl*xk} v(k1_a)={vddl*xk} v(k2_a)={vddl*xk} v(k3_a)={vddl*xk} v(k4_a)={vddl*xk}
+.nodeset v(s)={vddl*xs} v(k0)={vddl*xk} v(k1)={vddl*xk} v(k2)={vddl*xk} v(k3)={vddl*xk} v(k4)={vddl*xk}
+* the core's tail loop besides TAIL above (as bench/range.sp); TAIL and R sit one VSG of the
+* input pair above the inputs' 1.4 V, not a fixed drop below VDD: at {vdd-1.11} (1.89 V at
+* ss_cold, where they sit at 2.27 V) every operating point at ss_cold went to gmin stepping
+.nodeset v(xoa.xcore.vt)={vdd-1.08} v(xoa.xcore.pd)={vdd-1.09} v(xoa.xcore.r)=2.2 v(xoa.xcore.nr)=0.9 v(xoa.xcore.dr)=0.68
 
 .control
 set num_threads=1
@@ -215,8 +225,10 @@ let ns_c6 = v(xusk3.inr) + v(xusk3.inb) + v(xusk4.inr) + v(xusk4.inb) + v(xuscal
 let ns_c7 = v(out) + v(ainp) + v(ainm) + v(inp) + v(xoa.xout.x) + v(xoa.xout.cz)
 let ns_c8 = v(xoa.fp) + v(xoa.fm) + v(xoa.xout.d1) + v(xoa.xout.pc1) + v(xoa.xout.pc2) + v(xoa.xcore.tail)
 let ns_c9 = v(vbpc) + v(vbnc) + v(xb.sb) + v(vbn) + v(vbp) + v(xb.pg)
-let ns_c10 = v(xb.sx)
-let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9 + ns_c10)
+let ns_c10 = v(xb.sx) + v(k0_a) + v(k1_a) + v(k2_a) + v(k3_a) + v(k4_a)
+let ns_c11 = v(s) + v(k0) + v(k1) + v(k2) + v(k3) + v(k4)
+let ns_c12 = v(xoa.xcore.vt) + v(xoa.xcore.pd) + v(xoa.xcore.r) + v(xoa.xcore.nr) + v(xoa.xcore.dr)
+let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9 + ns_c10 + ns_c11 + ns_c12)
 if ns_ok = 0
   echo "ERROR: a .nodeset names a node that does not exist"
   quit 1

@@ -25,9 +25,9 @@
 *                 that OUT sources into a short to VSS, isc_snk_ma the current that it sinks from
 *                 a short to VDD (both positive, in mA).
 * Prints (range.NAME), volts and mA:
-*   icmr_lo_v_cN, icmr_hi_v_cN, out_lo_v_cN, out_hi_v_cN, isc_src_ma_cN, isc_snk_ma_cN  (N = 0, 32, 63)
+*   icmr_lo_v_cN, icmr_hi_v_cN, out_lo_v_cN, out_hi_v_cN  (N = 0, 32, 63); isc_src_ma_c32, isc_snk_ma_c32
 *   icmr_lo_v, icmr_hi_v, out_lo_v, out_hi_v   the worst code (highest low end, lowest high end)
-*   isc_src_ma, isc_snk_ma                     the smallest over the codes
+*   isc_src_ma, isc_snk_ma                     at code 32 (the short below says why)
 *   *_c32 beside them: code 32
 .include cells/wz_opamp.sp
 .include cells/wz_opamp_core.sp
@@ -156,6 +156,11 @@ VSH  vsh 0 dc 0
 * point at tt, 3.0 V, 1.4 V in); without them ss_cold's operating point came from ngspice's
 * transient fallback (CI's run of 3a49000)
 .nodeset v(xoa.xcore.vt)={vdd-1.08} v(xoa.xcore.pd)={vdd-1.09} v(xoa.xcore.r)={vin0+0.8} v(xoa.xcore.tail)={vin0+0.8} v(xoa.xcore.nr)=0.9 v(xoa.xcore.dr)=0.68
+* the XNOR stage ahead of each K buffer (K_i = b_i XNOR b5): with every node of the stdcell
+* starting at 0 V, the operating point at code 63 (all inputs high) missed Newton's 100 iterations
+* and went to gmin stepping, about 1,900 iterations against 40 (tt; doc/design_notes.rst, 'Operating
+* points by Newton, not gmin stepping')
+.nodeset v(k0_a)={vddl*kv} v(k1_a)={vddl*kv} v(k2_a)={vddl*kv} v(k3_a)={vddl*kv} v(k4_a)={vddl*kv}
 
 .csparam vddc={vdd}
 
@@ -213,8 +218,9 @@ foreach code 0 32 63
   let ns_c5 = v(k1) + v(k2) + v(k3) + v(k4) + v(cal) + v(vbn)
   let ns_c6 = v(vbp) + v(xb.pg) + v(xb.sx) + v(out) + v(xoa.xout.x) + v(xoa.xout.d1)
   let ns_c7 = v(xoa.fp) + v(xoa.fm) + v(xoa.xcore.vt) + v(xoa.xcore.pd) + v(xoa.xcore.r) + v(xoa.xcore.tail)
-  let ns_c8 = v(xoa.xcore.nr) + v(xoa.xcore.dr)
-  let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8)
+  let ns_c8 = v(xoa.xcore.nr) + v(xoa.xcore.dr) + v(k0_a) + v(k1_a) + v(k2_a) + v(k3_a)
+  let ns_c9 = v(k4_a)
+  let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2 + ns_c3 + ns_c4 + ns_c5 + ns_c6 + ns_c7 + ns_c8 + ns_c9)
   if ns_ok = 0
     echo "ERROR: a .nodeset names a node that does not exist"
     quit 1
@@ -271,26 +277,32 @@ foreach code 0 32 63
   end
   alterparam vs0=1.4
 
-  * ---- short: OUT driven high into a short to VSS, then low against a short to VDD ----
-  reset
-  alter rsh 1
-  alter vsrc dc = 0
-  alter vsh dc = 0
-  op
-  let isrc = i(vsh)*1000
-  echo "isc_src_ma_c$code = $&isrc"
-  let prev = $wsrc
-  if isrc lt prev
-    set wsrc = "$&isrc"
-  end
-  alter vsrc dc = 2.8
-  alter vsh dc = $vtop
-  op
-  let isnk = -i(vsh)*1000
-  echo "isc_snk_ma_c$code = $&isnk"
-  let prev = $wsnk
-  if isnk lt prev
-    set wsnk = "$&isnk"
+  * ---- short: OUT driven high into a short to VSS, then low against a short to VDD; at code 32
+  *      only: the input pair is driven fully to one side, so the trim's +/-15 mV cannot reach the
+  *      output stage's limit (codes 0, 32 and 63 gave the same currents to five digits at the
+  *      three corners in CI's run of 051997c), and each of these saturated operating points
+  *      needs gmin stepping, 600 to 1,300 iterations ----
+  if $code = 32
+    reset
+    alter rsh 1
+    alter vsrc dc = 0
+    alter vsh dc = 0
+    op
+    let isrc = i(vsh)*1000
+    echo "isc_src_ma_c$code = $&isrc"
+    let prev = $wsrc
+    if isrc lt prev
+      set wsrc = "$&isrc"
+    end
+    alter vsrc dc = 2.8
+    alter vsh dc = $vtop
+    op
+    let isnk = -i(vsh)*1000
+    echo "isc_snk_ma_c$code = $&isnk"
+    let prev = $wsnk
+    if isnk lt prev
+      set wsnk = "$&isnk"
+    end
   end
 
   * ---- follower (the netlist's RIN and RF): input common-mode range, down from 1.4 V, then up ----

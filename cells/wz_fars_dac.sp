@@ -31,7 +31,10 @@
 *   from the rppd heads (tc1rc -950 ppm/K against the sheet's +170 ppm/K): the string's units
 *   (w 1 um, l 2.5 um, about 720 Ohm) are 10 % heads, so about +61 ppm/K, while RB, RT and RX
 *   are long pieces (heads under 0.3 %, +170 ppm/K), so S/(S + RB) falls about 79 ppm/K. The
-*   full trim then moves 8 uV over -40..125 C at tt (bench/drift.sp trim_move_mv_0/63).
+*   full trim then moved 8 uV over -40..125 C at tt when this was set (bench/drift.sp
+*   trim_move_mv_0/63, the datasheet's runs S); with all seven leaves extracted and the core's
+*   tail loop (the circuits of 19ed300) it moves 54 to 109 uV over the three corners, inside
+*   D30's 170 uV budget (the datasheet's drift table).
 * - The sheet corner: S and RB share the sheet, and the heads' share shifts the ratio by under
 *   1 % between the bcs and wcs sheets (the trim bench's range at each corner).
 * Currents: about 12 uA out of VCM at tt (the string's 14 uA less RX's 2.4 uA from VDD), changing
