@@ -2159,7 +2159,7 @@ Figures (b919753, nominal, ``make drift``; tt / ss_cold / ff_hot)
     sim bench/crossings.toml drift --corner tt --samples 0 --schematic``) gives 95 / 95 uV, so
     the drawings are not the cause: the schematics changed after runs S (cause not traced here,
     and cells/ are not this branch's). It is inside D30's 170 uV, and it is 0.6 uV/C at full
-    trim. cells/wz_fars_dac.sp still says 8 uV.
+    trim. cells/wz_fars_dac.sp said 8 uV; its comment gives these figures since 0b13cce.
 
 Drift with mismatch (b919753, ``make drift-samples``: 8 fixed-seed samples at tt, extracted)
     codes 30 to 34; untrimmed offsets -0.94 to +0.76 mV. Drift after trim: mean 0.22, sd 0.17,

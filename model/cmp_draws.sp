@@ -5,12 +5,12 @@ weld-zero model bench, block deck: the comparator's offset, one draw a copy
 * ramp source through 1 kOhm with the 20 pF load, INM (VCM) from 1.4 V through 1 kOhm with 1 nF,
 * CLKH from a VDD-level pulse through 1 kOhm with 1 ns edges, OUTL and RDYL with 10 fF of wire.
 * Strobes every @@PER@@ s (half reset, half evaluation). Each copy has its own ramp source
-* (V(INP) - 1.4 V up then down through the levels that the model bench lists: first a coarse
-* sinh-spaced ramp to +/-150 mV, so that a slip's large offsets are covered too, then a fine
-* linear one about each copy's coarse trip points); the down ramp is the mirror of the up ramp in
-* time, so the lag of the input filters cancels in the mean of the two trip points. Prints, per
-* copy k, the times at which OUTL first rises (tup_k) and first falls after the turn (tdn_k); the
-* model bench turns them into trip levels.
+* (V(INP) - 1.4 V through the levels that the model bench lists: first a coarse sinh-spaced ramp
+* up from -150 to +150 mV, so that a slip's large offsets are covered too, then a fine linear one
+* up and down about each copy's coarse bracket); the fine pass's down ramp is the mirror of its
+* up ramp in time, so the lag of the input filters cancels in the mean of the two trip points.
+* Prints, per copy k, the time at which OUTL first rises (tup_k) and, on a ramp with a turn, first
+* falls after it (tdn_k); the model bench turns them into trip levels.
 .subckt wzm_cmp_fixture VDD VDDL RAMP CKS OUTL
 RINP RAMP INP 1k
 CINP INP 0 20p

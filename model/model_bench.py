@@ -48,7 +48,8 @@ THD_LIMIT_DB = -80.0    # the thd row (signoff/weld_zero.limits.toml)
 NOISE_CMP_BAND = (10.0, 100e6)
 NOISE_DR_BAND = (10.0, 20e3)
 # comparator ramps (at OUT level): strobes every CMP_PER as in bench/cmp.sp (2 MHz); pass 1
-# V(INP) - 1.4 V = A sinh(B k) to +/-VMAX, pass 2 CMP_FINE linear steps about each trip
+# V(INP) - 1.4 V = A sinh(B k) up from -VMAX to +VMAX, pass 2 CMP_FINE linear steps about each
+# copy's pass-1 bracket, up then down
 CMP_PER = 500e-9
 CMP_A = 8e-3
 CMP_B = 0.45
@@ -212,23 +213,48 @@ def code_lines(code, cal, vdd):
 
 
 TRIM_STATES = [(n, 0) for n in range(64)] + [(32, 1), (31, 1)]
+# the line sources of model/trim_dc.sp: code_lines() name -> the source's node
+LINE_NODES = {"vs": "S_D", "vsb": "SB_D", "vc": "C_D", "vcb": "CB_D",
+              **{f"vk{i}": f"K{i}_D" for i in range(5)}, **{f"vk{i}b": f"K{i}B_D" for i in range(5)}}
+# the trim sweep: SW from 0 to the last state in steps of one state (state k at SW = k), each
+# state solved by Newton from the one before; the end is a little past the last state so that
+# rounding cannot lose its point. Steps of a state, not fractions of one: points between two
+# states (lines part way through their swing) went to gmin stepping at some transitions (ss_cold:
+# 5 events with steps of 0.2, 7 with 0.5, 10 with 1/7; 58 to 150 s of CPU), while whole steps
+# had none at the three corners, 2.8 s (runs of this branch's first cut, all leaves extracted)
+TRIM_STEP = 1.0
+TRIM_PTS = round(1 / TRIM_STEP)
 
 
-def alter_lines(code, cal, vdd):
-    return [f"alter {src} dc = {v:.6g}" for src, v in code_lines(code, cal, vdd).items()]
+def dc_line_sources(code, cal, vdd):
+    """The line sources as DC sources at one state (the first run's operating point)."""
+    return "\n".join(f"V{n.upper()} {LINE_NODES[n]} 0 dc {v:.6g}"
+                      for n, v in code_lines(code, cal, vdd).items())
 
 
-def trim_states_text(vdd):
-    out = []
-    for i, (code, cal) in enumerate(TRIM_STATES):
-        out += alter_lines(code, cal, vdd)
-        out.append("op")
-        out.append(f"let t_{i} = (v(out) - v(inp))*1000")
-        out.append(f"let vd_{i} = (v(trp) - v(trm))*1000")
-        out.append(f"let vcm_{i} = (v(trp) + v(trm))/2")
-        out.append(f'echo "t_{i} = $&t_{i}"')
-        out.append(f'echo "vd_{i} = $&vd_{i}"')
-        out.append(f'echo "vcm_{i} = $&vcm_{i}"')
+def sweep_line_sources(vdd):
+    """The line sources as B-sources of SW: state k at SW = k, linear between two states."""
+    levels = [code_lines(code, cal, vdd) for code, cal in TRIM_STATES]
+    out = ["VSW sw 0 dc 0"]
+    for n, node in LINE_NODES.items():
+        pts = ", ".join(f"{k},{lv[n]:.6g}" for k, lv in enumerate(levels))
+        out.append(f"B{n.upper()} {node} 0 V = pwl(v(sw), {pts})")
+    return "\n".join(out)
+
+
+def trim_states_text():
+    """The control section of the sweep: one DC sweep through the states, then the figures of
+    each state read at its own point."""
+    last = len(TRIM_STATES) - 1
+    npts = last * TRIM_PTS + 1
+    out = [f"dc vsw 0 {last + 0.02} {TRIM_STEP}",
+           "let vt = (v(out) - v(inp))*1000", "let vdt = (v(trp) - v(trm))*1000",
+           "let vct = (v(trp) + v(trm))/2",
+           f"if length(vt) <> {npts}", '  echo "ERROR: the trim sweep stopped early"', "  quit 1", "end"]
+    for i in range(len(TRIM_STATES)):
+        j = i * TRIM_PTS
+        out += [f"let t_{i} = vt[{j}]", f"let vd_{i} = vdt[{j}]", f"let vcm_{i} = vct[{j}]",
+                f'echo "t_{i} = $&t_{i}"', f'echo "vd_{i} = $&vd_{i}"', f'echo "vcm_{i} = $&vcm_{i}"']
     return "\n".join(out)
 
 
@@ -264,12 +290,13 @@ def block_trim(ctx):
     seconds); its node voltages become the starting guess (.nodeset) of phase 2, the 66 states,
     and of the op-amp draws."""
     tmpl = open(os.path.join(HERE, "trim_dc.sp")).read()
-    first = "\n".join(alter_lines(32, 0, ctx["vdd"]) + ["op", "set wr_vecnames", "wrdata op_dump.txt all"])
-    deck = fill(tmpl, {"ROOT": ctx["root"], "STATES": first, "NODESETS": BIAS_NODESET})
+    first = "\n".join(["op", "set wr_vecnames", "wrdata op_dump.txt all"])
+    deck = fill(tmpl, {"ROOT": ctx["root"], "STATES": first, "NODESETS": TRIM_OP_NODESET,
+                       "LINES": dc_line_sources(32, 0, ctx["vdd"])})
     _, dt1 = run_ngspice(ctx["dir"], "trim_op", assemble(deck, ctx["header"], ctx["netlist"]))
     nodes = read_op_dump(os.path.join(ctx["dir"], "trim_op", "op_dump.txt"))
-    deck = fill(tmpl, {"ROOT": ctx["root"], "STATES": trim_states_text(ctx["vdd"]),
-                       "NODESETS": nodeset_lines(nodes)})
+    deck = fill(tmpl, {"ROOT": ctx["root"], "STATES": trim_states_text(),
+                       "NODESETS": nodeset_lines(nodes), "LINES": sweep_line_sources(ctx["vdd"])})
     out, dt = run_ngspice(ctx["dir"], "trim", assemble(deck, ctx["header"], ctx["netlist"]))
     names = [f"{p}_{i}" for i in range(len(TRIM_STATES)) for p in ("t", "vd", "vcm")]
     v = parse_values(out, names + ["states_done"])
@@ -290,6 +317,14 @@ def trim_params(t, vd, t_cal32, t_cal31, vtap):
 
 FIXTURE_NODES = ("xamp.", "xbias.")
 BIAS_NODESET = ".nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xbias.pg)={vdd-0.9} v(xbias.sx)=0"
+# the first trim run's operating point at code 32: the bias as above, and the op-amp's own
+# high-impedance nodes and the core's tail loop as bench/ac.sp names them (without these it went
+# to gmin stepping, about 1,700 iterations against a few dozen; doc/design_notes.rst, "Operating
+# points by Newton, not gmin stepping")
+TRIM_OP_NODESET = BIAS_NODESET + """
+.nodeset v(out)=1.4 v(xamp.xout.x)=0.9 v(xamp.xout.d1)={vdd-1.1} v(xamp.fp)=0.38 v(xamp.fm)=0.38
+.nodeset v(xamp.xcore.vt)={vdd-1.08} v(xamp.xcore.pd)={vdd-1.09} v(xamp.xcore.r)=2.2 v(xamp.xcore.tail)=2.2
+.nodeset v(xamp.xcore.nr)=0.9 v(xamp.xcore.dr)=0.68"""
 
 
 FIXTURE_PORTS = ("out", "inp")   # the fixture's ports: outside it they are OUTk and INPk
@@ -323,17 +358,20 @@ def block_opamp_draws(ctx, vtap, nodes):
 
 
 def sinh_levels():
-    """Pass 1 (coarse): V(INP) - 1.4 V = A sinh(B k), k = -K..K, past +/-VMAX, up then down
-    (the down ramp the mirror of the up ramp in time)."""
+    """Pass 1 (coarse): V(INP) - 1.4 V = A sinh(B k), k = -K..K, up from past -VMAX to past
+    +VMAX. Up only: pass 2 needs only the bracket of the trip, and its own down ramp gives the
+    hysteresis (a down ramp here gave the same bracket, since the hysteresis, under 0.25 mV in
+    the cmp bench, is far inside the coarse spacing, 3.6 mV at 0; it cost a third of the draws'
+    strobes)."""
     kmax = math.ceil(math.asinh(CMP_VMAX / CMP_A) / CMP_B)
-    up = CMP_A * np.sinh(CMP_B * np.arange(-kmax, kmax + 1))
-    return np.concatenate([up, up[::-1]])
+    return CMP_A * np.sinh(CMP_B * np.arange(-kmax, kmax + 1))
 
 
-def fine_levels(v_up, v_dn):
-    """Pass 2 (fine): a linear ramp of CMP_FINE steps about the coarse trip points, up then down."""
-    c = (v_up + v_dn) / 2
-    w = 0.75 * abs(v_up - v_dn) + CMP_FINE_MARGIN
+def fine_levels(v_a, v_b):
+    """Pass 2 (fine): a linear ramp of CMP_FINE steps about the coarse bracket (v_a, v_b), up then
+    down."""
+    c = (v_a + v_b) / 2
+    w = 0.75 * abs(v_a - v_b) + CMP_FINE_MARGIN
     up = np.linspace(c - w, c + w, CMP_FINE + 1)
     return np.concatenate([up, up[::-1]])
 
@@ -356,9 +394,19 @@ def trip_levels(t_up, t_dn, tk, levels):
     return levels[iu], levels[idn]
 
 
-def run_cmp(ctx, ramps, header_path, name):
+def up_bracket(t_up, tk, levels):
+    """On an up ramp alone: the levels at the last strobe before OUTL rose and at the strobe that
+    flipped it (the bracket of the trip point)."""
+    iu = int(np.searchsorted(tk, t_up, side="right")) - 1
+    if not (0 < iu < len(levels)):
+        raise BenchError("a trip point lies outside its ramp (offset beyond the ramp, or no decision)")
+    return levels[iu - 1], levels[iu]
+
+
+def run_cmp(ctx, ramps, header_path, name, turn=True):
     """One transient of len(ramps) comparator copies, copy k driven by ramps[k] (all of one
-    length); returns the up and down trip levels of each copy (V)."""
+    length); returns the up and down trip levels of each copy (V), or with turn=False (an up
+    ramp alone) the bracket of its up trip."""
     ncopy = len(ramps)
     nl = len(ramps[0])
     t0, tk = cmp_timing(nl)
@@ -376,31 +424,36 @@ def run_cmp(ctx, ramps, header_path, name):
     meas = []
     for k in range(ncopy):
         # a failed meas keeps the vector's old value: -1 marks "no crossing"
-        meas += [f"let mu_{k} = -1", f"let md_{k} = -1",
-                 f"meas tran mu_{k} when v(outl{k})=$&halfl rise=1",
-                 f"meas tran md_{k} when v(outl{k})=$&halfl fall=1 td={tturn:.5e}",
-                 f'echo "tup_{k} = $&mu_{k}"', f'echo "tdn_{k} = $&md_{k}"']
+        meas += [f"let mu_{k} = -1", f"meas tran mu_{k} when v(outl{k})=$&halfl rise=1",
+                 f'echo "tup_{k} = $&mu_{k}"']
+        if turn:
+            meas += [f"let md_{k} = -1", f"meas tran md_{k} when v(outl{k})=$&halfl fall=1 td={tturn:.5e}",
+                     f'echo "tdn_{k} = $&md_{k}"']
     deck = fill(open(os.path.join(HERE, "cmp_draws.sp")).read(),
                 {"NCOPY": ncopy, "PER": f"{CMP_PER:.4e}", "TCK0": f"{t0:.5e}",
                  "TON": f"{CMP_PER / 2 - 1e-9:.4e}", "COPIES": "\n".join(lines), "IC": ic,
                  "TSTOP": f"{tstop:.5e}", "MEAS": "\n".join(meas)})
     out, dt = run_ngspice(ctx["dir"], name, assemble(deck, header_path, ctx["netlist"]))
-    v = parse_values(out, [f"t{d}_{k}" for k in range(ncopy) for d in ("up", "dn")] + ["copies_done"])
+    dirs = ("up", "dn") if turn else ("up",)
+    v = parse_values(out, [f"t{d}_{k}" for k in range(ncopy) for d in dirs] + ["copies_done"])
     trips = []
     for k in range(ncopy):
-        if v[f"tup_{k}"] <= 0 or v[f"tdn_{k}"] <= 0:
-            raise BenchError(f"{name}: copy {k}: OUTL did not flip on both ramps")
-        trips.append(trip_levels(v[f"tup_{k}"], v[f"tdn_{k}"], tk, ramps[k]))
+        if any(v[f"t{d}_{k}"] <= 0 for d in dirs):
+            raise BenchError(f"{name}: copy {k}: OUTL did not flip on every ramp")
+        if turn:
+            trips.append(trip_levels(v[f"tup_{k}"], v[f"tdn_{k}"], tk, ramps[k]))
+        else:
+            trips.append(up_bracket(v[f"tup_{k}"], tk, ramps[k]))
     return trips, dt
 
 
 def block_cmp(ctx, ncopy, header_path, name):
     """Comparator offsets of ncopy copies in two runs of the same netlist and seed (so the same
-    draws): a coarse sinh ramp that reaches +/-VMAX, then a fine linear ramp about each copy's
-    coarse trip points. Offset = mean of the up and down trip levels (the input filters' lag
+    draws): a coarse sinh ramp up from -VMAX to +VMAX, then a fine linear ramp up and down about
+    each copy's coarse bracket. Offset = mean of the up and down trip levels (the input filters' lag
     cancels), hysteresis = up - down; both in mV."""
-    coarse, dt1 = run_cmp(ctx, [sinh_levels()] * ncopy, header_path, name + "_coarse")
-    fine, dt2 = run_cmp(ctx, [fine_levels(u, d) for u, d in coarse], header_path, name + "_fine")
+    coarse, dt1 = run_cmp(ctx, [sinh_levels()] * ncopy, header_path, name + "_coarse", turn=False)
+    fine, dt2 = run_cmp(ctx, [fine_levels(a, b) for a, b in coarse], header_path, name + "_fine")
     offs = np.array([(u + d) / 2 for u, d in fine]) * 1000
     hyst = np.array([u - d for u, d in fine]) * 1000
     return offs, hyst, dt1 + dt2

@@ -56,6 +56,13 @@ XOA vdd 0 ainp ainm out TRP TRM HP HM vbp vbpc vbnc vbn wz_opamp
 RL out 0 10k
 CL out 0 20p
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(xb.pg)={vdd-0.9} v(xb.sx)=0
+* the op-amp's own high-impedance nodes and the core's tail loop, as bench/ac.sp names them
+* (OUT at 1.4 V with the source at 1.4 V): without them each sweep's and the noise's first
+* operating point went to gmin stepping (tt; doc/design_notes.rst, 'Operating points by
+* Newton, not gmin stepping')
+.nodeset v(out)=1.4 v(xoa.xout.x)=0.9 v(xoa.xout.d1)={vdd-1.1} v(xoa.fp)=0.38 v(xoa.fm)=0.38
+.nodeset v(xoa.xcore.vt)={vdd-1.08} v(xoa.xcore.pd)={vdd-1.09} v(xoa.xcore.r)=2.2 v(xoa.xcore.tail)=2.2
+.nodeset v(xoa.xcore.nr)=0.9 v(xoa.xcore.dr)=0.68
 
 .control
 set num_threads=1
@@ -68,7 +75,9 @@ dc vsig 1.4 @@XHI@@ @@XSTEP@@
 * then stays 0 and the bench stops
 let ns_ok = 0
 let ns_c0 = v(vbn) + v(vbp) + v(xb.pg) + v(xb.sx)
-let ns_ok = 1 + 0*(ns_c0)
+let ns_c1 = v(out) + v(xoa.xout.x) + v(xoa.xout.d1) + v(xoa.fp) + v(xoa.fm)
+let ns_c2 = v(xoa.xcore.vt) + v(xoa.xcore.pd) + v(xoa.xcore.r) + v(xoa.xcore.tail) + v(xoa.xcore.nr) + v(xoa.xcore.dr)
+let ns_ok = 1 + 0*(ns_c0 + ns_c1 + ns_c2)
 if ns_ok = 0
   echo "ERROR: a .nodeset names a node that does not exist"
   quit 1

@@ -2,9 +2,14 @@ weld-zero model bench, block deck: the FARS-DAC's 64 levels as the trim pair app
 * wz_opamp (with wz_opamp_core and wz_bias) as a follower, INM tied to OUT, INP from 1.4 V through
 * 1 kOhm, OUT loaded 10 kOhm || 20 pF, as in bench/trim.sp; wz_fars_dac drives TRP/TRM and HP/HM.
 * The DAC's control lines are at VDD level, each from a source through 1 kOhm: the levels that
-* the up-shifters hold (trim bench: logic_ok, every line within 5 % of a rail). DC operating points
-* (the model needs levels, not settling): one op a state, the states written out by the model bench
-* below (alter the line sources, op, print). Per state k the deck prints
+* the up-shifters hold (trim bench: logic_ok, every line within 5 % of a rail). DC solutions (the
+* model needs levels, not settling), in two runs of this deck that the model bench fills in: first
+* one operating point at code 32 (the line sources are DC sources there), then one DC sweep of a
+* control voltage SW through every state, one point a state (state k at SW = k, each line a
+* B-source of SW), so that each state is solved by Newton from the one before; the first starts
+* from the first run's whole solution. One op a state cost a new analysis each, about 1 s of
+* setting up the devices against a few iterations (doc/design_notes.rst, "Operating points by
+* Newton, not gmin stepping"). Per state k the deck prints
 *   t_k   = V(OUT) - V(INP)   (mV, the follower's offset with the trim of that state)
 *   vd_k  = V(TRP) - V(TRM)   (mV)      vcm_k = (V(TRP) + V(TRM))/2 (V)
 * States 0..63: code n with CAL = 0; then code 32 and code 31 with CAL = 1 (the half-step pair's
@@ -17,21 +22,8 @@ VDD VDD 0 {vdd}
 VCMS VCMS 0 dc 1.4
 RVCM VCMS VCM 1k
 CVCM VCM 0 1n
-* control lines at VDD level, 1 kOhm each (values set per state by alter)
-VS   S_D   0 dc 0
-VSB  SB_D  0 dc 0
-VK0  K0_D  0 dc 0
-VK1  K1_D  0 dc 0
-VK2  K2_D  0 dc 0
-VK3  K3_D  0 dc 0
-VK4  K4_D  0 dc 0
-VK0B K0B_D 0 dc 0
-VK1B K1B_D 0 dc 0
-VK2B K2B_D 0 dc 0
-VK3B K3B_D 0 dc 0
-VK4B K4B_D 0 dc 0
-VC   C_D   0 dc 0
-VCB  CB_D  0 dc 0
+* control lines at VDD level, 1 kOhm each: DC sources at code 32, or B-sources of SW (see above)
+@@LINES@@
 RS   S_D   SH    1k
 RSB  SB_D  SH_B  1k
 RK0  K0_D  K0H   1k

@@ -100,6 +100,18 @@ def test_trip_levels():
         mb.trip_levels(5.01, 4.0, tk, levels)      # the down trip before the turn
 
 
+def test_up_bracket():
+    levels = np.array([-3, -2, -1, 0, 1, 2, 3], dtype=float)
+    tk = 1.0 + np.arange(len(levels))
+    # OUTL rises just after strobe 4 (level 1): the trip lies between levels 0 and 1
+    assert mb.up_bracket(5.01, tk, levels) == (0.0, 1.0)
+    assert mb.up_bracket(3.01, tk, levels) == (-2.0, -1.0)
+    with pytest.raises(mb.BenchError):
+        mb.up_bracket(1.5, tk, levels)      # on the first level: beyond the ramp
+    with pytest.raises(mb.BenchError):
+        mb.up_bracket(0.5, tk, levels)      # before the first strobe: garbled
+
+
 def test_fine_levels_bracket_the_coarse_trips():
     lv = mb.fine_levels(2e-3, -1e-3)
     n = len(lv) // 2
