@@ -2178,3 +2178,93 @@ Drift of a large offset (D37; b919753, ``make drift-offset``: tests/cases/, sche
     The cases' 28 uV/C belongs to their construction. A width step on one input device makes an
     offset that scales with the pair's overdrive. This record does not separate that from a
     threshold mismatch, which would drift much less.
+
+Operating points by Newton, not gmin stepping (issue 16, item 8; D38, D42)
+---------------------------------------------------------------------------
+
+**Symptom.** Two clean-clone CI runs of the same drawings used 204.7 (4113ba2) and 251.3
+(051997c) CPU-minutes against D42's 200. Re-running CI's run folders of 051997c with ngspice's
+``rusage`` after each analysis (all seven leaves extracted, tt) showed where the time went:
+
+- the cal bench: 87 % of its CPU in device evaluation (matrix load 220 s of 253 s), 22,970
+  Newton iterations for 4,087 accepted and 1,649 rejected time points; 1,823 of its 5,206 time
+  points (35 %) before 8 us, in the power-up;
+- the DC and AC benches: cmrr 125 s of CPU at tt, psrr 142 s, range 164 s, of which the
+  analyses' own solving was a small part. Every operating point of cmrr (four a code: op, the
+  ac's op and the two sweeps' first points) took 1,700 to 1,900 iterations; psrr's DC sweep from
+  0 V took 12,865, 11,400 of them in the supplies' ramp (SW 0 to 2), and each of its six AC
+  operating points 1,750 to 2,050; range's code-63 sweeps about 2,000 each;
+- the model bench's 66 trim states: 70 s of CPU for 1,053 iterations, about 1 s an ``op``;
+  the dac bench's 66 ``alterparam``/``reset``/``op``: 73 s.
+
+**Cause.** Two things. (1) Those operating points missed Newton's 100 iterations and went to
+ngspice's dynamic gmin stepping ('Note: Starting dynamic gmin stepping', about 1,700 iterations
+each). Found by dumping a converged operating point (cmrr, tt, code 63) and giving it back as
+nodesets by group: the op-amp's and bias's named nodes changed nothing; the 54 top-level nets
+brought it to 34 iterations, and of those the five XNOR outputs K0_A..K4_A alone to 40 (the
+buffers' outputs K0..K4 already had nodesets, the XNOR stage ahead of them had none, and at code
+63, every input high, it started at 0 V). At codes 0 and 32 the missing nodesets were the core's
+tail loop (VT, PD, R, TAIL, NR, DR, added to the range bench last step but to no other). At
+ss_cold psrr's TAIL nodeset, {vdd-1.11}, put TAIL at 1.89 V where it sits at 2.27 V (one VSG
+above the inputs' 1.4 V, not a drop below VDD): every ss_cold operating point went to gmin
+stepping. (2) Each new analysis (``op``, ``reset``) sets up every PSP and r3_cmc instance again,
+about 1 s here against a few dozen iterations, so 66 operating points cost a minute whatever
+their convergence. In the cal bench the power-up pacer's PWL corners, every 10 ns from 0.4 to
+3.0 us and every 100 ns to 8 us, were breakpoints after each of which ngspice restarts at a tenth
+of the step: about 4.4 time points a corner.
+
+**Fix.**
+
+- *Nodesets* on K0_A..K4_A (vddl times the K line's level) and on the tail loop (VT {vdd-1.08},
+  PD {vdd-1.09}, R and TAIL 2.2 V, NR 0.9 V, DR 0.68 V) in bench/cmrr.sp, range.sp, psrr.sp,
+  ac.sp and noise.sp, and on the op-amp's own nodes and the tail loop in the model's trim,
+  loop and thd decks; each read back after its first analysis (D43). psrr's TAIL and R at
+  2.2 V. ``signoff sim signoff/weld_zero.toml cmrr range psrr ac noise --corner
+  tt,ss_cold,ff_hot`` (0b13cce's benches): every figure within 1e-4 of CI's run of 051997c
+  except psrr's dtrim_vdd_uv_v_0/63 (-12.0662 against -12.0603 uV/V at tt, 6 nV/V) and the
+  VDDL figures at 167 dB, the solver's floor; no gmin stepping left in cmrr, ac, noise and
+  psrr at tt and ff_hot, one event in psrr at ss_cold.
+- *psrr's sweep starts with the supplies up* (SW 0 to 2 at the first state's supplies) so its
+  first point is an operating point by Newton from the nodesets: 18.7 s of CPU at tt against
+  142 s, 1,672 iterations for the sweep against 12,865. The sweep still walks every code and
+  supply state by continuation, and the AC operating points are still checked against it.
+- *range's short-circuit operating points at code 32 alone*: the input pair is driven fully to
+  one side there, so the trim's +/-15 mV cannot reach the output stage's limit (codes 0, 32 and
+  63 gave the same currents to five digits at the three corners in CI's run of 051997c), and
+  those saturated points need gmin stepping, 600 to 1,300 iterations each. The sweeps into
+  saturation at ss_cold still fall to gmin stepping at some points (8 events): 90 s at tt and
+  128 s at ss_cold against 164 s and about 190 s.
+- *The model's trim states as one DC sweep*, one point a state (state k at SW = k, each line a
+  B-source of SW), each state solved by Newton from the one before: 2.8 to 4 s against 70 to
+  144 s. Points between states (lines part way through their swing) went to gmin stepping at
+  some transitions (ss_cold: 5 events with steps of 0.2 state, 7 with 0.5, 10 with 1/7), whole
+  steps at none of the three corners. The trim levels moved by at most 1.4 uV (t_63 14.5066
+  against 14.5060 mV at tt), the Newton tolerance; model_code 0 and error_mv within 0.02 uV of
+  CI's at every corner.
+- *The model's comparator draws' coarse pass up only*: a third fewer strobes (cmp_draws 102 to
+  116 s of ngspice against 238 to 296 s in CI's run, with the trim sweep's and nodesets' share).
+  The fine pass's window is now set by the up ramp's bracket alone (3.73 mV at 0) instead of the
+  up and down trips of the coarse pass, whose down trip, after the ramp's large steps, landed a
+  bracket lower (at -3.73 mV for a nominal offset of +0.3 to +0.5 mV at ss_cold): the fine
+  steps about 0 are 0.63 mV instead of 1.1 mV. cmp_sigma_mv reads 1.084 / 1.081 / 1.138 mV
+  against 1.092 / 1.106 / 1.163 and model_offset_3sigma 0.416 / 0.410 / 0.425 mV against
+  0.423 / 0.417 / 0.426 (tt / ss_cold / ff_hot; ``signoff sim signoff/weld_zero.toml model
+  --corner tt,ss_cold,ff_hot`` on a5597b0). The model bench's ngspice runs took 197 to 210 s a
+  corner against 608 to 646 s.
+- *The cal bench's pacer as a sine*: a 1 V sine of 300 ns period across its own 1 nF from 0.4
+  to 3.0 us, which the truncation-error bound follows with steps of about 15 ns, with no
+  breakpoints: 4,086 time points at tt against 5,206. All 27 runs of CI's run of 051997c
+  repeated with it (from their run folders): the same code, done_us, vos_before_mv,
+  vos_after_mv, power_mw and apply_ns_max to the printed digit; tt sample 4, which stopped with
+  corners every 20 ns, ran through. CPU with the old and new decks side by side on four of them
+  at the same load: 262.9 against 282.7 s (tt), 282.5 against 295.3 (ss_cold), 260.7 against
+  280.9 (ff_hot sample 1), 267.7 against 290.6 (tt sample 4), 5 to 8 % less: the removed
+  points were the cheap ones.
+- *Tried and not taken in the cal bench*: trtol 40 took 3,108 time points and 16 % less CPU at
+  tt with the same figures, but trtol 60 gave DONE at 61.0 us and code 33 at ff_hot (offset
+  after trim 0.634 mV) and stopped ngspice at ss_cold, and trtol 80 gave DONE at 66.0 us at tt:
+  the SAR's edges integrated too coarsely to keep its timing, which a limit row may not catch
+  (61 us meets function_corners). 20 keeps a factor of three to that, 40 only 1.5. reltol 2e-4
+  and 3e-4 took 24 % and 27 % less CPU, with the same code and done_us at tt, but they loosen
+  every DC figure of the main function as well; chgtol 1e-13 stopped ngspice at 336 time
+  points. None is used.
