@@ -22,7 +22,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p "$(CURDIR)/build/home")
 endif
 
-.PHONY: sens drift drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow
+.PHONY: sens drift drift-samples drift-offset all sar cal test signoff gmid pending clean cal-late-vdd venv cal-offset layout crossings flow tailloop
 .PHONY: dac-linearity datasheet-curves datasheet-plots datasheet-crossings
 .PHONY: model-hist model-offset powerup-corners
 
@@ -103,6 +103,12 @@ crossings: venv
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings
 	signoff sim bench/crossings.toml step --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSS_JOBS) --out build/signoff/crossings_step
 	$(PYTHON) doc/gen/crossings_table.py build/signoff/crossings build/signoff/crossings_step | tee build/signoff/crossings.rst
+
+# the core's tail loop, outside CI: the step response of its dominant node VT at the three corners
+# and the four crossings (bench/tailloop.sp; doc/design_notes.rst, "The core's tail loop: step
+# response"); about half a minute of a core a corner
+tailloop: venv layout
+	signoff sim bench/crossings.toml tailloop --corner tt,ss_cold,ff_hot,$(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/signoff/tailloop
 
 # D26, D32, outside CI: the whole calibration at the kit's five MOS corners, cold (-40 C: VDD 3.6 and
 # 3.0 V with VDDL 1.08 V) and hot (125 C: VDD 3.0 and 3.6 V with VDDL 1.32 V), 20 conditions, the

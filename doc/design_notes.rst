@@ -2268,3 +2268,20 @@ of the step: about 4.4 time points a corner.
   and 3e-4 took 24 % and 27 % less CPU, with the same code and done_us at tt, but they loosen
   every DC figure of the main function as well; chgtol 1e-13 stopped ngspice at 336 time
   points. None is used.
+
+The core's tail loop: step response (issue 16, an open finding of the last step)
+--------------------------------------------------------------------------------
+
+The main tail has been held by a local loop since attempt 2 of cmrr_dc ("cmrr_dc at the range
+ends: attempts 2 and 3"), and no run had looked at that loop's own stability. bench/tailloop.sp
+(outside CI, bench/crossings.toml, ``make tailloop``) steps 0.1 uA into VT, the loop's one
+high-impedance node (the tail's and the replica's gates), through 10 MOhm from a 1 ns pulse, with
+the whole op-amp as a follower at code 32 (bench/ac.sp's fixture, all leaves extracted), and reads
+V(VT): the shift 28 us after the step, the overshoot past it and the 2 % settling time.
+
+``signoff sim bench/crossings.toml tailloop --corner tt,ss_cold,ff_hot,ss_3v6_cold,ff_3v0_hot,
+ss_cold_rbcs,ff_hot_rwcs --samples 0`` (this branch after a5597b0): dvt 0.82 to 0.96 mV,
+overshoot 5.0 % (ff_3v0_hot) to 7.3 % (ss_3v6_cold), settled within 2 % in 0.48 to 0.58 us, no
+gmin stepping. As a second-order response 7.3 % is a damping of 0.64, about 63 degrees of phase
+margin; the loop settles in a twentieth of the SAR's 10 us period. No row holds it (the
+specification has none for an inner loop); the figure is a record.
