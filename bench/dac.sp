@@ -2,10 +2,17 @@ weld-zero dac bench: wz_fars_dac with its seven up-shifters, all 64 codes, and s
 * The code lines S, K0..K4 and CAL come from sources at the corner's VDDL through 1 kOhm
 * (1 ns edges in the transient) into one wz_upshift each, as in wz_top. The bench's code table
 * makes S = b5 and K_i = b_i XNOR b5 for code n = b[5:0].
-* Part 1, operating points over codes 0..63 with CAL = 0:
+* Parts 1 and 2, one DC sweep of a control voltage SW through 66 states, one point at each integer
+*   of SW (continuation, as bench/trim.sp walks its codes: each point's Newton starts from the
+*   state before it, so each up-shifter's latch is carried through its flip by the sweep itself):
+*     SW = 0       code 32, CAL = 0 (the first point, an operating point by Newton from the
+*                  nodesets of this state; also the transient's first state)
+*     SW = 1       code 32, CAL = 1       SW = 2  code 32, CAL = 0 again (after CAL)
+*     SW = 3..33   codes 33..63           SW = 34..65  codes 0..31 (code 63 -> 0 flips S alone)
+* Part 1, the 64 codes with CAL = 0:
 *   Vd(n) = V(OUTP) - V(OUTM); u = (V(REFT) - V(REFB)) / 63 from the string's end taps
 *   (T63, fed from the VCM pin through RT and from VDD through RX).
-* Part 2, operating points at code 32 with CAL = 1 and CAL = 0: V(HP) - V(HM).
+* Part 2, code 32 with CAL = 1 and then CAL = 0: V(HP) - V(HM).
 * Part 3, a transient: code 32 -> 0 -> 63 -> 32, 1 us each (every line flips at the first and
 *   last edge; S alone at the second, a full-scale swap of OUTP and OUTM).
 * Figures (dac.NAME):
@@ -40,17 +47,39 @@ RVCM VCMS VCM 1k
 CVCM VCM 0 1n
 Vddl VDDL 0 dc {vddl}
 
-* the lines' levels for the operating points (1 = high), set by alterparam and reset
-.param ps=0 pk0=1 pk1=1 pk2=1 pk3=1 pk4=1 pc=0
-* ---- code-line sources at VDDL through 1 kOhm; dc for the operating points, pwl for the
-*      transient (code 32 = S 1, K 00000; code 0 = S 0, K 11111; code 63 = S 1, K 11111) ----
-VS   S_D   0 dc {vddl*ps} pwl(0 {vddl} 1u {vddl} 1.001u 0 2u 0 2.001u {vddl})
-VK0  K0_D  0 dc {vddl*pk0} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK1  K1_D  0 dc {vddl*pk1} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK2  K2_D  0 dc {vddl*pk2} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK3  K3_D  0 dc {vddl*pk3} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VK4  K4_D  0 dc {vddl*pk4} pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-VCAL CAL_D 0 dc {vddl*pc} pwl(0 0 4u 0)
+* ---- the stimulus: every code line is a function of one swept control voltage SW (a DC sweep
+*      0..65 in steps of 1, 66 points, one a state); in the transient SW stays at 0 (code 32,
+*      CAL = 0) and two pwl sources add the code edges. Between two integers each line is the
+*      straight line from one state's level to the next, but the sweep puts no point there: with
+*      4 points a state the lines' mid levels sit at the lv inverters' threshold, and at tt the
+*      S line's flip (code 63 -> 0) fell to gmin stepping (7,504 iterations against 998 with one
+*      point a state; doc/design_notes.rst "dac and trim benches by one DC sweep") ----
+VSW SW 0 dc 0
+* the state at an integer s of SW: code cd(s), and the line levels (1 = high) S = b5,
+* K_i = b_i XNOR b5, CAL = 1 at s = 1 alone
+.func st(x) {min(max(x, 0), 65)}
+.func cd(s) {s < 2.5 ? 32 : (s < 33.5 ? s + 30 : s - 34)}
+.func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func sl(s) {bit(cd(s), 32)}
+.func kl(s, w) {1 - abs(bit(cd(s), w) - bit(cd(s), 32))}
+.func cl(s) {abs(s - 1) < 0.5 ? 1 : 0}
+* between two states, the straight line from the level at floor(SW) to the level at floor(SW) + 1
+.func lins(x) {sl(floor(st(x))) + (st(x) - floor(st(x)))*(sl(floor(st(x)) + 1) - sl(floor(st(x))))}
+.func link(x, w) {kl(floor(st(x)), w) + (st(x) - floor(st(x)))*(kl(floor(st(x)) + 1, w) - kl(floor(st(x)), w))}
+.func linc(x) {cl(floor(st(x))) + (st(x) - floor(st(x)))*(cl(floor(st(x)) + 1) - cl(floor(st(x))))}
+* the transient's edges, added to the lines at SW = 0 (code 32: S high, K low, CAL low): S low
+* from 1 to 2 us (codes 0), every K high from 1 to 3 us (codes 0 and 63), 1 ns edges; 0 V in the
+* DC sweep and in the transient's operating point
+VSE SE 0 dc 0 pwl(0 0 1u 0 1.001u {-vddl} 2u {-vddl} 2.001u 0)
+VKE KE 0 dc 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+* the code-line sources at VDDL, each through 1 kOhm
+BS   S_D   0 V = v(VDDL)*lins(v(SW)) + v(SE)
+BK0  K0_D  0 V = v(VDDL)*link(v(SW), 1) + v(KE)
+BK1  K1_D  0 V = v(VDDL)*link(v(SW), 2) + v(KE)
+BK2  K2_D  0 V = v(VDDL)*link(v(SW), 4) + v(KE)
+BK3  K3_D  0 V = v(VDDL)*link(v(SW), 8) + v(KE)
+BK4  K4_D  0 V = v(VDDL)*link(v(SW), 16) + v(KE)
+BCAL CAL_D 0 V = v(VDDL)*linc(v(SW))
 RS   S_D   S_L   1k
 RK0  K0_D  K0_L  1k
 RK1  K1_D  K1_L  1k
@@ -93,16 +122,17 @@ XcOM OUTM 0 cap_cmim w=20u l=20u
 XcHP HP   0 cap_cmim w=20u l=20u
 XcHM HM   0 cap_cmim w=20u l=20u
 
-* ---- operating points: the up-shifters' latches are bistable, so each op is told the states
-*      of the code that it applies (.nodeset from the same parameters, re-read at each reset),
-*      latch and inner nodes alike (the lv input inverters' INB and INR, the latch's A and AB,
-*      the outputs); with the states of one code for all 64 ops every op needed gmin stepping
-*      (2 minutes at ss_cold), and with none the ops at ss_cold took 8 minutes (D27). Every
-*      node named is a net of the schematic that keeps its name through extraction (x1/n
-*      becomes x1_n), never a node inside a kit subcircuit such as the power-up MIMs' inner
-*      terminal (D43); ngspice 45 only warns on a nodeset that names no node, so the control
-*      section reads every one of them after the first op, which is an error (and a void run)
-*      when one is missing
+* ---- the first point and the transient's operating point: the up-shifters' latches are
+*      bistable, so both start from nodesets of the state that they apply, code 32 with CAL = 0
+*      (S high, K low, CAL low), latch and inner nodes alike (the lv input inverters' INB and
+*      INR, the latch's A and AB, the outputs); with the states of one code for all 64 ops of
+*      the earlier deck (one op a code) every op needed gmin stepping (2 minutes at ss_cold), and
+*      with none the ops at ss_cold took 8 minutes (D27). Every node named is a net of the
+*      schematic that keeps its name through extraction (x1/n becomes x1_n), never a node inside
+*      a kit subcircuit such as the power-up MIMs' inner terminal (D43); ngspice 45 only warns
+*      on a nodeset that names no node, so the control section reads every one of them after
+*      the sweep, which is an error (and a void run) when one is missing
+.param ps=1 pk0=0 pk1=0 pk2=0 pk3=0 pk4=0 pc=0
 .nodeset v(xuss.a)={vdd*(1-ps)} v(xuss.ab)={vdd*ps} v(sh)={vdd*ps} v(sh_b)={vdd*(1-ps)}
 + v(xuss.inr)={vddl*ps} v(xuss.inb)={vddl*(1-ps)}
 .nodeset v(xusk0.a)={vdd*(1-pk0)} v(xusk0.ab)={vdd*pk0} v(k0h)={vdd*pk0} v(k0h_b)={vdd*(1-pk0)}
@@ -120,7 +150,6 @@ XcHM HM   0 cap_cmim w=20u l=20u
 
 .control
 set num_threads=1
-let vl = vddlc
 let vd = vector(64)
 let refb = 0
 let reft = 0
@@ -129,12 +158,23 @@ let logic_bad = 0
 let i_dac = 0
 let i_vdd = 0
 let lines = vector(14)
-let b5 = 0
-let i = 0
-let p = 1
-let bi = 0
-let ki = 0
-let kv = 0
+let sn = 0
+let vds = 0
+let hds = 0
+let l_sh = 0
+let l_shb = 0
+let l_k0 = 0
+let l_k0b = 0
+let l_k1 = 0
+let l_k1b = 0
+let l_k2 = 0
+let l_k2b = 0
+let l_k3 = 0
+let l_k3b = 0
+let l_k4 = 0
+let l_k4b = 0
+let l_cal = 0
+let l_calb = 0
 let j = 0
 let dlo = 0
 let dhi = 0
@@ -150,71 +190,81 @@ let thr = 0
 let settle = 0
 let tsv = vector(3)
 
-* ---- part 1: every code, CAL = 0 ----
-alterparam pc=0
+* ---- parts 1 and 2: one DC sweep through the 66 states, one point a state ----
+dc vsw 0 65.5 1
+if length(v(sw)) <> 66
+  echo "ERROR: the DC sweep stopped early"
+  quit 1
+end
+* the sweep's control at the last state must be that integer (a check of the indexing)
+let swchk = v(sw)[65] - 65
+if abs(swchk) > 1e-9
+  echo "ERROR: the sweep's points do not fall on the states"
+  quit 1
+end
+* every node that a .nodeset names must exist (ngspice only warns): reading a missing one is an
+* error, which voids the run (D43)
+let ns_nodes = v(xuss.a) + v(xuss.ab) + v(xuss.inr) + v(xuss.inb)
+let ns_nodes = ns_nodes + v(xusk0.a) + v(xusk0.ab) + v(xusk0.inr) + v(xusk0.inb)
+let ns_nodes = ns_nodes + v(xusk1.a) + v(xusk1.ab) + v(xusk1.inr) + v(xusk1.inb)
+let ns_nodes = ns_nodes + v(xusk2.a) + v(xusk2.ab) + v(xusk2.inr) + v(xusk2.inb)
+let ns_nodes = ns_nodes + v(xusk3.a) + v(xusk3.ab) + v(xusk3.inr) + v(xusk3.inb)
+let ns_nodes = ns_nodes + v(xusk4.a) + v(xusk4.ab) + v(xusk4.inr) + v(xusk4.inb)
+let ns_nodes = ns_nodes + v(xuscal.a) + v(xuscal.ab) + v(xuscal.inr) + v(xuscal.inb)
+let ns_nodes = ns_nodes + v(sh) + v(sh_b) + v(k0h) + v(k0h_b) + v(k1h) + v(k1h_b) + v(k2h)
+let ns_nodes = ns_nodes + v(k2h_b) + v(k3h) + v(k3h_b) + v(k4h) + v(k4h_b) + v(calh) + v(calh_b)
+* the string's ends and the supply currents at code 0's state (SW = 34)
+let refb = v(xdac.t0)[34]
+let reft = v(xdac.t63)[34]
+let i_dac = -i(vcms)[34]
+let i_vdd = -i(vdda)[34]
+* the sweep's vectors that the figures use, copied into the constants plot (made there below
+* .control), where the loop below looks them up: in the sweep's plot, which holds a vector for
+* every node of the extracted circuits, each look-up is slow (in bench/trim.sp such a loop took
+* 8.7 s of CPU, as long as its sweep)
+let vds = v(outp) - v(outm)
+let hds = v(hp) - v(hm)
+let l_sh = v(sh)
+let l_shb = v(sh_b)
+let l_k0 = v(k0h)
+let l_k0b = v(k0h_b)
+let l_k1 = v(k1h)
+let l_k1b = v(k1h_b)
+let l_k2 = v(k2h)
+let l_k2b = v(k2h_b)
+let l_k3 = v(k3h)
+let l_k3b = v(k3h_b)
+let l_k4 = v(k4h)
+let l_k4b = v(k4h_b)
+let l_cal = v(calh)
+let l_calb = v(calh_b)
+setplot const
+* per code n: its state s (n = 32 at SW = 0, 33..63 at 3..33, 0..31 at 34..65), Vd(n), and every
+* VDD-level line at a rail (5 % of VDD)
 let n = 0
 while n < 64
-  let b5 = floor(n/32)
-  alterparam ps=$&b5
-  let i = 0
-  let p = 1
-  while i < 5
-    let bi = floor(n/p) - 2*floor(n/(2*p))
-    let ki = 1 - abs(bi - b5)
-    let kv = vl*ki
-    if i = 0
-      alterparam pk0=$&ki
-    end
-    if i = 1
-      alterparam pk1=$&ki
-    end
-    if i = 2
-      alterparam pk2=$&ki
-    end
-    if i = 3
-      alterparam pk3=$&ki
-    end
-    if i = 4
-      alterparam pk4=$&ki
-    end
-    let i = i + 1
-    let p = 2*p
+  let sn = n + 34
+  if n > 31
+    let sn = n - 30
   end
-  reset
-  op
-  let vd[n] = v(outp) - v(outm)
-  if n = 0
-    * every node that a .nodeset names must exist (ngspice only warns): reading a missing one
-    * is an error, which voids the run (D43)
-    let ns_nodes = v(xuss.a) + v(xuss.ab) + v(xuss.inr) + v(xuss.inb)
-    let ns_nodes = ns_nodes + v(xusk0.a) + v(xusk0.ab) + v(xusk0.inr) + v(xusk0.inb)
-    let ns_nodes = ns_nodes + v(xusk1.a) + v(xusk1.ab) + v(xusk1.inr) + v(xusk1.inb)
-    let ns_nodes = ns_nodes + v(xusk2.a) + v(xusk2.ab) + v(xusk2.inr) + v(xusk2.inb)
-    let ns_nodes = ns_nodes + v(xusk3.a) + v(xusk3.ab) + v(xusk3.inr) + v(xusk3.inb)
-    let ns_nodes = ns_nodes + v(xusk4.a) + v(xusk4.ab) + v(xusk4.inr) + v(xusk4.inb)
-    let ns_nodes = ns_nodes + v(xuscal.a) + v(xuscal.ab) + v(xuscal.inr) + v(xuscal.inb)
-    let ns_nodes = ns_nodes + v(sh) + v(sh_b) + v(k0h) + v(k0h_b) + v(k1h) + v(k1h_b) + v(k2h)
-    let ns_nodes = ns_nodes + v(k2h_b) + v(k3h) + v(k3h_b) + v(k4h) + v(k4h_b) + v(calh) + v(calh_b)
-    let refb = v(xdac.t0)
-    let reft = v(xdac.t63)
-    let i_dac = -i(vcms)
-    let i_vdd = -i(vdda)
+  if n = 32
+    let sn = 0
   end
-  * every VDD-level line at a rail (5 % of VDD)
-  let lines[0] = v(sh)
-  let lines[1] = v(sh_b)
-  let lines[2] = v(k0h)
-  let lines[3] = v(k0h_b)
-  let lines[4] = v(k1h)
-  let lines[5] = v(k1h_b)
-  let lines[6] = v(k2h)
-  let lines[7] = v(k2h_b)
-  let lines[8] = v(k3h)
-  let lines[9] = v(k3h_b)
-  let lines[10] = v(k4h)
-  let lines[11] = v(k4h_b)
-  let lines[12] = v(calh)
-  let lines[13] = v(calh_b)
+  let vd[n] = vds[sn]
+  let lines[0] = l_sh[sn]
+  let lines[1] = l_shb[sn]
+  let lines[2] = l_k0[sn]
+  let lines[3] = l_k0b[sn]
+  let lines[4] = l_k1[sn]
+  let lines[5] = l_k1b[sn]
+  let lines[6] = l_k2[sn]
+  let lines[7] = l_k2b[sn]
+  let lines[8] = l_k3[sn]
+  let lines[9] = l_k3b[sn]
+  let lines[10] = l_k4[sn]
+  let lines[11] = l_k4b[sn]
+  let lines[12] = l_cal[sn]
+  let lines[13] = l_calb[sn]
   let j = 0
   while j < 14
     let dlo = abs(lines[j])
@@ -240,21 +290,9 @@ end
 let ideal = (2*vector(64) - 63)*u
 let inl = vecmax(abs(vd - ideal))/u
 
-* ---- part 2: half-step taps at code 32 (S 1, K 00000) ----
-alterparam ps=1
-alterparam pk0=0
-alterparam pk1=0
-alterparam pk2=0
-alterparam pk3=0
-alterparam pk4=0
-alterparam pc=1
-reset
-op
-let half_cal = (v(hp) - v(hm))/u
-alterparam pc=0
-reset
-op
-let half_idle = (v(hp) - v(hm))/u
+* ---- part 2: the half-step taps at code 32, in CAL (SW = 1) and after it (SW = 2) ----
+let half_cal = hds[1]/u
+let half_idle = hds[2]/u
 
 * ---- part 3: settling after code edges ----
 tran 1n 4u

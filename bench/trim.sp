@@ -5,12 +5,13 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 * one wz_upshift a line (S, K0..K4, CAL) into wz_fars_dac, whose OUTP/OUTM drive TRP/TRM and
 * HP/HM the half-step pair. CAL = 0, so HP = HM = T33 and the half-step pair adds nothing.
 * The bench's code table makes S = b5 and K_i = b_i XNOR b5 for code n = b[5:0].
-* One DC sweep of a control voltage SW walks the supplies and then the code through every state
-* (continuation, D25, as bench/psrr.sp does; no transient, D38): SW = 0 everything at 0 V, 1 VDDL
-* up, 2 VDD and VCM's source up with code 0, then code n at SW = 2 + n up to 65 (code 63); between
-* two states each line moves linearly, so each up-shifter's latch is carried through its flip by
-* the sweep's own continuation. t(n) = V(OUT) - V(INP) at SW = 2 + n, a settled point by
-* construction; the settling after a code change is the cal bench's figure (settle_bound_uv_*).
+* One DC sweep of a control voltage SW walks the code through every state (continuation, D25, as
+* bench/psrr.sp does; no transient, D38), with the supplies and VCM up throughout: code n at
+* SW = n, 0..63, one point a code. Its first point (code 0) is an operating point by Newton from
+* the nodesets of code 0 below; each later point's Newton starts from the code before it, so
+* each up-shifter's latch is carried through its flip by the sweep's own continuation.
+* t(n) = V(OUT) - V(INP) at SW = n, a settled point by construction; the settling after a code
+* change is the cal bench's figure (settle_bound_uv_*).
 * Figures (trim.NAME), sign chain D2 (code up -> trim up):
 *   range_mv     min(t(63) - mid, mid - t(0)), mid = (t(31) + t(32))/2; a reversed trim is
 *                negative
@@ -32,31 +33,34 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 .csparam vddc = {vdd}
 .csparam vddlc = {vddl}
 
-* KLU, ngspice's other sparse solver, and 1 TOhm on every node: with every source at 0 V (SW = 0)
-* the up-shifters' MIM-coupled latch nodes have no DC path, and without rshunt the first point
-* fell back to ngspice's transient op (tt, 30 s of the run's 80). 1 TOhm gives the same range to
-* the printed digit as the transient bench before it (14.5922 mV at tt, extracted leaves); 10 GOhm
-* moved it to 14.6009 mV. At tt the run took 36 s of CPU against 49 s with the default solver
-* (runs of 19ed300's circuits, doc/design_notes.rst "CI cost after step 5a")
+* KLU, ngspice's other sparse solver, and 1 TOhm on every node. The 1 TOhm came in when the sweep
+* started from every source at 0 V, where the up-shifters' MIM-coupled latch nodes had no DC path
+* (without it the first point fell back to ngspice's transient op); it stays so that the figures
+* stay those of that deck (1 TOhm gave the same range to the printed digit as the transient bench
+* before it, 14.5922 mV at tt, extracted leaves; 10 GOhm moved it to 14.6009 mV). KLU against the
+* default solver: doc/design_notes.rst "dac and trim benches by one DC sweep"
 .options klu rshunt=1e12
-* ---- the stimulus: every supply and code line is a function of one swept control voltage SW
-*      (a DC sweep 0..65.02 in steps of 0.05, 1301 points, each state at an integer of SW) ----
+* ---- the stimulus: every code line is a function of one swept control voltage SW (a DC sweep
+*      0..63 in steps of 1, 64 points, one a code). Between two integers each line is the
+*      straight line from one code's level to the next, but the sweep puts no point there: at
+*      tt, 20 points a code took 6,191 iterations, 2 a code 7,134 and one a code 2,799
+*      (doc/design_notes.rst "dac and trim benches by one DC sweep") ----
 VSW sw 0 dc 0
-* the supplies: VDDL up from SW 0 to 1, then VDD and VCM's source from 1 to 2 (VDDL ahead of VDD,
-* as in the cal bench); the input 1.4 V through 1 kOhm follows VCM's source
-BVDD  VDD  0 V = {vdd}*min(max(v(sw) - 1, 0), 1)
-BVDDL VDDL 0 V = {vddl}*min(max(v(sw), 0), 1)
-* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4)
-BVCMS VCMS 0 V = 1.4*min(max(v(sw) - 1, 0), 1)
+* the supplies at the corner's levels throughout
+VDD  VDD  0 dc {vdd}
+VDDL VDDL 0 dc {vddl}
+* VCM, the DAC string's reference: 1.4 V through 1 kOhm with 1 nF (D4); the input 1.4 V through
+* 1 kOhm follows VCM's source
+VCMSRC VCMS 0 dc 1.4
 RVCM VCMS VCM 1k
 CVCM VCM 0 1n
-* ---- the code: n(SW) = SW - 2 from SW = 2; bit i of n between two states is the straight line
+* ---- the code: n(SW) = SW; bit i of n between two states is the straight line
 *      from bit i of floor(n) to bit i of floor(n) + 1, so that each line is continuous in SW;
 *      each bit follows VDDL and reaches its stdcell through 1 kOhm. Kit stdcells on VDDL make
 *      the lines as the SAR would: S = b5 through sg13g2_buf_1, K_i = b_i XNOR b5
 *      (sg13g2_xnor2_1) then sg13g2_buf_1, CAL = 0 through sg13g2_buf_1 (D10) ----
 .func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
-.func code(x) {min(max(x - 2, 0), 63)}
+.func code(x) {min(max(x, 0), 63)}
 .func line(x, w) {bit(floor(code(x)), w) + (code(x) - floor(code(x)))*(bit(floor(code(x)) + 1, w) - bit(floor(code(x)), w))}
 BB0 B0_D 0 V = v(VDDL)*line(v(sw), 1)
 BB1 B1_D 0 V = v(VDDL)*line(v(sw), 2)
@@ -124,6 +128,29 @@ XcK4B  K4H_B 0 cparasitic c=30f
 XcCAL  CALH  0 cparasitic c=30f
 XcCALB CALH_B 0 cparasitic c=30f
 
+* ---- the first point, code 0 (S low, every K high, CAL low), an operating point by Newton from
+*      these nodesets: the up-shifters' latch and inner nodes (the latch's A and AB, the lv input
+*      inverters' INR and INB) and outputs, the stdcell buffers' outputs, the XNOR outputs
+*      K0_A..K4_A, the bias (as bench/psrr.sp), the op-amp's OUT, X, D1, FP and FM (as
+*      bench/ac.sp) and the core's tail loop (as bench/range.sp, here at a 1.4 V input). Every
+*      node named is a net of the schematic that keeps its name through extraction (D43);
+*      ngspice only warns on a nodeset that names no node, so the control section reads every
+*      one of them after the sweep, which is an error (and a void run) when one is missing ----
+.nodeset v(xuss.a)={vdd} v(xuss.ab)=0 v(sh)=0 v(sh_b)={vdd} v(xuss.inr)=0 v(xuss.inb)={vddl}
+.nodeset v(xusk0.a)=0 v(xusk0.ab)={vdd} v(k0h)={vdd} v(k0h_b)=0 v(xusk0.inr)={vddl} v(xusk0.inb)=0
+.nodeset v(xusk1.a)=0 v(xusk1.ab)={vdd} v(k1h)={vdd} v(k1h_b)=0 v(xusk1.inr)={vddl} v(xusk1.inb)=0
+.nodeset v(xusk2.a)=0 v(xusk2.ab)={vdd} v(k2h)={vdd} v(k2h_b)=0 v(xusk2.inr)={vddl} v(xusk2.inb)=0
+.nodeset v(xusk3.a)=0 v(xusk3.ab)={vdd} v(k3h)={vdd} v(k3h_b)=0 v(xusk3.inr)={vddl} v(xusk3.inb)=0
+.nodeset v(xusk4.a)=0 v(xusk4.ab)={vdd} v(k4h)={vdd} v(k4h_b)=0 v(xusk4.inr)={vddl} v(xusk4.inb)=0
+.nodeset v(xuscal.a)={vdd} v(xuscal.ab)=0 v(calh)=0 v(calh_b)={vdd} v(xuscal.inr)=0 v(xuscal.inb)={vddl}
+.nodeset v(s)=0 v(k0)={vddl} v(k1)={vddl} v(k2)={vddl} v(k3)={vddl} v(k4)={vddl} v(cal)=0
+.nodeset v(k0_a)={vddl} v(k1_a)={vddl} v(k2_a)={vddl} v(k3_a)={vddl} v(k4_a)={vddl}
+.nodeset v(vbn)=0.93 v(vbp)={vdd-1.1} v(vbpc)={vdd-1.52} v(vbnc)=1.21
+.nodeset v(xbias.pg)={vdd-0.9} v(xbias.sx)=0 v(xbias.sb)={vdd-0.11}
+.nodeset v(out)=1.4 v(xamp.xout.x)=0.9 v(xamp.xout.d1)={vdd-1.1} v(xamp.fp)=0.38 v(xamp.fm)=0.38
+.nodeset v(xamp.xcore.vt)={vdd-1.08} v(xamp.xcore.pd)={vdd-1.09} v(xamp.xcore.r)=2.2
++ v(xamp.xcore.tail)=2.2 v(xamp.xcore.nr)=0.9 v(xamp.xcore.dr)=0.68
+
 .control
 set num_threads=1
 let t = vector(64)
@@ -135,45 +162,92 @@ let mid = 0
 let up = 0
 let dn = 0
 let range = 0
-dc vsw 0 65.02 0.05
-let vt = v(out) - v(inp)
-let vdt = v(trp) - v(trm)
-if length(vt) <> 1301
+let lines = vector(14)
+let ln = 0
+let mx = 0
+let l_sh = 0
+let l_shb = 0
+let l_k0 = 0
+let l_k0b = 0
+let l_k1 = 0
+let l_k1b = 0
+let l_k2 = 0
+let l_k2b = 0
+let l_k3 = 0
+let l_k3b = 0
+let l_k4 = 0
+let l_k4b = 0
+let l_cal = 0
+let l_calb = 0
+dc vsw 0 63.5 1
+if length(v(sw)) <> 64
   echo "ERROR: the DC sweep stopped early"
   quit 1
 end
 * the sweep's control at code 63's state must be that integer (a check of the indexing)
-let swchk = v(sw)[20*65] - 65
+let swchk = v(sw)[63] - 63
 if abs(swchk) > 1e-6
   echo "ERROR: the sweep's points do not fall on the states"
   quit 1
 end
-* the supplies at code 0's state, as read (a check of the functions)
-let vdd_st = v(vdd)[40]
-if abs(vdd_st - vddc) > 1e-6
-  echo "ERROR: VDD is not the corner's at the codes' states"
+* every node that a .nodeset names must exist (D43): ngspice only warns on one that names none,
+* so each is read here from the sweep; a missing one fails its let, and ns_ok stays 0
+let ns_ok = 0
+let ns_c0 = v(xuss.a) + v(xuss.ab) + v(sh) + v(sh_b) + v(xuss.inr) + v(xuss.inb)
+let ns_c1 = v(xusk0.a) + v(xusk0.ab) + v(k0h) + v(k0h_b) + v(xusk0.inr) + v(xusk0.inb)
+let ns_c2 = v(xusk1.a) + v(xusk1.ab) + v(k1h) + v(k1h_b) + v(xusk1.inr) + v(xusk1.inb)
+let ns_c3 = v(xusk2.a) + v(xusk2.ab) + v(k2h) + v(k2h_b) + v(xusk2.inr) + v(xusk2.inb)
+let ns_c4 = v(xusk3.a) + v(xusk3.ab) + v(k3h) + v(k3h_b) + v(xusk3.inr) + v(xusk3.inb)
+let ns_c5 = v(xusk4.a) + v(xusk4.ab) + v(k4h) + v(k4h_b) + v(xusk4.inr) + v(xusk4.inb)
+let ns_c6 = v(xuscal.a) + v(xuscal.ab) + v(calh) + v(calh_b) + v(xuscal.inr) + v(xuscal.inb)
+let ns_c7 = v(s) + v(k0) + v(k1) + v(k2) + v(k3) + v(k4) + v(cal)
+let ns_c8 = v(k0_a) + v(k1_a) + v(k2_a) + v(k3_a) + v(k4_a)
+let ns_c9 = v(vbn) + v(vbp) + v(vbpc) + v(vbnc) + v(xbias.pg) + v(xbias.sx) + v(xbias.sb)
+let ns_c10 = v(out) + v(xamp.xout.x) + v(xamp.xout.d1) + v(xamp.fp) + v(xamp.fm)
+let ns_c11 = v(xamp.xcore.vt) + v(xamp.xcore.pd) + v(xamp.xcore.r) + v(xamp.xcore.tail)
+let ns_c12 = v(xamp.xcore.nr) + v(xamp.xcore.dr)
+let ns_ok = 1 + 0*(ns_c0[0] + ns_c1[0] + ns_c2[0] + ns_c3[0] + ns_c4[0] + ns_c5[0] + ns_c6[0])
+let ns_ok = ns_ok + 0*(ns_c7[0] + ns_c8[0] + ns_c9[0] + ns_c10[0] + ns_c11[0] + ns_c12[0])
+if ns_ok = 0
+  echo "ERROR: a .nodeset names a node that does not exist"
   quit 1
 end
-* per code: t(n) and vd(n) at its state; every VDD-level line must sit within 5 % of a rail
-let lines = vector(14)
+* the sweep's vectors that the figures use, copied into the constants plot (made there below
+* .control), where the loop below looks them up: in the sweep's plot, which holds a vector for
+* every node of the extracted circuits, that loop took 8.7 s of CPU at tt, as long as the sweep
+let t = v(out) - v(inp)
+let vd = v(trp) - v(trm)
+let l_sh = v(sh)
+let l_shb = v(sh_b)
+let l_k0 = v(k0h)
+let l_k0b = v(k0h_b)
+let l_k1 = v(k1h)
+let l_k1b = v(k1h_b)
+let l_k2 = v(k2h)
+let l_k2b = v(k2h_b)
+let l_k3 = v(k3h)
+let l_k3b = v(k3h_b)
+let l_k4 = v(k4h)
+let l_k4b = v(k4h_b)
+let l_cal = v(calh)
+let l_calb = v(calh_b)
+setplot const
+* per code: t(n) and vd(n) at its point; every VDD-level line must sit within 5 % of a rail
 while n < 64
-  let ix = 20*(n + 2)
-  let t[n] = vt[ix]
-  let vd[n] = vdt[ix]
-  let lines[0] = v(sh)[ix]
-  let lines[1] = v(sh_b)[ix]
-  let lines[2] = v(k0h)[ix]
-  let lines[3] = v(k0h_b)[ix]
-  let lines[4] = v(k1h)[ix]
-  let lines[5] = v(k1h_b)[ix]
-  let lines[6] = v(k2h)[ix]
-  let lines[7] = v(k2h_b)[ix]
-  let lines[8] = v(k3h)[ix]
-  let lines[9] = v(k3h_b)[ix]
-  let lines[10] = v(k4h)[ix]
-  let lines[11] = v(k4h_b)[ix]
-  let lines[12] = v(calh)[ix]
-  let lines[13] = v(calh_b)[ix]
+  let lines[0] = l_sh[n]
+  let lines[1] = l_shb[n]
+  let lines[2] = l_k0[n]
+  let lines[3] = l_k0b[n]
+  let lines[4] = l_k1[n]
+  let lines[5] = l_k1b[n]
+  let lines[6] = l_k2[n]
+  let lines[7] = l_k2b[n]
+  let lines[8] = l_k3[n]
+  let lines[9] = l_k3b[n]
+  let lines[10] = l_k4[n]
+  let lines[11] = l_k4b[n]
+  let lines[12] = l_cal[n]
+  let lines[13] = l_calb[n]
   let ln = 0
   while ln < 14
     let mx = lines[ln]
