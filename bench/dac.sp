@@ -2,13 +2,17 @@ weld-zero dac bench: wz_fars_dac with its seven up-shifters, all 64 codes, and s
 * The code lines S, K0..K4 and CAL come from sources at the corner's VDDL through 1 kOhm
 * (1 ns edges in the transient) into one wz_upshift each, as in wz_top. The bench's code table
 * makes S = b5 and K_i = b_i XNOR b5 for code n = b[5:0].
-* Parts 1 and 2, one DC sweep of a control voltage SW through 66 states, one point at each integer
+* Parts 1 and 2, one DC sweep of a control voltage SW through 67 states, one point at each integer
 *   of SW (continuation, as bench/trim.sp walks its codes: each point's Newton starts from the
 *   state before it, so each up-shifter's latch is carried through its flip by the sweep itself):
 *     SW = 0       code 32, CAL = 0 (the first point, an operating point by Newton from the
 *                  nodesets of this state; also the transient's first state)
 *     SW = 1       code 32, CAL = 1       SW = 2  code 32, CAL = 0 again (after CAL)
-*     SW = 3..33   codes 33..63           SW = 34..65  codes 0..31 (code 63 -> 0 flips S alone)
+*     SW = 3..33   codes 33..63
+*     SW = 34      code 0 (from code 63 S flips alone, a full-scale swap of OUTP and OUTM)
+*     SW = 35..66  codes 0..31 (code 0 again: at ss_cold the point at SW = 34 stopped 5.2 uV,
+*                  0.001 u, from the solution, inside Newton's tolerance; a second point at the
+*                  same state starts there and lands within 0.01 uV of it)
 * Part 1, the 64 codes with CAL = 0:
 *   Vd(n) = V(OUTP) - V(OUTM); u = (V(REFT) - V(REFB)) / 63 from the string's end taps
 *   (T63, fed from the VCM pin through RT and from VDD through RX).
@@ -48,7 +52,7 @@ CVCM VCM 0 1n
 Vddl VDDL 0 dc {vddl}
 
 * ---- the stimulus: every code line is a function of one swept control voltage SW (a DC sweep
-*      0..65 in steps of 1, 66 points, one a state); in the transient SW stays at 0 (code 32,
+*      0..66 in steps of 1, 67 points, one a state); in the transient SW stays at 0 (code 32,
 *      CAL = 0) and two pwl sources add the code edges. Between two integers each line is the
 *      straight line from one state's level to the next, but the sweep puts no point there: with
 *      4 points a state the lines' mid levels sit at the lv inverters' threshold, and at tt the
@@ -57,8 +61,8 @@ Vddl VDDL 0 dc {vddl}
 VSW SW 0 dc 0
 * the state at an integer s of SW: code cd(s), and the line levels (1 = high) S = b5,
 * K_i = b_i XNOR b5, CAL = 1 at s = 1 alone
-.func st(x) {min(max(x, 0), 65)}
-.func cd(s) {s < 2.5 ? 32 : (s < 33.5 ? s + 30 : s - 34)}
+.func st(x) {min(max(x, 0), 66)}
+.func cd(s) {s < 2.5 ? 32 : (s < 33.5 ? s + 30 : (s < 34.5 ? 0 : s - 35))}
 .func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
 .func sl(s) {bit(cd(s), 32)}
 .func kl(s, w) {1 - abs(bit(cd(s), w) - bit(cd(s), 32))}
@@ -190,14 +194,14 @@ let thr = 0
 let settle = 0
 let tsv = vector(3)
 
-* ---- parts 1 and 2: one DC sweep through the 66 states, one point a state ----
-dc vsw 0 65.5 1
-if length(v(sw)) <> 66
+* ---- parts 1 and 2: one DC sweep through the 67 states, one point a state ----
+dc vsw 0 66.5 1
+if length(v(sw)) <> 67
   echo "ERROR: the DC sweep stopped early"
   quit 1
 end
 * the sweep's control at the last state must be that integer (a check of the indexing)
-let swchk = v(sw)[65] - 65
+let swchk = v(sw)[66] - 66
 if abs(swchk) > 1e-9
   echo "ERROR: the sweep's points do not fall on the states"
   quit 1
@@ -213,11 +217,11 @@ let ns_nodes = ns_nodes + v(xusk4.a) + v(xusk4.ab) + v(xusk4.inr) + v(xusk4.inb)
 let ns_nodes = ns_nodes + v(xuscal.a) + v(xuscal.ab) + v(xuscal.inr) + v(xuscal.inb)
 let ns_nodes = ns_nodes + v(sh) + v(sh_b) + v(k0h) + v(k0h_b) + v(k1h) + v(k1h_b) + v(k2h)
 let ns_nodes = ns_nodes + v(k2h_b) + v(k3h) + v(k3h_b) + v(k4h) + v(k4h_b) + v(calh) + v(calh_b)
-* the string's ends and the supply currents at code 0's state (SW = 34)
-let refb = v(xdac.t0)[34]
-let reft = v(xdac.t63)[34]
-let i_dac = -i(vcms)[34]
-let i_vdd = -i(vdda)[34]
+* the string's ends and the supply currents at code 0's second point (SW = 35)
+let refb = v(xdac.t0)[35]
+let reft = v(xdac.t63)[35]
+let i_dac = -i(vcms)[35]
+let i_vdd = -i(vdda)[35]
 * the sweep's vectors that the figures use, copied into the constants plot (made there below
 * .control), where the loop below looks them up: in the sweep's plot, which holds a vector for
 * every node of the extracted circuits, each look-up is slow (in bench/trim.sp such a loop took
@@ -239,11 +243,11 @@ let l_k4b = v(k4h_b)
 let l_cal = v(calh)
 let l_calb = v(calh_b)
 setplot const
-* per code n: its state s (n = 32 at SW = 0, 33..63 at 3..33, 0..31 at 34..65), Vd(n), and every
+* per code n: its point (n = 32 at SW = 0, 33..63 at 3..33, 0..31 at 35..66), Vd(n), and every
 * VDD-level line at a rail (5 % of VDD)
 let n = 0
 while n < 64
-  let sn = n + 34
+  let sn = n + 35
   if n > 31
     let sn = n - 30
   end

@@ -43,7 +43,9 @@ weld-zero trim bench: input-referred trim of the op-amp over all 64 codes of the
 * ---- the stimulus: every code line is a function of one swept control voltage SW (a DC sweep
 *      0..63 in steps of 1, 64 points, one a code). Between two integers each line is the
 *      straight line from one code's level to the next, but the sweep puts no point there: at
-*      tt, 20 points a code took 6,191 iterations, 2 a code 7,134 and one a code 2,799
+*      tt, 20 points a code took 6,191 iterations, 2 a code 7,134 and one a code 2,799. One
+*      point a code still falls to gmin stepping 9 times at ss_cold (at code changes below 32;
+*      none at tt and ff_hot); 20 points a code fell 2 times at ss_cold and 3 at ff_hot
 *      (doc/design_notes.rst "dac and trim benches by one DC sweep") ----
 VSW sw 0 dc 0
 * the supplies at the corner's levels throughout
