@@ -2178,3 +2178,73 @@ Drift of a large offset (D37; b919753, ``make drift-offset``: tests/cases/, sche
     The cases' 28 uV/C belongs to their construction. A width step on one input device makes an
     offset that scales with the pair's overdrive. This record does not separate that from a
     threshold mismatch, which would drift much less.
+
+dac and trim benches by one DC sweep
+------------------------------------
+
+Branch i18-dacsweep (CI cost, D38, D42). It changes bench/dac.sp and bench/trim.sp and this
+section only. Every run is on main's circuits of 09a62b4 with the drawn leaves that each
+configuration extracts (``signoff sim signoff/weld_zero.toml dac|trim`` and ``signoff sim
+signoff/wz_fars_dac.toml dac``, extracted by signoff in each run). CPU is ngspice's user time,
+``/usr/bin/time -f %U ngspice -b run.sp`` in a copy of each run folder with its .spiceinit, on
+the shared machine (other helpers' runs beside it, so about 10 % either way). "Before" is the
+same command on 09a62b4's decks. Iterations come from ``rusage totiter`` added to a copy.
+
+The dac bench's 66 operating points (dac)
+    Symptom: 66 x (alterparam, reset, op) for parts 1 and 2, 66 to 78 s of CPU a run (before:
+    weld_zero 78.4 / 68.5 / 75.1 s at tt / ss_cold / ff_hot, wz_fars_dac 72.6 / 74.9 / 66.0 s).
+    Cause: each reset sets up and temperature-updates every PSP and r3_cmc device again.
+    Fix: one DC sweep of a control voltage SW through the states, B-sources for the line levels
+    (.func cd/bit/sl/kl/cl, each line the straight line between two states), one point a state:
+    code 32 with CAL = 0 first (an op by Newton from the nodesets of that state, 11 iterations
+    at tt; the transient starts from the same state and nodesets, so part 3 runs as before),
+    CAL = 1, CAL = 0, codes 33..63, code 0, code 0 again, codes 1..31; the transient's code edges
+    come from two pwl sources added to the lines. Nodesets are read back after the sweep (D43).
+    Tried and left: 4 points a state (lines passing through the lv inverters' threshold): at tt
+    the S line's flip (code 63 -> 0, a full-scale swap of OUTP and OUTM) fell to gmin stepping,
+    7,504 DC iterations; 8 and 20 points a state did too (8,178 and 11,771); itl2 = 300 did not
+    help. One point a state: 998 iterations, none. Then at ss_cold code 0, the point after the S
+    flip, sat 5.2 uV (0.001 u) from the solution, inside Newton's tolerance (reltol 1e-4; an op
+    at reltol 1e-8 gives the earlier deck's level to 0.1 nV), so code 0 is taken twice and read
+    at the second point (within 0.1 nV of the earlier deck at every corner).
+    The loops over codes now look up copies of the swept vectors in the constants plot: in the
+    sweep's plot, with a vector for every node of the extracted circuits, the trim bench's loop
+    took 8.7 s of CPU at tt, as long as its sweep.
+    After (c4a6e6e): weld_zero 20.1 / 20.2 / 21.5 s, wz_fars_dac 19.1 / 19.8 / 19.8 s at tt /
+    ss_cold / ff_hot, no gmin stepping note at any corner; about 17 s of each is part 3's
+    transient (9,380 iterations at tt, unchanged). Every printed figure within 1e-4 relative of
+    the earlier deck at every corner in both configurations, and every level of dac_levels.txt
+    within 0.15 nV; half_idle_u, a level near 0, moves by at most 1.1e-9 u (tt, weld_zero:
+    3.5e-10 against 4.6e-10). At tt: span_mv 321.343, u_mv 5.10068, step_min_mv 10.1975,
+    step_max_mv 10.2048, inl_max_u 0.000643, half_cal_u -1.00003, i_ua 11.8585, ivdd_ua 2.61841,
+    settle_ns 121.857 (weld_zero) and 137.127 (wz_fars_dac), monotonic 1, logic_ok 1.
+
+The trim bench's supply ramp (trim)
+    Symptom: the DC sweep ramped VDDL, then VDD and VCM, from 0 V over SW 0..2 before the codes:
+    3 gmin stepping events and 2 'singular matrix' warnings at tt (8,706 iterations), 39.0 /
+    71.9 / 93.5 s of CPU at tt / ss_cold / ff_hot, with 3 / 6 / 10 gmin stepping events and 2 /
+    1 / 3 'singular matrix' warnings.
+    Cause: the ramp from 0 V (in the lead's profile 11,400 of psrr's 13,000 iterations were its
+    own such ramp), and the loop's look-ups in the sweep's plot (8.7 s).
+    Fix: supplies and VCM at the corner's levels throughout, code n at SW = n, the first point
+    (code 0) an op by Newton from nodesets of code 0 (the up-shifters' A, AB, INR, INB and
+    outputs, the stdcell buffers' outputs, K0_A..K4_A, the bias as bench/psrr.sp, OUT, X, D1,
+    FP, FM as bench/ac.sp, the core's tail loop as bench/range.sp; 30 iterations at tt, 37 at
+    ss_cold), read back after the sweep (D43); one point a code; the loop on copies in the
+    constants plot. KLU kept (rshunt 1e12 kept, so the figures stay).
+    Steps tried at tt: 20 points a code 6,191 iterations (27.8 s with the old loop), 2 a code
+    7,134, one a code 2,799.
+    After (9bc8e48, one point a code): 10.0 / 61.0 / 8.5 s at tt / ss_cold / ff_hot, no
+    'singular matrix' warning; no gmin stepping at tt and ff_hot, but 9 events at ss_cold, all
+    at code changes below 32 (5 in codes 0..15; S low, K = NOT b). Every figure within 1e-4
+    relative at the three corners (largest: lsb_min_mv at tt, 0.461672 against 0.461696,
+    5.2e-5; trim_curve.txt within 37 nV). At tt: range_mv 14.5515, lsb_mv 0.461955,
+    lsb_max_mv 0.462041, mid_mv -0.0505131, gm_ratio 0.0452873, monotonic 1, logic_ok 1.
+    Not cured at ss_cold (open): itl2 = 200 (11 events, 126.8 s), the default solver instead of
+    KLU (14 events, 127.0 s), 20 points a code (2 events at ss_cold, 39.7 s, but 3 at ff_hot,
+    42.7 s, and 22.3 s at tt); 20 points a code in codes 0..15 alone at ss_cold had none. A
+    rshunt of 1e10 (a probe only; it moves the range) had 15 events in codes 0..15.
+    Planted fault: tests/faults/dac_trees_swapped.patch applied to a copy of this branch (with
+    ``make venv sar layout`` there), ``signoff sim signoff/weld_zero.toml trim --corner tt``:
+    monotonic 0, range_mv -14.5517, lsb_mv -0.46196, no gmin stepping and no 'singular matrix'
+    note.
