@@ -2243,7 +2243,8 @@ The trim bench's supply ramp (trim)
     Not cured at ss_cold (open): itl2 = 200 (11 events, 126.8 s), the default solver instead of
     KLU (14 events, 127.0 s), 20 points a code (2 events at ss_cold, 39.7 s, but 3 at ff_hot,
     42.7 s, and 22.3 s at tt); 20 points a code in codes 0..15 alone at ss_cold had none. A
-    rshunt of 1e10 (a probe only; it moves the range) had 15 events in codes 0..15.
+    rshunt of 1e10 (a probe only; it moves the range) had 15 events in codes 0..15. 4 points a
+    code: 17 events at ss_cold (146.8 s), none at ff_hot (12.0 s, sweep alone).
     Planted fault: tests/faults/dac_trees_swapped.patch applied to a copy of this branch (with
     ``make venv sar layout`` there), ``signoff sim signoff/weld_zero.toml trim --corner tt``:
     monotonic 0, range_mv -14.5517, lsb_mv -0.46196, no gmin stepping and no 'singular matrix'
