@@ -2285,6 +2285,7 @@ overshoot 5.0 % (ff_3v0_hot) to 7.3 % (ss_3v6_cold), settled within 2 % in 0.48 
 gmin stepping. As a second-order response 7.3 % is a damping of 0.64, about 63 degrees of phase
 margin; the loop settles in a twentieth of the SAR's 10 us period. No row holds it (the
 specification has none for an inner loop); the figure is a record.
+
 dac and trim benches by one DC sweep
 ------------------------------------
 
