@@ -8,10 +8,10 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 *   vos_before_mv     the op-amp's own input difference V(AINM) - V(AINP) in CAL at the reset
 *                     code, 50 ns before the first decision's strobe (D5: no Rf/Ri ratio enters,
 *                     and the half-step pair cancels the reset code's +u)
-*   vos_after_abs_mv  |V(OUT) - V(INP)| in the follower, averaged 6..10 us after DONE
+*   vos_after_abs_mv  |V(OUT) - V(INP)| in the follower, averaged 1.5..4.8 us after DONE
 *   vos_after_mv      the same, signed
 *   done_us           DONE rising, from the RST_N release
-*   power_mw          VDD and VDDL power averaged 6..10 us after DONE (calibration idle)
+*   power_mw          VDD and VDDL power averaged 1.5..4.8 us after DONE (calibration idle)
 *   code_final        the trim code n (0..63) after DONE
 *   vcm_first_strobe_v  VCM at the first decision's strobe (D4)
 *   settle_bound_uv_1..6  input-referred drift of OUT over the last 2 us before each decision
@@ -36,11 +36,17 @@ weld-zero cal bench: power-up calibration of the whole circuit on transistors
 * after VDD is up.
 .param vdd_late=0
 .param t_vdd_ok={2.5u + vdd_late}
-* the run ends 88 us after the release: DONE comes 76 us after it (the synchroniser's two strobes
-* and six decisions, the first CLK edge 6 us after the release), the follower is read 6..10 us
-* after DONE, and 2 us are spare. With VDD late the SAR waits for the comparator's first decision
-* (no RDY without VDD, D16), so the search starts from VDD's arrival instead.
-.param t_stop={max(t_rel, t_vdd_ok + 10u) + 88u}
+* the run ends 80.9 us after the release: DONE comes 76.0 us after it (the synchroniser's two
+* strobes and six decisions, the first CLK edge 6 us after the release), on a rising CLK edge, and
+* the follower is read 1.5..4.8 us after DONE, before the next falling edge (98.5 us), where the
+* comparator resets from its last decision: that edge cost about 150 time points of 4,086 at tt
+* and moved OUT by 0.6 uV a microsecond after it, so the run stops 0.1 us before it. At tt,
+* ss_cold and ff_hot OUT has settled to within 0.2 uV of its 6..10 us mean by 1.5 us after DONE
+* (the model's cal runs of CI's run of 3b3d12b, run K; doc/design_notes.rst "CI cost after run
+* K"). With VDD late the SAR waits for the comparator's first decision (no RDY without VDD, D16),
+* so the search starts from VDD's arrival instead: at vdd_late = 150u DONE came 206 us after the
+* release (make cal-late-vdd), 223.5 us, so the window ends at 228.3 us, before this run's end.
+.param t_stop={max(t_rel, t_vdd_ok + 10u) + 80.9u}
 * the control section reads these as vectors
 .csparam t_rel={t_rel}
 .csparam t_stop={t_stop}
@@ -241,11 +247,11 @@ else
 end
 
 * after DONE: follower, calibration idle
-let ta = tdone + 6u
+let ta = tdone + 1.5u
 if (ta lt t_vdd_ok + 30u)
   let ta = t_vdd_ok + 30u
 end
-let tz = ta + 4u
+let tz = ta + 3.3u
 if (tz gt t_stop)
   echo "cal bench: DONE too late to read the follower"
   quit 1

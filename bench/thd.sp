@@ -7,9 +7,11 @@
 * at OUT. Trim and half-step gates from wz_fars_dac at code 32 with CAL = 0, and CAL of the
 * switches from its up-shifter, all driven from sources at {vddl} through kit stdcells (D14).
 * OUT loaded 10 kOhm || 20 pF. The locked row runs it at vdd = 3.0.
-* THD from a coherent DFT (in the .control block) of 4 periods after 2 settled periods, 2000 points a period,
-* harmonics 2..9. The simulator's floor (tight tolerances, 0.5 us maximum step) is checked in
-* doc/design_notes.rst ("Simulator floor of the thd bench").
+* THD from a coherent DFT (in the .control block) of 2 periods after 1 settled period, 2000 points a period,
+* harmonics 2..9 (4 periods after 2 up to commit 3b3d12b: the same THD within 0.002 dB at the three
+* corners, -117.861 / -117.652 / -111.739 dB against -117.861 / -117.650 / -111.739, in about half
+* the time; doc/design_notes.rst "CI cost after run K"). The simulator's floor (tight tolerances,
+* 0.5 us maximum step) is checked in doc/design_notes.rst ("Simulator floor of the thd bench").
 * Prints thd_db, and gain_cl: the closed-loop gain measured, the fundamental of OUT over that of
 * the source's open-circuit voltage (real part of the complex ratio, so its sign is the gain's).
 .include cells/wz_opamp.sp
@@ -31,7 +33,7 @@
 .param ain=0.5
 * supplies ramp from 0 (VDDL 0.1 us ahead of VDD, as in the trim and cal benches): the operating
 * point with the DAC's up-shifter latches powered failed to converge, and one at zero supply needs
-* none; the 2 ms before the analysed periods cover the start
+* none; the 1 ms before the analysed periods covers the start (0.5 ms moved ff_hot's THD by 0.005 dB)
 VDD vdd 0 pwl(0 0 0.5u 0 2.5u {vdd})
 XB vdd 0 vbp vbpc vbnc vbn wz_bias
 VCMS vcms 0 1.4
@@ -115,8 +117,8 @@ CL out 0 20p
 .control
 set num_threads=1
 save v(out) v(vsig)
-tran 0.5u 6m 2m 0.5u
-* resample uniformly at the 0.5 us step: 4 periods of 2000 points; the record's last point (= first of
+tran 0.5u 3m 1m 0.5u
+* resample uniformly at the 0.5 us step: 2 periods of 2000 points; the record's last point (= first of
 * the next period) is dropped so the DFT below is coherent
 linearize v(out) v(vsig)
 let np = length(v(out)) - 1
@@ -153,7 +155,7 @@ let thd_db = 10*log10(ph/p1)
 echo "thd_db = $&thd_db"
 * ---- the record for the datasheet's spectrum (doc/gen/datasheet_plots.py), written into the run
 *      folder after every figure is printed: the linearized OUT and source, 0.5 us a point from
-*      2 ms to 6 ms (the last point is the first of the next period, as above) ----
+*      1 ms to 3 ms (the last point is the first of the next period, as above) ----
 set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(out) v(vsig)

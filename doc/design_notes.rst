@@ -2356,3 +2356,45 @@ The trim bench's supply ramp (trim)
     ``make venv sar layout`` there), ``signoff sim signoff/weld_zero.toml trim --corner tt``:
     monotonic 0, range_mv -14.5517, lsb_mv -0.46196, no gmin stepping and no 'singular matrix'
     note.
+
+CI cost after run K
+-------------------
+
+Run K, CI's clean-clone run of 3b3d12b (empty HOME, 8 cores), met D42's bounds: 182.3
+CPU-minutes (user plus sys, as ``.ci/run`` prints it) against 200, and 28 minutes against 40.
+Two runs of the same code on this machine have differed by about 20 % (204.7 and 251.3
+CPU-minutes for 4113ba2's and 051997c's equal circuits), and the issue puts machines 17 % apart,
+so two more savings were made for margin, each checked against run K's own run folders.
+
+The thd bench's record (thd)
+    Symptom: each thd run took about 4 minutes of a core (245 s at tt in run K), the third bench
+    by cost after cal and the model.
+    Cause: 6 ms of transient at 0.5 us steps and reltol 1e-6: 2 ms to settle, then 4 periods.
+    Fix: 1 ms to settle, then 2 periods (``tran 0.5u 3m 1m 0.5u``; still a coherent record of
+    whole periods, 4,000 points). THD on copies of run K's three thd folders: -117.861 /
+    -117.652 / -111.739 dB at tt / ss_cold / ff_hot against -117.861 / -117.650 / -111.739, gain
+    -1.99998 / -1.99998 / -1.99997 as before. 0.5 ms of settling moved ff_hot's by 0.005 dB
+    (-111.744), so 1 ms is kept. CPU at tt (``/usr/bin/time``, the two runs side by side on a
+    loaded machine): 165 s against 287 s. doc/gen/datasheet_plots.py reads the number of periods
+    off the record's span, so both the old and the new records plot.
+
+The cal bench's end (cal, and the model's own whole calibration)
+    Symptom: after DONE (93.5 us at every corner) nothing strobes, yet the falling CLK edge at
+    98.5 us cost about 150 time points at tt (149 / 153 / 148 at tt / ss_cold / ff_hot) and the
+    run went on to 105.5 us to read the follower 6..10 us after DONE.
+    Cause: the comparator resets at that edge from its last decision (the rising edge at 103.5
+    us, with no strobe, cost 27); its kick moved OUT by 0.6 uV a microsecond later, inside the
+    old reading window.
+    Fix: the follower and the power are read 1.5..4.8 us after DONE and the run stops 80.9 us
+    after the release (98.4 us), before that edge. In run K's waveforms OUT sits within 0.2 uV of
+    its 6..10 us mean from 1.5 us after DONE at the three corners. All 27 runs of the cal bench
+    (``signoff sim signoff/weld_zero.toml cal --corner tt,ss_cold,ff_hot``, nominal and 8
+    samples, on 3b3d12b's drawings) against run K: 106,757 time points against 111,732 (4.5 %
+    fewer, 182 to 186 a run), the same final code and DONE time in every run, power within
+    0.0001 mW, and vos_after_mv within 0.13 uV (the largest move +0.130 uV at ss_cold, where the
+    old window held the reset's kick). With vdd_late = 150u (``make cal-late-vdd``) the window
+    ends at 228.3 us, before that run's end at 243.4 us.
+    Not taken: the model bench's own whole calibration, which repeats the cal bench's nominal
+    run at each corner (about 4 minutes of a core each): model.error_mv needs both the model's
+    figure and the transistors' in one bench, and one bench reading another's run folder would
+    depend on the order in which signoff runs them.

@@ -29,9 +29,9 @@ import datasheet_data as dd  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CROSSINGS = ["ss_3v6_cold", "ff_3v0_hot", "ss_cold_rbcs", "ff_hot_rwcs"]
 SOURCE = "core extracted"
-# the thd bench's record (bench/thd.sp): 1 kHz, 4 periods from 2 ms, 0.5 us a point
+# the thd bench's record (bench/thd.sp): 1 kHz, 0.5 us a point, whole periods (4 from 2 ms up to
+# commit 3b3d12b, 2 from 1 ms after it); the count is read off the record's span
 THD_F0 = 1e3
-THD_PERIODS = 4
 
 
 def run_file(folder, bench, corner, name):
@@ -98,20 +98,22 @@ def plot_noise(folder, label, out):
 
 
 def thd_of(folder, corner):
-    """(frequencies, dB relative to the fundamental, THD dB) of one thd run."""
+    """(frequencies, dB relative to the fundamental, THD dB, periods, points) of one thd run."""
     data = dd.read_named(run_file(folder, "thd", corner, "thd_wave.txt"), ["v(out)", "v(vsig)"])
-    f, a = dd.spectrum(data["time"], data["v(out)"], THD_F0, THD_PERIODS)
+    time = np.asarray(data["time"], dtype=float)
+    periods = int(round((time[-1] - time[0]) * THD_F0))
+    f, a = dd.spectrum(time, data["v(out)"], THD_F0, periods)
     thd = dd.thd_db(f, a, THD_F0)
     fundamental = a[int(round(THD_F0 / (f[1] - f[0])))]
     with np.errstate(divide="ignore"):
         rel = 20 * np.log10(np.maximum(a, 1e-300) / fundamental)
-    return f, rel, thd
+    return f, rel, thd, periods, len(time) - 1
 
 
 def plot_thd(folder, label, out):
     plt, fig, axis = figure(1, 3.2)
     for corner in CORNERS:
-        f, rel, thd = thd_of(folder, corner + "_vdd_3.0")
+        f, rel, thd, periods, points = thd_of(folder, corner + "_vdd_3.0")
         keep = (f > 0) & (f <= 20e3)
         axis.plot(f[keep] / 1e3, np.maximum(rel[keep], -180), lw=0.8, marker=".", ms=2,
                   label=f"{corner}, 3.0 V: THD {thd:.1f} dB")
@@ -121,8 +123,8 @@ def plot_thd(folder, label, out):
     axis.set_ylim(-180, 10)
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(True, lw=0.3)
-    axis.set_title("THD spectrum, thd bench (gain -2, 2 Vpp, 1 kHz): 4 periods, 8000 points, "
-                   f"rectangular window;\n{SOURCE}; run {label}", fontsize=8)
+    axis.set_title(f"THD spectrum, thd bench (gain -2, 2 Vpp, 1 kHz): {periods} periods, {points} "
+                   f"points, rectangular window;\n{SOURCE}; run {label}", fontsize=8)
     save(plt, fig, out / "thd_spectrum.png")
 
 
