@@ -320,9 +320,16 @@ figures of the whole ``signoff run``.
        points against 6,500 to 6,700); the trim bench as one DC sweep through the codes (36 s of
        CPU against 90 s at tt); KLU in the model's op-amp draws (60 s against 380 s), its
        comparator draws and trim states, and the thd and range benches; the comparator's
-       samples run once, in signoff/wz_comparator.toml; .ci/run prints its whole CPU time
-     - the README's clean-clone CI run (its CPU and wall minutes, the split by bench); the
-       savings measured one by one in doc/design_notes.rst "CI cost after step 5a"
+       samples run once, in signoff/wz_comparator.toml; .ci/run prints its whole CPU time;
+       then operating points by Newton instead of gmin stepping (nodesets, the cal bench's
+       pacer a sine, 4,086 time points at tt against 5,206), the model's trim states, the dac
+       and trim benches each as one DC sweep, the model's comparator draws' coarse pass up
+       only, the thd record 2 periods after 1 ms and the cal bench's end before the
+       comparator's reset edge
+     - the README's clean-clone CI run L (42d737a): 183.2 CPU-minutes and 27 minutes against
+       200 and 40 (run K, 3b3d12b: 182.3 and 28); the savings measured one by one in
+       doc/design_notes.rst "CI cost after step 5a", "Operating points by Newton, not gmin
+       stepping", "dac and trim benches by one DC sweep" and "CI cost after run K"
    * - D39
      - drawing a leaf cut weld_zero's planted circuit faults off from the circuit simulated
      - dac_trees_swapped, dac_divider_short and bias_startup_open patch the layout script as well
@@ -344,7 +351,8 @@ figures of the whole ``signoff run``.
    * - D42
      - the CI bound counted ngspice alone, on one machine
      - .ci/run prints user plus sys of the whole run (.ci/ci_times.py --cpu, with tests)
-     - the README's CI time, from the clean-clone run
+     - the README's CI time, from the clean-clone run L: 183.2 CPU-minutes (user plus sys of
+       the whole run) and 27 minutes
    * - D43
      - extraction renames the inner nodes that the benches' nodesets named
      - the nodesets inside the up-shifters' MIMs and on RB's joint removed (dac, psrr); every
