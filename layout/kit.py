@@ -3,10 +3,9 @@
 
 The kit's PCells (library SG13_dev) are made through KLayout one at a time and read into gdstk;
 Block places them, draws gate straps, Metal2 terminal bars, taps and wells, and wires each bar by
-a Metal3 stub to its net's horizontal Metal4 track, labelling every port on its track. Taken
-unchanged from layout/wz_opamp_out.py (which, with layout/wz_opamp_core.py, still carries its own
-copy, so that their planted layout patches keep applying); set_tmp() names the folder where the
-PCells' GDS are written.
+a Metal3 stub to its net's horizontal Metal4 track, labelling every port on its track. Every leaf's
+script draws with these (layout/wz_opamp_core.py adds its degeneration strings in a subclass);
+set_tmp() names the folder where the PCells' GDS are written.
 """
 import atexit
 import os

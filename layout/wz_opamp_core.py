@@ -27,165 +27,19 @@ A planted layout fault is a patch to this file (tests/faults/quad_gate_swapped.p
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kit  # noqa: E402  (the assembly grid's helpers: trk, grid_ports, outline, write_leaf)
-
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-KPY = f"{PDK}/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KPY, f"{KPY}/pycell4klayout-api/source/python"]
-import klayout.db as kdb  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+import kit  # noqa: E402  (the PCells, Block, and the assembly grid's helpers)
+from kit import ACTIV, M1, M2, TGO, VIA, VIA1, pcell, rect, shapes_on, square  # noqa: E402
 
 TOP = "wz_opamp_core"
-# GDS layers (layer, datatype)
-ACTIV, GATPOLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-NWELL, TGO, PSD = (31, 0), (44, 0), (14, 0)
-M4PIN, M4TXT = (50, 2), (50, 25)
-
-VIA = 0.19          # Via1..Via3 side
-ENC = 0.05          # metal enclosure of a via (all sides)
-STUB_W = 0.40       # Metal3 stub width
-TRACK_W = 0.60      # Metal4 track width
-M3_GAP = 0.30       # Metal3 spacing kept between stubs (rule 0.21)
-
-# ---------------------------------------------------------------------------------------------
-# PCells through KLayout, one at a time, each flattened into one gdstk cell without its texts
-_pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key in _pcells:
-        return _pcells[key]
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    tag = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
-    top = ly.create_cell(tag)
-    var = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    if var is None:
-        raise SystemExit(f"the kit has no PCell {name}")
-    top.insert(kdb.CellInstArray(var.cell_index(), kdb.Trans()))
-    top.flatten(True)
-    for li in ly.layer_indexes():
-        shapes = top.shapes(li)
-        for s in list(shapes.each()):
-            if s.is_text():
-                shapes.erase(s)
-    path = os.path.join(BUILD_TMP, tag + ".gds")
-    ly.write(path)
-    lib = gdstk.read_gds(path)
-    cell = [c for c in lib.cells if c.name == tag][0]
-    _pcells[key] = cell
-    return cell
-
-
-def snap(v):
-    """To the kit's 5 nm grid."""
-    return round(round(v / 0.005) * 0.005, 3)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, cx, cy, side):
-    cx, cy = snap(cx), snap(cy)
-    rect(cell, layer, cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
-
-
-def shapes_on(c, layer):
-    """Bounding boxes of c's polygons on layer, in c's coordinates."""
-    out = []
-    for p in c.polygons:
-        if (p.layer, p.datatype) == layer:
-            (x0, y0), (x1, y1) = p.bounding_box()
-            out.append((x0, y0, x1, y1))
-    return out
 
 
 # ---------------------------------------------------------------------------------------------
-class Core:
+class Core(kit.Block):
+    """kit.Block with the core's degeneration strings."""
+
     def __init__(self):
-        self.lib = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = self.lib.new_cell(TOP)
-        self.terms = []      # (net, x0, x1, y) Metal2 bars that stubs may land on
-        self.tracks = {}     # net -> y of its Metal4 track
-        self.stubs = []      # (net, x, ylo, yhi) Metal3
-        self.wells = []      # (x0, y0, x1, y1) NWell + ThickGateOx regions
-
-    def place(self, c, x, y):
-        self.top.add(gdstk.Reference(c, (x, y)))
-        if c not in self.lib.cells:
-            self.lib.add(c)
-
-    # -- a PMOS from the PCell: gate strap above its fingers, S and D bars in Metal2 -----------
-    def mos(self, x, y, w, l, ng, s, d, g, bars, kind="pmosHV"):
-        """Place kind (pmosHV unless told; w, l total width and length in um) with its active
-        area's lower left at (x, y). s, d, g: nets (even strips are sources). bars: (yS, yD)
-        heights of the Metal2 bars above y. Returns the device's (x0, x1, y0, y1) active area."""
-        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
-        self.place(c, x, y)
-        act = shapes_on(c, ACTIV)
-        ax1 = max(b[2] for b in act)
-        h = max(b[3] for b in act)
-        strips = sorted((b for b in shapes_on(c, M1) if b[3] - b[1] > h / 2), key=lambda b: b[0])
-        fingers = sorted((b for b in shapes_on(c, GATPOLY) if b[3] - b[1] > h / 2), key=lambda b: b[0])
-        assert len(strips) == ng + 1 and len(fingers) == ng, (len(strips), len(fingers))
-        top = y + h
-        # gate strap: poly bar over the finger ends, one contact a finger, Metal1 and Metal2 bars
-        gx0, gx1 = x + fingers[0][0], x + fingers[-1][2]
-        rect(self.top, GATPOLY, gx0, top + 0.10, gx1, top + 0.66)
-        for f in fingers:
-            square(self.top, CONT, x + (f[0] + f[2]) / 2, top + 0.45, 0.16)
-        rect(self.top, M1, gx0, top + 0.30, gx1, top + 1.00)
-        rect(self.top, M2, gx0, top + 0.50, gx1, top + 1.00)
-        for f in fingers[:: max(1, ng // 4)] + [fingers[-1]]:
-            square(self.top, VIA1, x + (f[0] + f[2]) / 2, top + 0.75, VIA)
-        self.terms.append((g, gx0, gx1, top + 0.75))
-        # source and drain bars across the device, one via a strip
-        sx0, sx1 = x + strips[0][0] - 0.1, x + strips[-1][2] + 0.1
-        for k, (net, yb) in enumerate(((s, bars[0]), (d, bars[1]))):
-            rect(self.top, M2, sx0, y + yb - 0.25, sx1, y + yb + 0.25)
-            for i, st in enumerate(strips):
-                if i % 2 == k:
-                    cx = x + (st[0] + st[2]) / 2
-                    rect(self.top, M1, cx - 0.145, y + yb - 0.25, cx + 0.145, y + yb + 0.25)
-                    square(self.top, VIA1, cx, y + yb, VIA)
-            self.terms.append((net, sx0, sx1, y + yb))
-        return (x, x + ax1, y, top), strips, fingers
-
-    def dummy_tie(self, x, y, area, strips, fingers, net):
-        """A dummy: its gate strap joined to its outer strips in Metal1 (all on one net)."""
-        top = area[3]
-        rect(self.top, M1, x + strips[0][0], top + 0.30, x + strips[-1][2], top + 1.00)
-        for st in (strips[0], strips[-1]):
-            rect(self.top, M1, x + st[0], top - 0.5, x + st[2], top + 1.0)
-
-    # -- taps --------------------------------------------------------------------------------
-    def ntap(self, x0, x1, y, net):
-        """An n-tap strip 1 um high (NBL.a) from x0 to x1, bottom at y, on net through Metal2."""
-        self._tap("ntap1", 0.08, x0, x1, y, net)
-
-    def ptap(self, x0, x1, y, net):
-        """A substrate-tap strip, drawn as the n-tap is, with its Metal2 0.2 um in from its ends."""
-        self._tap("ptap1", 0.2, x0, x1, y, net)
-
-    def _tap(self, name, inset, x0, x1, y, net):
-        c = pcell(name, w=f"{round(x1 - x0, 2)}u", l="1u")
-        self.place(c, x0, y)
-        rect(self.top, M2, x0 + inset, y + 0.25, x1 - inset, y + 0.75)
-        n = max(2, int((x1 - x0) / 4))
-        for i in range(n):
-            square(self.top, VIA1, x0 + 0.5 + i * (x1 - x0 - 1.0) / (n - 1), y + 0.5, VIA)
-        self.terms.append((net, x0 + inset, x1 - inset, y + 0.5))
-
-    def well(self, x0, y0, x1, y1):
-        rect(self.top, NWELL, x0, y0, x1, y1)
-        rect(self.top, TGO, x0, y0, x1, y1)
-        self.wells.append((x0, y0, x1, y1))
+        super().__init__(TOP, PORTS)
 
     # -- a degeneration string: n units in series between end dummies -------------------------
     def string(self, xc, y, n, a, b, vss, ptap_lo, ptap_hi, ext):
@@ -219,43 +73,6 @@ class Core:
             self.terms.append((net, bx0, bx1, (hi[0] + hi[1]) / 2))
         return x0 - 0.5, x0 + (n + 2) * pitch - 0.5
 
-    # -- wiring: a Metal3 stub from each bar to its net's Metal4 track --------------------------
-    def free(self, x, ylo, yhi, net):
-        for n, sx, lo, hi in self.stubs:
-            if abs(sx - x) < STUB_W + M3_GAP and lo < yhi + M3_GAP and ylo < hi + M3_GAP:
-                return False
-        return True
-
-    def route(self, xmin, xmax):
-        spans = {}
-        # the shortest bars first: a long bar can move its stub where a short one cannot
-        for net, x0, x1, yb in sorted(self.terms, key=lambda t: t[2] - t[1]):
-            if net not in self.tracks:
-                raise SystemExit(f"no track for net {net}")
-            yt = self.tracks[net]
-            ylo, yhi = min(yb, yt) - 0.2, max(yb, yt) + 0.2
-            lo, hi = x0 + 0.3, x1 - 0.3
-            mid = (lo + hi) / 2
-            cands = sorted({round(lo + k * 0.05, 3) for k in range(int((hi - lo) / 0.05) + 1)}, key=lambda v: abs(v - mid))
-            x = next((c for c in cands if self.free(c, ylo, yhi, net)), None)
-            if x is None:
-                raise SystemExit(f"no room for a Metal3 stub of {net} at bar y={yb:.2f} x={x0:.2f}..{x1:.2f}")
-            self.stubs.append((net, x, ylo, yhi))
-            rect(self.top, M3, x - STUB_W / 2, ylo, x + STUB_W / 2, yhi)
-            square(self.top, VIA2, x, yb, VIA)
-            square(self.top, VIA3, x, yt, VIA)
-            a, b = spans.get(net, (x, x))
-            spans[net] = (min(a, x), max(b, x))
-        for net, yt in self.tracks.items():
-            a, b = spans.get(net, (0, 0))
-            if net in PORTS:
-                a, b = min(a, xmin), max(b, xmax)
-            rect(self.top, M4, a - 0.5, yt - TRACK_W / 2, b + 0.5, yt + TRACK_W / 2)
-            if net in PORTS:
-                rect(self.top, M4PIN, xmin, yt - TRACK_W / 2, xmin + 2.0, yt + TRACK_W / 2)
-                self.top.add(gdstk.Label(net, (xmin + 1.0, yt), layer=M4TXT[0], texttype=M4TXT[1]))
-
-
 WM = 0.8
 PORTS = ["VDD", "VSS", "VBP", "AINP", "AINM", "TRP", "TRM", "HP", "HM", "FP", "FM"]
 
@@ -281,7 +98,7 @@ def build():
     order = [("T1", "TRP", "TS1", "FP"), ("H1", "HP", "HS1", "FP"), ("H2", "HM", "HS2", "FM"), ("T2", "TRM", "TS2", "FM")]
     xs = [-2 * pitchP + 0.5 * (pitchP - wP), -pitchP + 0.5 * (pitchP - wP), 0.5 * (pitchP - wP), pitchP + 0.5 * (pitchP - wP)]
     for (name, g, s, d), x in zip(order, xs):
-        area, strips, fingers = k.mos(x, yP, 200, 0.5, 8, s, d, g, bars=(8.0, 16.0))
+        area, strips, fingers = k.mos("pmosHV", x, yP, 200, 0.5, 8, s, d, g, bars=(8.0, 16.0))
         x0, x1 = area[0] - 0.3, area[1] + 0.3
         k.ntap(x0, x1, yP - 2.0, s)
         k.ntap(x0, x1, area[3] + 1.6, s)
@@ -298,10 +115,9 @@ def build():
     quad = [("DL", "TAIL", "TAIL"), ("A1", "AINP", "FP"), ("B1", "AINM", "FM"), ("B2", "AINM", "FM"), ("A2", "AINP", "FP"), ("DR", "TAIL", "TAIL")]
     for (name, g, d), wdt in zip(quad, widths):
         if name.startswith("D"):
-            area, strips, fingers = k.mos(x, yQ, 35, 2, 2, "TAIL", "TAIL", "TAIL", bars=(6.0, 11.0))
-            k.dummy_tie(x, yQ, area, strips, fingers, "TAIL")
+            k.dummy("pmosHV", x, yQ, 35, 2, 2, "TAIL", bars=(6.0, 11.0))
         else:
-            area, strips, fingers = k.mos(x, yQ, 280, 2, 16, "TAIL", d, g, bars=(6.0, 11.0))
+            area, strips, fingers = k.mos("pmosHV", x, yQ, 280, 2, 16, "TAIL", d, g, bars=(6.0, 11.0))
         x += wdt + gap
     k.ntap(-total / 2, total / 2, yQ - 2.0, "TAIL")
     k.ntap(-total / 2, total / 2, yQ + 17.5 + 1.6, "TAIL")
@@ -319,7 +135,7 @@ def build():
     total_t = sum(wdts) + 2 * gap * (len(tails) - 1)
     x = -total_t / 2
     for (name, w, l, ng, d), wdt in zip(tails, wdts):
-        k.mos(x, yT, w, l, ng, "VDD", d, gates.get(name, "VBP"), bars=(6.0, 12.0))
+        k.mos("pmosHV", x, yT, w, l, ng, "VDD", d, gates.get(name, "VBP"), bars=(6.0, 12.0))
         x += wdt + 2 * gap
     k.ntap(-total_t / 2, total_t / 2, yT - 2.0, "VDD")
     k.ntap(-total_t / 2, total_t / 2, yT + hT + 1.6, "VDD")
@@ -336,14 +152,14 @@ def build():
     wmir = max(b[2] for b in shapes_on(pcell("pmosHV", w="140u", l="2u", ng="8"), ACTIV))
     tot_l = wmir + 0.6 + 2 * WM + wgap + 2 * WM + 0.6 + sum(wl) + 2 * gap * (len(wl) - 1)
     x = -tot_l / 2 + 0.3
-    area, strips, fingers = k.mos(x, yL + (hL - 17.5), 140, 2, 8, "R", "DR", "AINP", bars=(5.0, 11.0))
+    area, strips, fingers = k.mos("pmosHV", x, yL + (hL - 17.5), 140, 2, 8, "R", "DR", "AINP", bars=(5.0, 11.0))
     k.ntap(area[0] - 0.3, area[1] + 0.3, yL - 2.0, "R")
     k.ntap(area[0] - 0.3, area[1] + 0.3, yL + hL + 1.6, "R")
     k.well(area[0] - 0.3 - WM, yL - 2.0 - WM, area[1] + 0.3 + WM, yL + hL + 2.6 + WM)
     x = area[1] + 0.3 + 2 * WM + wgap + 0.3
     xv0 = x
     for (name, w, l, ng, d, g), wdt in zip(loopP, wl):
-        k.mos(x, yL, w, l, ng, "VDD", d, g, bars=(5.0, 11.0))
+        k.mos("pmosHV", x, yL, w, l, ng, "VDD", d, g, bars=(5.0, 11.0))
         x += wdt + 2 * gap
     xv1 = x - 2 * gap
     k.ntap(xv0 - 0.3, xv1 + 0.3, yL - 2.0, "VDD")
@@ -361,7 +177,7 @@ def build():
     x = -tot_n / 2
     for (name, w, l, ng, d, g), wdt in zip(loopN, wn):
         bars = (5.0, 11.0) if w / ng > 10 else (2.0, 5.0)
-        k.mos(x, yN, w, l, ng, "VSS", d, g, bars=bars, kind="nmosHV")
+        k.mos("nmosHV", x, yN, w, l, ng, "VSS", d, g, bars=bars)
         x += wdt + 2 * gap
     rect(k.top, TGO, -tot_n / 2 - 0.8, yN - 0.8, tot_n / 2 + 0.8, yN + hN + 1.3)
     k.ptap(-tot_n / 2 - 1.0, tot_n / 2 + 1.0, yN - 3.0, "VSS")
@@ -389,12 +205,8 @@ SUPPLIES = ("VDD", "VSS")
 
 
 def main():
-    global BUILD_TMP
-    out = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{TOP}.gds"
-    BUILD_TMP = os.path.join(os.path.dirname(out) or ".", "pcells")   # this script's own pcell()
     kit.write_leaf(build, TOP)
 
 
-BUILD_TMP = "build/gds/pcells"
 if __name__ == "__main__":
     main()
