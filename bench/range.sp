@@ -25,7 +25,7 @@
 *                 that OUT sources into a short to VSS, isc_snk_ma the current that it sinks from
 *                 a short to VDD (both positive, in mA).
 * Prints (range.NAME), volts and mA:
-*   icmr_lo_v_cN, icmr_hi_v_cN, out_lo_v_cN, out_hi_v_cN  (N = 0, 32, 63); isc_src_ma_c32, isc_snk_ma_c32
+*   icmr_lo_v_cN, icmr_hi_v_cN, out_lo_v_cN, out_hi_v_cN  (N = 0, 32, 63)
 *   icmr_lo_v, icmr_hi_v, out_lo_v, out_hi_v   the worst code (highest low end, lowest high end)
 *   isc_src_ma, isc_snk_ma                     at code 32 (the short below says why)
 *   *_c32 beside them: code 32
@@ -172,8 +172,6 @@ set wilo = -1e9
 set wihi = 1e9
 set wolo = -1e9
 set wohi = 1e9
-set wsrc = 1e9
-set wsnk = 1e9
 let vmax = vddc
 set vtop = "$&vmax"
 * VSRC's low end: OUT = 2.8 V - VSRC reaches VDD + 0.1 V
@@ -289,20 +287,12 @@ foreach code 0 32 63
     alter vsh dc = 0
     op
     let isrc = i(vsh)*1000
-    echo "isc_src_ma_c$code = $&isrc"
-    let prev = $wsrc
-    if isrc lt prev
-      set wsrc = "$&isrc"
-    end
+    echo "isc_src_ma = $&isrc"
     alter vsrc dc = 2.8
     alter vsh dc = $vtop
     op
     let isnk = -i(vsh)*1000
-    echo "isc_snk_ma_c$code = $&isnk"
-    let prev = $wsnk
-    if isnk lt prev
-      set wsnk = "$&isnk"
-    end
+    echo "isc_snk_ma = $&isnk"
   end
 
   * ---- follower (the netlist's RIN and RF): input common-mode range, down from 1.4 V, then up ----
@@ -367,7 +357,5 @@ echo "icmr_lo_v = $wilo"
 echo "icmr_hi_v = $wihi"
 echo "out_lo_v = $wolo"
 echo "out_hi_v = $wohi"
-echo "isc_src_ma = $wsrc"
-echo "isc_snk_ma = $wsnk"
 .endc
 .end

@@ -216,14 +216,6 @@ TRIM_STATES = [(n, 0) for n in range(64)] + [(32, 1), (31, 1)]
 # the line sources of model/trim_dc.sp: code_lines() name -> the source's node
 LINE_NODES = {"vs": "S_D", "vsb": "SB_D", "vc": "C_D", "vcb": "CB_D",
               **{f"vk{i}": f"K{i}_D" for i in range(5)}, **{f"vk{i}b": f"K{i}B_D" for i in range(5)}}
-# the trim sweep: SW from 0 to the last state in steps of one state (state k at SW = k), each
-# state solved by Newton from the one before; the end is a little past the last state so that
-# rounding cannot lose its point. Steps of a state, not fractions of one: points between two
-# states (lines part way through their swing) went to gmin stepping at some transitions (ss_cold:
-# 5 events with steps of 0.2, 7 with 0.5, 10 with 1/7; 58 to 150 s of CPU), while whole steps
-# had none at the three corners, 2.8 s (runs of this branch's first cut, all leaves extracted)
-TRIM_STEP = 1.0
-TRIM_PTS = round(1 / TRIM_STEP)
 
 
 def dc_line_sources(code, cal, vdd):
@@ -246,14 +238,19 @@ def trim_states_text():
     """The control section of the sweep: one DC sweep through the states, then the figures of
     each state read at its own point."""
     last = len(TRIM_STATES) - 1
-    npts = last * TRIM_PTS + 1
-    out = [f"dc vsw 0 {last + 0.02} {TRIM_STEP}",
+    # SW from 0 to the last state in steps of one state (state k at SW = k, the sweep's point k),
+    # each state solved by Newton from the one before; the end is a little past the last state
+    # so that rounding cannot lose its point. Steps of a state, not fractions of one: points
+    # between two states (lines part way through their swing) went to gmin stepping at some
+    # transitions (ss_cold: 5 events with steps of 0.2, 7 with 0.5, 10 with 1/7; 58 to 150 s of
+    # CPU), while whole steps had none at the three corners, 2.8 s (runs of this branch's first
+    # cut, all leaves extracted)
+    out = [f"dc vsw 0 {last + 0.02} 1",
            "let vt = (v(out) - v(inp))*1000", "let vdt = (v(trp) - v(trm))*1000",
            "let vct = (v(trp) + v(trm))/2",
-           f"if length(vt) <> {npts}", '  echo "ERROR: the trim sweep stopped early"', "  quit 1", "end"]
+           f"if length(vt) <> {last + 1}", '  echo "ERROR: the trim sweep stopped early"', "  quit 1", "end"]
     for i in range(len(TRIM_STATES)):
-        j = i * TRIM_PTS
-        out += [f"let t_{i} = vt[{j}]", f"let vd_{i} = vdt[{j}]", f"let vcm_{i} = vct[{j}]",
+        out += [f"let t_{i} = vt[{i}]", f"let vd_{i} = vdt[{i}]", f"let vcm_{i} = vct[{i}]",
                 f'echo "t_{i} = $&t_{i}"', f'echo "vd_{i} = $&vd_{i}"', f'echo "vcm_{i} = $&vcm_{i}"']
     return "\n".join(out)
 
@@ -383,12 +380,16 @@ def cmp_timing(nlevels):
     return t0, t0 + CMP_PER * np.arange(nlevels)
 
 
+def strobe_before(t, tk):
+    """The index of the last strobe edge at or before time t (the strobe that flipped OUTL)."""
+    return int(np.searchsorted(tk, t, side="right")) - 1
+
+
 def trip_levels(t_up, t_dn, tk, levels):
     """The levels at the strobes that flipped OUTL (the last strobe edge before each crossing),
     on the up ramp and on the down ramp."""
     n = len(levels) // 2
-    iu = int(np.searchsorted(tk, t_up, side="right")) - 1
-    idn = int(np.searchsorted(tk, t_dn, side="right")) - 1
+    iu, idn = strobe_before(t_up, tk), strobe_before(t_dn, tk)
     if not (0 < iu < n - 1) or not (n < idn < 2 * n - 1):
         raise BenchError("a trip point lies outside its ramp (offset beyond the ramp, or no decision)")
     return levels[iu], levels[idn]
@@ -397,7 +398,7 @@ def trip_levels(t_up, t_dn, tk, levels):
 def up_bracket(t_up, tk, levels):
     """On an up ramp alone: the levels at the last strobe before OUTL rose and at the strobe that
     flipped it (the bracket of the trip point)."""
-    iu = int(np.searchsorted(tk, t_up, side="right")) - 1
+    iu = strobe_before(t_up, tk)
     if not (0 < iu < len(levels)):
         raise BenchError("a trip point lies outside its ramp (offset beyond the ramp, or no decision)")
     return levels[iu - 1], levels[iu]
@@ -411,7 +412,9 @@ def run_cmp(ctx, ramps, header_path, name, turn=True):
     nl = len(ramps[0])
     t0, tk = cmp_timing(nl)
     tstop = tk[-1] + CMP_PER
-    tturn = tk[nl // 2] - CMP_PER / 2
+    # the down ramp's crossing is the first fall after the turn (half a period before the strobe
+    # of the down ramp's first level)
+    tturn = tk[nl // 2] - CMP_PER / 2 if turn else None
     lines = []
     for k, lv in enumerate(ramps):
         if len(lv) != nl:
