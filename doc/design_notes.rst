@@ -2398,3 +2398,43 @@ The cal bench's end (cal, and the model's own whole calibration)
     run at each corner (about 4 minutes of a core each): model.error_mv needs both the model's
     figure and the transistors' in one bench, and one bench reading another's run folder would
     depend on the order in which signoff runs them.
+
+Clean-up after run L (no drawing, deck or figure changes)
+---------------------------------------------------------
+Findings of the review of stop 18's change, mended with no change to what is drawn or simulated.
+
+The op-amp's two layout scripts on layout/kit.py
+    Symptom: layout/wz_opamp_core.py and wz_opamp_out.py each carried their own copy of kit.py's
+    layer table, PCell reader and Block (about 200 lines each); ``duplicates`` listed them.
+    Cause: kit.py was taken from wz_opamp_out.py after both were drawn, and the copies stayed so
+    that the two planted layout patches kept applying.
+    Fix: both draw with ``kit.Block(TOP, PORTS)``; the core's subclass adds only its degeneration
+    strings, and its dummies use ``Block.dummy``. Check: ``make layout`` before and after, and an
+    XOR of every layer of each leaf's flattened top cell with the labels compared
+    (KLayout's Region XOR, per layer and datatype): the seven GDS are the same, shape for shape.
+    Then ``signoff run signoff/wz_opamp_core.toml`` and ``wz_opamp_out.toml`` on the new scripts:
+    SIGNOFF PASS each, DRC and LVS clean, both planted faults caught by lvs.
+    Found on the way: the core's planted patch (tests/faults/quad_gate_swapped.patch) carried a
+    second hunk besides B2's gate. It put the port pins at the two track ends in turn, as the
+    drawing had them before the assembly grid moved every pin to the left edge, so the patched
+    copy differed from the tree in two ways where its header names one. The patch now holds
+    B2's gate alone; lvs still fails on it. Both patches are at the scripts' present lines.
+
+The model bench and the range bench
+    model/model_bench.py: the trim sweep's step setting (TRIM_STEP = 1, and TRIM_PTS derived from
+    it) had one used value; the sweep now steps by one state and point k is state k, with the
+    reason for whole steps beside the ``dc`` line (the generated control text is the same up to
+    ``1`` for ``1.0``). The strobe index that trip_levels and up_bracket both computed is one
+    function, strobe_before; the turn time is computed only for a ramp that turns.
+    bench/range.sp: the short-circuit operating points run at code 32 alone, so their
+    worst-of-codes comparison went; the bench prints isc_src_ma and isc_snk_ma there, and a run
+    that skips the block prints no figure (signoff fails a missing one) where the old sentinel
+    would have printed 1e9. ``signoff sim signoff/weld_zero.toml range --corner tt --samples 0``:
+    0.806123 and 40.2917 mA, input_range_high 1.98 V, as run L.
+
+The late-VDD case again (make cal-late-vdd)
+    Run on this tree (``signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at
+    vdd_late=150u``, 4.3 minutes of a core, 4,904 time points): DONE 206.0 us after the release,
+    code 32, the follower read +0.180 mV over 225.0..228.5 us (the nominal run's figure, 0.180
+    mV), before the run's end. function_corners is missed by construction, as before (206 us
+    against 100 us from the release), so the make target exits non-zero.
