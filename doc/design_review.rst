@@ -188,7 +188,9 @@ figures of the whole ``signoff run``.
        the quad's B2 to the AINP track in layout/wz_opamp_core.py, build = "make layout",
        fails = "lvs"
      - signoff run signoff/wz_opamp_core.toml: the fault is caught by lvs (12 PMOS in the
-       layout against 11 in the schematic, an extra gate on AINP)
+       layout against 11 in the schematic, an extra gate on AINP); in CI's run M (3ffa2cf) on
+       the patch that holds B2's gate alone, its stale hunk on the pins dropped (design notes,
+       "Clean-up after run L")
    * - D25
      - the ac and noise benches reached their operating point only through ngspice's transient
        fallback
@@ -326,8 +328,8 @@ figures of the whole ``signoff run``.
        and trim benches each as one DC sweep, the model's comparator draws' coarse pass up
        only, the thd record 2 periods after 1 ms and the cal bench's end before the
        comparator's reset edge
-     - the README's clean-clone CI run L (42d737a): 183.2 CPU-minutes and 27 minutes against
-       200 and 40 (run K, 3b3d12b: 182.3 and 28); the savings measured one by one in
+     - the README's clean-clone CI run M (3ffa2cf): 177.3 CPU-minutes and 26 minutes against
+       200 and 40 (run L, 42d737a: 183.2 and 27; run K, 3b3d12b: 182.3 and 28); the savings measured one by one in
        doc/design_notes.rst "CI cost after step 5a", "Operating points by Newton, not gmin
        stepping", "dac and trim benches by one DC sweep" and "CI cost after run K"
    * - D39
@@ -351,8 +353,8 @@ figures of the whole ``signoff run``.
    * - D42
      - the CI bound counted ngspice alone, on one machine
      - .ci/run prints user plus sys of the whole run (.ci/ci_times.py --cpu, with tests)
-     - the README's CI time, from the clean-clone run L: 183.2 CPU-minutes (user plus sys of
-       the whole run) and 27 minutes
+     - the README's CI time, from the clean-clone run M: 177.3 CPU-minutes (user plus sys of
+       the whole run) and 26 minutes
    * - D43
      - extraction renames the inner nodes that the benches' nodesets named
      - the nodesets inside the up-shifters' MIMs and on RB's joint removed (dac, psrr); every

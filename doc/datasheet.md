@@ -42,6 +42,7 @@ measurement. Its source is one of:
 | I', cal and model on run I's circuits | `signoff sim signoff/weld_zero.toml cal --corner tt,ss_cold,ff_hot` (nominal and 8 samples) and `... model` at the three corners, with the cal bench back at the default trtol (commit f8441ca) | 2026-12-23 | the cal and model rows of the table below |
 | J, CI of issue 16 | `.ci/run` on a clean clone of commit 4113ba2, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; the core with its tail loop (D34) | 2026-12-24; 31 minutes, 204.7 CPU-minutes | the same circuits and drawings as run L, before the benches' savings |
 | L, CI of issue 16's end | `.ci/run` on a clean clone of commit 42d737a, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; the circuits and drawings of run J, the benches of "CI cost after run K" (the thd record 2 periods after 1 ms, the follower read 1.5..4.8 us after DONE) | 2026-12-24; 27 minutes, 183.2 CPU-minutes | the electrical table (below, first); the drawn leaves' rows; psrr, cmrr, ranges after D34 |
+| M, CI after issue 16's clean-up | `.ci/run` on a clean clone of commit 3ffa2cf, empty HOME: `signoff run` of weld_zero.toml and the seven leaves' configurations; all leaves extracted; run L's circuits, drawings and benches, with the op-amp's two layout scripts on layout/kit.py (the seven GDS the same by XOR) and the model and range benches tidied (doc/design_notes.rst, "Clean-up after run L") | 2026-12-24; 26 minutes, 177.3 CPU-minutes | every figure of run L's electrical table, its drawn leaves' rows and its rejection table, to the printed digit |
 | H, CI of issue 13 | `signoff run` of signoff/weld_zero.toml, wz_opamp_core.toml and wz_opamp_out.toml in CI (`.ci/run`) on a clean clone of commit 4976d22, empty HOME; nominal and 8 fixed-seed mismatch samples for the cal rows, nominal elsewhere; the whole amplifier extracted | 2026-12-23 | the electrical table at tt, ss_cold, ff_hot (below, first); psrr, cmrr, ranges; the drawn output side |
 
 Runs A to G are on the circuits before issue 13 (only the core drawn, the DAC's span a fraction
@@ -115,7 +116,7 @@ bcs), ss_cold_rbcs (ss, 3.0 V, -40 C, VDDL 1.08 V, rppd bcs against MIM wcs), ff
 
 ### Run L: every row at the three corners (all leaves extracted, step 5a)
 
-Made by doc/gen/results_table.py from run L's spec/values.csv ("schematic" in its "from" column written "all leaves extracted": only the SAR's stdcells are not extracted); the worst value at each corner over that corner's runs. Against run J, on the same circuits: function_tt and offset_after_trim up by at most 0.13 uV (the follower read before the comparator's reset edge), model_offset_3sigma 0.4161 / 0.4102 / 0.4253 mV against 0.4232 / 0.4172 / 0.426 (the comparator draws' narrower fine window, a5597b0), model_agreement within 0.2 uV, psrr_dc at ss_cold 82.4966 dB against 82.49 (its sweep now starts with the supplies up, 0b13cce), every other figure to the printed digit. The same table, with the drawn
+Made by doc/gen/results_table.py from run L's spec/values.csv (run M's gives the same table to the printed digit) ("schematic" in its "from" column written "all leaves extracted": only the SAR's stdcells are not extracted); the worst value at each corner over that corner's runs. Against run J, on the same circuits: function_tt and offset_after_trim up by at most 0.13 uV (the follower read before the comparator's reset edge), model_offset_3sigma 0.4161 / 0.4102 / 0.4253 mV against 0.4232 / 0.4172 / 0.426 (the comparator draws' narrower fine window, a5597b0), model_agreement within 0.2 uV, psrr_dc at ss_cold 82.4966 dB against 82.49 (its sweep now starts with the supplies up, 0b13cce), every other figure to the printed digit. The same table, with the drawn
 leaves' own rows, is in the README. The stated input common-mode range is 0.4 to 1.8 V at VDD
 3.0 V (input_range_high and cmrr_dc are judged against it; D41); the VCM pin's source impedance
 is at most 1 kOhm (pin table, D35).
@@ -590,7 +591,7 @@ technique is kept whole. What weld-zero changes, and why (D numbers: doc/design_
 The published 1.5 mV is a measurement of silicon; weld-zero's 0.242 mV (worst of 27 runs, run A)
 is a simulation with fixed-seed mismatch samples, not a comparable figure.
 
-## Supply and common-mode rejection after D34 (run L, all leaves extracted; run J's figures to the printed digit)
+## Supply and common-mode rejection after D34 (run L, all leaves extracted; run J's and run M's figures to the printed digit)
 
 The DC sensitivity record (``make sens``, schematic, doc/design_notes.rst "D34: the terms") found
 two terms: the op-amp's own, from the NMOS cascode on the mirror's diode side whose VDS follows
