@@ -2435,6 +2435,7 @@ The model bench and the range bench
 The late-VDD case again (make cal-late-vdd)
     Run on this tree (``signoff sim signoff/weld_zero.toml cal --corner tt --samples 0 --at
     vdd_late=150u``, 4.3 minutes of a core, 4,904 time points): DONE 206.0 us after the release,
-    code 32, the follower read +0.180 mV over 225.0..228.5 us (the nominal run's figure, 0.180
-    mV), before the run's end. function_corners is missed by construction, as before (206 us
-    against 100 us from the release), so the make target exits non-zero.
+    code 32, the follower read +0.180 mV over the bench's window of 225.0..228.3 us (DONE plus
+    1.5..4.8 us; ngspice's meas printed its last point, 228.5 us), the nominal run's figure (0.180
+    mV), before the run's end at 243.4 us. function_corners is missed by construction, as before
+    (206 us against 100 us from the release), so the make target exits non-zero.
