@@ -1644,6 +1644,18 @@ Two stubs on one unit of the network (wz_cal_sw)
     1 um unit put two stubs on one x across the same tracks.
     Fix: T is taken from Rf1's end of the T joint (the next unit), 2 um to the right.
 
+Substrate ties on both sides of row N (wz_cal_sw; LU.b)
+    The end switches ENI and ENF are NMOS of four fingers 20 um tall (active area y = 6..26 um).
+    LU.b, as the kit's rule text words it, asks every part of N+Activ in PWell to lie within
+    20 um of a substrate tie. Row N therefore has a tie strip below it (y = 3..4 um) and one just
+    above its gate heads (y = 28..29 um), both on VSS by their own Metal3 stubs; the farthest
+    part of any NMOS active area, the middle of those fingers, is 12 um from either strip.
+    The kit's KLayout deck, which signoff's drc runs, judges LU.b by whole shapes: an N+Activ
+    shape that touches the tie grown by 20 um passes whole. So for fingers over 20 um tall that
+    deck does not show a far end out of reach, and the rule holds here by the drawing.
+    Figures (``signoff run signoff/wz_cal_sw.toml``, extracted leaf): SIGNOFF PASS, DRC and LVS
+    clean, CAL gain error 0.310 / 0.370 / 0.355 % of 51 (tt / ss_cold / ff_hot).
+
 RB's joint rb1 has no name in the extraction (D43)
     Symptom: the extracted wz_bias names the joint between RB's two units net_100_26_6_07.
     Cause: the match merges series resistors, so rb1 is no net of the matched schematic and

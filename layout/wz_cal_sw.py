@@ -9,6 +9,9 @@ port a Metal4 track on y = 1 + 2 k, VDD and VSS 2 um wide):
   VSS track (k = 0), a substrate tie strip
   row N  the transmission gates' NMOS: series switches SNP, SNM, CAL-only switches CNP, CNM,
          network-end switches ENI, ENF
+  a second substrate tie strip just above row N's gate heads, so that every part of the
+         NMOS's active area lies within 20 um of a tie (LU.b; the end switches' fingers are
+         20 um tall)
   band   the tracks of the signals (k = 15..26)
   row P  the same gates' PMOS in one VDD well, n-ties below and above
   VDD track (k = 42)
@@ -116,6 +119,9 @@ def build():
         x += max(PITCH, wcol + 3.0)
     rect(k.top, TGO, 3.2, yN - 0.8, xm + 0.8, yN + 20.0 + 1.3)
     k.ptap(2.0, xm + 2.0, 3.0, "VSS")
+    # a second substrate tie above row N: the end switches' 20 um NMOS fingers reach 22 um above
+    # the tie below, and LU.b asks every part of N+Activ to lie within 20 um of a substrate tie
+    k.ptap(2.0, xm + 2.0, yN + 20.0 + 2.0, "VSS")
     k.ntap(2.0, xm + 2.0, yP - 3.2, "VDD")
     k.ntap(2.0, xm + 2.0, yP + 20.0 + 1.6, "VDD")
     k.well(1.2, yP - 3.2 - 0.8, xm + 2.8, yP + 20.0 + 2.6 + 0.8)
