@@ -354,7 +354,9 @@ figures of the whole ``signoff run``.
      - the CI bound counted ngspice alone, on one machine
      - .ci/run prints user plus sys of the whole run (.ci/ci_times.py --cpu, with tests)
      - the README's CI time, from the clean-clone run M: 177.3 CPU-minutes (user plus sys of
-       the whole run) and 26 minutes
+       the whole run) and 26 minutes; run N (f383e20) 344.1 CPU-minutes and 52 minutes on a
+       machine that ran the same ``make cal`` in 8.3 minutes against run M's 3.5, so
+       ci_cpu_minutes is pending
    * - D43
      - extraction renames the inner nodes that the benches' nodesets named
      - the nodesets inside the up-shifters' MIMs and on RB's joint removed (dac, psrr); every
