@@ -110,6 +110,10 @@ def build():
             (160, 8, "RI0", "VCM", "CAL_B"),     # XEPI
             (160, 8, "RF50", "OUT", "CAL_B")]    # XEPF
     yN, yP = 6.0, 58.0
+    # the tallest finger of each row (the end switches': 80 / 4 and 160 / 8 um), which sets the
+    # thick-oxide marker, the ties above the rows and the well
+    hN = max(w / ng for w, ng, *_ in nmos)
+    hP = max(w / ng for w, ng, *_ in pmos)
     x = 4.0
     for (w, ng, s, d, g), (wp, ngp, sp, dp, gp) in zip(nmos, pmos):
         dev(k, "nmosHV", x, yN, w, 0.45, ng, s, d, g, bar_span=BAR_SPAN)
@@ -117,14 +121,14 @@ def build():
         wcol = max(act_width("nmosHV", w, 0.45, ng), act_width("pmosHV", wp, 0.4, ngp))
         xm = x + wcol
         x += max(PITCH, wcol + 3.0)
-    rect(k.top, TGO, 3.2, yN - 0.8, xm + 0.8, yN + 20.0 + 1.3)
+    rect(k.top, TGO, 3.2, yN - 0.8, xm + 0.8, yN + hN + 1.3)
     k.ptap(2.0, xm + 2.0, 3.0, "VSS")
     # a second substrate tie above row N: the end switches' 20 um NMOS fingers reach 22 um above
     # the tie below, and LU.b asks every part of N+Activ to lie within 20 um of a substrate tie
-    k.ptap(2.0, xm + 2.0, yN + 20.0 + 2.0, "VSS")
+    k.ptap(2.0, xm + 2.0, yN + hN + 2.0, "VSS")
     k.ntap(2.0, xm + 2.0, yP - 3.2, "VDD")
-    k.ntap(2.0, xm + 2.0, yP + 20.0 + 1.6, "VDD")
-    k.well(1.2, yP - 3.2 - 0.8, xm + 2.8, yP + 20.0 + 2.6 + 0.8)
+    k.ntap(2.0, xm + 2.0, yP + hP + 1.6, "VDD")
+    k.well(1.2, yP - 3.2 - 0.8, xm + 2.8, yP + hP + 2.6 + 0.8)
     xr = network(k, xm + 6.0, 8.0)
     xmax = xr + 1.0
     k.route(0.5, xmax)
