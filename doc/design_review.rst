@@ -356,7 +356,7 @@ figures of the whole ``signoff run``.
      - the README's CI time, from the clean-clone run M: 177.3 CPU-minutes (user plus sys of
        the whole run) and 26 minutes; run N (f383e20) 344.1 CPU-minutes and 52 minutes on a
        machine that ran the same ``make cal`` in 8.3 minutes against run M's 3.5, so
-       ci_cpu_minutes is pending
+       ci_cpu_minutes is pending (run O of 37e59e4: 317.2 CPU-minutes, 48 minutes)
    * - D43
      - extraction renames the inner nodes that the benches' nodesets named
      - the nodesets inside the up-shifters' MIMs and on RB's joint removed (dac, psrr); every

@@ -276,6 +276,9 @@ model_blocks 11.4, range 11.2; weld_zero in all 342.2), and the flow bench, whic
 nothing drawn, took 6.6 minutes against 3.8. The cal bench at tt took 3,917 time points
 against run M's 3,904, and `make cal` of ab835f4 and of f383e20 side by side on that machine took
 8.3 and 7.9 minutes (3.5 in run M's day): the same work, on a machine about twice as slow.
+Run O, of commit 37e59e4 (the same GDS by XOR; the script derives the rows' finger height), on
+the same machine later that day: 48 minutes and 317.2 CPU-minutes (cal 193.6 core-minutes, model
+57.9), the same verdicts and every figure the same as run N's.
 
 The savings since run J (204.7 CPU-minutes), each measured alone in doc/design_notes.rst:
 operating points by Newton instead of gmin stepping (nodesets on the K lines' XNOR outputs and the
